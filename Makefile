@@ -1,0 +1,77 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+# ugram keeps its own pool of ngspice workers, so make runs one step at a time
+.NOTPARALLEL:
+
+# Debian's Python is used because the pyenv shim on PATH fails where HOME is empty or elsewhere.
+SYSTEM_PYTHON ?= /usr/bin/python3
+
+# paths
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+UGRAM := $(VENV)/bin/ugram
+INSTALLED := $(VENV)/.installed
+
+# hd cell library
+CELLS_HD := mux2_1 dfxtp_1
+RESULTS_HD := build/char/hd
+LIBERTY_HD := lib/ugram_cells_hd__tt_025C_1v80.lib
+REPORT_HD := reports/ugram_cells_hd.md
+
+.PHONY: lib check venv test sample gate signoff pending lock clean
+
+# full build
+lib: $(INSTALLED)
+	$(UGRAM) characterise --library hd --cells $(CELLS_HD) --results $(RESULTS_HD)
+	$(UGRAM) liberty --library hd --cells $(CELLS_HD) --results $(RESULTS_HD) --out $(LIBERTY_HD) --command "make lib"
+	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --out build/gate/hd.md
+	$(UGRAM) report --library hd --cells $(CELLS_HD) --results $(RESULTS_HD) --out $(REPORT_HD) \
+		--gate build/gate/hd.md --plots build/report
+
+# steps in turn, pending list always
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory test sample gate signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; \
+	exit $$status
+
+# python environment
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -e '.[test]'
+	touch $@
+
+# single steps
+test: $(INSTALLED)
+	$(PYTHON) -m pytest
+
+sample: $(INSTALLED)
+	$(UGRAM) sample --list signoff/ci_sample --results build/char/sample --out build/lib
+
+gate: $(INSTALLED)
+	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --out build/gate/hd.md
+
+# signoff exits 0 on OPEN and on PARTIAL, so the verdict is read from its last line.
+signoff:
+	mkdir -p build
+	signoff run signoff/ugram_hd.toml 2>&1 | tee build/signoff.out
+	@verdict=$$(tail -n 1 build/signoff.out); \
+	case "$$verdict" in \
+	"SIGNOFF PASS "* | "SIGNOFF OPEN "*) ;; \
+	*) echo "make signoff: last line is not SIGNOFF PASS or SIGNOFF OPEN: $$verdict" >&2; exit 1 ;; \
+	esac
+
+pending:
+	@echo
+	@echo "Pending list (signoff/pending)"
+	@cat signoff/pending
+
+# housekeeping
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,473 @@
+Characterisation
+================
+
+ugram measures each Liberty table of a kit cell with transient runs of the
+kit's transistor netlist in ngspice 45. A bench drives the inputs with
+straight ramps, loads the output with an ideal capacitor and prints its
+measures with ``.measure`` statements. Delay and transition tables are
+measured at each grid point. Setup, hold and pulse widths are found by
+bisection on a pass or fail criterion. Each table is then refined where
+interpolation between its points misses a fresh run, and the written library
+is judged again at points that no table used.
+
+The cells that ugram describes are listed in ``CELLS`` of ``ugram/arcs.py``
+with their logic function, and are characterised with
+``ugram characterise``.
+
+Models and netlists
+-------------------
+
+Every deck includes the ``tt`` section of
+``libs.tech/combined/sky130.lib.spice``, read when the run starts. The
+section's ``.param`` lines are copied, and each of its ``.include`` lines is
+written with the absolute path of its file. Any other line in the section is
+an error. The files are included directly and not through ``.lib``, because
+ngspice 45 reads the section through ``.lib`` far more slowly.
+
+The cell comes from ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``,
+which is included unchanged. The cell is placed as ``x0`` with its ports in
+the order of its ``.subckt`` line. VPWR and VPB are connected to the supply,
+and VGND and VNB to ground.
+
+The supply voltage and ``.temp`` are taken from the default
+``operating_conditions`` of the shipped Liberty file of the corner
+(``tt_025C_1v80``). ``.temp`` is set in each deck because ngspice otherwise
+simulates at 27 C.
+
+Each run folder holds a ``.spiceinit`` with ``set ngbehavior=hsa`` and
+``set ng_nomodcheck``, which ngspice reads before the deck.
+
+.. list-table:: Deck templates in ``decks/``
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Content
+   * - ``combinational.sp.j2``
+     - one input ramped, the side inputs held, the output on a capacitor
+   * - ``register.sp.j2``
+     - clock and data of a flip-flop, with the clock-to-output measures or
+       the capture measures
+   * - ``capacitance.sp.j2``
+     - one input ramped, the charge of its source integrated
+   * - ``_control.j2``
+     - one thread and the iteration limits
+   * - ``_point.j2``
+     - one transient with its step limit
+
+Templates are rendered with Jinja2, and an undefined name is an error.
+
+Library conventions
+-------------------
+
+The delay and slew thresholds, ``slew_derate_from_library``, the units, the
+nominal values, ``voltage_map`` and the operating conditions are read from
+the header of the shipped Liberty file of the kit and corner. They are
+written unchanged into the header of the output library, so that its tables
+compare with the kit's.
+
+Input edges are straight ramps from rail to rail. The portion of a ramp
+between the lower and upper slew thresholds lasts the index value times the
+derate, so the whole ramp lasts the index value times the derate divided by
+the share of the swing between the two thresholds. An edge is placed by its 50% point.
+Where two ramps overlap, as in a pulse shorter than its edges, they meet in a
+triangle and the 50% points stay in place.
+
+A delay runs from the input's crossing of its input threshold to the output's
+crossing of its output threshold, each threshold taken for the direction of
+the edge that crosses it. A transition is the time between the slew thresholds of the
+output, divided by the derate.
+
+No ``normalized_driver_waveform`` is written. A tool that simulates the
+library again therefore drives it with the same straight ramp.
+
+The templates of the kit's headers hold placeholder indices (1 to 7). The
+writer therefore writes templates named by their variables and size, and
+each table gives its indices in full.
+
+Benches
+-------
+
+Combinational arcs
+~~~~~~~~~~~~~~~~~~
+
+One run measures both output edges of one input pin, one side state, one
+slew and one load. The pin rises and then falls, and the other inputs are
+held by DC sources at the levels of the side state. Each level lasts the
+whole ramp plus a settling time of 0.3 ns, half the whole ramp and 30 ps per
+fF of load. The output must lie within 1% of the supply of its rail at the
+end of each level, or the point is an error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Measure
+     - Definition
+   * - ``cell_rise``
+     - from the input edge that makes the output rise to the output's rising
+       output threshold
+   * - ``cell_fall``
+     - from the input edge that makes the output fall to the output's falling
+       output threshold
+   * - ``rise_transition``, ``fall_transition``
+     - output between the slew thresholds, divided by the derate
+   * - ``settle_first``, ``settle_last``
+     - output voltage at the end of each level
+
+Register clock to output
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock starts low. A clock pulse with 0.1 ns edges first captures a 0.
+Data then rises with a 0.1 ns edge and settles 1 ns before the first measured
+clock edge begins. That edge rises at the index slew and the output rises.
+The clock falls with a 0.1 ns edge, data falls and settles 1 ns before the
+second measured clock edge, and the output falls. The setting edges are fast
+so that a slow index slew does not stretch the run. Both timings come from
+the clock's rising input threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Measure
+     - Definition
+   * - ``cell_rise``, ``cell_fall``
+     - clock to the output threshold
+   * - ``rise_transition``, ``fall_transition``
+     - output between the slew thresholds, divided by the derate
+   * - ``rise_reference``, ``fall_reference``
+     - clock to 90% of the output swing, the settled clock-to-90% time of the
+       capture criterion
+   * - ``settle_first``, ``settle_last``
+     - output voltage before the second measured clock edge and at the end
+       of the run, each within 1% of the supply of its rail
+
+The tables are written as a ``rising_edge`` group, ``non_unate``, related to
+the clock.
+
+Register capture tests
+~~~~~~~~~~~~~~~~~~~~~~
+
+A capture run tests one value of a setup time, a hold time or a pulse width,
+and passes or fails by the capture criterion below. In each test the
+register is first set to the old value by a clock pulse with 0.1 ns edges,
+and the output must move to the new value at the test edge. The test edge
+rises at the index clock slew. Except in the low-pulse test, the clock stays
+low for at least 0.3 ns between the setting pulse and the test edge. Data is
+held at least 0.2 ns clear of the edges that it must not disturb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Test
+     - Stimulus
+     - Value
+   * - setup
+     - One data edge at the data slew moves data to the new value.
+     - from the 50% point of data to the 50% point of the clock, positive
+       when data changes before the clock
+   * - hold
+     - A 0.1 ns early data edge sets up the new value, and a late edge at the
+       data slew returns data to the old value after the test edge.
+     - from the 50% point of the clock to the 50% point of the late edge,
+       positive when data changes after the clock
+   * - high pulse
+     - Data changes with a 0.1 ns edge in the low phase before the test edge.
+       The clock rises and falls again at the index slew.
+     - high time between the 50% points of the clock
+   * - low pulse
+     - Data changes with a 0.1 ns edge in the high phase before the low
+       pulse. The clock falls and rises at the index slew.
+     - low time between the 50% points of the clock
+
+The early data edge of a hold run comes in the low phase before the test
+edge, at least 0.2 ns after the setting edge has fallen. If it came earlier,
+the master latch would hold the new value only briefly and the hold time
+would move. Each pulse width is searched with the other phase held long, and
+with a data slew of 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Measure
+     - Definition
+   * - ``before``
+     - output at the start of the test edge, which must lie beyond 90% of
+       the swing at the old value or the run is an error
+   * - ``at_deadline``
+     - output at the deadline of the capture criterion
+   * - ``low_after``, ``high_after``
+     - least and greatest output from the deadline to the end of the run
+
+Setup and hold are written as ``setup_rising`` and ``hold_rising`` groups on
+the data pin, with ``rise_constraint`` for rising data and
+``fall_constraint`` for falling data. Pulse widths are written as a
+``min_pulse_width`` group on the clock, with the high pulse in
+``rise_constraint`` and the low pulse in ``fall_constraint``. Each pulse width
+is the larger of the searches that capture a 1 and a 0.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+The pin rises and then falls at one slew. Each level is held for the
+settling time at the largest slew plus 1 ns. The other inputs are held by DC
+sources, and each of their states is run. The output carries the smallest
+load of its kit tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Measure
+     - Definition
+   * - ``charge_rise``
+     - integral of the source current from the start of the rising ramp to
+       the start of the falling ramp
+   * - ``charge_fall``
+     - integral of the source current from the start of the falling ramp to
+       the end of the run
+
+``rise_capacitance`` and ``fall_capacitance`` are the charges divided by the
+supply voltage, each the largest over the side states. ``capacitance`` is
+their mean.
+
+Capture criterion
+-----------------
+
+A capture run passes when the output reaches 90% of its swing to the new
+value no later than 1.1 times the settled clock-to-90% time after the 50%
+point of the test edge, and does not return past 90% from then to the end of
+the run. The settled clock-to-90% time is the reference measure of the
+clock-to-output bench at the same clock slew and load. A looser window would
+let STA see a clock-to-output delay that the register does not deliver at its
+setup time.
+
+Side states and ``when`` groups
+-------------------------------
+
+A side state is a state of the other inputs in which the pin steers the
+output, so that the output differs between the pin at 0 and at 1. Its sense
+is ``positive_unate`` where the output follows the pin and
+``negative_unate`` otherwise. All side states are run.
+
+Where an arc has one side state, one timing group without ``when`` is
+written. Where it has several, each state gets a group with its ``when``
+(for example ``A0&!A1``) and its sense, and one group without ``when`` is
+added. For each output edge, that group holds the delay of the slowest state
+and the transition of that same state. Its sense is the states' common sense,
+or ``non_unate`` where they differ.
+
+Time step
+---------
+
+The maximum time step of a point is a tenth of the fastest edge in the run
+and never above 20 ps. An edge here is the portion of an input ramp between
+the slew thresholds. Register runs count the 0.1 ns setting edges too, and
+capture runs also count the settled output transition of the clock-to-output
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Action
+   * - output edge faster than ten steps
+     - In combinational and clock-to-output runs, the point runs again with
+       a step of a twelfth of that output edge. A point that still fails
+       after two such runs is an error.
+   * - timestep too small
+     - The point runs again at half its step, at most twice, and then is an
+       error.
+   * - step-count limit
+     - ``stop after`` allows 8 time points for each maximum step in the run
+       length, plus 20000. A point that reaches it is an error and is not
+       run again.
+   * - iteration limits
+     - ``itl1`` 500, ``itl2`` 200 and ``itl4`` 100.
+
+Grids
+-----
+
+The grids come from the kit's cell tables. All delay and transition tables
+of an output pin in the shipped library must share one pair of indices, and
+scalar tables take no part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Table
+     - index_1
+     - index_2
+     - Load
+   * - delay and transition, clock to output
+     - the kit's 7 input slews (0.01 to 1.5 ns)
+     - the 7 loads of the output pin's kit tables
+     -
+   * - setup and hold
+     - clock slew 0.01, 0.05, 0.15, 0.5 and 1.5 ns
+     - data slew, the same 5 values
+     - fourth kit load of the output
+   * - pulse widths
+     - clock slew, the same 5 values
+     -
+     - fourth kit load of the output
+   * - pin capacitance
+     - fourth kit slew
+     -
+     - first kit load of the output
+
+Constraint tables start from 5 points per axis because setup bends sharply
+below 0.5 ns.
+
+Refinement
+----------
+
+After a table is measured on its grid, a probe is placed at the centre of
+every grid cell and at the midpoint of every cell edge (for a pulse-width
+table, at the midpoint of each interval). Each probe is compared with
+bilinear interpolation of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Tables
+     - A probe misses beyond
+     - A probe is decided by
+   * - delay and transition, each side state and the slowest
+     - 5% of the probe value or 2 ps, whichever is larger
+     - a run at the probe
+   * - pulse widths
+     - 5% of the probe value or 2 ps, whichever is larger
+     - a bisection at the probe
+   * - setup and hold
+     - 2.5 ps
+     - two runs per data edge
+
+For setup and hold, the two runs lie 2.5 ps either side of the interpolated
+value. The probe passes when the run on the passing side captures and the
+run on the failing side does not. A verdict is kept while the interpolation
+at its probe is unchanged.
+
+A probe at an edge midpoint that misses adds its coordinate to the axis
+along that edge. A centre that misses adds its coordinate as follows:
+
+* Where probes are measured, it adds to the axis along which interpolation
+  between the edge midpoints on either side misses the centre more, and to
+  both on a tie.
+* In setup and hold tables, it adds to the axis along which an edge midpoint
+  of the same cell misses too, and to both where none does.
+
+Only grid points that were not run before are then measured, and the old
+ones are kept. In setup and hold tables, the bisection of a new point starts
+from a bracket of 10 ps either side of the interpolation of the grid before.
+A side that does not pass or fail as it must steps out to three times as
+far, up to the search's ends.
+
+Refinement stops after three rounds of new points, and a last probe pass
+follows. A probe that still misses in that pass is a listed miss, and the
+report lists it with the points added in each round.
+
+Bisection
+---------
+
+Each search starts from a passing and a failing end, and both ends are
+simulated first. A bracket whose ends do not pass and fail as expected stops
+the run with an error that names both ends. Each round then runs the
+midpoints of all open searches together in one job, and each search keeps the
+half that still brackets the boundary.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 42
+
+   * - Test
+     - Passing end
+     - Failing end
+     - Stops below
+   * - setup
+     - 1 ns
+     - -0.5 ns
+     - 0.5 ps
+   * - hold
+     - 0.5 ns
+     - -1 ns
+     - 0.5 ps
+   * - high and low pulse
+     - 4 ns
+     - 1 ps
+     - max(5% of the passing end, 2 ps) / 10
+
+The stop is a tenth of each quantity's bound. The passing end is written to
+the library, and the report gives both ends of each entry.
+
+.. _unseen-point-gate:
+
+Unseen-point gate
+-----------------
+
+``ugram gate`` compares the written library with fresh runs at points that
+neither the grid nor the refinement used. Each point lies one third of the
+way across a chosen interval of each axis, and the chosen intervals always
+include the last one. A point that lies on a written index is an error.
+Fresh constraints and pulse widths are bisected from the search's ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Figure
+     - Points
+     - Bound
+   * - setup and hold, both data edges
+     - (clock slew, data slew) at (0.0233, 0.0233), (0.0833, 0.2667),
+       (0.2667, 0.0833), (0.0233, 0.8333), (0.8333, 0.0233) and
+       (0.8333, 0.8333) ns
+     - 5 ps from the interpolated table value
+   * - high and low pulse width
+     - clock slews 0.0233, 0.0833, 0.2667 and 0.8333 ns
+     - 5% of the fresh value or 2 ps, whichever is larger
+   * - rise and fall capacitance of each input
+     - the first, third, fifth and sixth intervals of the kit's 7 slews,
+       the largest over the side states
+     - 5% of the written value
+
+``make gate`` writes the comparisons to ``build/gate/hd.md`` and fails on a
+miss.
+
+Job control
+-----------
+
+A job is one deck template and the list of its points. Its points are dealt
+in turn to the workers, one ngspice process per worker, each in a run folder
+of its own. The process reads the netlist and the models once and runs its points
+from a ``.control`` block. Each point changes only the sources and the load
+capacitor with ``alter``, runs one transient and prints its measures between
+two marker lines. ``alterparam`` is not used because its ``reset`` reads the
+netlist again.
+
+There is one worker per core, or as many as ``UGRAM_WORKERS`` sets. ngspice
+runs with one thread under ``stdbuf -oL -eL``, so that its messages on stderr
+stay in order with the markers. A failed measure, a missing value, an
+unparsed line, an ngspice error or a non-zero exit status is an error for its
+point or job, and never gives a default.
+
+.. list-table:: Files of one worker
+   :header-rows: 1
+   :widths: 40 60
+
+   * - File
+     - Content
+   * - ``build/run/JOB/wN/.spiceinit``
+     - ngspice settings read before the deck
+   * - ``build/run/JOB/wN/deck.sp``
+     - the rendered deck with all points of the worker
+   * - ``build/run/JOB/wN/ngspice.out``
+     - the output of ngspice, stdout and stderr together
+
+The folder is emptied before each run.

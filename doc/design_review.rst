@@ -1,0 +1,172 @@
+Design review findings
+======================
+
+The plan of ugram was reviewed before the code was written. The first review
+found eleven distinct faults, and a second review, done by reading the plan
+and the specification, added three cases. This table records each finding,
+how the design answers it and which test or run covers it. A finding whose
+part is not built yet stands on ``signoff/pending`` under
+``ugram:design_review:N`` or ``ugram:review_2:N``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit headers' ``del_1_7_7`` and ``vio_3_3_1`` templates hold
+       placeholder indices (1 to 7), so tables read from them would run at
+       1 to 7 ns and 1 to 7 pF, outside every kit grid.
+     - high
+     - Slews come from the kit cell's own tables (0.01 to 1.5 ns), loads from
+       each output pin's own kit table, and constraint axes from a fixed list
+       inside that range. Templates are written by ugram with the indices of
+       its own tables.
+     - ``tests/test_indices.py``: every index of every table in the committed
+       library lies inside the kit's range for that pin.
+   * - 2
+     - A path judged by "Q2 still swings" passes a capture that is one cycle
+       late, 42% off the true fmax.
+     - high
+     - A period passes only when Q2 before edge n+2 equals Q1 before edge
+       n+1 in each of the last four cycles.
+     - Not built yet: the path check and its fault stand on the pending
+       list.
+   * - 3
+     - A capture window of three times clock-to-output accepts 200%
+       push-out, so the setup table would promise a clock-to-output that the
+       register does not deliver.
+     - medium
+     - A run captures only when the output passes 90% of its swing no later
+       than 1.1 times the settled clock-to-90% time and stays there.
+     - ``tests/test_sim_arcs.py``: the written setup of dfxtp_1 captures and
+       the failing end of its bracket does not, and the deadline is 1.1 times
+       the reference. The fault ``constraint_failing_end`` reports the failing
+       end and must be caught there.
+   * - 4
+     - The hdll CDL holds nfet_01v8 at W 0.36, which libs.tech/combined does
+       not bin, so every hdll register stops in ngspice.
+     - high
+     - Convert such devices to special_nfet_01v8 and hand ``signoff`` the
+       converted netlists.
+     - Not built yet (hdll library).
+   * - 5
+     - A min period found on correct operation alone ends where the DOUT
+       register samples at its metastable point, 32% to 75% optimistic.
+     - high
+     - A period or pulse width passes only if CLK to DOUT stays within 5% or
+       2 ps of its table.
+     - Not built yet (macro).
+   * - 6
+     - A pull resistor cannot measure disable across the load range.
+     - medium
+     - Disable is timed to the fall of the driver's current to 10%, with the
+       output held at mid-rail by a source, flat across load.
+     - Not built yet (ebufn_2 and macro).
+   * - 7
+     - ``signoff`` on a four-column netlist is too slow (91.7 s to read).
+     - high
+     - The Liberty cell is the bit slice.
+     - Not built yet (macro).
+   * - 8
+     - Slice runs of 12 to 33 s and a 50 ps step that moved dfxtp_1 CLK to Q
+       by 8.5%.
+     - high
+     - Partial decks, ``alter`` for every point, and a step of at most a
+       tenth of the fastest edge and 20 ps. After a run, a point whose output
+       edge is faster than ten steps runs again at a twelfth of that edge.
+     - ``tests/test_sim_arcs.py``: runs at half the step agree within 0.5 ps
+       for a combinational arc (mux2_1 S to X), CLK to Q of dfxtp_1 and a
+       setup bracket of dfxtp_1. The macro's cross-checks are not built yet.
+   * - 9
+     - Probing only cell centres misses setup errors that cancel there.
+     - high
+     - Probes at every cell centre and edge midpoint, five points per
+       constraint axis to start, and a separate list of unseen points for
+       the gate.
+     - The unseen-point gate (``ugram gate``, run by ``make check``) on every
+       setup and hold table of dfxtp_1.
+   * - 10
+     - The cell-table budget was four times short, and re-measuring whole
+       tables each round multiplied the runs.
+     - medium
+     - Refinement measures only new rows and columns. For constraint tables a
+       probe is first decided by two runs at the interpolated value plus and
+       minus the bound, and new grid points start their bisection from the
+       interpolation. CI rebuilds a fixed sample.
+     - The measured time of ``make check``, given in the closing note of
+       the work that built the cell library.
+   * - 11
+     - A bisection to 0.5 ps of a 12 ns period decides on solver noise.
+     - medium
+     - Each bisection stops below a tenth of its own bound.
+     - The bracket widths in ``reports/ugram_cells_hd.md``.
+
+Second review
+-------------
+
+The three cases of the second review concern the macro, which is not built
+yet. Each held for the plan as written, and each is a rule of the macro's
+decks. The cases stand on the pending list until the macro is built and runs
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Rule for the macro
+   * - 1
+     - The pulse-width and period pattern never writes 1 over a stored 0, or
+       reads 1, right after a write of 0 in the same column, so a clock at
+       the published minimum widths can capture a partly precharged bit
+       line.
+     - The pattern writes 0 then reads 1, and writes 0 then writes 1 over a
+       stored 0, in one column, and checks DOUT after each. The high pulse
+       width is also searched with the low phase at its published minimum.
+   * - 2
+     - No run exercises all 16 addresses or a change of column, and column
+       muxes built from the pins switch before the edge.
+     - The column muxes take the registered ADDR[3:2]. The ``signoff``
+       vector sequence of each variant marches over all 16 addresses with a
+       row and a column change between consecutive cycles.
+   * - 3
+     - CI never simulates most committed macro constraints, pulse widths and
+       periods.
+     - ``make check`` runs every committed macro constraint, pulse width and
+       period at its unseen points at the table value plus and minus its
+       bound; the safe side must pass and the other must fail.
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Status
+   * - B1
+     - A hold run whose register-setting clock edge fell after the early
+       data edge let the master latch see the new value only briefly, which
+       moved the hold of dfxtp_1 by 70 ps at some slews.
+     - Fixed: the early data edge of a hold run comes in the low phase
+       before the test edge, after the setting edge has fallen. Covered by
+       the unit test of the hold waveform in ``tests/test_arcs.py``.
+   * - B2
+     - The high and low pulse widths of dfxtp_1 are not independent. With the
+       low phase at its written minimum, the high pulse needs about 40% more
+       than with the low phase held long, so a clock at both written minima
+       fails in simulation.
+     - Still open and listed. The case is the test
+       ``test_high_pulse_with_low_phase_at_its_minimum`` in
+       ``tests/test_sim_arcs.py``.

@@ -1,0 +1,19 @@
+ugram
+=====
+
+ugram characterises ugram_sram16x1, one bit slice of a 16-word by 4-bit
+synchronous SRAM on sky130A, and the sky130_fd_sc_hd and sky130_fd_sc_hdll
+cells that its periphery uses. It writes Liberty files that OpenSTA and Yosys
+read. Every table value comes from ngspice runs of the project on the device
+models of the PDK.
+
+At present the sky130_fd_sc_hd cell library is built, with mux2_1 and
+dfxtp_1. The macro, the other kit cells and the hdll variant stand on the
+pending list.
+
+.. toctree::
+   :maxdepth: 2
+
+   characterisation
+   verification
+   design_review

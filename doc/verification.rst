@@ -1,0 +1,221 @@
+Verification
+============
+
+The written library is judged in two ways. ``signoff``, the project's
+sign-off, simulates the written models again and judges them against the
+limits in ``signoff/``. The project judges by its tests and gate what
+``signoff`` leaves to it: constraints and pulse widths away from the grid,
+the accuracy of the time step, and its faults. Only a last line of
+``SIGNOFF PASS`` is signed off.
+
+Sign-off of the hd configuration
+--------------------------------
+
+``signoff/ugram_hd.toml`` includes the locked file
+``signoff/ugram_hd.limits.toml``, which sets the kind ``models``, the kit
+``sky130hd``, the tt corner at 1.8 V and 25 C, and the limits. The unlocked
+file names the library ``lib/ugram_cells_hd__tt_025C_1v80.lib``, its cells
+sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__dfxtp_1, the rebuilt CI sample
+and the project's fault. No ``netlist`` key is given, so ``signoff`` simulates
+the kit's SPICE netlist, which is the one that ugram characterises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 58 26
+
+   * - Check
+     - Judged
+     - Bound
+   * - logic
+     - the outputs settle within 10% of a rail as the Liberty function says,
+       through every input vector and state
+     -
+   * - liberty
+     - OpenSTA and Yosys read the library, voltage, temperature, pins and
+       area agree with the other views, and senses fit the function
+     - no warning
+   * - arcs
+     - each delay and slew table at one grid point, at one point between grid
+       points and at any sharp bend, against ngspice with the library's
+       thresholds and a straight ramp, and the delay of the slowest side
+       state where a group has no ``when``
+     - 5% or 2 ps, whichever is larger
+   * - arcs
+     - the cell works at each setup, hold and pulse width at one grid point,
+       and is disturbed 30% short of it
+     -
+   * - arcs
+     - pin capacitance as charge over swing
+     - a factor of 1.35
+   * - reference
+     - median error of every delay and slew against the kit's shipped tt
+       tables
+     - 25% on plain netlists
+   * - rebuilt
+     - the rebuilt CI sample against the committed library
+     - 1% or 0.5 ps
+   * - fault
+     - ``constraint_failing_end`` is caught
+     -
+
+``make signoff`` keeps the output in ``build/signoff.out`` and fails unless
+the last line is ``SIGNOFF PASS`` or ``SIGNOFF OPEN``. ``SIGNOFF OPEN`` means
+that every failure stands on ``signoff/pending``, and is accepted so that
+work can go on.
+
+The project's own checks
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Check
+     - Where
+     - Judgement
+   * - unseen-point gate
+     - ``ugram gate``, run by ``make gate``
+     - setup, hold, pulse widths and pin capacitance of the committed library
+       at points that no table used, with the bounds given in
+       :ref:`unseen-point-gate`
+   * - half-step runs
+     - ``tests/test_sim_arcs.py``
+     - mux2_1 S to X, dfxtp_1 CLK to Q and one setup bracket of dfxtp_1 run
+       again at half the time step. Delays and transitions must agree within
+       0.5 ps, and the two setup brackets must lie within 0.5 ps of each
+       other.
+   * - capacitance from gate area
+     - ``tests/test_sim_arcs.py``
+     - The capacitance of mux2_1 S, with A0 at 0 and A1 at 1, is compared
+       with the oxide capacitance of the devices whose gate is S. The hand
+       value sums W times L times the permittivity of silicon dioxide over
+       the oxide thickness (``toxe``) of the kit's nfet_01v8 and
+       pfet_01v8_hvt models. Rise and fall must lie between 0.75 and 1.33
+       times the hand value.
+   * - capture window
+     - ``tests/test_sim_arcs.py``
+     - The written setup of dfxtp_1 captures and the failing end of its
+       bracket does not. The deadline of a capture run lies where the
+       capture criterion puts it.
+   * - pulse-width second pattern
+     - ``tests/test_sim_arcs.py``
+     - The high pulse of dfxtp_1 is searched again with the low phase before
+       it at the width that the low-pulse search gives. It must agree with
+       the high pulse found with the low phase held long within 5% or 2 ps.
+   * - written indices
+     - ``tests/test_indices.py``
+     - Each index of each table in the committed library lies inside the
+       kit's range for that cell and pin.
+   * - Liberty readers
+     - ``tests/test_liberty.py``
+     - OpenSTA and Yosys read a library written by the writer without a
+       warning or error.
+
+Tests marked ``sim`` run ngspice, and tests marked ``tools`` run OpenSTA or
+Yosys. ``make test`` runs all of them.
+
+Fault
+~~~~~
+
+The fault ``constraint_failing_end`` is the patch
+``tests/faults/constraint_failing_end.patch``, whose first lines say that it
+is a deliberate test bug. It makes the setup and hold bisection report the
+failing end of each bracket as the Liberty value. ``signoff`` applies it to a
+copy of the project and runs the capture test of ``tests/test_sim_arcs.py``,
+which must fail with the message "does not capture within 10% push-out".
+
+Listed miss of dfxtp_1
+~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse widths of dfxtp_1 miss the second pattern. Each written width is
+found with the other phase held long, and with the low phase at its written
+minimum the high pulse needs more than its written width. A clock at both
+written minima therefore fails in simulation, and the cell has no
+``min_period`` yet that would reject such a clock. The miss stands on
+``signoff/pending`` as ``ugram:cells_hd:dfxtp_1_pulse_widths``. The test
+``test_high_pulse_with_low_phase_at_its_minimum`` is marked as a strict
+expected failure, so it fails the test run once the miss is gone and the row
+must be removed.
+
+CI sample and ``make check``
+----------------------------
+
+The full build does not fit the time of CI, so CI rebuilds the sample listed
+in ``signoff/ci_sample`` and takes the rest of each library from the
+committed files. The sample holds sky130_fd_sc_hd mux2_1 and dfxtp_1, each in
+full. The ``rebuilt`` check of ``signoff`` compares the sample with the
+committed library.
+
+``make check`` runs the steps below in turn. It stops at the first failed
+step, prints the pending list in any case, and exits non-zero if a step
+failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 48 38
+
+   * - Step
+     - Command
+     - Fails when
+   * - ``test``
+     - ``.venv/bin/python -m pytest``
+     - a test fails
+   * - ``sample``
+     - ``ugram sample --list signoff/ci_sample``, which writes
+       ``build/lib/ugram_cells_hd__tt_025C_1v80.lib``
+     - a run or a search fails
+   * - ``gate``
+     - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib``
+     - a point misses its bound
+   * - ``signoff``
+     - ``signoff run signoff/ugram_hd.toml``
+     - the verdict is not PASS or OPEN
+   * - ``pending``
+     - prints ``signoff/pending``
+     -
+
+``.ci/run`` runs from a fresh clone. It installs the Debian packages that the
+build uses, checks that ngspice, ``sta``, ``yosys`` and ``signoff`` are on
+PATH, and runs ``make check``. It makes a fresh folder for HOME where HOME is
+empty or not writable.
+
+Pending list
+------------
+
+``signoff/pending`` is the one list of unmet figures and of parts that are not
+built yet. Each row holds a key and a reason. Keys of the form
+``ugram:PART:ITEM`` are the project's own. A row whose reason starts with
+``tool:`` would say what ``signoff`` did wrong and which of the project's
+checks stands in. CI prints the list, and no release is cut while it holds a
+row. ``make lock`` copies the locked files from ``../shared/lock`` but leaves
+the pending list alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Rows
+   * - ``ugram:cells_hd``
+     - the hd kit cells not characterised yet, the disable arc, and the
+       listed miss of dfxtp_1
+   * - ``ugram:cells_hdll``
+     - the hdll cell library, the conversion of its netlists and its
+       ``signoff`` configuration
+   * - ``ugram:macro_hd``
+     - the hd slice and its decks, each arc kind of the macro, its Verilog
+       model and its ``signoff`` cell
+   * - ``ugram:macro_hdll``
+     - the hdll macro
+   * - ``ugram:bitcell``
+     - the bit-cell bench and its faults
+   * - ``ugram:path``
+     - the path check and its fault
+   * - ``ugram:charlib``
+     - the CharLib runs on the hd and hdll kit cells
+   * - ``ugram:report``
+     - the error histograms of the report
+   * - ``ugram:mapping``
+     - the Yosys mapping with each cell library
+   * - ``ugram:design_review``, ``ugram:review_2``
+     - findings of the design review that wait for a part not built yet

@@ -1,0 +1,401 @@
+import pytest
+
+from ugram import arcs, ngspice
+from ugram.arcs import ArcError, Corner, Reference, Register, Search
+
+MUX = "(A0&!S) | (A1&S)"
+LOAD = 9e-15
+VDD = 1.8
+
+
+def header(lower: float = 20.0, upper: float = 80.0, derate: float = 1.0) -> dict:
+    values = {"slew_derate_from_library": derate}
+    for edge in arcs.EDGES:
+        values.update({f"input_threshold_pct_{edge}": 50.0, f"output_threshold_pct_{edge}": 50.0,
+                       f"slew_lower_threshold_pct_{edge}": lower, f"slew_upper_threshold_pct_{edge}": upper})
+    return values
+
+
+def corner(**changes) -> Corner:
+    return Corner(kit=None, liberty=header(**changes))
+
+
+def pairs(text: str) -> list[tuple[float, float]]:
+    numbers = [float(word) for word in text.split()]
+    assert len(numbers) % 2 == 0, text
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def crossings(text: str, level: float = VDD / 2) -> list[tuple[float, str]]:
+    """Times and directions where the PWL passes level, by linear interpolation."""
+    found = []
+    points = pairs(text)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 < level <= v1 or v0 > level >= v1:
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), "rise" if v1 > v0 else "fall"))
+    return found
+
+
+@pytest.fixture(autouse=True)
+def no_simulation(monkeypatch):
+    def refuse(job, *args, **kwargs):
+        raise AssertionError(f"unit test started ngspice for {job.name}")
+    monkeypatch.setattr(ngspice, "run", refuse)
+
+
+# logic
+
+def test_evaluate_mux_truth_table():
+    expected = {(0, 0, 0): 0, (0, 0, 1): 0, (0, 1, 0): 0, (0, 1, 1): 1,
+                (1, 0, 0): 1, (1, 0, 1): 0, (1, 1, 0): 1, (1, 1, 1): 1}
+    for (a0, a1, s), x in expected.items():
+        assert arcs.evaluate(MUX, {"A0": a0, "A1": a1, "S": s}) == x
+
+
+def test_evaluate_missing_value():
+    with pytest.raises(ArcError, match="S"):
+        arcs.evaluate(MUX, {"A0": 1, "A1": 0})
+
+
+def test_evaluate_garbled_function():
+    with pytest.raises(ArcError, match="A0"):
+        arcs.evaluate("A0 & | S", {"A0": 1, "S": 0})
+
+
+def test_side_states_data_input():
+    states = arcs.side_states(MUX, "A0", ["A0", "A1", "S"])
+    assert [state.levels for state in states] == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert [state.sense for state in states] == ["positive_unate", "positive_unate"]
+
+
+def test_side_states_select():
+    states = arcs.side_states(MUX, "S", ["A0", "A1", "S"])
+    by_when = {state.when: state.sense for state in states}
+    assert by_when == {"A0&!A1": "negative_unate", "!A0&A1": "positive_unate"}
+
+
+def test_side_states_pin_never_steers():
+    with pytest.raises(ArcError, match="S"):
+        arcs.side_states("A0&A1", "S", ["A0", "A1", "S"])
+
+
+# corner
+
+def test_ramp_hd_thresholds():
+    # 0.01 ns over 60% of the swing
+    assert corner().ramp(0.01e-9) == pytest.approx(0.0166666667e-9, rel=1e-9)
+    assert corner().ramp(0.01e-9, "fall") == pytest.approx(0.0166666667e-9, rel=1e-9)
+
+
+def test_ramp_derate_and_wide_thresholds():
+    # 0.3 ns x 0.75 over 80% of the swing
+    assert corner(lower=10.0, upper=90.0, derate=0.75).ramp(0.3e-9) == pytest.approx(0.28125e-9, rel=1e-12)
+
+
+def test_ramp_thresholds_per_edge():
+    liberty = header(lower=10.0, upper=90.0)
+    liberty.update(slew_lower_threshold_pct_fall=30.0, slew_upper_threshold_pct_fall=70.0)
+    both = Corner(kit=None, liberty=liberty)
+    assert both.ramp(0.2e-9, "rise") == pytest.approx(0.25e-9, rel=1e-12)
+    assert both.ramp(0.2e-9, "fall") == pytest.approx(0.5e-9, rel=1e-12)
+
+
+def test_ramp_missing_derate():
+    liberty = header()
+    del liberty["slew_derate_from_library"]
+    with pytest.raises(KeyError, match="slew_derate_from_library"):
+        Corner(kit=None, liberty=liberty).ramp(0.1e-9)
+
+
+# waveforms
+
+@pytest.mark.parametrize("initial, first, second", [(0, "rise", "fall"), (1, "fall", "rise")])
+@pytest.mark.parametrize("width", [1.0e-9, 0.3e-9, 1e-12])
+def test_pwl_crossings_at_events(initial, first, second, width):
+    # ramps are 0.5 ns, so the two shorter pulses meet in a triangle
+    text = arcs.pwl(corner(), initial, [(1e-9, first), (1e-9 + width, second)], 0.3e-9)
+    assert crossings(text) == [(pytest.approx(1e-9, abs=1e-15), first),
+                               (pytest.approx(1e-9 + width, abs=1e-15), second)]
+    levels = [level for _, level in pairs(text)]
+    assert levels[0] == levels[-1] == VDD * initial
+    peak = max(levels) if initial == 0 else VDD - min(levels)
+    assert VDD / 2 < peak < VDD if width < 0.5e-9 else peak == VDD
+
+
+def test_pwl_triangle_corner():
+    # rise 0.75 to 1.25 ns and fall 1.05 to 1.55 ns meet at 1.15 ns and 80% of the swing
+    text = arcs.pwl(corner(), 0, [(1e-9, "rise"), (1.3e-9, "fall")], 0.3e-9)
+    assert pairs(text) == [(0.0, 0.0), (pytest.approx(0.75e-9), 0.0), (pytest.approx(1.15e-9), pytest.approx(1.44)),
+                           (pytest.approx(1.55e-9), 0.0)]
+
+
+def test_pwl_per_event_slew():
+    text = arcs.pwl(corner(), 0, [(1e-9, "rise", 0.06e-9), (3e-9, "fall"), (5e-9, "rise", 1.2e-9)], 0.12e-9)
+    times = [time for time, _ in pairs(text)]
+    assert times[2] - times[1] == pytest.approx(0.1e-9)
+    assert times[4] - times[3] == pytest.approx(0.2e-9)
+    assert times[6] - times[5] == pytest.approx(2.0e-9)
+    assert [time for time, _ in crossings(text)] == pytest.approx([1e-9, 3e-9, 5e-9], abs=1e-15)
+
+
+def test_pwl_events_leave_no_pulse():
+    with pytest.raises(ArcError, match="does not follow|no pulse"):
+        arcs.pwl(corner(), 0, [(1e-9, "rise"), (0.4e-9, "fall")], 0.3e-9)
+
+
+@pytest.mark.parametrize("width", [0.0, -0.1e-9])
+def test_pwl_zero_or_negative_pulse(width):
+    with pytest.raises(ArcError):
+        arcs.pwl(corner(), 0, [(1e-9, "rise"), (1e-9 + width, "fall")], 0.3e-9)
+
+
+def test_pwl_start_at_time_zero():
+    ramp = corner().ramp(0.3e-9)
+    assert crossings(arcs.pwl(corner(), 0, [(ramp / 2 * 1.000001, "rise")], 0.3e-9))
+    for time in (ramp / 2, 0.0, -1e-9):
+        with pytest.raises(ArcError, match="before time zero"):
+            arcs.pwl(corner(), 0, [(time, "rise")], 0.3e-9)
+
+
+def test_pwl_rise_from_high():
+    with pytest.raises(ArcError, match="rise"):
+        arcs.pwl(corner(), 1, [(1e-9, "rise")], 0.3e-9)
+    with pytest.raises(ArcError, match="rise"):
+        arcs.pwl(corner(), 0, [(1e-9, "rise"), (2e-9, "rise")], 0.3e-9)
+
+
+def test_pwl_fall_from_low():
+    with pytest.raises(ArcError, match="fall"):
+        arcs.pwl(corner(), 0, [(1e-9, "rise"), (2e-9, "fall"), (3e-9, "fall")], 0.3e-9)
+
+
+def test_pwl_unknown_edge():
+    with pytest.raises((ArcError, KeyError), match="up"):
+        arcs.pwl(corner(), 1, [(1e-9, "up")], 0.3e-9)
+
+
+# slowest side state
+
+def state_values(a: tuple[float, float], b: tuple[float, float]) -> dict[str, float]:
+    """Delays of states a and b per edge, with transitions that favour the other state."""
+    values = {}
+    for label, (rise, fall), (rise_transition, fall_transition) in (("a", a, (51e-12, 61e-12)),
+                                                                   ("b", b, (52e-12, 62e-12))):
+        values.update({f"{label}.cell_rise": rise, f"{label}.cell_fall": fall,
+                       f"{label}.rise_transition": rise_transition, f"{label}.fall_transition": fall_transition})
+    return values
+
+
+def test_slowest_a_rise_b_fall():
+    merged = arcs.slowest(state_values((120e-12, 90e-12), (110e-12, 95e-12)), ["a", "b"])
+    assert merged == {"cell_rise": 120e-12, "rise_transition": 51e-12,
+                      "cell_fall": 95e-12, "fall_transition": 62e-12}
+
+
+def test_slowest_b_rise_a_fall():
+    merged = arcs.slowest(state_values((110e-12, 95e-12), (120e-12, 90e-12)), ["a", "b"])
+    assert merged == {"cell_rise": 120e-12, "rise_transition": 52e-12,
+                      "cell_fall": 95e-12, "fall_transition": 61e-12}
+
+
+def test_slowest_missing_state():
+    values = state_values((110e-12, 95e-12), (120e-12, 90e-12))
+    del values["b.cell_fall"]
+    with pytest.raises(KeyError, match="b.cell_fall"):
+        arcs.slowest(values, ["a", "b"])
+
+
+# capture benches
+
+REFERENCE = Reference(rise=0.30e-9, fall=0.35e-9, rise_transition=0.05e-9, fall_transition=0.08e-9)
+
+# value captured at the test edge
+NEW = {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0, ("hold", "fall"): 1,
+       ("pulse_high", "rise"): 1, ("pulse_high", "fall"): 0, ("pulse_low", "rise"): 1, ("pulse_low", "fall"): 0}
+
+CAPTURE_CASES = [("setup", 1.0e-9), ("setup", 0.04e-9), ("setup", -0.5e-9),
+                 ("hold", 0.5e-9), ("hold", 0.03e-9), ("hold", -1.0e-9),
+                 ("pulse_high", 4.0e-9), ("pulse_high", 0.15e-9), ("pulse_high", 1e-12),
+                 ("pulse_low", 4.0e-9), ("pulse_low", 0.15e-9), ("pulse_low", 1e-12)]
+
+
+def register(reference: Reference = REFERENCE, *clock_slews: float) -> Register:
+    bench = Register(corner(), "dfxtp_stub")
+    for slew in clock_slews or arcs.CONSTRAINT_SLEWS:
+        bench.references[(slew, LOAD)] = reference
+    return bench
+
+
+@pytest.mark.parametrize("clock_slew, slew", [(0.01e-9, 1.5e-9), (1.5e-9, 0.01e-9)])
+@pytest.mark.parametrize("edge", arcs.EDGES)
+@pytest.mark.parametrize("test, value", CAPTURE_CASES)
+def test_capture_point_waveforms(test, value, edge, clock_slew, slew):
+    ramp = corner().ramp
+    data_slew = slew if test in ("setup", "hold") else arcs.SETTING_SLEW
+    spec = register().capture_point(test, edge, clock_slew, data_slew, value, LOAD)
+    clock, data = pairs(spec["clock_pwl"]), pairs(spec["data_pwl"])
+    clock_edges, data_edges = crossings(spec["clock_pwl"]), crossings(spec["data_pwl"])
+    fast = ramp(arcs.SETTING_SLEW)
+    new = NEW[(test, edge)]
+    assert spec["new"] == new
+
+    # times and levels
+    for points in (clock, data):
+        times = [time for time, _ in points]
+        assert times[0] == 0.0
+        assert all(later > earlier > 0 for earlier, later in zip(times[1:], times[2:])) and times[1] > 0
+    assert clock[0][1] == 0.0 and data[0][1] == VDD * (1 - new)
+    assert data[-1][1] == VDD * (1 - new if test == "hold" else new)
+
+    # test edge
+    test_edge = [time for time, direction in clock_edges if direction == "rise"][-1]
+    assert test_edge == pytest.approx(spec["t_edge"] + ramp(clock_slew) / 2, abs=1e-15)
+    if test == "setup":
+        assert data_edges[-1][0] == pytest.approx(test_edge - value, abs=1e-15)
+    elif test == "hold":
+        assert data_edges[-1][0] == pytest.approx(test_edge + value, abs=1e-15)
+        assert len(data_edges) == 2 and data_edges[0][0] < data_edges[1][0]
+    elif test == "pulse_high":
+        assert clock_edges[-1] == (pytest.approx(test_edge + value, abs=1e-15), "fall")
+    else:
+        assert clock_edges[-2] == (pytest.approx(test_edge - value, abs=1e-15), "fall")
+    deadline = arcs.PUSH_OUT * (REFERENCE.rise if new else REFERENCE.fall)
+    assert spec["t_deadline"] - test_edge == pytest.approx(deadline, abs=1e-15)
+    assert spec["tstop"] > spec["t_deadline"]
+
+    # register-setting edge
+    assert clock[1][1] == 0.0 and clock[2][1] == VDD and clock[3][1] == VDD
+    assert clock[2][0] - clock[1][0] == pytest.approx(fast)
+    assert clock[3][0] - clock[2][0] >= arcs.SETTLE_FLOOR + arcs.SETTLE_PER_FARAD * LOAD - 1e-15
+    data_moves = data[1][0]
+    if test == "hold":
+        setting_done = clock[4][0]
+        assert clock[4][1] == 0.0
+    else:
+        setting_done = clock[2][0]
+    assert data_moves - setting_done >= arcs.MARGIN - 1e-15
+
+    # time step
+    output_edge = REFERENCE.rise_transition if new else REFERENCE.fall_transition
+    assert spec["tmax"] <= min(clock_slew, data_slew, arcs.SETTING_SLEW, output_edge) / 10 + 1e-18
+    assert spec["tmax"] <= 20e-12
+
+
+@pytest.mark.parametrize("test, clock_slew, data_slew, reference, tmax", [
+    ("setup", 0.01e-9, 0.5e-9, REFERENCE, 1e-12),
+    ("hold", 0.5e-9, 0.02e-9, REFERENCE, 2e-12),
+    ("setup", 1.5e-9, 1.5e-9, Reference(0.3e-9, 0.3e-9, 0.5e-9, 0.5e-9), 10e-12),
+    ("setup", 1.5e-9, 1.5e-9, Reference(0.3e-9, 0.3e-9, 0.04e-9, 0.5e-9), 4e-12),
+    ("setup", 1.5e-9, 1.5e-9, Reference(0.3e-9, 0.3e-9, 0.5e-9, 0.04e-9), 10e-12),
+    ("pulse_high", 1.5e-9, arcs.SETTING_SLEW, Reference(0.3e-9, 0.3e-9, 0.06e-9, 0.5e-9), 6e-12),
+])
+def test_capture_point_fastest_edge(test, clock_slew, data_slew, reference, tmax):
+    # every case captures a rising output
+    spec = register(reference, clock_slew).capture_point(test, "rise" if test != "hold" else "fall",
+                                                          clock_slew, data_slew, 0.2e-9, LOAD)
+    assert spec["tmax"] == pytest.approx(tmax)
+
+
+def test_capture_point_unknown_test():
+    with pytest.raises(ArcError, match="recovery"):
+        register().capture_point("recovery", "rise", 0.01e-9, 0.01e-9, 0.1e-9, LOAD)
+
+
+# capture judgement
+
+HIGH, LOW = 0.9 * VDD, 0.1 * VDD
+STEP = 1e-6
+
+
+def judge(new: int, before: float, at_deadline: float, after: float) -> bool:
+    spec = {"test": "setup", "edge": "rise" if new else "fall", "new": new,
+            "clock_slew": 0.05e-9, "data_slew": 0.05e-9, "value": 0.1e-9}
+    values = {"before": before, "at_deadline": at_deadline,
+              "low_after": after if new else 0.0, "high_after": VDD if new else after}
+    return register().captured(spec, values)
+
+
+def test_captured_rise():
+    assert judge(1, 0.0, HIGH + STEP, HIGH + STEP)
+    assert not judge(1, 0.0, HIGH - STEP, HIGH + STEP)
+    assert not judge(1, 0.0, HIGH + STEP, HIGH - STEP)
+
+
+def test_captured_fall():
+    assert not judge(0, VDD, LOW + STEP, LOW - STEP)
+    assert not judge(0, VDD, LOW - STEP, LOW + STEP)
+    assert judge(0, VDD, LOW - STEP, LOW - STEP)
+
+
+def test_captured_old_value():
+    assert judge(1, LOW - STEP, VDD, VDD)
+    assert judge(0, HIGH + STEP, 0.0, 0.0)
+    with pytest.raises(ArcError, match="did not set the register"):
+        judge(1, LOW + STEP, VDD, VDD)
+    with pytest.raises(ArcError, match="did not set the register"):
+        judge(0, HIGH - STEP, 0.0, 0.0)
+
+
+def test_captured_missing_measure():
+    spec = {"test": "setup", "edge": "rise", "new": 1, "clock_slew": 0.05e-9, "data_slew": 0.05e-9, "value": 0.1e-9}
+    with pytest.raises(KeyError, match="at_deadline"):
+        register().captured(spec, {"before": 0.0, "low_after": VDD, "high_after": VDD})
+
+
+# searches
+
+@pytest.fixture
+def searched(monkeypatch):
+    """Runs searches against a fake capture that passes at and above each search's boundary."""
+    calls = []
+
+    def run(searches: list[Search], boundaries: list[float]):
+        by_search = {(s.edge, s.clock_slew, s.data_slew): b for s, b in zip(searches, boundaries)}
+
+        def capture(self, name, specs):
+            calls.append(name)
+            return [spec["value"] >= by_search[(spec["edge"], spec["clock_slew"], spec["data_slew"])]
+                    for spec in specs]
+
+        monkeypatch.setattr(Register, "capture", capture)
+        monkeypatch.setattr(Register, "references_for", lambda self, slews, load: None)
+        return arcs.run_searches(register(), "dfxtp_stub.test", searches, LOAD)
+
+    run.calls = calls
+    return run
+
+
+def test_setup_searches_converge(searched):
+    searches = [Search("setup", "rise", 0.01e-9, 0.05e-9), Search("setup", "fall", 0.5e-9, 0.15e-9),
+                Search("setup", "rise", 1.5e-9, 0.01e-9)]
+    boundaries = [73.1e-12, -211.3e-12, 612.7e-12]
+    found = searched(searches, boundaries)
+    for bracket, boundary in zip(found, boundaries):
+        assert bracket.failing < boundary <= bracket.passing
+        assert 0.25e-12 <= bracket.width < 0.5e-12
+
+
+def test_hold_searches_converge(searched):
+    searches = [Search("hold", "rise", 0.05e-9, 0.5e-9), Search("hold", "fall", 0.15e-9, 0.01e-9)]
+    boundaries = [-512.3e-12, 31.7e-12]
+    for bracket, boundary in zip(searched(searches, boundaries), boundaries):
+        assert bracket.failing < boundary <= bracket.passing
+        assert bracket.width < 0.5e-12
+
+
+@pytest.mark.parametrize("test", ["pulse_high", "pulse_low"])
+def test_pulse_searches_stop_at_own_bound(searched, test):
+    # 2 ps wins at 20 ps, 5% at 300 ps
+    searches = [Search(test, "rise", 0.01e-9, arcs.SETTING_SLEW), Search(test, "fall", 0.5e-9, arcs.SETTING_SLEW)]
+    boundaries = [20.3e-12, 301.7e-12]
+    for bracket, boundary in zip(searched(searches, boundaries), boundaries):
+        limit = max(0.05 * bracket.passing, 2e-12) / 10
+        assert bracket.failing < boundary <= bracket.passing
+        assert limit / 2 <= bracket.width < limit
+
+
+def test_search_mixing_tests(searched):
+    searches = [Search("setup", "rise", 0.01e-9, 0.05e-9), Search("hold", "rise", 0.01e-9, 0.05e-9)]
+    with pytest.raises(ArcError, match="hold.*setup"):
+        searched(searches, [0.0, 0.0])
+    assert searched.calls == []

@@ -1,0 +1,153 @@
+import math
+
+import pytest
+
+from ugram import arcs, compare
+from ugram.compare import Comparison, GateError
+from ugram.kit import Kit
+
+INDEX = [0.01, 0.05, 0.15, 0.5, 1.5]
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def kit_slews() -> list[float]:
+    kit = Kit.from_environment()
+    slews, _ = kit.table_index("tt_025C_1v80", kit.full_name("mux2_1"), "X")
+    return slews
+
+
+# unseen points
+
+def test_third_first_interval():
+    assert compare.third(INDEX, 0) == pytest.approx(0.023333333333, rel=1e-10)
+
+
+def test_third_last_interval():
+    assert compare.third(INDEX, 3) == pytest.approx(0.833333333333, rel=1e-10)
+
+
+@pytest.mark.parametrize("interval", [-1, 4, 7])
+def test_third_outside_index(interval):
+    with pytest.raises(GateError, match=f"interval {interval}"):
+        compare.third(INDEX, interval)
+
+
+def test_third_one_value_index():
+    with pytest.raises(GateError):
+        compare.third([0.01], 0)
+
+
+def test_unseen_on_index():
+    with pytest.raises(GateError, match="0.05"):
+        compare.unseen(0.05, INDEX)
+    with pytest.raises(GateError, match="0.15"):
+        compare.unseen(0.15, [0.02, 0.04], INDEX)
+
+
+@pytest.mark.parametrize("scale", [1 + 0.9e-6, 1 - 0.9e-6])
+def test_unseen_within_tolerance(scale):
+    with pytest.raises(GateError):
+        compare.unseen(0.05 * scale, INDEX)
+
+
+@pytest.mark.parametrize("scale", [1 + 1.1e-6, 1 - 1.1e-6])
+def test_unseen_just_outside(scale):
+    compare.unseen(0.05 * scale, INDEX)
+
+
+def test_unseen_between_values():
+    compare.unseen(compare.third(INDEX, 1), INDEX, [0.02, 0.2])
+
+
+def test_unseen_garbled_point():
+    with pytest.raises(GateError):
+        compare.unseen(math.nan, INDEX)
+
+
+# bounds
+
+def comparison(table: float, fresh: float, bound: float, unit: str = "s") -> Comparison:
+    return Comparison("setup rise_constraint", "clock 0.0233 ns, data 0.0233 ns", table, fresh, bound, unit)
+
+
+@pytest.mark.parametrize("table", [80 * PS, -30 * PS])
+def test_constraint_bound(table):
+    for side in (1, -1):
+        assert comparison(table, table + side * 4.999 * PS, compare.CONSTRAINT_GATE).passed
+        assert not comparison(table, table + side * 5.001 * PS, compare.CONSTRAINT_GATE).passed
+
+
+def test_time_bound_floor_and_percent():
+    # the floor wins below 40 ps and the percentage above
+    assert compare.time_bound(10 * PS) == pytest.approx(2 * PS)
+    assert compare.time_bound(39 * PS) == pytest.approx(2 * PS)
+    assert compare.time_bound(60 * PS) == pytest.approx(3 * PS)
+    assert compare.time_bound(300 * PS) == pytest.approx(15 * PS)
+    assert compare.time_bound(-300 * PS) == pytest.approx(15 * PS)
+
+
+@pytest.mark.parametrize("value, bound", [(10 * PS, 2 * PS), (300 * PS, 15 * PS)])
+def test_time_bound_gate(value, bound):
+    for side in (1, -1):
+        assert comparison(value + side * bound * 0.999, value, compare.time_bound(value)).passed
+        assert not comparison(value + side * bound * 1.001, value, compare.time_bound(value)).passed
+
+
+def test_capacitance_bound():
+    # 5% of 2 fF
+    bound = compare.capacitance_bound(2e-15)
+    assert bound == pytest.approx(0.1e-15)
+    for side in (1, -1):
+        assert comparison(2e-15, 2e-15 + side * 0.0999e-15, bound, "F").passed
+        assert not comparison(2e-15, 2e-15 + side * 0.1001e-15, bound, "F").passed
+
+
+def test_garbled_fresh_value_fails():
+    assert not comparison(80 * PS, math.nan, compare.CONSTRAINT_GATE).passed
+
+
+# report
+
+def test_format_gate():
+    text = compare.format_gate([comparison(100 * PS, 106 * PS, 5 * PS),
+                                Comparison("rise_capacitance A0", "slew 0.0330 ns", 2e-15, 2.05e-15, 0.1e-15, "F")],
+                               "sky130_fd_sc_hd__dfxtp_1")
+    lines = text.splitlines()
+    assert lines[0] == "## sky130_fd_sc_hd__dfxtp_1"
+    assert lines[4] == ("| setup rise_constraint | clock 0.0233 ns, data 0.0233 ns | 100.00 ps | 106.00 ps "
+                        "| 6.00 ps | 5.00 ps | MISS |")
+    assert lines[5] == "| rise_capacitance A0 | slew 0.0330 ns | 2.00 fF | 2.05 fF | 0.05 fF | 0.10 fF | pass |"
+    assert text.endswith("\n") and len(lines) == 6
+
+
+# chosen points
+
+def test_constraint_cells_reach_last_intervals():
+    last = len(arcs.CONSTRAINT_SLEWS) - 2
+    assert any(i == last for i, _ in compare.CONSTRAINT_CELLS)
+    assert any(j == last for _, j in compare.CONSTRAINT_CELLS)
+
+
+def test_constraint_points_off_grid():
+    # three rounds of midpoints reach eighths of each interval
+    grid = arcs.CONSTRAINT_SLEWS
+    refined = [low + k / 8 * (high - low) for low, high in zip(grid, grid[1:]) for k in range(9)]
+    for cell in compare.CONSTRAINT_CELLS:
+        for interval in cell:
+            point = compare.third(grid, interval)
+            compare.unseen(point, grid)
+            assert min(abs(point - value) / point for value in refined) > 0.01
+
+
+def test_pulse_intervals_reach_last_interval():
+    last = len(arcs.CONSTRAINT_SLEWS) - 2
+    assert last in compare.PULSE_INTERVALS
+    for interval in compare.PULSE_INTERVALS:
+        compare.unseen(compare.third(arcs.CONSTRAINT_SLEWS, interval), arcs.CONSTRAINT_SLEWS)
+
+
+def test_capacitance_intervals_inside_kit_slews(kit_slews):
+    for interval in compare.CAPACITANCE_INTERVALS:
+        compare.unseen(compare.third(kit_slews, interval), kit_slews)
+    assert len(kit_slews) - 2 in compare.CAPACITANCE_INTERVALS

@@ -1,0 +1,910 @@
+"""Measurements of each arc kind on a kit cell."""
+
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+
+from ugram import bisect, liberty, ngspice, table
+from ugram.kit import Kit
+from ugram.results import Table, Timing
+
+POWER_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+MAX_STEP = 20e-12
+
+# settling time after an input edge: a floor, a share of the ramp and a time per farad of load
+SETTLE_FLOOR = 0.3e-9
+SETTLE_RAMPS = 0.5
+SETTLE_PER_FARAD = 30e-12 / 1e-15
+
+# an output counts as settled within this share of the supply
+SETTLED = 0.01
+
+EDGES = ("rise", "fall")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class ArcError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    """What every bench of one characterisation run shares."""
+
+    kit: Kit
+    models: str = "tt"
+    liberty_corner: str = "tt_025C_1v80"
+    vdd: float = 1.8
+    temp: float = 25.0
+    header_text: str = ""
+    liberty: dict = field(default_factory=dict)
+    step_scale: float = 1.0
+
+    @classmethod
+    def open(cls, kit: Kit, models: str = "tt", liberty_corner: str = "tt_025C_1v80") -> "Corner":
+        liberty = kit.liberty_header(liberty_corner)
+        conditions = liberty["operating_conditions"]
+        return cls(kit=kit, models=models, liberty_corner=liberty_corner,
+                   vdd=float(conditions["voltage"]), temp=float(conditions["temperature"]),
+                   header_text=kit.corner_header(models), liberty=liberty)
+
+    def threshold(self, name: str) -> float:
+        return float(self.liberty[name]) / 100 * self.vdd
+
+    @property
+    def derate(self) -> float:
+        return float(self.liberty["slew_derate_from_library"])
+
+    def ramp(self, slew: float, edge: str = "rise") -> float:
+        """Full 0 to 100% time of a straight ramp whose threshold portion lasts slew times the derate."""
+        lower = float(self.liberty[f"slew_lower_threshold_pct_{edge}"])
+        upper = float(self.liberty[f"slew_upper_threshold_pct_{edge}"])
+        return slew * self.derate / ((upper - lower) / 100)
+
+    def context(self, cell: str) -> dict:
+        full = self.kit.full_name(cell)
+        ports = self.kit.subckt_ports(full)
+        return {
+            "cell": full,
+            "header": self.header_text,
+            "netlist": str(self.kit.spice_netlist()),
+            "temp": self.temp,
+            "vdd": self.vdd,
+            "connections": " ".join(POWER_NETS.get(port, port.lower()) for port in ports),
+            "ports": ports,
+        }
+
+
+# logic
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """Value of a Liberty function expression for 0/1 inputs."""
+    if not re.fullmatch(r"[A-Za-z_0-9!&|^() ]+", function):
+        raise ArcError(f"function {function!r} holds a character outside Liberty's logic operators")
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    expression = expression.replace("^", " != ")
+    names = set(re.findall(r"[A-Za-z_][A-Za-z_0-9]*", expression)) - {"not", "and", "or"}
+    missing = names - values.keys()
+    if missing:
+        raise ArcError(f"function {function!r} uses {sorted(missing)} without a value")
+    for name in names:
+        if values[name] not in (0, 1):
+            raise ArcError(f"input {name} of {function!r} is {values[name]!r}, not 0 or 1")
+    try:
+        return int(bool(eval(expression, {"__builtins__": {}}, {name: bool(values[name]) for name in names})))
+    except SyntaxError as error:
+        raise ArcError(f"function {function!r} is garbled: {error.msg}") from error
+
+
+@dataclass
+class SideState:
+    levels: dict[str, int]
+    sense: str
+
+    @property
+    def when(self) -> str:
+        return "&".join(name if level else f"!{name}" for name, level in self.levels.items())
+
+    @property
+    def label(self) -> str:
+        return "_".join(f"{name}{level}" for name, level in self.levels.items())
+
+
+def side_states(function: str, pin: str, inputs: list[str]) -> list[SideState]:
+    """Every state of the other inputs in which the pin steers the output."""
+    others = [name for name in inputs if name != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        assignment = dict(zip(others, levels))
+        low = evaluate(function, {**assignment, pin: 0})
+        high = evaluate(function, {**assignment, pin: 1})
+        if low != high:
+            states.append(SideState(assignment, "positive_unate" if high else "negative_unate"))
+    if not states:
+        raise ArcError(f"{pin} never steers {function!r}")
+    return states
+
+
+# combinational arcs
+
+def settle_time(corner: Corner, slew: float, load: float) -> float:
+    return SETTLE_FLOOR + SETTLE_RAMPS * corner.ramp(slew) + SETTLE_PER_FARAD * load
+
+
+def combinational_point(corner: Corner, slew: float, load: float, sense: str) -> dict:
+    ramp = max(corner.ramp(slew, "rise"), corner.ramp(slew, "fall"))
+    settle = settle_time(corner, slew, load)
+    first = 0.1e-9
+    second = first + ramp + settle
+    tstop = second + ramp + settle
+    positive = sense == "positive_unate"
+    return {
+        "slew": slew,
+        "load": load,
+        "pwl": pwl(corner, 0, [(first + ramp / 2, "rise"), (second + ramp / 2, "fall")], slew),
+        "t_rise": first if positive else second,
+        "t_fall": second if positive else first,
+        "t_second": second,
+        "tstop": tstop,
+        "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+    }
+
+
+def combinational_context(corner: Corner, cell: str, pin: str, output: str, state: SideState) -> dict:
+    positive = state.sense == "positive_unate"
+    rise_from = "rise" if positive else "fall"
+    fall_from = "fall" if positive else "rise"
+    context = corner.context(cell)
+    context.update(
+        pin=pin.lower(),
+        output=output.lower(),
+        sides=[(name.lower(), corner.vdd * level) for name, level in state.levels.items()],
+        rise_from=rise_from,
+        fall_from=fall_from,
+        rise_trigger=corner.threshold(f"input_threshold_pct_{rise_from}"),
+        fall_trigger=corner.threshold(f"input_threshold_pct_{fall_from}"),
+        output_rise_threshold=corner.threshold("output_threshold_pct_rise"),
+        output_fall_threshold=corner.threshold("output_threshold_pct_fall"),
+        slew_rise_lower=corner.threshold("slew_lower_threshold_pct_rise"),
+        slew_rise_upper=corner.threshold("slew_upper_threshold_pct_rise"),
+        slew_fall_lower=corner.threshold("slew_lower_threshold_pct_fall"),
+        slew_fall_upper=corner.threshold("slew_upper_threshold_pct_fall"),
+    )
+    return context
+
+
+COMBINATIONAL_MEASURES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                          "settle_first", "settle_last"]
+
+
+def _check_settled(corner: Corner, job: str, point: dict, values: dict, positive: bool) -> None:
+    first_level = corner.vdd if positive else 0.0
+    last_level = corner.vdd - first_level
+    for name, level in (("settle_first", first_level), ("settle_last", last_level)):
+        if abs(values[name] - level) > SETTLED * corner.vdd:
+            raise ArcError(
+                f"{job}: output at {values[name]:.4f} V instead of {level:.2f} V at the end of a phase "
+                f"(slew {point['slew']:.4g} s, load {point['load']:.4g} F); the run is too short"
+            )
+
+
+def run_combinational(corner: Corner, name: str, context: dict, points: list[dict], positive: bool) -> list[dict]:
+    """Runs delay points, and again at a finer step where an output edge is faster than ten steps."""
+    job = ngspice.Job(name, "combinational.sp.j2", context, points, COMBINATIONAL_MEASURES)
+    results = ngspice.run(job)
+    for attempt in range(3):
+        redo = [index for index, (point, values) in enumerate(zip(points, results))
+                if min(values["rise_transition"], values["fall_transition"]) < 10 * point["tmax"]]
+        if not redo:
+            break
+        if attempt == 2:
+            raise ArcError(f"{name}: time step still above a tenth of the output edge")
+        for index in redo:
+            values = results[index]
+            points[index] = dict(points[index], tmax=min(values["rise_transition"], values["fall_transition"]) / 12
+                                 * corner.step_scale)
+        again = ngspice.run(ngspice.Job(f"{name}.fine{attempt}", "combinational.sp.j2", context,
+                                        [points[i] for i in redo], COMBINATIONAL_MEASURES))
+        for index, values in zip(redo, again):
+            results[index] = values
+    for point, values in zip(points, results):
+        _check_settled(corner, name, point, values, positive)
+        if min(values[key] for key in DELAY_TABLES if "transition" in key) <= 0:
+            raise ArcError(f"{name}: non-positive transition at slew {point['slew']}, load {point['load']}")
+        for key in ("rise_transition", "fall_transition"):
+            values[key] = values[key] / corner.derate
+    return results
+
+
+@dataclass
+class ArcResult:
+    timings: list[Timing]
+    refined: table.Refined
+    states: list[SideState]
+
+
+def slowest(values: dict[str, float], labels: list[str]) -> dict[str, float]:
+    """Per output edge, the delay of the slowest state and that state's transition."""
+    merged = {}
+    for edge in EDGES:
+        worst = max(labels, key=lambda label: values[f"{label}.cell_{edge}"])
+        merged[f"cell_{edge}"] = values[f"{worst}.cell_{edge}"]
+        merged[f"{edge}_transition"] = values[f"{worst}.{edge}_transition"]
+    return merged
+
+
+def combinational_arc(corner: Corner, cell: str, pin: str, output: str, function: str,
+                      inputs: list[str], slews: list[float], loads: list[float],
+                      rounds: int = 3) -> ArcResult:
+    states = side_states(function, pin, inputs)
+    labels = [state.label or "only" for state in states]
+    contexts = [combinational_context(corner, cell, pin, output, state) for state in states]
+    counter = itertools.count()
+
+    def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
+        batch = next(counter)
+        merged: list[dict[str, float]] = [{} for _ in points]
+        for state, label, context in zip(states, labels, contexts):
+            specs = [combinational_point(corner, slew, load, state.sense) for slew, load in points]
+            name = f"{cell}.{pin}.{output}.{label}.{batch}"
+            results = run_combinational(corner, name, context, specs, state.sense == "positive_unate")
+            for entry, values in zip(merged, results):
+                entry.update({f"{label}.{key}": values[key] for key in DELAY_TABLES})
+        if len(states) > 1:
+            for entry in merged:
+                entry.update(slowest(entry, labels))
+        else:
+            for entry in merged:
+                entry.update({key: entry[f"{labels[0]}.{key}"] for key in DELAY_TABLES})
+        return merged
+
+    refined = table.refine(measure, list(slews), list(loads), table.within_delay(), rounds=rounds)
+
+    def tables(prefix: str) -> dict[str, Table]:
+        return {key: _table(refined, f"{prefix}{key}", "input_net_transition", "total_output_net_capacitance")
+                for key in DELAY_TABLES}
+
+    timings = []
+    if len(states) > 1:
+        for state, label in zip(states, labels):
+            timings.append(Timing(related_pin=pin, timing_type="combinational", timing_sense=state.sense,
+                                  when=state.when, tables=tables(f"{label}.")))
+        senses = {state.sense for state in states}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        timings.append(Timing(related_pin=pin, timing_type="combinational", timing_sense=sense,
+                              tables=tables("")))
+    else:
+        timings.append(Timing(related_pin=pin, timing_type="combinational", timing_sense=states[0].sense,
+                              tables=tables("")))
+    return ArcResult(timings, refined, states)
+
+
+# waveforms
+
+def pwl(corner: Corner, initial: int, events: list[tuple], slew: float) -> str:
+    """PWL text of a ramped signal; each event is (time of its 50% point, edge) or (time, edge, slew).
+
+    Ramps that overlap, as in a pulse shorter than its own edges, meet in a
+    triangle, so that the 50% points stay where the events put them.
+    """
+    level = corner.vdd * initial
+    pairs = [(0.0, level)]
+    previous = 0.0
+    for event in events:
+        time, edge = event[0], event[1]
+        if edge not in EDGES:
+            raise ArcError(f"unknown edge {edge!r}")
+        ramp = corner.ramp(event[2] if len(event) > 2 else slew, edge)
+        if time - ramp / 2 <= 0:
+            raise ArcError(f"the {edge} event at {time:.4g} s starts before time zero")
+        if time <= previous:
+            raise ArcError(f"the {edge} event at {time:.4g} s does not follow the one at {previous:.4g} s")
+        previous = time
+        target = corner.vdd if edge == "rise" else 0.0
+        if (edge == "rise") == (level > corner.vdd / 2):
+            raise ArcError(f"a {edge} event at {time:.4g} s starts from {level:.2f} V")
+        start, end = time - ramp / 2, time + ramp / 2
+        if start <= 0:
+            raise ArcError(f"the {edge} event at {time:.4g} s starts before time zero")
+        last_time, last_level = pairs[-1]
+        if start > last_time:
+            pairs += [(start, level), (end, target)]
+        else:
+            # meet the previous ramp where the two lines cross
+            before_time, before_level = pairs[-2]
+            previous_slope = (last_level - before_level) / (last_time - before_time)
+            slope = (target - level) / ramp
+            meet = ((target - slope * end) - (before_level - previous_slope * before_time)) / (previous_slope - slope)
+            if not before_time < meet < end:
+                raise ArcError(f"events at {last_time:.4g} s and {time:.4g} s leave no pulse")
+            pairs[-1] = (meet, before_level + previous_slope * (meet - before_time))
+            pairs.append((end, target))
+        level = target
+    return " ".join(f"{ngspice.number(t)} {ngspice.number(v)}" for t, v in pairs)
+
+
+# registers
+
+CAPTURE = 0.9          # share of the swing that a captured output must pass
+PUSH_OUT = 1.1         # allowed clock-to-output, as a multiple of the settled one
+MARGIN = 0.2e-9        # data settled this long before and after the edges it must not disturb
+SETTLED_DATA = 1e-9    # data settled this long before the edges of the clock-to-output bench
+SETTING_SLEW = 0.1e-9  # slew of the edges that only set a register up before a measured edge
+LOW_EXTRA = 0.3e-9     # low phase before a test edge, beyond the clock ramp
+START = 0.1e-9
+
+REGISTER_MEASURES = ["cell_rise", "rise_transition", "rise_reference", "cell_fall", "fall_transition",
+                     "fall_reference", "settle_first", "settle_last"]
+CAPTURE_MEASURES = ["before", "at_deadline", "low_after", "high_after"]
+
+
+@dataclass
+class Reference:
+    rise: float
+    fall: float
+    rise_transition: float
+    fall_transition: float
+
+
+@dataclass
+class Register:
+    """A flip-flop captured on the rising edge of clock, with data and one output."""
+
+    corner: Corner
+    cell: str
+    clock: str = "CLK"
+    data: str = "D"
+    output: str = "Q"
+    references: dict = field(default_factory=dict)
+
+    def context(self, mode: str) -> dict:
+        corner = self.corner
+        context = corner.context(self.cell)
+        context.update(
+            mode=mode,
+            clock=self.clock.lower(),
+            data=self.data.lower(),
+            output=self.output.lower(),
+            clock_threshold=corner.threshold("input_threshold_pct_rise"),
+            output_rise_threshold=corner.threshold("output_threshold_pct_rise"),
+            output_fall_threshold=corner.threshold("output_threshold_pct_fall"),
+            slew_rise_lower=corner.threshold("slew_lower_threshold_pct_rise"),
+            slew_rise_upper=corner.threshold("slew_upper_threshold_pct_rise"),
+            slew_fall_lower=corner.threshold("slew_lower_threshold_pct_fall"),
+            slew_fall_upper=corner.threshold("slew_upper_threshold_pct_fall"),
+            capture_rise=CAPTURE * corner.vdd,
+            capture_fall=(1 - CAPTURE) * corner.vdd,
+        )
+        return context
+
+    def settle(self, clock_slew: float, load: float) -> float:
+        return settle_time(self.corner, clock_slew, load)
+
+    def step(self, *slews: float) -> float:
+        return min(MAX_STEP, min(slews) * self.corner.derate / 10) * self.corner.step_scale
+
+    # clock to output
+
+    def clock_to_output_point(self, clock_slew: float, load: float) -> dict:
+        """Two measured rising clock edges, the first capturing a 1 and the second a 0.
+
+        The edges that only set the register up are fast, so that a slow
+        clock slew does not stretch the whole run.
+        """
+        ramp = self.corner.ramp(clock_slew)
+        fast = self.corner.ramp(SETTING_SLEW)
+        settle = self.settle(clock_slew, load)
+        output_settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load
+        first = START + fast / 2
+        first_fall = first + fast + output_settle
+        data_rise = first_fall + fast + SETTLED_DATA
+        rise_edge = data_rise + fast / 2 + SETTLED_DATA + ramp / 2
+        rise_fall = rise_edge + settle + fast
+        data_fall = rise_fall + fast + SETTLED_DATA
+        fall_edge = data_fall + fast / 2 + SETTLED_DATA + ramp / 2
+        clock = [(first, "rise", SETTING_SLEW), (first_fall, "fall", SETTING_SLEW), (rise_edge, "rise"),
+                 (rise_fall, "fall", SETTING_SLEW), (fall_edge, "rise")]
+        data = [(data_rise, "rise"), (data_fall, "fall")]
+        return {
+            "slew": clock_slew,
+            "load": load,
+            "clock_pwl": pwl(self.corner, 0, clock, clock_slew),
+            "data_pwl": pwl(self.corner, 0, data, SETTING_SLEW),
+            "t_rise": rise_edge - ramp / 2,
+            "t_fall": fall_edge - ramp / 2,
+            "tstop": fall_edge + ramp / 2 + settle,
+            "tmax": self.step(clock_slew, SETTING_SLEW),
+        }
+
+    def clock_to_output(self, name: str, points: list[tuple[float, float]]) -> list[dict]:
+        specs = [self.clock_to_output_point(slew, load) for slew, load in points]
+        context = self.context("clock_to_output")
+        job = ngspice.Job(name, "register.sp.j2", context, specs, REGISTER_MEASURES)
+        results = ngspice.run(job)
+        for attempt in range(3):
+            redo = [index for index, values in enumerate(results)
+                    if min(values["rise_transition"], values["fall_transition"]) < 10 * specs[index]["tmax"]]
+            if not redo:
+                break
+            if attempt == 2:
+                raise ArcError(f"{name}: time step still above a tenth of the output edge")
+            for index in redo:
+                values = results[index]
+                specs[index] = dict(specs[index], tmax=min(values["rise_transition"], values["fall_transition"]) / 12
+                                    * self.corner.step_scale)
+            again = ngspice.run(ngspice.Job(f"{name}.fine{attempt}", "register.sp.j2", context,
+                                            [specs[i] for i in redo], REGISTER_MEASURES))
+            for index, values in zip(redo, again):
+                results[index] = values
+        for spec, values in zip(specs, results):
+            _check_settled(self.corner, name, spec, values, True)
+            for key in ("rise_transition", "fall_transition"):
+                values[key] = values[key] / self.corner.derate
+            self.references[(spec["slew"], spec["load"])] = Reference(
+                values["rise_reference"], values["fall_reference"], values["rise_transition"],
+                values["fall_transition"])
+        return results
+
+    def reference(self, clock_slew: float, load: float) -> "Reference":
+        """Clock to 90% of the output swing, and the output edges, with data settled long before."""
+        key = (clock_slew, load)
+        if key not in self.references:
+            self.clock_to_output(f"{self.cell}.reference.{len(self.references)}", [key])
+        return self.references[key]
+
+    def references_for(self, clock_slews: list[float], load: float) -> None:
+        missing = sorted({slew for slew in clock_slews if (slew, load) not in self.references})
+        if missing:
+            self.clock_to_output(f"{self.cell}.reference.{len(self.references)}",
+                                 [(slew, load) for slew in missing])
+
+    # capture tests
+
+    def capture_point(self, test: str, edge: str, clock_slew: float, data_slew: float, value: float,
+                      load: float, other: float | None = None) -> dict:
+        """One run of a capture test at a setup or hold time, or a pulse width, of value seconds.
+
+        The test edge of the clock has its 50% point at time zero before the
+        waveforms are shifted to start after START. The output must move to
+        its new value at the test edge in every test.
+        """
+        corner = self.corner
+        clock_ramp = corner.ramp(clock_slew)
+        data_ramp = corner.ramp(data_slew)
+        fast = corner.ramp(SETTING_SLEW)
+        settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load
+        high = fast + settle
+        latest_first = -clock_ramp / 2 - LOW_EXTRA - fast / 2 - high
+
+        if test == "setup":
+            new = 1 if edge == "rise" else 0
+            data = [(-value, edge)]
+            first = min(latest_first, -value - data_ramp / 2 - MARGIN - fast / 2)
+            clock = [(first, "rise", SETTING_SLEW), (first + high, "fall", SETTING_SLEW), (0.0, "rise")]
+            last_event = max(clock_ramp / 2, -value + data_ramp / 2)
+        elif test == "hold":
+            # the late data edge runs away from the value captured at the test edge
+            new = 0 if edge == "rise" else 1
+            early = "fall" if edge == "rise" else "rise"
+            # the early edge comes in the low phase before the test edge, so that the master
+            # latch holds the new value for MARGIN before the late edge starts
+            change = min(-clock_ramp / 2 - MARGIN - fast / 2, value - data_ramp / 2 - MARGIN - fast / 2)
+            data = [(change, early, SETTING_SLEW), (value, edge)]
+            first = min(latest_first, change - fast - MARGIN - high)
+            clock = [(first, "rise", SETTING_SLEW), (first + high, "fall", SETTING_SLEW), (0.0, "rise")]
+            last_event = max(clock_ramp / 2, value + data_ramp / 2)
+        elif test == "pulse_high" and other is not None:
+            # the low phase before the pulse lasts other, with the data set up in the high phase before it
+            new = 1 if edge == "rise" else 0
+            change = -other - clock_ramp / 2 - MARGIN - fast / 2
+            data = [(change, edge, SETTING_SLEW)]
+            first = min(change - fast - MARGIN, -other - clock_ramp / 2 - settle - fast / 2)
+            clock = [(first, "rise", SETTING_SLEW), (-other, "fall"), (0.0, "rise"), (value, "fall")]
+            last_event = value + clock_ramp / 2
+        elif test == "pulse_high":
+            new = 1 if edge == "rise" else 0
+            change = -clock_ramp / 2 - MARGIN - fast / 2
+            data = [(change, edge, SETTING_SLEW)]
+            first = min(latest_first, change - fast - MARGIN)
+            clock = [(first, "rise", SETTING_SLEW), (first + high, "fall", SETTING_SLEW), (0.0, "rise"),
+                     (value, "fall")]
+            last_event = value + clock_ramp / 2
+        elif test == "pulse_low":
+            new = 1 if edge == "rise" else 0
+            change = -value - clock_ramp / 2 - MARGIN - fast / 2
+            data = [(change, edge, SETTING_SLEW)]
+            first = min(-value - clock_ramp / 2 - settle - fast / 2, change - fast - MARGIN)
+            clock = [(first, "rise", SETTING_SLEW), (-value, "fall"), (0.0, "rise")]
+            last_event = clock_ramp / 2
+        else:
+            raise ArcError(f"unknown capture test {test}")
+        if other is not None and test != "pulse_high":
+            raise ArcError(f"a {test} test has no other phase to set")
+
+        reference = self.reference(clock_slew, load)
+        deadline = PUSH_OUT * (reference.rise if new else reference.fall)
+        output_edge = reference.rise_transition if new else reference.fall_transition
+        tstop = max(deadline, last_event) + settle
+        shift = START + fast / 2 - first
+        slews = [clock_slew, SETTING_SLEW, output_edge] + ([data_slew] if test in ("setup", "hold") else [])
+        return {
+            "test": test,
+            "edge": edge,
+            "new": new,
+            "clock_slew": clock_slew,
+            "data_slew": data_slew,
+            "value": value,
+            "load": load,
+            "clock_pwl": pwl(corner, 0, [(t + shift, *rest) for t, *rest in clock], clock_slew),
+            "data_pwl": pwl(corner, 1 - new, [(t + shift, *rest) for t, *rest in data], data_slew),
+            "t_edge": shift - clock_ramp / 2,
+            "t_deadline": shift + deadline,
+            "tstop": shift + tstop,
+            "tmax": self.step(*slews),
+        }
+
+    def captured(self, spec: dict, values: dict) -> bool:
+        vdd = self.corner.vdd
+        high, low = CAPTURE * vdd, (1 - CAPTURE) * vdd
+        old_ok = values["before"] <= low if spec["new"] else values["before"] >= high
+        if not old_ok:
+            raise ArcError(
+                f"{self.cell} {spec['test']} {spec['edge']}: output at {values['before']:.3f} V before the test edge, "
+                f"so the bench did not set the register (clock slew {spec['clock_slew']:.4g} s, "
+                f"data slew {spec['data_slew']:.4g} s, value {spec['value']:.4g} s)"
+            )
+        if spec["new"]:
+            return values["at_deadline"] >= high and values["low_after"] >= high
+        return values["at_deadline"] <= low and values["high_after"] <= low
+
+    def capture(self, name: str, specs: list[dict]) -> list[bool]:
+        job = ngspice.Job(name, "register.sp.j2", self.context("capture"), specs, CAPTURE_MEASURES)
+        results = ngspice.run(job)
+        return [self.captured(spec, values) for spec, values in zip(specs, results)]
+
+
+# pin capacitance
+
+CAPACITANCE_MEASURES = ["charge_rise", "charge_fall"]
+
+
+def capacitance_point(corner: Corner, slew: float, levels: dict[str, int], settle: float) -> dict:
+    ramp = corner.ramp(slew)
+    rise = START + ramp / 2
+    fall = rise + ramp + settle
+    return {
+        "slew": slew,
+        "levels": dict(levels),
+        "sides": [(name.lower(), corner.vdd * level) for name, level in levels.items()],
+        "pwl": pwl(corner, 0, [(rise, "rise"), (fall, "fall")], slew),
+        "t_rise": START,
+        "t_fall": fall - ramp / 2,
+        "tstop": fall + ramp / 2 + settle,
+        "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+    }
+
+
+def pin_capacitance(corner: Corner, cell: str, pin: str, sides: list[str], outputs: list[str],
+                    load: float, slews: list[float], states: list[dict[str, int]] | None = None,
+                    name: str | None = None) -> list[dict]:
+    """Charge that the driving source delivers over each edge, divided by the swing.
+
+    Every state of the side inputs is run, and each entry of the result holds
+    the rise and fall capacitance of one slew and one state.
+    """
+    if states is None:
+        states = [dict(zip(sides, levels)) for levels in itertools.product((0, 1), repeat=len(sides))]
+    settle = settle_time(corner, max(slews), load) + 1e-9
+    specs = [capacitance_point(corner, slew, state, settle) for slew in slews for state in states]
+    context = corner.context(cell)
+    context.update(pin=pin.lower(), sides=[side.lower() for side in sides],
+                   outputs=[output.lower() for output in outputs], load=load)
+    job = ngspice.Job(name or f"{cell}.{pin}.capacitance", "capacitance.sp.j2", context, specs,
+                      CAPACITANCE_MEASURES)
+    results = ngspice.run(job)
+    out = []
+    for spec, values in zip(specs, results):
+        rise = -values["charge_rise"] / corner.vdd
+        fall = values["charge_fall"] / corner.vdd
+        if rise <= 0 or fall <= 0:
+            raise ArcError(f"{cell} {pin}: charge of the wrong sign ({rise:.4g} F rising, {fall:.4g} F falling)")
+        out.append({"slew": spec["slew"], "state": spec["levels"], "rise": rise, "fall": fall})
+    return out
+
+
+# constraint and pulse-width searches
+
+CONSTRAINT_SLEWS = [0.01e-9, 0.05e-9, 0.15e-9, 0.5e-9, 1.5e-9]
+CONSTRAINT_BOUND = 2.5e-12
+
+# half width of the first bracket of a search that starts from an interpolated guess
+GUESS_SPREAD = 10e-12
+
+# passing and failing ends of every search, in seconds
+SEARCH = {
+    "setup": (1.0e-9, -0.5e-9),
+    "hold": (0.5e-9, -1.0e-9),
+    "pulse_high": (4.0e-9, 1e-12),
+    "pulse_low": (4.0e-9, 1e-12),
+}
+
+
+def resolution(test: str):
+    if test in ("setup", "hold"):
+        return bisect.fixed_resolution(5e-12)
+    return bisect.relative_resolution(5.0, 2e-12)
+
+
+@dataclass
+class Search:
+    test: str
+    edge: str
+    clock_slew: float
+    data_slew: float
+    other: float | None = None
+
+
+def run_searches(register: Register, name: str, searches: list[Search], load: float,
+                 guesses: list[float | None] | None = None) -> list[bisect.Bracket]:
+    register.references_for([search.clock_slew for search in searches], load)
+    counter = itertools.count()
+
+    def evaluate(items: list[tuple[int, float]]) -> list[bool]:
+        specs = [register.capture_point(searches[i].test, searches[i].edge, searches[i].clock_slew,
+                                        searches[i].data_slew, value, load, searches[i].other)
+                 for i, value in items]
+        return register.capture(f"{name}.{next(counter)}", specs)
+
+    ends = [SEARCH[search.test] for search in searches]
+    tests = {search.test for search in searches}
+    if len(tests) != 1:
+        raise ArcError(f"{name}: one search run holds one kind of test, not {sorted(tests)}")
+    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=GUESS_SPREAD)
+
+
+def probe_summary(refined, quantity: str) -> dict:
+    """Probe counts and the largest probe error of the last pass, for the report."""
+    mine = [probe for probe in refined.probes if probe["quantity"] == quantity]
+    last = max((probe["round"] for probe in mine), default=0)
+    final = [probe for probe in mine if probe["round"] == last]
+    errors = [abs(probe["measured"] - probe["interpolated"]) for probe in final if probe["measured"] is not None]
+    relative = [abs(probe["measured"] - probe["interpolated"]) / abs(probe["measured"])
+                for probe in final if probe["measured"] not in (None, 0.0)]
+    return {
+        "probes": len(mine),
+        "measured": sum(probe["measured"] is not None for probe in mine),
+        "bracket_tests": sum(probe["measured"] is None for probe in mine),
+        "final_pass": len(final),
+        "final_misses": sum(not probe["ok"] for probe in final),
+        "largest_error": max(errors, default=None),
+        "largest_relative_error": max(relative, default=None),
+        "simulated_points": refined.simulated,
+    }
+
+
+def _table(refined, quantity: str, variable_1: str, variable_2: str, brackets=None) -> Table:
+    values = refined.values[quantity]
+    if refined.index_2:
+        rows = [[float(value) for value in row] for row in values]
+    else:
+        rows = [float(value) for value in values]
+    return Table(index_1=list(refined.index_1), index_2=list(refined.index_2), values=rows,
+                 variable_1=variable_1, variable_2=variable_2,
+                 added_1=sorted(set(refined.index_1) - set(refined.initial_1)),
+                 added_2=sorted(set(refined.index_2) - set(refined.initial_2)),
+                 brackets=brackets,
+                 misses=[dict(miss) for miss in refined.misses if miss.get("quantity") == quantity],
+                 added_by_round=[[list(first), list(second)] for first, second in refined.added_by_round],
+                 probes=probe_summary(refined, quantity))
+
+
+def clock_to_output_table(register: Register, slews: list[float], loads: list[float], rounds: int = 3) -> tuple[Timing, object]:
+    counter = itertools.count()
+
+    def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
+        results = register.clock_to_output(f"{register.cell}.{register.clock}.{register.output}.{next(counter)}",
+                                           points)
+        return [{key: values[key] for key in DELAY_TABLES} for values in results]
+
+    refined = table.refine(measure, list(slews), list(loads), table.within_delay(), rounds=rounds)
+    tables = {key: _table(refined, key, "input_net_transition", "total_output_net_capacitance")
+              for key in DELAY_TABLES}
+    return Timing(related_pin=register.clock, timing_type="rising_edge", timing_sense="non_unate",
+                  tables=tables), refined
+
+
+def constraint_values(register: Register, name: str, test: str, points: list[tuple[float, float]],
+                      load: float, expected: list[dict[str, float]] | None = None) -> tuple[list[dict[str, float]], dict]:
+    """Setup or hold by rise and fall of data at each (clock slew, data slew) point.
+
+    The Liberty value is the passing end of each bracket. Where expected
+    values are given, each search starts from a bracket around its own.
+    """
+    searches = [Search(test, edge, clock_slew, data_slew) for edge in EDGES for clock_slew, data_slew in points]
+    guesses = None
+    if expected is not None:
+        guesses = [guess[f"{edge}_constraint"] for edge in EDGES for guess in expected]
+    found = run_searches(register, name, searches, load, guesses)
+    brackets = {(search.edge, search.clock_slew, search.data_slew): bracket
+                for search, bracket in zip(searches, found)}
+    half = len(points)
+    values = [{"rise_constraint": found[i].passing, "fall_constraint": found[half + i].passing}
+              for i in range(half)]
+    return values, brackets
+
+
+def constraint_table(register: Register, test: str, clock_slews: list[float], data_slews: list[float],
+                     load: float, rounds: int = 3) -> tuple[Timing, object]:
+    """Setup or hold of data against the rising clock, by rise and fall of data."""
+    counter = itertools.count()
+    brackets: dict[tuple[str, float, float], bisect.Bracket] = {}
+
+    def measure(points: list[tuple[float, float]], expected: list[dict[str, float]] | None = None
+                ) -> list[dict[str, float]]:
+        values, found = constraint_values(register, f"{register.cell}.{test}.{next(counter)}", test, points, load,
+                                          expected)
+        brackets.update(found)
+        return values
+
+    passing, failing = SEARCH[test]
+    toward_pass = 1.0 if passing > failing else -1.0
+
+    def check(items: list[tuple[tuple[float, float], dict[str, float]]]) -> list[dict[str, bool]]:
+        runs = []
+        for (clock_slew, data_slew), expected in items:
+            for edge in EDGES:
+                value = expected[f"{edge}_constraint"]
+                for side in (1.0, -1.0):
+                    runs.append(register.capture_point(test, edge, clock_slew, data_slew,
+                                                       value + side * toward_pass * CONSTRAINT_BOUND, load))
+        outcomes = iter(register.capture(f"{register.cell}.{test}.check.{next(counter)}", runs))
+        flags = []
+        for _ in items:
+            flag = {}
+            for edge in EDGES:
+                safe, unsafe = next(outcomes), next(outcomes)
+                flag[f"{edge}_constraint"] = safe and not unsafe
+            flags.append(flag)
+        return flags
+
+    refined = table.refine(measure, list(clock_slews), list(data_slews),
+                           table.within_absolute(CONSTRAINT_BOUND), rounds=rounds, check=check)
+    tables = {}
+    for edge in EDGES:
+        pairs = [[[brackets[(edge, c, d)].passing, brackets[(edge, c, d)].failing] for d in refined.index_2]
+                 for c in refined.index_1]
+        tables[f"{edge}_constraint"] = _table(refined, f"{edge}_constraint", "related_pin_transition",
+                                              "constrained_pin_transition", brackets=pairs)
+    timing = Timing(related_pin=register.clock, timing_type=f"{test}_rising", tables=tables)
+    return timing, refined
+
+
+def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3) -> tuple[Timing, object]:
+    """min_pulse_width of the clock: rise_constraint is the high pulse and fall_constraint the low.
+
+    Each width is the larger of the searches that capture a 1 and a 0.
+    """
+    counter = itertools.count()
+    brackets: dict[tuple[str, str, float], bisect.Bracket] = {}
+    kinds = {"rise_constraint": "pulse_high", "fall_constraint": "pulse_low"}
+
+    def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
+        out: list[dict[str, float]] = [{} for _ in points]
+        for quantity, test in kinds.items():
+            searches = [Search(test, edge, point[0], SETTING_SLEW) for edge in EDGES for point in points]
+            found = run_searches(register, f"{register.cell}.{test}.{next(counter)}", searches, load)
+            half = len(points)
+            for i, point in enumerate(points):
+                pair = (found[i], found[half + i])
+                worst = max(pair, key=lambda bracket: bracket.passing)
+                brackets[(quantity, "worst", point[0])] = worst
+                for edge, bracket in zip(EDGES, pair):
+                    brackets[(quantity, edge, point[0])] = bracket
+                out[i][quantity] = worst.passing
+        return out
+
+    refined = table.refine(measure, list(clock_slews), [], table.within_delay(), rounds=rounds)
+    tables = {}
+    for quantity in kinds:
+        pairs = [[brackets[(quantity, "worst", c)].passing, brackets[(quantity, "worst", c)].failing]
+                 for c in refined.index_1]
+        tables[quantity] = _table(refined, quantity, "related_pin_transition", "", brackets=pairs)
+    return Timing(related_pin=register.clock, timing_type="min_pulse_width", tables=tables), refined
+
+
+# cells
+
+@dataclass
+class CellSpec:
+    """A kit cell as ugram characterises it: its logic and which pins are which."""
+
+    name: str
+    inputs: list[str]
+    outputs: dict[str, str]
+    clock: str | None = None
+    next_state: str | None = None
+
+
+CELLS = {
+    "mux2_1": CellSpec("mux2_1", ["A0", "A1", "S"], {"X": "(A0&!S) | (A1&S)"}),
+    "dfxtp_1": CellSpec("dfxtp_1", ["CLK", "D"], {"Q": "IQ"}, clock="CLK", next_state="D"),
+}
+
+# the fourth of the kit's seven slews for pin capacitance, and the fourth load of the output for constraints
+CAPACITANCE_SLEW_INDEX = 3
+CONSTRAINT_LOAD_INDEX = 3
+
+
+def characterise(corner: Corner, name: str, rounds: int = 3) -> "Cell":
+    from ugram.results import Cell, Pin
+
+    spec = CELLS.get(name)
+    if spec is None:
+        raise ArcError(f"ugram has no description of cell {name}; known cells: {sorted(CELLS)}")
+    before = dict(ngspice.TOTALS)
+    kit = corner.kit
+    full = kit.full_name(name)
+    output = next(iter(spec.outputs))
+    slews, loads = kit.table_index(corner.liberty_corner, full, output)
+    seconds = liberty.time_scale(corner.liberty["time_unit"])
+    farads = liberty.capacitance_scale(corner.liberty["capacitive_load_unit"])
+    slews = [slew * seconds for slew in slews]
+    loads = [load * farads for load in loads]
+    pins: list[Pin] = []
+    notes = []
+
+    if spec.clock is None:
+        output_pin = Pin(name=output, direction="output", function=spec.outputs[output], max_capacitance=max(loads))
+        for pin in spec.inputs:
+            result = combinational_arc(corner, full, pin, output, spec.outputs[output], spec.inputs,
+                                       slews, loads, rounds)
+            output_pin.timing.extend(result.timings)
+        others = spec.inputs
+    else:
+        register = Register(corner, full, clock=spec.clock, data=spec.next_state, output=output)
+        output_pin = Pin(name=output, direction="output", function="IQ", max_capacitance=max(loads))
+        timing, _ = clock_to_output_table(register, slews, loads, rounds)
+        output_pin.timing.append(timing)
+        load = loads[CONSTRAINT_LOAD_INDEX]
+        data_pin = Pin(name=spec.next_state, direction="input", max_transition=max(slews))
+        for test in ("setup", "hold"):
+            timing, _ = constraint_table(register, test, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, load, rounds)
+            data_pin.timing.append(timing)
+        clock_pin = Pin(name=spec.clock, direction="input", clock=True, max_transition=max(slews))
+        timing, _ = pulse_width_table(register, CONSTRAINT_SLEWS, load, rounds)
+        clock_pin.timing.append(timing)
+        pins += [clock_pin, data_pin]
+        others = spec.inputs
+
+    # pin capacitance, the largest over the states of the other inputs
+    capacitance_slew = slews[CAPACITANCE_SLEW_INDEX]
+    by_name = {pin.name: pin for pin in pins}
+    for pin_name in spec.inputs:
+        pin = by_name.get(pin_name)
+        if pin is None:
+            pin = Pin(name=pin_name, direction="input", max_transition=max(slews))
+            pins.append(pin)
+            by_name[pin_name] = pin
+        sides = [other for other in others if other != pin_name]
+        entries = pin_capacitance(corner, full, pin_name, sides, [output], loads[0], [capacitance_slew])
+        pin.rise_capacitance = max(entry["rise"] for entry in entries)
+        pin.fall_capacitance = max(entry["fall"] for entry in entries)
+        pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
+        pin.capacitance_states = {
+            "_".join(f"{k}{v}" for k, v in entry["state"].items()) + f".{edge}": entry[edge]
+            for entry in entries for edge in EDGES
+        }
+
+    spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
+    notes.append(f"{spent['points']} points in {spent['jobs']} jobs and {spent['runs']} ngspice runs; "
+                 f"{spent['retries']} points ran again at half the step after 'timestep too small'")
+
+    order = {pin: index for index, pin in enumerate(spec.inputs)}
+    pins.sort(key=lambda pin: order.get(pin.name, -1))
+    pins.append(output_pin)
+    return Cell(name=full, area=kit.cell_area(full), pins=pins,
+                ff={"clocked_on": spec.clock, "next_state": spec.next_state} if spec.clock else None,
+                notes=notes)

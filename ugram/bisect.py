@@ -1,0 +1,188 @@
+from __future__ import annotations
+
+import math
+from collections.abc import Callable
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class BisectError(Exception):
+    pass
+
+
+class BracketError(BisectError):
+    def __init__(self, search: int, passing: float, failing: float, passing_passed: bool, failing_passed: bool):
+        def outcome(passed: bool) -> str:
+            return "passes" if passed else "fails"
+
+        super().__init__(
+            f"search {search} does not bracket: passing end {passing:.6g} {outcome(passing_passed)}, "
+            f"failing end {failing:.6g} {outcome(failing_passed)}"
+        )
+        self.search = search
+        self.passing = passing
+        self.failing = failing
+
+
+@dataclass
+class Bracket:
+    passing: float
+    failing: float
+    steps: int
+
+    @property
+    def width(self) -> float:
+        return abs(self.failing - self.passing)
+
+
+def fixed_resolution(bound: float) -> Callable[[float], float]:
+    return lambda passing: bound / 10
+
+
+def relative_resolution(percent: float, absolute: float) -> Callable[[float], float]:
+    return lambda passing: max(percent / 100 * abs(passing), absolute) / 10
+
+
+# a tenth of each bound
+setup_hold_resolution = fixed_resolution(5e-12)
+pulse_resolution = relative_resolution(5.0, 2e-12)
+
+
+Evaluate = Callable[[list[tuple[int, float]]], list[bool]]
+
+
+def _outcomes(evaluate: Evaluate, points: list[tuple[int, float]]) -> list[bool]:
+    results = list(evaluate(points))
+    if len(results) != len(points):
+        raise BisectError(f"evaluate returned {len(results)} results for {len(points)} points")
+    for (index, value), result in zip(points, results):
+        if not isinstance(result, (bool, np.bool_)):
+            raise BisectError(f"search {index}: evaluate returned {result!r} for {value:.6g}, not a pass or fail")
+    return [bool(result) for result in results]
+
+
+def _done(bracket: Bracket, resolution: Callable[[float], float], index: int) -> bool:
+    limit = resolution(bracket.passing)
+    if not (math.isfinite(limit) and limit > 0):
+        raise BisectError(f"search {index}: resolution {limit!r} at {bracket.passing:.6g} is not positive")
+    return bracket.width < limit
+
+
+def bisect(evaluate: Evaluate,
+           searches: list[tuple[float, float]],
+           resolution: Callable[[float], float],
+           max_rounds: int = 64,
+           guesses: list[float | None] | None = None,
+           spread: float = 0.0) -> list[Bracket]:
+    """Halves every (passing end, failing end) bracket until it is narrower than resolution(passing end).
+
+    evaluate takes (search index, value) pairs, so that it can set up each
+    search's own stimulus, and returns True where the point passes. One call
+    carries the points of one round for every search.
+
+    A search with a guess starts from guess plus and minus spread instead of
+    its ends, and steps out by three times as far on a side that does not
+    pass or fail as it must, up to the search's own ends. An end reached that
+    way which still does not pass or fail as it must is a BracketError, as is
+    a pass found beyond a fail.
+    """
+    guesses = list(guesses) if guesses is not None else [None] * len(searches)
+    if len(guesses) != len(searches):
+        raise BisectError(f"{len(guesses)} guesses for {len(searches)} searches")
+    brackets: list[Bracket | None] = []
+    limits = []
+    for index, (passing, failing) in enumerate(searches):
+        if not (math.isfinite(passing) and math.isfinite(failing)):
+            raise BisectError(f"search {index}: ends {passing!r} and {failing!r} must be finite")
+        if passing == failing:
+            raise BisectError(f"search {index}: both ends are {passing:.6g}")
+        limits.append((float(passing), float(failing)))
+        brackets.append(Bracket(float(passing), float(failing), 0) if guesses[index] is None else None)
+    if not limits:
+        return []
+    if any(guess is not None for guess in guesses) and not (math.isfinite(spread) and spread > 0):
+        raise BisectError(f"a guessed search needs a positive spread, not {spread!r}")
+
+    # both ends of every search without a guess
+    ends = [(index, value) for index, bracket in enumerate(brackets) if bracket is not None
+            for value in (bracket.passing, bracket.failing)]
+    if ends:
+        outcomes = iter(_outcomes(evaluate, ends))
+        for index, bracket in enumerate(brackets):
+            if bracket is None:
+                continue
+            passed, failed = next(outcomes), next(outcomes)
+            bracket.steps = 2
+            if not passed or failed:
+                raise BracketError(index, bracket.passing, bracket.failing, passed, failed)
+
+    # brackets grown around the guesses
+    found = _bracket_guesses(evaluate, limits, guesses, brackets, spread, max_rounds)
+
+    # midpoint rounds
+    rounds = 0
+    while True:
+        unfinished = [index for index, bracket in enumerate(found) if not _done(bracket, resolution, index)]
+        if not unfinished:
+            return found
+        rounds += 1
+        if rounds > max_rounds:
+            raise BisectError(f"searches {unfinished} still open after {max_rounds} rounds")
+        middles = [(i, (found[i].passing + found[i].failing) / 2) for i in unfinished]
+        for (index, middle), passed in zip(middles, _outcomes(evaluate, middles)):
+            bracket = found[index]
+            if passed:
+                bracket.passing = middle
+            else:
+                bracket.failing = middle
+            bracket.steps += 1
+
+
+def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], guesses: list[float | None],
+                     brackets: list[Bracket | None], spread: float, max_rounds: int) -> list[Bracket]:
+    passes: dict[int, float] = {}
+    fails: dict[int, float] = {}
+    steps = {index: 0 for index, bracket in enumerate(brackets) if bracket is None}
+    reach = {index: spread for index in steps}
+    for _ in range(max_rounds):
+        open_searches = [index for index in steps if index not in passes or index not in fails]
+        if not open_searches:
+            break
+        points = []
+        for index in open_searches:
+            passing, failing = limits[index]
+            toward = 1.0 if passing > failing else -1.0
+            guess = min(max(guesses[index], min(limits[index])), max(limits[index]))
+            if index not in passes:
+                value = guess + toward * reach[index]
+                points.append((index, passing if toward * (value - passing) >= 0 else value))
+            if index not in fails:
+                value = guess - toward * reach[index]
+                points.append((index, failing if toward * (failing - value) >= 0 else value))
+            reach[index] *= 3
+        for (index, value), passed in zip(points, _outcomes(evaluate, points)):
+            passing, failing = limits[index]
+            toward = 1.0 if passing > failing else -1.0
+            steps[index] += 1
+            if passed:
+                if index in fails and toward * (value - fails[index]) <= 0:
+                    raise BracketError(index, value, fails[index], True, False)
+                if index not in passes or toward * (value - passes[index]) < 0:
+                    passes[index] = value
+            else:
+                if index in passes and toward * (passes[index] - value) <= 0:
+                    raise BracketError(index, passes[index], value, True, False)
+                if index not in fails or toward * (value - fails[index]) > 0:
+                    fails[index] = value
+            if value == passing and not passed:
+                raise BracketError(index, passing, fails.get(index, failing), False, False)
+            if value == failing and passed:
+                raise BracketError(index, passes.get(index, passing), failing, True, True)
+    else:
+        raise BisectError(f"searches {sorted(index for index in steps if index not in passes or index not in fails)}"
+                          f" found no bracket in {max_rounds} rounds")
+    out = []
+    for index, bracket in enumerate(brackets):
+        out.append(bracket if bracket is not None else Bracket(passes[index], fails[index], steps[index]))
+    return out

@@ -1,0 +1,166 @@
+"""The ugram command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from ugram import arcs, bisect, compare, liberty, measure, ngspice, report, results, table
+from ugram.kit import Kit, KitError
+
+LIBRARIES = {"hd": "sky130_fd_sc_hd"}
+LIBERTY_CORNER = "tt_025C_1v80"
+
+
+def library_name(variant: str) -> str:
+    return f"ugram_cells_{variant}__{LIBERTY_CORNER}"
+
+
+def open_corner(variant: str) -> arcs.Corner:
+    if variant not in LIBRARIES:
+        raise SystemExit(f"ugram: unknown library variant {variant}; known: {', '.join(LIBRARIES)}")
+    kit = Kit.from_environment(library=LIBRARIES[variant])
+    return arcs.Corner.open(kit, models="tt", liberty_corner=LIBERTY_CORNER)
+
+
+def command_characterise(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    folder = Path(options.results)
+    for name in options.cells:
+        cell = arcs.characterise(corner, name, rounds=options.rounds)
+        results.save(cell, folder / f"{name}.json")
+        print(f"ugram: {cell.name} characterised, results in {folder / (name + '.json')}")
+    return 0
+
+
+def command_liberty(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    folder = Path(options.results)
+    cells = [results.load(folder / f"{name}.json") for name in options.cells]
+    liberty.write_library(Path(options.out), library_name(options.library), corner.liberty, cells,
+                          command=options.command)
+    print(f"ugram: wrote {options.out} with {len(cells)} cells")
+    return 0
+
+
+def command_report(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    gate = Path(options.gate) if options.gate else None
+    report.write_report(corner, options.cells, Path(options.results), Path(options.out), gate=gate,
+                        plots=Path(options.plots), command=options.command)
+    print(f"ugram: wrote {options.out}")
+    return 0
+
+
+def read_sample(path: Path) -> dict[str, list[str]]:
+    """Cells to rebuild per library variant, from the CI sample list."""
+    if not path.is_file():
+        raise SampleError(f"no CI sample list at {path}")
+    sample: dict[str, list[str]] = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 3 or text[2] != "full":
+            raise SampleError(f"{path}:{number}: expected 'library cell full', got {line.strip()!r}")
+        variant, cell, _ = text
+        if variant not in LIBRARIES:
+            raise SampleError(f"{path}:{number}: unknown library variant {variant}")
+        if cell not in arcs.CELLS:
+            raise SampleError(f"{path}:{number}: ugram has no description of cell {cell}")
+        sample.setdefault(variant, []).append(cell)
+    if not sample:
+        raise SampleError(f"{path} lists nothing")
+    return sample
+
+
+class SampleError(Exception):
+    pass
+
+
+def command_sample(options: argparse.Namespace) -> int:
+    sample = read_sample(Path(options.list))
+    for variant, cells in sample.items():
+        corner = open_corner(variant)
+        folder = Path(options.results) / variant
+        built = []
+        for name in cells:
+            cell = arcs.characterise(corner, name, rounds=options.rounds)
+            results.save(cell, folder / f"{name}.json")
+            built.append(cell)
+        out = Path(options.out) / f"{library_name(variant)}.lib"
+        liberty.write_library(out, library_name(variant), corner.liberty, built, command="make sample")
+        print(f"ugram: rebuilt {out} with {', '.join(cells)}")
+    return 0
+
+
+def command_gate(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    comparisons, text = compare.run_gate(corner, Path(options.lib), options.cells)
+    misses = [item for item in comparisons if not item.passed]
+    summary = (f"{len(comparisons)} points compared, {len(misses)} missed. Bounds: setup and hold 5 ps; "
+               f"pulse width 5% or 2 ps; capacitance 5%.\n")
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"# Unseen-point gate of {options.lib}\n\n{summary}\n{text}")
+    print(text)
+    print(summary)
+    return 1 if misses else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="ugram")
+    commands = parser.add_subparsers(dest="command_name", required=True)
+
+    characterise = commands.add_parser("characterise", help="measure the tables of kit cells")
+    characterise.add_argument("--library", default="hd")
+    characterise.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
+    characterise.add_argument("--rounds", type=int, default=3)
+    characterise.add_argument("--results", required=True)
+    characterise.set_defaults(run=command_characterise)
+
+    write = commands.add_parser("liberty", help="write the Liberty file of characterised cells")
+    write.add_argument("--library", default="hd")
+    write.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
+    write.add_argument("--results", required=True)
+    write.add_argument("--out", required=True)
+    write.add_argument("--command", default="make lib")
+    write.set_defaults(run=command_liberty)
+
+    written = commands.add_parser("report", help="write the short report of a characterisation run")
+    written.add_argument("--library", default="hd")
+    written.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
+    written.add_argument("--results", required=True)
+    written.add_argument("--out", required=True)
+    written.add_argument("--gate", default=None)
+    written.add_argument("--plots", default="build/report")
+    written.add_argument("--command", default="make lib")
+    written.set_defaults(run=command_report)
+
+    sample = commands.add_parser("sample", help="rebuild the CI sample")
+    sample.add_argument("--list", default="signoff/ci_sample")
+    sample.add_argument("--results", required=True)
+    sample.add_argument("--out", required=True)
+    sample.add_argument("--rounds", type=int, default=3)
+    sample.set_defaults(run=command_sample)
+
+    gate = commands.add_parser("gate", help="compare a written library with fresh runs at unseen points")
+    gate.add_argument("--library", default="hd")
+    gate.add_argument("--lib", required=True)
+    gate.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
+    gate.add_argument("--out", required=True)
+    gate.set_defaults(run=command_gate)
+
+    options = parser.parse_args(argv)
+    try:
+        return options.run(options)
+    except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
+            measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
+            report.ReportError) as error:
+        print(f"ugram: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+"""Comparisons of written tables with fresh runs at points the tables never saw."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugram import arcs, liberty, table
+
+# grid cells, by interval of each axis, whose one-third points are judged
+CONSTRAINT_CELLS = [(0, 0), (1, 2), (2, 1), (0, 3), (3, 0), (3, 3)]
+PULSE_INTERVALS = [0, 1, 2, 3]
+CAPACITANCE_INTERVALS = [0, 2, 4, 5]
+
+CONSTRAINT_GATE = 5e-12
+PERCENT_GATE = 5.0
+TIME_FLOOR = 2e-12
+
+
+class GateError(Exception):
+    pass
+
+
+def third(index: list[float], interval: int) -> float:
+    if not 0 <= interval < len(index) - 1:
+        raise GateError(f"interval {interval} is not inside an index of {len(index)} values")
+    return index[interval] + (index[interval + 1] - index[interval]) / 3
+
+
+def unseen(point: float, *indices: list[float]) -> None:
+    """An unseen point must differ from every index value that the tables hold."""
+    if not math.isfinite(point):
+        raise GateError(f"unseen point {point!r} is not a finite number")
+    for index in indices:
+        for value in index:
+            if abs(point - value) <= 1e-6 * max(abs(point), abs(value)):
+                raise GateError(f"point {point:.6g} lies on the written index {list(index)}")
+
+
+@dataclass
+class Comparison:
+    figure: str
+    where: str
+    table: float
+    fresh: float
+    bound: float
+    unit: str
+
+    @property
+    def error(self) -> float:
+        return abs(self.fresh - self.table)
+
+    @property
+    def passed(self) -> bool:
+        return self.error <= self.bound
+
+
+def time_bound(value: float) -> float:
+    return max(PERCENT_GATE / 100 * abs(value), TIME_FLOOR)
+
+
+def capacitance_bound(value: float) -> float:
+    return PERCENT_GATE / 100 * abs(value)
+
+
+def constraint_gate(register: arcs.Register, library, cell: str, data_pin: str, load: float) -> list[Comparison]:
+    seconds, _ = liberty.library_scales(library)
+    comparisons = []
+    searches = []
+    expected = []
+    for test in ("setup", "hold"):
+        for edge in arcs.EDGES:
+            index_1, index_2, values = liberty.read_table(library, cell, data_pin, register.clock,
+                                                          f"{test}_rising", f"{edge}_constraint")
+            index_1 = [x * seconds for x in index_1]
+            index_2 = [x * seconds for x in index_2]
+            values = [[v * seconds for v in row] for row in values]
+            for i, j in CONSTRAINT_CELLS:
+                clock_slew, data_slew = third(arcs.CONSTRAINT_SLEWS, i), third(arcs.CONSTRAINT_SLEWS, j)
+                unseen(clock_slew, index_1)
+                unseen(data_slew, index_2)
+                searches.append(arcs.Search(test, edge, clock_slew, data_slew))
+                expected.append(table.interpolate(index_1, index_2, values, clock_slew, data_slew))
+    for test in ("setup", "hold"):
+        chosen = [k for k, search in enumerate(searches) if search.test == test]
+        found = arcs.run_searches(register, f"{cell}.gate.{test}", [searches[k] for k in chosen], load)
+        for k, bracket in zip(chosen, found):
+            search = searches[k]
+            comparisons.append(Comparison(
+                f"{search.test} {search.edge}_constraint",
+                f"clock {search.clock_slew * 1e9:.4f} ns, data {search.data_slew * 1e9:.4f} ns",
+                expected[k], bracket.passing, CONSTRAINT_GATE, "s"))
+    return comparisons
+
+
+def pulse_gate(register: arcs.Register, library, cell: str, load: float) -> list[Comparison]:
+    seconds, _ = liberty.library_scales(library)
+    comparisons = []
+    for quantity, test in (("rise_constraint", "pulse_high"), ("fall_constraint", "pulse_low")):
+        index_1, _, values = liberty.read_table(library, cell, register.clock, register.clock,
+                                                "min_pulse_width", quantity)
+        index_1 = [x * seconds for x in index_1]
+        flat = [v * seconds for v in values]
+        slews = [third(arcs.CONSTRAINT_SLEWS, i) for i in PULSE_INTERVALS]
+        for slew in slews:
+            unseen(slew, index_1)
+        searches = [arcs.Search(test, edge, slew, arcs.SETTING_SLEW) for edge in arcs.EDGES for slew in slews]
+        found = arcs.run_searches(register, f"{cell}.gate.{test}", searches, load)
+        for k, slew in enumerate(slews):
+            fresh = max(found[k].passing, found[len(slews) + k].passing)
+            expected = table.interpolate(index_1, [], flat, slew)
+            comparisons.append(Comparison(f"min_pulse_width {quantity}", f"clock {slew * 1e9:.4f} ns",
+                                          expected, fresh, time_bound(fresh), "s"))
+    return comparisons
+
+
+def capacitance_gate(corner: arcs.Corner, library, spec: arcs.CellSpec) -> list[Comparison]:
+    _, farads = liberty.library_scales(library)
+    full = corner.kit.full_name(spec.name)
+    output = next(iter(spec.outputs))
+    slews, loads = corner.kit.table_index(corner.liberty_corner, full, output)
+    seconds = liberty.time_scale(corner.liberty["time_unit"])
+    kit_farads = liberty.capacitance_scale(corner.liberty["capacitive_load_unit"])
+    slews = [slew * seconds for slew in slews]
+    chosen = [third(slews, i) for i in CAPACITANCE_INTERVALS]
+    cell_group = _cell(library, full)
+    comparisons = []
+    for pin in spec.inputs:
+        written = {}
+        for edge in arcs.EDGES:
+            value = _pin(cell_group, pin).get(f"{edge}_capacitance")
+            if value is None:
+                raise GateError(f"{full} {pin} has no {edge}_capacitance")
+            written[edge] = float(value) * farads
+        sides = [other for other in spec.inputs if other != pin]
+        entries = arcs.pin_capacitance(corner, full, pin, sides, [output], loads[0] * kit_farads, chosen,
+                                       name=f"{full}.{pin}.gate.capacitance")
+        for slew in chosen:
+            for edge in arcs.EDGES:
+                fresh = max(entry[edge] for entry in entries if entry["slew"] == slew)
+                comparisons.append(Comparison(f"{edge}_capacitance {pin}", f"slew {slew * 1e9:.4f} ns",
+                                              written[edge], fresh, capacitance_bound(written[edge]), "F"))
+    return comparisons
+
+
+def _cell(library, name: str):
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') == name:
+            return group
+    raise GateError(f"the library has no cell {name}")
+
+
+def _pin(cell_group, name: str):
+    for group in cell_group.get_groups("pin"):
+        if str(group.args[0]).strip('"') == name:
+            return group
+    raise GateError(f"cell {cell_group.args[0]} has no pin {name}")
+
+
+def format_gate(comparisons: list[Comparison], title: str) -> str:
+    lines = [f"## {title}", "", "| figure | point | table | fresh run | error | bound | result |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for item in comparisons:
+        scale, unit = (1e12, "ps") if item.unit == "s" else (1e15, "fF")
+        lines.append(
+            f"| {item.figure} | {item.where} | {item.table * scale:.2f} {unit} | {item.fresh * scale:.2f} {unit} | "
+            f"{item.error * scale:.2f} {unit} | {item.bound * scale:.2f} {unit} | {'pass' if item.passed else 'MISS'} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def run_gate(corner: arcs.Corner, library_path: Path, cells: list[str]) -> tuple[list[Comparison], str]:
+    library = liberty.read_library(library_path)
+    comparisons = []
+    text = []
+    for name in cells:
+        spec = arcs.CELLS[name]
+        full = corner.kit.full_name(name)
+        found = capacitance_gate(corner, library, spec)
+        if spec.clock:
+            output = next(iter(spec.outputs))
+            slews, loads = corner.kit.table_index(corner.liberty_corner, full, output)
+            seconds = liberty.time_scale(corner.liberty["time_unit"])
+            farads = liberty.capacitance_scale(corner.liberty["capacitive_load_unit"])
+            register = arcs.Register(corner, full, clock=spec.clock, data=spec.next_state, output=output)
+            load = loads[arcs.CONSTRAINT_LOAD_INDEX] * farads
+            found += constraint_gate(register, library, full, spec.next_state, load)
+            found += pulse_gate(register, library, full, load)
+        comparisons += found
+        text.append(format_gate(found, full))
+    return comparisons, "\n".join(text)

@@ -1,0 +1,202 @@
+"""The one-load control loop.
+
+A job is one deck template and the list of its points. The points are dealt
+out to one ngspice process per worker, and each process reads the netlist and
+the models once and runs its points from a `.control` block that changes only
+sources and capacitors with `alter`.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from ugram import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+RUNS = ROOT / "build" / "run"
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# newton iteration limits per operating point and per time point
+ITERATIONS = {"itl1": 500, "itl2": 200, "itl4": 100}
+
+# a point may take this many accepted time points per tmax of run length
+STEPS_PER_TMAX = 8
+STEPS_FLOOR = 20000
+
+RETRIES = 2
+
+# counts over every job of this process, for the report
+TOTALS = {"jobs": 0, "points": 0, "runs": 0, "retries": 0}
+_totals_lock = threading.Lock()
+
+
+class SimulationError(Exception):
+    def __init__(self, job: str, point: int | None, message: str, parameters: dict | None = None):
+        where = f"job {job}" + (f", point {point}" if point is not None else "")
+        if parameters:
+            shown = ", ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
+                              for key, value in parameters.items() if not isinstance(value, (list, dict)))
+            where += f" ({shown})"
+        super().__init__(f"{where}: {message}")
+        self.job = job
+        self.point = point
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    context: dict
+    points: list[dict]
+    measures: list[str]
+    retries: int = 0
+    runs: int = 0
+    folders: list[Path] = field(default_factory=list)
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+
+
+def workers() -> int:
+    """One worker per core, or UGRAM_WORKERS where it is set."""
+    value = os.environ.get("UGRAM_WORKERS")
+    if value:
+        count = int(value)
+        if count < 1:
+            raise ValueError(f"UGRAM_WORKERS must be at least 1, not {value}")
+        return count
+    return os.cpu_count() or 1
+
+
+def number(value: float) -> str:
+    if isinstance(value, jinja2.Undefined):
+        # raises the undefined error, which names the variable
+        str(value)
+    return f"{value:.9e}"
+
+
+_environment = None
+
+
+def environment() -> jinja2.Environment:
+    global _environment
+    if _environment is None:
+        _environment = jinja2.Environment(
+            loader=jinja2.FileSystemLoader(str(DECKS)),
+            undefined=jinja2.StrictUndefined,
+            keep_trailing_newline=True,
+            trim_blocks=True,
+            lstrip_blocks=True,
+        )
+        _environment.filters["n"] = number
+    return _environment
+
+
+def step_limit(point: dict) -> int:
+    return int(math.ceil(STEPS_PER_TMAX * point["tstop"] / point["tmax"])) + STEPS_FLOOR
+
+
+def render(job: Job, points: list[dict]) -> str:
+    for index, point in enumerate(points):
+        for key in ("tmax", "tstop"):
+            value = point.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
+                    or value <= 0:
+                raise SimulationError(job.name, index, f"every point needs a finite positive {key}, not {value!r}")
+    # a measure at the stop time itself can fall just outside the last time point
+    prepared = [dict(point, steps=step_limit(point), t_last=point["tstop"] - point["tmax"] / 2) for point in points]
+    template = environment().get_template(job.deck)
+    return template.render(job.context, points=prepared, iterations=ITERATIONS)
+
+
+def _run_chunk(job: Job, folder: Path, points: list[dict]) -> list[dict[str, float]]:
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "deck.sp"
+    deck.write_text(render(job, points))
+    if shutil.which("ngspice") is None:
+        raise SimulationError(job.name, None, "ngspice is not on PATH")
+    # line buffering keeps ngspice's messages on stderr in order with the point markers
+    try:
+        completed = subprocess.run(
+            ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+        )
+    except FileNotFoundError as error:
+        raise SimulationError(job.name, None, f"cannot start ngspice: {error}") from error
+    (folder / "ngspice.out").write_text(completed.stdout)
+    results = measure.parse(completed.stdout, [job.measures] * len(points), job=f"{job.name} in {folder}")
+    if completed.returncode != 0:
+        tail = "\n".join(completed.stdout.splitlines()[-5:])
+        raise SimulationError(job.name, None, f"ngspice exited with {completed.returncode} in {folder}:\n{tail}")
+    return results
+
+
+def _run_worker(job: Job, folder: Path, points: list[dict], indices: list[int]) -> list[dict[str, float]]:
+    points = [dict(point) for point in points]
+    attempts = [0] * len(points)
+    while True:
+        with job.lock:
+            job.runs += 1
+        try:
+            return _run_chunk(job, folder, points)
+        except measure.TimestepTooSmall as error:
+            local = error.point
+            if local is None or attempts[local] >= RETRIES:
+                raise SimulationError(job.name, indices[local] if local is not None else None,
+                                      f"timestep too small after {RETRIES} retries at half the step",
+                                      points[local] if local is not None else None) from error
+            attempts[local] += 1
+            with job.lock:
+                job.retries += 1
+            points[local]["tmax"] = points[local]["tmax"] / 2
+        except measure.StepLimit as error:
+            local = error.point
+            raise SimulationError(job.name, indices[local] if local is not None else None,
+                                  f"step count limit reached: {error}",
+                                  points[local] if local is not None else None) from error
+        except measure.MeasureError as error:
+            local = error.point
+            raise SimulationError(job.name, indices[local] if local is not None else None, str(error),
+                                  points[local] if local is not None else None) from error
+
+
+def run(job: Job, worker_count: int | None = None, runs: Path | None = None) -> list[dict[str, float]]:
+    """Runs every point of a job and returns the measures of each, in order."""
+    if not job.points:
+        return []
+    count = min(worker_count or workers(), len(job.points))
+    base = (runs or RUNS) / job.name
+    chunks = [list(range(worker, len(job.points), count)) for worker in range(count)]
+    folders = [base / f"w{worker}" for worker in range(count)]
+    job.folders = folders
+    results: list[dict[str, float] | None] = [None] * len(job.points)
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [
+            pool.submit(_run_worker, job, folder, [job.points[i] for i in chunk], chunk)
+            for folder, chunk in zip(folders, chunks)
+        ]
+        for future, chunk in zip(futures, chunks):
+            for index, values in zip(chunk, future.result()):
+                results[index] = values
+    with _totals_lock:
+        TOTALS["jobs"] += 1
+        TOTALS["points"] += len(job.points)
+        TOTALS["runs"] += job.runs
+        TOTALS["retries"] += job.retries
+    return results  # type: ignore[return-value]

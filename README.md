@@ -1,0 +1,71 @@
+# ugram
+
+ugram characterises a small synchronous SRAM macro on sky130A and the kit cells that it uses, and writes Liberty files that OpenSTA and Yosys read. The macro is one bit slice (ugram_sram16x1) of a 16-word by 4-bit array. Four slices placed side by side form the array, and each slice contains its own address and data registers, row decode, word-line drivers, precharge, write drivers, column select and three-state output driver. The periphery exists in a sky130_fd_sc_hd and a sky130_fd_sc_hdll variant. The numbers in a written library come from ngspice runs of the project on the device models of the PDK, and none is copied from a shipped library.
+
+At present ugram writes the library of the sky130_fd_sc_hd kit cells. The macro and the hdll variant are not built yet.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| ngspice 45 | every simulation, in batch mode |
+| OpenSTA (`sta`) | reads the written Liberty files |
+| Yosys | reads the written Liberty files |
+| sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) | device models, cell netlists and the headers of the shipped Liberty files, read where they lie |
+| `signoff` | the project's sign-off |
+| Python 3.11 or newer with venv | the `ugram` package, installed into `.venv` |
+
+The virtual environment is made with Debian's `/usr/bin/python3`. Another interpreter can be given with `SYSTEM_PYTHON`.
+
+## Building and checking
+
+On a fresh machine two commands are needed:
+
+```
+make lib
+make check
+```
+
+`make lib` creates `.venv`, characterises the kit cells, and writes the cell library and its report. At present it characterises sky130_fd_sc_hd mux2_1 and dfxtp_1. It measures each table in full, which takes long, so it is not part of `make check`.
+
+`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
+
+The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice, and tests marked `tools` run OpenSTA or Yosys.
+
+`UGRAM_WORKERS` sets the number of ngspice workers. It defaults to one per core.
+
+| target | action |
+| --- | --- |
+| `lib` | characterises the cells and writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md` |
+| `check` | `test`, `sample`, `gate` and `signoff` in turn, then `pending` |
+| `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
+| `test` | runs the tests |
+| `sample` | rebuilds the CI sample into `build/lib/ugram_cells_hd__tt_025C_1v80.lib` |
+| `gate` | checks the committed library at unseen points, writes `build/gate/hd.md`, and fails on a miss |
+| `signoff` | runs `signoff run signoff/ugram_hd.toml`, keeps its output in `build/signoff.out`, and fails unless the verdict is PASS or OPEN |
+| `pending` | prints `signoff/pending` |
+| `lock` | copies the locked files from `../shared/lock`, except the pending list |
+| `clean` | removes `build/` |
+
+CI runs `.ci/run` from a fresh clone. The script installs the Debian packages that the build uses, checks that ngspice, `sta`, `yosys` and `signoff` are on PATH, and runs `make check`. It works with an empty HOME.
+
+## Outputs
+
+| path | content |
+| --- | --- |
+| `lib/` | the committed Liberty files, tt corner at 25 C and 1.80 V |
+| `reports/` | the short report of the run that made each committed library |
+| `verilog/` | behavioural models of the macro with `specify` blocks (not built yet) |
+| `build/` | work files of the runs, not committed |
+
+A committed Liberty file names the command that generated it in its first lines. Figures and errors are given in the reports, with the run that made them.
+
+## Sign-off
+
+`signoff` is the project's sign-off. It simulates the written models again and judges them against the limits in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. `make check` accepts OPEN so that work can go on.
+
+`signoff/pending` lists every unmet figure and each part of the specification that is not built yet. No release is cut while it holds a row.
+
+## The hdll variant
+
+sky130_fd_sc_hdll has no dfxtp_1. The hdll variant will therefore use sky130_fd_sc_hdll__dfrtp_1 with RESET_B tied to VPWR in each register, because its D input enters the master latch directly as in dfxtp_1. The hdll part is not built yet.
