@@ -181,12 +181,22 @@ held at least 0.2 ns clear of the edges that it must not disturb.
      - Data changes with a 0.1 ns edge in the high phase before the low
        pulse. The clock falls and rises at the index slew.
      - low time between the 50% points of the clock
+   * - high pulse after a short low phase
+     - As the high pulse, with the low phase before it set to a given width
+       at the index slew and the data changing in the high phase before that.
+     - high time between the 50% points of the clock
+   * - low pulse after a short high phase
+     - As the low pulse, with the high phase before it set to a given width
+       and its rising edge capturing the old value. Data changes with a
+       0.01 ns edge half way through that high phase.
+     - low time between the 50% points of the clock
 
 The early data edge of a hold run comes in the low phase before the test
 edge, at least 0.2 ns after the setting edge has fallen. If it came earlier,
 the master latch would hold the new value only briefly and the hold time
 would move. Each pulse width is searched with the other phase held long, and
-with a data slew of 0.1 ns.
+with a data slew of 0.1 ns. The two tests with a set phase before the pulse
+serve the tests of ``tests/test_sim_arcs.py``.
 
 .. list-table::
    :header-rows: 1

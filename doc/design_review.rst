@@ -113,9 +113,9 @@ Second review
 -------------
 
 The three cases of the second review concern the macro, which is not built
-yet. Each held for the plan as written, and each is a rule of the macro's
-decks. The cases stand on the pending list until the macro is built and runs
-them.
+yet, so none was simulated. Read against the plan, each held, and each is now
+a rule on the macro page. The cases stand on the pending list until the macro
+is built and runs them.
 
 .. list-table::
    :header-rows: 1
@@ -163,10 +163,13 @@ Cases found while building
        before the test edge, after the setting edge has fallen. Covered by
        the unit test of the hold waveform in ``tests/test_arcs.py``.
    * - B2
-     - The high and low pulse widths of dfxtp_1 are not independent. With the
-       low phase at its written minimum, the high pulse needs about 40% more
-       than with the low phase held long, so a clock at both written minima
-       fails in simulation.
-     - Still open and listed. The case is the test
-       ``test_high_pulse_with_low_phase_at_its_minimum`` in
-       ``tests/test_sim_arcs.py``.
+     - The high and low pulse widths of dfxtp_1 are not independent. After a
+       low phase at its written width, the high pulse needs about 50% more
+       than its written width, which is found with the low phase held long,
+       so a clock at both written widths fails in simulation.
+     - Still open and listed as ``ugram:cells_hd:dfxtp_1_min_period``.
+       Searching the high width with the low phase at its written width was
+       tried: the result moved by 30 to 40 ps between neighbouring clock
+       slews and missed the unseen-point gate, so it was left out. The case
+       is ``test_clock_at_both_written_minima_works`` in
+       ``tests/test_sim_arcs.py``, a strict expected failure.

@@ -16,4 +16,5 @@ pending list.
 
    characterisation
    verification
+   macro
    design_review

@@ -99,9 +99,13 @@ The project's own checks
        capture criterion puts it.
    * - pulse-width second pattern
      - ``tests/test_sim_arcs.py``
-     - The high pulse of dfxtp_1 is searched again with the low phase before
-       it at the width that the low-pulse search gives. It must agree with
-       the high pulse found with the low phase held long within 5% or 2 ps.
+     - The low pulse of dfxtp_1 is searched again after a high phase at the
+       written high width instead of one held long. It must agree with the
+       written low width within 5% or 2 ps.
+   * - pulses 30% short
+     - ``tests/test_sim_arcs.py``
+     - Pulses 30% shorter than the written high and low widths of dfxtp_1
+       fail to capture one of the two values.
    * - written indices
      - ``tests/test_indices.py``
      - Each index of each table in the committed library lies inside the
@@ -127,15 +131,17 @@ which must fail with the message "does not capture within 10% push-out".
 Listed miss of dfxtp_1
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The pulse widths of dfxtp_1 miss the second pattern. Each written width is
-found with the other phase held long, and with the low phase at its written
-minimum the high pulse needs more than its written width. A clock at both
-written minima therefore fails in simulation, and the cell has no
-``min_period`` yet that would reject such a clock. The miss stands on
-``signoff/pending`` as ``ugram:cells_hd:dfxtp_1_pulse_widths``. The test
-``test_high_pulse_with_low_phase_at_its_minimum`` is marked as a strict
-expected failure, so it fails the test run once the miss is gone and the row
-must be removed.
+Each pulse width of dfxtp_1 is written with the other phase held long, as
+Liberty's ``min_pulse_width`` checks each phase alone. After a low phase at
+its written width, the high pulse needs about 50% more than its written
+width, so a clock at both written widths fails in simulation. The test
+``test_clock_at_both_written_minima_works`` shows it and is marked as a
+strict expected failure, and the case stands on ``signoff/pending`` as
+``ugram:cells_hd:dfxtp_1_min_period``. A high width searched with the low
+phase at its written width was tried and left out, because near that width
+the master latch is close to its limit and the search moved by 30 to 40 ps
+between neighbouring clock slews, so the unseen-point gate missed. The cell
+needs a ``min_period`` that rejects such a clock.
 
 CI sample and ``make check``
 ----------------------------
@@ -198,7 +204,7 @@ the pending list alone.
      - Rows
    * - ``ugram:cells_hd``
      - the hd kit cells not characterised yet, the disable arc, and the
-       listed miss of dfxtp_1
+       min_period of dfxtp_1
    * - ``ugram:cells_hdll``
      - the hdll cell library, the conversion of its netlists and its
        ``signoff`` configuration

@@ -296,6 +296,37 @@ def test_capture_point_fastest_edge(test, clock_slew, data_slew, reference, tmax
     assert spec["tmax"] == pytest.approx(tmax)
 
 
+@pytest.mark.parametrize("edge", arcs.EDGES)
+def test_high_pulse_after_a_set_low_phase(edge):
+    spec = register().capture_point("pulse_high", edge, 0.05e-9, arcs.SETTING_SLEW, 0.15e-9, LOAD, 0.12e-9)
+    clock = crossings(spec["clock_pwl"])
+    (data_time, data_edge), = crossings(spec["data_pwl"])
+    assert [direction for _, direction in clock] == ["rise", "fall", "rise", "fall"]
+    assert clock[2][0] - clock[1][0] == pytest.approx(0.12e-9)
+    assert clock[3][0] - clock[2][0] == pytest.approx(0.15e-9)
+    # data moves while the setting pulse is high, before the low phase opens the master latch
+    assert clock[0][0] < data_time < clock[1][0]
+    assert data_edge == edge
+
+
+@pytest.mark.parametrize("edge", arcs.EDGES)
+def test_low_pulse_after_a_set_high_phase(edge):
+    spec = register().capture_point("pulse_low", edge, 0.05e-9, arcs.SETTING_SLEW, 0.13e-9, LOAD, 0.14e-9)
+    clock = crossings(spec["clock_pwl"])
+    (data_time, data_edge), = crossings(spec["data_pwl"])
+    assert [direction for _, direction in clock] == ["rise", "fall", "rise", "fall", "rise"]
+    assert clock[3][0] - clock[2][0] == pytest.approx(0.14e-9)
+    assert clock[4][0] - clock[3][0] == pytest.approx(0.13e-9)
+    # data moves half way through the set high phase, with a sharp edge
+    assert data_time == pytest.approx((clock[2][0] + clock[3][0]) / 2)
+    assert spec["tmax"] <= arcs.SHARP_SLEW / 10
+
+
+def test_other_phase_only_for_pulses():
+    with pytest.raises(ArcError, match="no other phase"):
+        register().capture_point("setup", "rise", 0.05e-9, 0.05e-9, 0.1e-9, LOAD, 0.1e-9)
+
+
 def test_capture_point_unknown_test():
     with pytest.raises(ArcError, match="recovery"):
         register().capture_point("recovery", "rise", 0.01e-9, 0.01e-9, 0.1e-9, LOAD)
@@ -399,3 +430,11 @@ def test_search_mixing_tests(searched):
     with pytest.raises(ArcError, match="hold.*setup"):
         searched(searches, [0.0, 0.0])
     assert searched.calls == []
+
+
+def test_pwl_ramps_that_touch_share_one_point():
+    ramp = corner().ramp(0.1e-9)
+    text = arcs.pwl(corner(), 1, [(1e-9, "fall"), (1e-9 + ramp, "rise")], 0.1e-9)
+    times = [time for time, _ in pairs(text)]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert [direction for _, direction in crossings(text)] == ["fall", "rise"]

@@ -148,19 +148,49 @@ def test_capacitance_against_gate_area(corner):
         assert 0.75 < ratio < 1.33, f"{edge}: {entries[0][edge] * 1e15:.3f} fF against {hand * 1e15:.3f} fF"
 
 
-# pulse width against a second pattern
+# pulse widths
 
-@pytest.mark.xfail(strict=True, reason="listed miss ugram:cells_hd:dfxtp_1_pulse_widths: the high pulse needs "
-                   "about 40% more with the low phase at its written minimum than with it held long")
-def test_high_pulse_with_low_phase_at_its_minimum(corner):
-    """min_pulse_width_high found with the low phase before it at the low width, not held long."""
+@pytest.fixture(scope="module")
+def widths(corner, tmp_path_factory):
+    """Written low and high pulse widths of dfxtp_1 at one clock slew, as the characterisation finds them."""
+    # a module fixture is set up before the per-test run folder, so it takes its own
+    saved = ngspice.RUNS
+    ngspice.RUNS = tmp_path_factory.mktemp("run")
+    try:
+        values, _ = arcs.pulse_width_values(arcs.Register(corner, FLOP), "widths", [CLOCK_SLEW], LOAD)
+    finally:
+        ngspice.RUNS = saved
+    return values[0]["fall_constraint"], values[0]["rise_constraint"]
+
+
+def test_pulses_thirty_percent_short_fail(corner, widths):
+    low, high = widths
     register = arcs.Register(corner, FLOP)
-    low, high = (arcs.run_searches(register, f"pulse.{test}", [arcs.Search(test, "rise", CLOCK_SLEW,
-                                                                        arcs.SETTING_SLEW)], LOAD)[0].passing
-                 for test in ("pulse_low", "pulse_high"))
-    short = arcs.run_searches(register, "pulse.short", [
-        arcs.Search("pulse_high", "rise", CLOCK_SLEW, arcs.SETTING_SLEW, other=low),
-    ], LOAD)[0].passing
-    assert abs(short - high) <= max(0.05 * high, 2e-12), (
-        f"high pulse {high * 1e12:.1f} ps with the low phase held long, "
-        f"{short * 1e12:.1f} ps with the low phase at {low * 1e12:.1f} ps")
+    runs = [register.capture_point(test, edge, CLOCK_SLEW, arcs.SETTING_SLEW, 0.7 * width, LOAD)
+            for test, width in (("pulse_high", high), ("pulse_low", low)) for edge in arcs.EDGES]
+    outcomes = register.capture("short", runs)
+    assert not all(outcomes[:2]), "the high pulse still captures both values 30% short of its written width"
+    assert not all(outcomes[2:]), "the low pulse still captures both values 30% short of its written width"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss ugram:cells_hd:dfxtp_1_min_period: after a low phase at its "
+                   "written width the high pulse needs about 50% more than its written width")
+def test_clock_at_both_written_minima_works(corner, widths):
+    low, high = widths
+    register = arcs.Register(corner, FLOP)
+    outcomes = register.capture("minima", [
+        register.capture_point("pulse_high", edge, CLOCK_SLEW, arcs.SETTING_SLEW, high, LOAD, low)
+        for edge in arcs.EDGES])
+    assert all(outcomes), f"a clock {high * 1e12:.1f} ps high after {low * 1e12:.1f} ps low fails"
+
+
+def test_low_pulse_against_a_second_pattern(corner, widths):
+    """The low width found after a high phase at the written high width, not held long."""
+    low, high = widths
+    register = arcs.Register(corner, FLOP)
+    found = arcs.run_searches(register, "second", [
+        arcs.Search("pulse_low", edge, CLOCK_SLEW, arcs.SETTING_SLEW, high) for edge in arcs.EDGES], LOAD)
+    second = max(bracket.passing for bracket in found)
+    assert abs(second - low) <= max(0.05 * low, 2e-12), (
+        f"low pulse {low * 1e12:.1f} ps with the high phase held long, {second * 1e12:.1f} ps after a high "
+        f"phase of {high * 1e12:.1f} ps")

@@ -191,25 +191,33 @@ def _check_settled(corner: Corner, job: str, point: dict, values: dict, positive
             )
 
 
-def run_combinational(corner: Corner, name: str, context: dict, points: list[dict], positive: bool) -> list[dict]:
-    """Runs delay points, and again at a finer step where an output edge is faster than ten steps."""
-    job = ngspice.Job(name, "combinational.sp.j2", context, points, COMBINATIONAL_MEASURES)
-    results = ngspice.run(job)
+def run_edges(corner: Corner, name: str, deck: str, context: dict, points: list[dict],
+              measures: list[str]) -> list[dict]:
+    """Runs points whose output makes a rising and a falling edge, and again at a twelfth of the faster
+    edge wherever that edge was shorter than ten time steps, so that the step rule holds for the output too.
+
+    The points are updated in place with the step they were finally run at.
+    """
+    results = ngspice.run(ngspice.Job(name, deck, context, points, measures))
     for attempt in range(3):
         redo = [index for index, (point, values) in enumerate(zip(points, results))
                 if min(values["rise_transition"], values["fall_transition"]) < 10 * point["tmax"]]
         if not redo:
-            break
+            return results
         if attempt == 2:
             raise ArcError(f"{name}: time step still above a tenth of the output edge")
         for index in redo:
-            values = results[index]
-            points[index] = dict(points[index], tmax=min(values["rise_transition"], values["fall_transition"]) / 12
-                                 * corner.step_scale)
-        again = ngspice.run(ngspice.Job(f"{name}.fine{attempt}", "combinational.sp.j2", context,
-                                        [points[i] for i in redo], COMBINATIONAL_MEASURES))
+            fastest = min(results[index]["rise_transition"], results[index]["fall_transition"])
+            points[index] = dict(points[index], tmax=fastest / 12 * corner.step_scale)
+        again = ngspice.run(ngspice.Job(f"{name}.fine{attempt}", deck, context, [points[i] for i in redo], measures))
         for index, values in zip(redo, again):
             results[index] = values
+    return results
+
+
+def run_combinational(corner: Corner, name: str, context: dict, points: list[dict], positive: bool) -> list[dict]:
+    """Runs delay points, and again at a finer step where an output edge is faster than ten steps."""
+    results = run_edges(corner, name, "combinational.sp.j2", context, points, COMBINATIONAL_MEASURES)
     for point, values in zip(points, results):
         _check_settled(corner, name, point, values, positive)
         if min(values[key] for key in DELAY_TABLES if "transition" in key) <= 0:
@@ -284,6 +292,9 @@ def combinational_arc(corner: Corner, cell: str, pin: str, output: str, function
 
 # waveforms
 
+# ramps closer than this in time count as touching, so that no two PWL points share a printed time
+TOUCHING = 1e-15
+
 def pwl(corner: Corner, initial: int, events: list[tuple], slew: float) -> str:
     """PWL text of a ramped signal; each event is (time of its 50% point, edge) or (time, edge, slew).
 
@@ -310,8 +321,11 @@ def pwl(corner: Corner, initial: int, events: list[tuple], slew: float) -> str:
         if start <= 0:
             raise ArcError(f"the {edge} event at {time:.4g} s starts before time zero")
         last_time, last_level = pairs[-1]
-        if start > last_time:
+        if start > last_time + TOUCHING:
             pairs += [(start, level), (end, target)]
+        elif start >= last_time - TOUCHING:
+            # the ramp starts where the previous one ends
+            pairs.append((end, target))
         else:
             # meet the previous ramp where the two lines cross
             before_time, before_level = pairs[-2]
@@ -333,6 +347,7 @@ PUSH_OUT = 1.1         # allowed clock-to-output, as a multiple of the settled o
 MARGIN = 0.2e-9        # data settled this long before and after the edges it must not disturb
 SETTLED_DATA = 1e-9    # data settled this long before the edges of the clock-to-output bench
 SETTING_SLEW = 0.1e-9  # slew of the edges that only set a register up before a measured edge
+SHARP_SLEW = 0.01e-9   # slew of a data edge that must fit inside a short clock phase
 LOW_EXTRA = 0.3e-9     # low phase before a test edge, beyond the clock ramp
 START = 0.1e-9
 
@@ -421,24 +436,8 @@ class Register:
 
     def clock_to_output(self, name: str, points: list[tuple[float, float]]) -> list[dict]:
         specs = [self.clock_to_output_point(slew, load) for slew, load in points]
-        context = self.context("clock_to_output")
-        job = ngspice.Job(name, "register.sp.j2", context, specs, REGISTER_MEASURES)
-        results = ngspice.run(job)
-        for attempt in range(3):
-            redo = [index for index, values in enumerate(results)
-                    if min(values["rise_transition"], values["fall_transition"]) < 10 * specs[index]["tmax"]]
-            if not redo:
-                break
-            if attempt == 2:
-                raise ArcError(f"{name}: time step still above a tenth of the output edge")
-            for index in redo:
-                values = results[index]
-                specs[index] = dict(specs[index], tmax=min(values["rise_transition"], values["fall_transition"]) / 12
-                                    * self.corner.step_scale)
-            again = ngspice.run(ngspice.Job(f"{name}.fine{attempt}", "register.sp.j2", context,
-                                            [specs[i] for i in redo], REGISTER_MEASURES))
-            for index, values in zip(redo, again):
-                results[index] = values
+        results = run_edges(self.corner, name, "register.sp.j2", self.context("clock_to_output"), specs,
+                            REGISTER_MEASURES)
         for spec, values in zip(specs, results):
             _check_settled(self.corner, name, spec, values, True)
             for key in ("rise_transition", "fall_transition"):
@@ -512,6 +511,17 @@ class Register:
             clock = [(first, "rise", SETTING_SLEW), (first + high, "fall", SETTING_SLEW), (0.0, "rise"),
                      (value, "fall")]
             last_event = value + clock_ramp / 2
+        elif test == "pulse_low" and other is not None:
+            # the high phase before the pulse lasts other, and its rising edge captures the old value;
+            # the data moves half way through that high phase with a sharp edge
+            new = 1 if edge == "rise" else 0
+            before = -value - other
+            change = before + other / 2
+            data = [(change, edge, SHARP_SLEW)]
+            first = -value - other - clock_ramp / 2 - LOW_EXTRA - fast / 2 - high
+            clock = [(first, "rise", SETTING_SLEW), (first + high, "fall", SETTING_SLEW), (before, "rise"),
+                     (-value, "fall"), (0.0, "rise")]
+            last_event = clock_ramp / 2
         elif test == "pulse_low":
             new = 1 if edge == "rise" else 0
             change = -value - clock_ramp / 2 - MARGIN - fast / 2
@@ -521,7 +531,7 @@ class Register:
             last_event = clock_ramp / 2
         else:
             raise ArcError(f"unknown capture test {test}")
-        if other is not None and test != "pulse_high":
+        if other is not None and test not in ("pulse_high", "pulse_low"):
             raise ArcError(f"a {test} test has no other phase to set")
 
         reference = self.reference(clock_slew, load)
@@ -530,6 +540,8 @@ class Register:
         tstop = max(deadline, last_event) + settle
         shift = START + fast / 2 - first
         slews = [clock_slew, SETTING_SLEW, output_edge] + ([data_slew] if test in ("setup", "hold") else [])
+        if test == "pulse_low" and other is not None:
+            slews.append(SHARP_SLEW)
         return {
             "test": test,
             "edge": edge,
@@ -782,33 +794,42 @@ def constraint_table(register: Register, test: str, clock_slews: list[float], da
     return timing, refined
 
 
-def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3) -> tuple[Timing, object]:
-    """min_pulse_width of the clock: rise_constraint is the high pulse and fall_constraint the low.
+def pulse_width_values(register: Register, name: str, clock_slews: list[float], load: float
+                       ) -> tuple[list[dict[str, float]], dict]:
+    """Least low and high pulse widths of the clock at each clock slew, each with the other phase held long.
 
     Each width is the larger of the searches that capture a 1 and a 0.
     """
+    brackets: dict[tuple[str, str, float], bisect.Bracket] = {}
+    values: list[dict[str, float]] = [{} for _ in clock_slews]
+    half = len(clock_slews)
+    for quantity, test in (("fall_constraint", "pulse_low"), ("rise_constraint", "pulse_high")):
+        searches = [Search(test, edge, slew, SETTING_SLEW) for edge in EDGES for slew in clock_slews]
+        found = run_searches(register, f"{name}.{test}", searches, load)
+        for i, slew in enumerate(clock_slews):
+            pair = (found[i], found[half + i])
+            worst = max(pair, key=lambda bracket: bracket.passing)
+            brackets[(quantity, "worst", slew)] = worst
+            for edge, bracket in zip(EDGES, pair):
+                brackets[(quantity, edge, slew)] = bracket
+            values[i][quantity] = worst.passing
+    return values, brackets
+
+
+def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3) -> tuple[Timing, object]:
+    """min_pulse_width of the clock: rise_constraint is the high pulse and fall_constraint the low."""
     counter = itertools.count()
     brackets: dict[tuple[str, str, float], bisect.Bracket] = {}
-    kinds = {"rise_constraint": "pulse_high", "fall_constraint": "pulse_low"}
 
     def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
-        out: list[dict[str, float]] = [{} for _ in points]
-        for quantity, test in kinds.items():
-            searches = [Search(test, edge, point[0], SETTING_SLEW) for edge in EDGES for point in points]
-            found = run_searches(register, f"{register.cell}.{test}.{next(counter)}", searches, load)
-            half = len(points)
-            for i, point in enumerate(points):
-                pair = (found[i], found[half + i])
-                worst = max(pair, key=lambda bracket: bracket.passing)
-                brackets[(quantity, "worst", point[0])] = worst
-                for edge, bracket in zip(EDGES, pair):
-                    brackets[(quantity, edge, point[0])] = bracket
-                out[i][quantity] = worst.passing
-        return out
+        values, found = pulse_width_values(register, f"{register.cell}.pulse.{next(counter)}",
+                                           [point[0] for point in points], load)
+        brackets.update(found)
+        return values
 
     refined = table.refine(measure, list(clock_slews), [], table.within_delay(), rounds=rounds)
     tables = {}
-    for quantity in kinds:
+    for quantity in ("rise_constraint", "fall_constraint"):
         pairs = [[brackets[(quantity, "worst", c)].passing, brackets[(quantity, "worst", c)].failing]
                  for c in refined.index_1]
         tables[quantity] = _table(refined, quantity, "related_pin_transition", "", brackets=pairs)

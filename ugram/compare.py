@@ -96,22 +96,19 @@ def constraint_gate(register: arcs.Register, library, cell: str, data_pin: str, 
 
 def pulse_gate(register: arcs.Register, library, cell: str, load: float) -> list[Comparison]:
     seconds, _ = liberty.library_scales(library)
+    slews = [third(arcs.CONSTRAINT_SLEWS, i) for i in PULSE_INTERVALS]
+    fresh, _ = arcs.pulse_width_values(register, f"{cell}.gate.pulse", slews, load)
     comparisons = []
-    for quantity, test in (("rise_constraint", "pulse_high"), ("fall_constraint", "pulse_low")):
+    for quantity in ("rise_constraint", "fall_constraint"):
         index_1, _, values = liberty.read_table(library, cell, register.clock, register.clock,
                                                 "min_pulse_width", quantity)
         index_1 = [x * seconds for x in index_1]
         flat = [v * seconds for v in values]
-        slews = [third(arcs.CONSTRAINT_SLEWS, i) for i in PULSE_INTERVALS]
-        for slew in slews:
+        for slew, measured in zip(slews, fresh):
             unseen(slew, index_1)
-        searches = [arcs.Search(test, edge, slew, arcs.SETTING_SLEW) for edge in arcs.EDGES for slew in slews]
-        found = arcs.run_searches(register, f"{cell}.gate.{test}", searches, load)
-        for k, slew in enumerate(slews):
-            fresh = max(found[k].passing, found[len(slews) + k].passing)
             expected = table.interpolate(index_1, [], flat, slew)
             comparisons.append(Comparison(f"min_pulse_width {quantity}", f"clock {slew * 1e9:.4f} ns",
-                                          expected, fresh, time_bound(fresh), "s"))
+                                          expected, measured[quantity], time_bound(measured[quantity]), "s"))
     return comparisons
 
 

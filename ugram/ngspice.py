@@ -74,6 +74,8 @@ def workers() -> int:
         if count < 1:
             raise ValueError(f"UGRAM_WORKERS must be at least 1, not {value}")
         return count
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0)) or 1
     return os.cpu_count() or 1
 
 

@@ -1,0 +1,442 @@
+# ugram characterisation of sky130_fd_sc_hd at tt_025C_1v80
+
+This report covers the characterisation of sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__dfxtp_1 with the tt section of the models in /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, Liberty corner tt_025C_1v80, 1.8 V and 25 C. The cells were simulated in ngspice from the kit netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, and their results were read from build/char/hd. The report was written by `make lib`.
+
+## sky130_fd_sc_hd__mux2_1
+
+Simulation: 1544 points in 39 jobs and 243 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X | A0 | combinational | !A1&!S | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
+| X | A0 | combinational | !A1&!S | cell_fall | 7 x 7 | none | 120 / 0 | 13.47 ps (2.2%) | none |
+| X | A0 | combinational | !A1&!S | rise_transition | 7 x 7 | none | 120 / 0 | 1.96 ps (2.2%) | none |
+| X | A0 | combinational | !A1&!S | fall_transition | 7 x 7 | none | 120 / 0 | 3.79 ps (3.1%) | none |
+| X | A0 | combinational | A1&!S | cell_rise | 7 x 7 | none | 120 / 0 | 8.18 ps (4.1%) | none |
+| X | A0 | combinational | A1&!S | cell_fall | 7 x 7 | none | 120 / 0 | 12.92 ps (2.1%) | none |
+| X | A0 | combinational | A1&!S | rise_transition | 7 x 7 | none | 120 / 0 | 3.06 ps (2.5%) | none |
+| X | A0 | combinational | A1&!S | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
+| X | A0 | combinational | slowest | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
+| X | A0 | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 12.92 ps (2.1%) | none |
+| X | A0 | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 4.87 ps (4.9%) | none |
+| X | A0 | combinational | slowest | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
+| X | A1 | combinational | !A0&S | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
+| X | A1 | combinational | !A0&S | cell_fall | 7 x 7 | none | 120 / 0 | 13.47 ps (2.2%) | none |
+| X | A1 | combinational | !A0&S | rise_transition | 7 x 7 | none | 120 / 0 | 1.96 ps (2.0%) | none |
+| X | A1 | combinational | !A0&S | fall_transition | 7 x 7 | none | 120 / 0 | 3.79 ps (3.1%) | none |
+| X | A1 | combinational | A0&S | cell_rise | 7 x 7 | none | 120 / 0 | 8.18 ps (4.1%) | none |
+| X | A1 | combinational | A0&S | cell_fall | 7 x 7 | none | 120 / 0 | 12.91 ps (2.1%) | none |
+| X | A1 | combinational | A0&S | rise_transition | 7 x 7 | none | 120 / 0 | 3.07 ps (2.4%) | none |
+| X | A1 | combinational | A0&S | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
+| X | A1 | combinational | slowest | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
+| X | A1 | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 12.91 ps (2.1%) | none |
+| X | A1 | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 4.87 ps (4.9%) | none |
+| X | A1 | combinational | slowest | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
+| X | S | combinational | !A0&A1 | cell_rise | 7 x 7 | none | 120 / 0 | 7.57 ps (3.9%) | none |
+| X | S | combinational | !A0&A1 | cell_fall | 7 x 7 | none | 120 / 0 | 9.91 ps (1.6%) | none |
+| X | S | combinational | !A0&A1 | rise_transition | 7 x 7 | none | 120 / 0 | 1.77 ps (2.0%) | none |
+| X | S | combinational | !A0&A1 | fall_transition | 7 x 7 | none | 120 / 0 | 2.71 ps (1.1%) | none |
+| X | S | combinational | A0&!A1 | cell_rise | 7 x 7 | none | 120 / 0 | 5.40 ps (1.4%) | none |
+| X | S | combinational | A0&!A1 | cell_fall | 7 x 7 | none | 120 / 0 | 5.59 ps (1.9%) | none |
+| X | S | combinational | A0&!A1 | rise_transition | 7 x 7 | none | 120 / 0 | 0.35 ps (0.5%) | none |
+| X | S | combinational | A0&!A1 | fall_transition | 7 x 7 | none | 120 / 0 | 1.66 ps (0.9%) | none |
+| X | S | combinational | slowest | cell_rise | 7 x 7 | none | 120 / 0 | 5.40 ps (1.4%) | none |
+| X | S | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 9.91 ps (1.6%) | none |
+| X | S | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 0.35 ps (0.5%) | none |
+| X | S | combinational | slowest | fall_transition | 7 x 7 | none | 120 / 0 | 2.71 ps (1.1%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A0 | 1.093 | A1=0, S=0 | 1.091 | A1=1, S=0 |
+| A1 | 1.093 | A0=0, S=1 | 1.091 | A0=1, S=1 |
+| S | 2.148 | A0=0, A1=1 | 2.127 | A0=0, A1=1 |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X | A0 | combinational | !A1&!S | positive_unate | cell_rise | delay | 49 | -9.9% | -24.8% |
+| X | A0 | combinational | !A1&!S | positive_unate | cell_fall | delay | 49 | -24.8% | -41.0% |
+| X | A0 | combinational | !A1&!S | positive_unate | rise_transition | slew | 49 | +10.1% | -37.2% |
+| X | A0 | combinational | !A1&!S | positive_unate | fall_transition | slew | 49 | -10.0% | -37.3% |
+| X | A0 | combinational | A1&!S | positive_unate | cell_rise | delay | 49 | -9.5% | -28.7% |
+| X | A0 | combinational | A1&!S | positive_unate | cell_fall | delay | 49 | -18.3% | -28.6% |
+| X | A0 | combinational | A1&!S | positive_unate | rise_transition | slew | 49 | +10.7% | -28.7% |
+| X | A0 | combinational | A1&!S | positive_unate | fall_transition | slew | 49 | -17.2% | -34.0% |
+| X | A0 | combinational | slowest | positive_unate | cell_rise | delay | 49 | -9.5% | -24.8% |
+| X | A0 | combinational | slowest | positive_unate | cell_fall | delay | 49 | -18.3% | -28.6% |
+| X | A0 | combinational | slowest | positive_unate | rise_transition | slew | 49 | +10.7% | -37.2% |
+| X | A0 | combinational | slowest | positive_unate | fall_transition | slew | 49 | -17.2% | -34.0% |
+| X | A1 | combinational | !A0&S | positive_unate | cell_rise | delay | 49 | -11.1% | -27.2% |
+| X | A1 | combinational | !A0&S | positive_unate | cell_fall | delay | 49 | -26.0% | -43.8% |
+| X | A1 | combinational | !A0&S | positive_unate | rise_transition | slew | 49 | +9.5% | -37.9% |
+| X | A1 | combinational | !A0&S | positive_unate | fall_transition | slew | 49 | -10.4% | -37.9% |
+| X | A1 | combinational | A0&S | positive_unate | cell_rise | delay | 49 | -10.5% | -30.1% |
+| X | A1 | combinational | A0&S | positive_unate | cell_fall | delay | 49 | -20.2% | -32.0% |
+| X | A1 | combinational | A0&S | positive_unate | rise_transition | slew | 49 | +10.1% | -30.0% |
+| X | A1 | combinational | A0&S | positive_unate | fall_transition | slew | 49 | -17.8% | -35.1% |
+| X | A1 | combinational | slowest | positive_unate | cell_rise | delay | 49 | -10.5% | -27.2% |
+| X | A1 | combinational | slowest | positive_unate | cell_fall | delay | 49 | -20.2% | -32.0% |
+| X | A1 | combinational | slowest | positive_unate | rise_transition | slew | 49 | +10.1% | -37.9% |
+| X | A1 | combinational | slowest | positive_unate | fall_transition | slew | 49 | -17.8% | -35.1% |
+| X | S | combinational | !A0&A1 | positive_unate | cell_rise | delay | 49 | -11.7% | -30.9% |
+| X | S | combinational | !A0&A1 | positive_unate | cell_fall | delay | 49 | -21.2% | -33.8% |
+| X | S | combinational | !A0&A1 | positive_unate | rise_transition | slew | 49 | +11.3% | -30.7% |
+| X | S | combinational | !A0&A1 | positive_unate | fall_transition | slew | 49 | -18.6% | -34.8% |
+| X | S | combinational | A0&!A1 | negative_unate | cell_rise | delay | 49 | -14.5% | -32.5% |
+| X | S | combinational | A0&!A1 | negative_unate | cell_fall | delay | 49 | -26.4% | -45.3% |
+| X | S | combinational | A0&!A1 | negative_unate | rise_transition | slew | 49 | +11.7% | -30.0% |
+| X | S | combinational | A0&!A1 | negative_unate | fall_transition | slew | 49 | -22.5% | -34.8% |
+| A0 | - | - | - | - | rise_capacitance | capacitance | 1 | -32.1% | -32.1% |
+| A0 | - | - | - | - | fall_capacitance | capacitance | 1 | -27.5% | -27.5% |
+| A1 | - | - | - | - | rise_capacitance | capacitance | 1 | -44.3% | -44.3% |
+| A1 | - | - | - | - | fall_capacitance | capacitance | 1 | -39.6% | -39.6% |
+| S | - | - | - | - | rise_capacitance | capacitance | 1 | -39.0% | -39.0% |
+| S | - | - | - | - | fall_capacitance | capacitance | 1 | -35.3% | -35.3% |
+
+Not compared:
+
+- X from S combinational slowest cell_rise (the kit has no timing group of that arc and sense)
+- X from S combinational slowest cell_fall (the kit has no timing group of that arc and sense)
+- X from S combinational slowest rise_transition (the kit has no timing group of that arc and sense)
+- X from S combinational slowest fall_transition (the kit has no timing group of that arc and sense)
+
+## sky130_fd_sc_hd__dfxtp_1
+
+Simulation: 6181 points in 188 jobs and 1184 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 6 | 1: 1 | 9 / 0 | 7.08 ps | none |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 6 | 1: 1 | 9 / 0 | 7.57 ps | none |
+| D | CLK | setup_rising | - | rise_constraint | 9 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.1, 0.75 / 0.75; 3: none / 0.625 | 0 / 567 | none measured | none |
+| D | CLK | setup_rising | - | fall_constraint | 9 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.1, 0.75 / 0.75; 3: none / 0.625 | 0 / 567 | none measured | none |
+| D | CLK | hold_rising | - | rise_constraint | 8 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.75 / 0.2375, 0.75 | 0 / 359 | none measured | none |
+| D | CLK | hold_rising | - | fall_constraint | 8 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.75 / 0.2375, 0.75 | 0 / 359 | none measured | none |
+| Q | CLK | rising_edge | - | cell_rise | 7 x 7 | none | 120 / 0 | 5.45 ps (1.9%) | none |
+| Q | CLK | rising_edge | - | cell_fall | 7 x 7 | none | 120 / 0 | 5.97 ps (2.2%) | none |
+| Q | CLK | rising_edge | - | rise_transition | 7 x 7 | none | 120 / 0 | 0.17 ps (0.4%) | none |
+| Q | CLK | rising_edge | - | fall_transition | 7 x 7 | none | 120 / 0 | 0.41 ps (0.7%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Bracketing pairs
+
+Each entry gives the passing and the failing end of its bisection in ps. Rows are index_1 (related_pin_transition) and columns index_2 (constrained_pin_transition), both in ns. The table holds the passing end.
+
+#### CLK from CLK, min_pulse_width, rise_constraint
+
+The widest bracket is 0.98 ps.
+
+| index_1 (ns) | passing / failing (ps) |
+| --- | --- |
+| 0.01 | 97.2 / 96.9 |
+| 0.05 | 98.1 / 97.7 |
+| 0.15 | 121.6 / 121.1 |
+| 0.5 | 175.8 / 175.3 |
+| 1 | 198.2 / 197.2 |
+| 1.5 | 192.4 / 191.9 |
+
+#### CLK from CLK, min_pulse_width, fall_constraint
+
+The widest bracket is 1.95 ps.
+
+| index_1 (ns) | passing / failing (ps) |
+| --- | --- |
+| 0.01 | 125.5 / 125.0 |
+| 0.05 | 130.9 / 130.4 |
+| 0.15 | 187.0 / 186.5 |
+| 0.5 | 348.6 / 347.6 |
+| 1 | 516.5 / 514.5 |
+| 1.5 | 657.1 / 655.1 |
+
+#### D from CLK, setup_rising, rise_constraint
+
+The widest bracket is 0.37 ps.
+
+| index_1 (ns) | 0.01 | 0.05 | 0.15 | 0.325 | 0.5 | 0.625 | 0.75 | 1 | 1.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.01 | 31.7 / 31.4 | 45.3 / 44.9 | 70.9 / 70.6 | 96.9 / 96.6 | 111.6 / 111.2 | 118.2 / 117.9 | 123.0 / 122.7 | 131.2 / 130.9 | 134.6 / 134.3 |
+| 0.05 | 22.2 / 21.9 | 36.1 / 35.8 | 59.9 / 59.6 | 84.3 / 84.0 | 98.8 / 98.4 | 105.6 / 105.3 | 110.0 / 109.7 | 116.9 / 116.6 | 120.0 / 119.6 |
+| 0.1 | 16.7 / 16.4 | 30.1 / 29.8 | 53.4 / 53.1 | 76.3 / 76.0 | 90.2 / 89.9 | 96.5 / 96.2 | 100.9 / 100.5 | 105.5 / 105.2 | 107.7 / 107.4 |
+| 0.15 | 13.1 / 12.7 | 26.6 / 26.2 | 49.3 / 49.0 | 71.5 / 71.1 | 84.8 / 84.5 | 90.9 / 90.6 | 95.2 / 94.8 | 99.2 / 98.9 | 99.9 / 99.5 |
+| 0.325 | 8.2 / 7.9 | 21.1 / 20.7 | 42.7 / 42.4 | 63.7 / 63.4 | 76.3 / 76.0 | 82.3 / 82.0 | 86.4 / 86.1 | 90.4 / 90.1 | 88.8 / 88.5 |
+| 0.5 | 8.3 / 7.9 | 21.1 / 20.8 | 42.4 / 42.0 | 62.5 / 62.2 | 74.6 / 74.2 | 80.4 / 80.1 | 84.3 / 84.0 | 88.4 / 88.1 | 85.9 / 85.6 |
+| 0.75 | 13.2 / 12.8 | 25.6 / 25.3 | 46.5 / 46.2 | 66.4 / 66.1 | 77.7 / 77.4 | 83.4 / 83.0 | 87.1 / 86.8 | 90.9 / 90.6 | 88.3 / 88.0 |
+| 1 | 21.1 / 20.8 | 33.3 / 33.0 | 53.8 / 53.5 | 73.4 / 73.1 | 84.6 / 84.3 | 89.9 / 89.6 | 93.4 / 93.1 | 97.1 / 96.8 | 94.4 / 94.0 |
+| 1.5 | 42.7 / 42.4 | 54.8 / 54.4 | 74.6 / 74.2 | 94.0 / 93.7 | 104.6 / 104.2 | 109.8 / 109.5 | 113.1 / 112.7 | 116.5 / 116.2 | 113.4 / 113.0 |
+
+#### D from CLK, setup_rising, fall_constraint
+
+The widest bracket is 0.37 ps.
+
+| index_1 (ns) | 0.01 | 0.05 | 0.15 | 0.325 | 0.5 | 0.625 | 0.75 | 1 | 1.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.01 | 80.4 / 80.1 | 97.7 / 97.3 | 144.5 / 144.2 | 220.2 / 219.9 | 284.1 / 283.7 | 326.0 / 325.7 | 361.1 / 360.8 | 428.8 / 428.5 | 544.8 / 544.4 |
+| 0.05 | 66.2 / 65.8 | 83.4 / 83.0 | 130.2 / 129.9 | 206.5 / 206.2 | 269.0 / 268.7 | 309.2 / 308.9 | 346.2 / 345.9 | 414.0 / 413.7 | 530.2 / 529.8 |
+| 0.1 | 54.2 / 53.9 | 71.1 / 70.7 | 118.2 / 117.9 | 194.2 / 193.9 | 257.0 / 256.7 | 296.6 / 296.3 | 333.7 / 333.4 | 401.4 / 401.1 | 518.2 / 517.9 |
+| 0.15 | 45.3 / 44.9 | 62.5 / 62.1 | 109.4 / 109.0 | 185.0 / 184.7 | 248.2 / 247.8 | 287.7 / 287.4 | 324.7 / 324.4 | 392.5 / 392.2 | 510.0 / 509.6 |
+| 0.325 | 25.3 / 25.0 | 42.6 / 42.2 | 89.4 / 89.1 | 164.1 / 163.8 | 226.9 / 226.6 | 267.0 / 266.7 | 303.9 / 303.6 | 372.0 / 371.7 | 490.9 / 490.6 |
+| 0.5 | 13.4 / 13.1 | 31.4 / 31.0 | 78.2 / 77.9 | 152.0 / 151.7 | 214.5 / 214.1 | 254.2 / 253.9 | 291.5 / 291.1 | 359.7 / 359.4 | 479.2 / 478.9 |
+| 0.75 | 4.1 / 3.7 | 22.1 / 21.8 | 69.2 / 68.9 | 142.1 / 141.8 | 204.5 / 204.2 | 244.2 / 243.9 | 281.4 / 281.1 | 349.6 / 349.2 | 469.6 / 469.3 |
+| 1 | 0.3 / -0.0 | 18.4 / 18.1 | 65.1 / 64.8 | 137.9 / 137.6 | 200.1 / 199.8 | 239.6 / 239.3 | 276.6 / 276.3 | 345.1 / 344.7 | 465.0 / 464.7 |
+| 1.5 | 2.8 / 2.4 | 21.1 / 20.8 | 67.6 / 67.3 | 139.8 / 139.5 | 201.3 / 200.9 | 240.9 / 240.6 | 278.0 / 277.7 | 346.0 / 345.7 | 466.4 / 466.1 |
+
+#### D from CLK, hold_rising, rise_constraint
+
+The widest bracket is 0.37 ps.
+
+| index_1 (ns) | 0.01 | 0.05 | 0.15 | 0.2375 | 0.325 | 0.5 | 0.75 | 1 | 1.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.01 | -19.3 / -19.7 | -33.6 / -33.9 | -57.0 / -57.4 | -69.7 / -70.0 | -78.7 / -79.0 | -90.3 / -90.7 | -98.3 / -98.6 | -100.1 / -100.4 | -92.9 / -93.3 |
+| 0.05 | -11.6 / -12.0 | -25.1 / -25.5 | -47.5 / -47.9 | -59.4 / -59.7 | -68.1 / -68.4 | -79.3 / -79.7 | -87.0 / -87.3 | -88.9 / -89.2 | -82.3 / -82.6 |
+| 0.15 | -5.0 / -5.4 | -17.8 / -18.2 | -38.3 / -38.7 | -49.8 / -50.1 | -58.2 / -58.5 | -68.7 / -69.1 | -76.2 / -76.6 | -78.1 / -78.4 | -71.3 / -71.7 |
+| 0.325 | -2.1 / -2.4 | -14.7 / -15.0 | -34.9 / -35.2 | -45.4 / -45.7 | -53.4 / -53.7 | -63.7 / -64.0 | -70.9 / -71.2 | -72.5 / -72.8 | -66.3 / -66.6 |
+| 0.5 | -3.5 / -3.9 | -16.0 / -16.4 | -35.8 / -36.1 | -46.5 / -46.8 | -54.1 / -54.4 | -64.3 / -64.7 | -71.2 / -71.5 | -73.1 / -73.4 | -66.9 / -67.3 |
+| 0.75 | -10.1 / -10.5 | -21.9 / -22.3 | -41.8 / -42.1 | -52.4 / -52.7 | -59.8 / -60.1 | -69.9 / -70.2 | -76.8 / -77.1 | -78.6 / -78.9 | -72.7 / -73.0 |
+| 1 | -19.3 / -19.6 | -31.0 / -31.3 | -50.9 / -51.2 | -61.4 / -61.7 | -68.7 / -69.0 | -78.6 / -78.9 | -85.4 / -85.7 | -87.2 / -87.5 | -81.7 / -82.0 |
+| 1.5 | -43.1 / -43.5 | -54.8 / -55.2 | -74.2 / -74.6 | -84.7 / -85.0 | -92.0 / -92.3 | -101.7 / -102.1 | -108.4 / -108.7 | -110.0 / -110.3 | -104.6 / -105.0 |
+
+#### D from CLK, hold_rising, fall_constraint
+
+The widest bracket is 0.37 ps.
+
+| index_1 (ns) | 0.01 | 0.05 | 0.15 | 0.2375 | 0.325 | 0.5 | 0.75 | 1 | 1.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.01 | -47.1 / -47.5 | -64.7 / -65.1 | -111.6 / -111.9 | -150.1 / -150.4 | -183.6 / -183.9 | -241.9 / -242.3 | -311.9 / -312.2 | -373.0 / -373.4 | -478.5 / -478.9 |
+| 0.05 | -34.7 / -35.0 | -51.9 / -52.2 | -98.8 / -99.1 | -137.5 / -137.8 | -171.2 / -171.5 | -229.9 / -230.2 | -301.0 / -301.3 | -362.8 / -363.1 | -470.1 / -470.5 |
+| 0.15 | -13.8 / -14.2 | -31.0 / -31.4 | -77.9 / -78.2 | -116.0 / -116.3 | -149.8 / -150.1 | -208.6 / -209.0 | -280.7 / -281.0 | -344.0 / -344.3 | -454.3 / -454.7 |
+| 0.325 | 6.7 / 6.4 | -11.0 / -11.3 | -58.1 / -58.4 | -95.5 / -95.8 | -129.2 / -129.5 | -187.6 / -187.9 | -260.1 / -260.4 | -323.9 / -324.2 | -436.1 / -436.4 |
+| 0.5 | 19.2 / 18.8 | 0.9 / 0.5 | -46.4 / -46.8 | -83.6 / -83.9 | -117.1 / -117.4 | -175.3 / -175.7 | -247.8 / -248.1 | -312.2 / -312.5 | -424.7 / -425.0 |
+| 0.75 | 28.4 / 28.1 | 10.0 / 9.7 | -37.3 / -37.6 | -74.1 / -74.5 | -107.5 / -107.8 | -165.7 / -166.0 | -238.2 / -238.5 | -302.5 / -302.8 | -416.0 / -416.3 |
+| 1 | 32.1 / 31.7 | 13.6 / 13.3 | -33.3 / -33.6 | -70.3 / -70.6 | -103.6 / -103.9 | -161.8 / -162.1 | -234.2 / -234.5 | -298.5 / -298.8 | -412.4 / -412.7 |
+| 1.5 | 28.7 / 28.3 | 10.7 / 10.4 | -35.8 / -36.1 | -72.0 / -72.3 | -105.1 / -105.4 | -163.2 / -163.6 | -235.7 / -236.0 | -300.1 / -300.4 | -414.4 / -414.8 |
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| CLK | 1.339 | D=1 | 1.330 | D=1 |
+| D | 1.091 | CLK=0 | 1.090 | CLK=0 |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| CLK | CLK | min_pulse_width | - | - | rise_constraint | pulse width | 3 | -657.6 ps | -2307.6 ps |
+| CLK | CLK | min_pulse_width | - | - | fall_constraint | pulse width | 3 | -484.8 ps | -1842.9 ps |
+| D | CLK | setup_rising | - | - | rise_constraint | setup | 9 | -9.2 ps | -108.8 ps |
+| D | CLK | setup_rising | - | - | fall_constraint | setup | 9 | +14.7 ps | +99.5 ps |
+| D | CLK | hold_rising | - | - | rise_constraint | hold | 9 | -4.1 ps | -101.0 ps |
+| D | CLK | hold_rising | - | - | fall_constraint | hold | 9 | -34.5 ps | -112.3 ps |
+| Q | CLK | rising_edge | - | non_unate | cell_rise | delay | 49 | -28.4% | -45.2% |
+| Q | CLK | rising_edge | - | non_unate | cell_fall | delay | 49 | -37.9% | -49.5% |
+| Q | CLK | rising_edge | - | non_unate | rise_transition | slew | 49 | +5.1% | -37.5% |
+| Q | CLK | rising_edge | - | non_unate | fall_transition | slew | 49 | -15.2% | -36.7% |
+| CLK | - | - | - | - | rise_capacitance | capacitance | 1 | -28.6% | -28.6% |
+| CLK | - | - | - | - | fall_capacitance | capacitance | 1 | -22.3% | -22.3% |
+| D | - | - | - | - | rise_capacitance | capacitance | 1 | -34.8% | -34.8% |
+| D | - | - | - | - | fall_capacitance | capacitance | 1 | -35.2% | -35.2% |
+
+## Comparison with the kit by figure class
+
+ugram's tables are interpolated at every index point of the kit's tables in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib that lies inside ugram's own range, and pin capacitances are set against the kit's rise_capacitance and fall_capacitance. Delay, slew and capacitance errors are relative to the kit's value. Setup, hold and pulse width errors are absolute, in ps, because constraints near zero make relative errors meaningless. A positive error means that ugram's value is the larger. The comparison is reported only and is not a gate of this run.
+
+| class | tables | points | median | median magnitude |
+| --- | --- | --- | --- | --- |
+| delay | 18 | 882 | -18.9% | 18.9% |
+| slew | 18 | 882 | -8.5% | 18.7% |
+| setup | 2 | 18 | -3.2 ps | 44.0 ps |
+| hold | 2 | 18 | -12.5 ps | 40.3 ps |
+| pulse width | 2 | 6 | -571.2 ps | 571.2 ps |
+| capacitance | 10 | 10 | -35.0% | 35.0% |
+
+Each histogram bin holds the errors from its lower edge up to, but not including, its upper edge.
+
+PNG plots of the histograms are written to build/report.
+
+### delay
+
+| error | points |  |
+| --- | --- | --- |
+| below -30% | 125 | ############## |
+| -30 to -20% | 278 | ############################## |
+| -20 to -10% | 277 | ############################## |
+| -10 to 0% | 58 | ####### |
+| 0 to 10% | 61 | ####### |
+| 10 to 20% | 83 | ######### |
+| 20 to 30% | 0 |  |
+| 30% and above | 0 |  |
+
+### slew
+
+| error | points |  |
+| --- | --- | --- |
+| below -30% | 141 | ##################### |
+| -30 to -20% | 147 | ###################### |
+| -20 to -10% | 139 | ##################### |
+| -10 to 0% | 207 | ############################## |
+| 0 to 10% | 25 | #### |
+| 10 to 20% | 111 | ################# |
+| 20 to 30% | 112 | ################# |
+| 30% and above | 0 |  |
+
+### setup
+
+| error | points |  |
+| --- | --- | --- |
+| below -100 ps | 1 | ###### |
+| -100 to -50 ps | 3 | ################## |
+| -50 to -20 ps | 2 | ############ |
+| -20 to -5 ps | 3 | ################## |
+| -5 to 5 ps | 1 | ###### |
+| 5 to 20 ps | 1 | ###### |
+| 20 to 50 ps | 2 | ############ |
+| 50 to 100 ps | 5 | ############################## |
+| 100 ps and above | 0 |  |
+
+### hold
+
+| error | points |  |
+| --- | --- | --- |
+| below -100 ps | 3 | ############################## |
+| -100 to -50 ps | 2 | #################### |
+| -50 to -20 ps | 3 | ############################## |
+| -20 to -5 ps | 2 | #################### |
+| -5 to 5 ps | 2 | #################### |
+| 5 to 20 ps | 2 | #################### |
+| 20 to 50 ps | 3 | ############################## |
+| 50 to 100 ps | 1 | ########## |
+| 100 ps and above | 0 |  |
+
+### pulse width
+
+| error | points |  |
+| --- | --- | --- |
+| below -100 ps | 4 | ############################## |
+| -100 to -50 ps | 2 | ############### |
+| -50 to -20 ps | 0 |  |
+| -20 to -5 ps | 0 |  |
+| -5 to 5 ps | 0 |  |
+| 5 to 20 ps | 0 |  |
+| 20 to 50 ps | 0 |  |
+| 50 to 100 ps | 0 |  |
+| 100 ps and above | 0 |  |
+
+### capacitance
+
+| error | points |  |
+| --- | --- | --- |
+| below -30% | 7 | ############################## |
+| -30 to -20% | 3 | ############# |
+| -20 to -10% | 0 |  |
+| -10 to 0% | 0 |  |
+| 0 to 10% | 0 |  |
+| 10 to 20% | 0 |  |
+| 20 to 30% | 0 |  |
+| 30% and above | 0 |  |
+
+## Unseen-point gate
+
+The gate's report (build/gate/hd.md) follows.
+
+
+72 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width 5% or 2 ps; capacitance 5%.
+
+### sky130_fd_sc_hd__dfxtp_1
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance CLK | slew 0.0144 ns | 1.34 fF | 1.33 fF | 0.01 fF | 0.07 fF | pass |
+| fall_capacitance CLK | slew 0.0144 ns | 1.33 fF | 1.33 fF | 0.00 fF | 0.07 fF | pass |
+| rise_capacitance CLK | slew 0.0762 ns | 1.34 fF | 1.33 fF | 0.01 fF | 0.07 fF | pass |
+| fall_capacitance CLK | slew 0.0762 ns | 1.33 fF | 1.33 fF | 0.00 fF | 0.07 fF | pass |
+| rise_capacitance CLK | slew 0.4051 ns | 1.34 fF | 1.34 fF | 0.00 fF | 0.07 fF | pass |
+| fall_capacitance CLK | slew 0.4051 ns | 1.33 fF | 1.34 fF | 0.01 fF | 0.07 fF | pass |
+| rise_capacitance CLK | slew 0.9338 ns | 1.34 fF | 1.34 fF | 0.00 fF | 0.07 fF | pass |
+| fall_capacitance CLK | slew 0.9338 ns | 1.33 fF | 1.33 fF | 0.00 fF | 0.07 fF | pass |
+| rise_capacitance D | slew 0.0144 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance D | slew 0.0144 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance D | slew 0.0762 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance D | slew 0.0762 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance D | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance D | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance D | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance D | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| setup rise_constraint | clock 0.0233 ns, data 0.0233 ns | 33.12 ps | 32.47 ps | 0.65 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.0833 ns, data 0.2667 ns | 71.19 ps | 72.02 ps | 0.83 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.2667 ns, data 0.0833 ns | 30.24 ps | 30.64 ps | 0.40 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.0233 ns, data 0.8333 ns | 121.25 ps | 120.73 ps | 0.52 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.8333 ns, data 0.0233 ns | 19.94 ps | 20.02 ps | 0.08 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.8333 ns, data 0.8333 ns | 90.46 ps | 90.70 ps | 0.24 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.0233 ns, data 0.0233 ns | 81.42 ps | 80.44 ps | 0.98 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.0833 ns, data 0.2667 ns | 172.96 ps | 174.19 ps | 1.24 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.2667 ns, data 0.0833 ns | 64.83 ps | 63.60 ps | 1.23 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.0233 ns, data 0.8333 ns | 378.72 ps | 379.64 ps | 0.92 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.8333 ns, data 0.0233 ns | 8.83 ps | 7.93 ps | 0.89 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.8333 ns, data 0.8333 ns | 302.55 ps | 302.73 ps | 0.19 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.0233 ns, data 0.0233 ns | -21.40 ps | -20.75 ps | 0.65 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.0833 ns, data 0.2667 ns | -59.06 ps | -58.11 ps | 0.95 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.2667 ns, data 0.0833 ns | -22.51 ps | -23.32 ps | 0.81 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.0233 ns, data 0.8333 ns | -95.13 ps | -95.09 ps | 0.04 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.8333 ns, data 0.0233 ns | -17.11 ps | -17.09 ps | 0.02 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.8333 ns, data 0.8333 ns | -80.25 ps | -80.44 ps | 0.20 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.0233 ns, data 0.0233 ns | -48.79 ps | -48.22 ps | 0.57 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.0833 ns, data 0.2667 ns | -141.57 ps | -140.50 ps | 1.07 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.2667 ns, data 0.0833 ns | -33.34 ps | -32.10 ps | 1.24 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.0233 ns, data 0.8333 ns | -328.71 ps | -329.10 ps | 0.39 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.8333 ns, data 0.0233 ns | 23.50 ps | 24.29 ps | 0.79 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.8333 ns, data 0.8333 ns | -258.28 ps | -258.42 ps | 0.14 ps | 5.00 ps | pass |
+| min_pulse_width rise_constraint | clock 0.0233 ns | 97.49 ps | 97.17 ps | 0.33 ps | 4.86 ps | pass |
+| min_pulse_width rise_constraint | clock 0.0833 ns | 105.95 ps | 104.00 ps | 1.95 ps | 5.20 ps | pass |
+| min_pulse_width rise_constraint | clock 0.2667 ns | 139.64 ps | 146.47 ps | 6.83 ps | 7.32 ps | pass |
+| min_pulse_width rise_constraint | clock 0.8333 ns | 190.73 ps | 195.29 ps | 4.56 ps | 9.76 ps | pass |
+| min_pulse_width fall_constraint | clock 0.0233 ns | 127.27 ps | 125.97 ps | 1.30 ps | 6.30 ps | pass |
+| min_pulse_width fall_constraint | clock 0.0833 ns | 149.56 ps | 145.98 ps | 3.58 ps | 7.30 ps | pass |
+| min_pulse_width fall_constraint | clock 0.2667 ns | 240.85 ps | 248.01 ps | 7.16 ps | 12.40 ps | pass |
+| min_pulse_width fall_constraint | clock 0.8333 ns | 460.52 ps | 463.77 ps | 3.25 ps | 23.19 ps | pass |
+
+### sky130_fd_sc_hd__mux2_1
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A0 | slew 0.0144 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A0 | slew 0.0144 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A0 | slew 0.0762 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A0 | slew 0.0762 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A0 | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A0 | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A0 | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A0 | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A1 | slew 0.0144 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A1 | slew 0.0144 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A1 | slew 0.0762 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A1 | slew 0.0762 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A1 | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A1 | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance A1 | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| fall_capacitance A1 | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
+| rise_capacitance S | slew 0.0144 ns | 2.15 fF | 2.14 fF | 0.01 fF | 0.11 fF | pass |
+| fall_capacitance S | slew 0.0144 ns | 2.13 fF | 2.12 fF | 0.00 fF | 0.11 fF | pass |
+| rise_capacitance S | slew 0.0762 ns | 2.15 fF | 2.14 fF | 0.01 fF | 0.11 fF | pass |
+| fall_capacitance S | slew 0.0762 ns | 2.13 fF | 2.13 fF | 0.00 fF | 0.11 fF | pass |
+| rise_capacitance S | slew 0.4051 ns | 2.15 fF | 2.14 fF | 0.00 fF | 0.11 fF | pass |
+| fall_capacitance S | slew 0.4051 ns | 2.13 fF | 2.13 fF | 0.00 fF | 0.11 fF | pass |
+| rise_capacitance S | slew 0.9338 ns | 2.15 fF | 2.14 fF | 0.01 fF | 0.11 fF | pass |
+| fall_capacitance S | slew 0.9338 ns | 2.13 fF | 2.13 fF | 0.00 fF | 0.11 fF | pass |
