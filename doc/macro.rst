@@ -46,7 +46,10 @@ after each read and each write-through:
 
 min_pulse_width_high is searched with the low phase at its written minimum,
 not held long, because a high phase that follows a short low phase can need
-more time. The cell library follows the same rule for dfxtp_1.
+more time. The cell library does not follow this rule for dfxtp_1 yet: near
+the written low width the search moved by 30 to 40 ps between neighbouring
+clock slews (case B2 of the design review), so the macro's search must be
+judged by its own unseen-point gate before it is used.
 
 Vector sequence for ``signoff``
 -------------------------------

@@ -322,6 +322,13 @@ def test_low_pulse_after_a_set_high_phase(edge):
     assert spec["tmax"] <= arcs.SHARP_SLEW / 10
 
 
+def test_low_pulse_after_a_high_phase_too_short_for_its_data_edge():
+    ramp = corner().ramp(arcs.SHARP_SLEW)
+    register().capture_point("pulse_low", "rise", 0.05e-9, arcs.SETTING_SLEW, 0.13e-9, LOAD, ramp * 1.01)
+    with pytest.raises(ArcError, match="no room"):
+        register().capture_point("pulse_low", "rise", 0.05e-9, arcs.SETTING_SLEW, 0.13e-9, LOAD, ramp)
+
+
 def test_other_phase_only_for_pulses():
     with pytest.raises(ArcError, match="no other phase"):
         register().capture_point("setup", "rise", 0.05e-9, 0.05e-9, 0.1e-9, LOAD, 0.1e-9)

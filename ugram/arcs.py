@@ -515,6 +515,9 @@ class Register:
             # the high phase before the pulse lasts other, and its rising edge captures the old value;
             # the data moves half way through that high phase with a sharp edge
             new = 1 if edge == "rise" else 0
+            # the data edge must lie between the 50% points of the set high phase
+            if other <= corner.ramp(SHARP_SLEW):
+                raise ArcError(f"a high phase of {other:.4g} s leaves no room for a data edge inside it")
             before = -value - other
             change = before + other / 2
             data = [(change, edge, SHARP_SLEW)]
@@ -800,7 +803,7 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
 
     Each width is the larger of the searches that capture a 1 and a 0.
     """
-    brackets: dict[tuple[str, str, float], bisect.Bracket] = {}
+    brackets: dict[tuple[str, float], bisect.Bracket] = {}
     values: list[dict[str, float]] = [{} for _ in clock_slews]
     half = len(clock_slews)
     for quantity, test in (("fall_constraint", "pulse_low"), ("rise_constraint", "pulse_high")):
@@ -809,9 +812,7 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
         for i, slew in enumerate(clock_slews):
             pair = (found[i], found[half + i])
             worst = max(pair, key=lambda bracket: bracket.passing)
-            brackets[(quantity, "worst", slew)] = worst
-            for edge, bracket in zip(EDGES, pair):
-                brackets[(quantity, edge, slew)] = bracket
+            brackets[(quantity, slew)] = worst
             values[i][quantity] = worst.passing
     return values, brackets
 
@@ -819,7 +820,7 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
 def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3) -> tuple[Timing, object]:
     """min_pulse_width of the clock: rise_constraint is the high pulse and fall_constraint the low."""
     counter = itertools.count()
-    brackets: dict[tuple[str, str, float], bisect.Bracket] = {}
+    brackets: dict[tuple[str, float], bisect.Bracket] = {}
 
     def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
         values, found = pulse_width_values(register, f"{register.cell}.pulse.{next(counter)}",
@@ -830,8 +831,7 @@ def pulse_width_table(register: Register, clock_slews: list[float], load: float,
     refined = table.refine(measure, list(clock_slews), [], table.within_delay(), rounds=rounds)
     tables = {}
     for quantity in ("rise_constraint", "fall_constraint"):
-        pairs = [[brackets[(quantity, "worst", c)].passing, brackets[(quantity, "worst", c)].failing]
-                 for c in refined.index_1]
+        pairs = [[brackets[(quantity, c)].passing, brackets[(quantity, c)].failing] for c in refined.index_1]
         tables[quantity] = _table(refined, quantity, "related_pin_transition", "", brackets=pairs)
     return Timing(related_pin=register.clock, timing_type="min_pulse_width", tables=tables), refined
 
