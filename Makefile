@@ -14,7 +14,7 @@ UGRAM := $(VENV)/bin/ugram
 INSTALLED := $(VENV)/.installed
 
 # hd cell library
-CELLS_HD := mux2_1 dfxtp_1
+CELLS_HD := mux2_1 dfxtp_1 ebufn_2 nor3_1 nand2_1 inv_1 clkbuf_4 clkbuf_8 clkinv_8
 RESULTS_HD := build/char/hd
 LIBERTY_HD := lib/ugram_cells_hd__tt_025C_1v80.lib
 REPORT_HD := reports/ugram_cells_hd.md

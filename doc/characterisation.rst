@@ -50,6 +50,9 @@ Each run folder holds a ``.spiceinit`` with ``set ngbehavior=hsa`` and
        the capture measures
    * - ``capacitance.sp.j2``
      - one input ramped, the charge of its source integrated
+   * - ``three_state.sp.j2``
+     - the enable pin of a three-state driver ramped, with the output on a
+       capacitor (enable) or held by a source (disable)
    * - ``_control.j2``
      - one thread and the iteration limits
    * - ``_point.j2``
@@ -94,9 +97,18 @@ Combinational arcs
 One run measures both output edges of one input pin, one side state, one
 slew and one load. The pin rises and then falls, and the other inputs are
 held by DC sources at the levels of the side state. Each level lasts the
-whole ramp plus a settling time of 0.3 ns, half the whole ramp and 30 ps per
+whole ramp plus a settling time of 0.3 ns, half the whole ramp and a time per
 fF of load. The output must lie within 1% of the supply of its rail at the
 end of each level, or the point is an error.
+
+The time per fF is set for each arc by a calibration run at the largest
+slew and load of the arc, one per side state, which allows 300 ps per fF.
+The slowest output edge of that run needs its delay plus three of its
+transitions (between the slew thresholds, before the derate) to settle, and
+the arc's runs allow 1.5 times that time per fF of the largest load, and
+never less than 30 ps per fF. The weak pull-up of nor3_1 needs about 200 ps
+per fF, whereas clkbuf_8 at its largest load of 0.91 pF settles within the
+30 ps floor. The report gives the figure of every arc.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +126,43 @@ end of each level, or the point is an error.
      - output between the slew thresholds, divided by the derate
    * - ``settle_first``, ``settle_last``
      - output voltage at the end of each level
+
+Three-state drivers
+~~~~~~~~~~~~~~~~~~~
+
+ebufn_2 drives Z from A while TE_B is low, and Z floats while TE_B is high.
+The arc from A to Z is measured as a combinational arc with TE_B held low
+and written without ``when``. The output pin carries ``three_state : "TE_B"``.
+
+In an enable run, TE_B starts high and falls at the index slew. A is held
+high for the rising table and low for the falling one, and the load starts
+at the other rail by an initial condition on Z, which the driver, being off,
+leaves in place. Z must lie within 1% of the supply of that rail when TE_B
+begins to fall, and within 1% of the new rail at the end of the run. The
+delay runs from TE_B's falling input threshold to Z's output threshold and
+the transition is measured as in a combinational arc. The run length is
+calibrated at the largest slew and load in the same way. The tables are
+written as a ``three_state_enable`` group, ``negative_unate``, refined on
+both axes like a combinational arc.
+
+In a disable run, a voltage source holds Z at half the supply, so that the
+load plays no part, and TE_B starts low and rises at the index slew. The
+current that the driver delivers into Z is read from the source just before
+TE_B begins to rise. The delay runs from TE_B's rising input threshold until
+that current has fallen to 10% of its enabled value, and the current at the
+end of the run, 1 ns after TE_B's ramp, must be below that share, or the
+point is an error. With A high the driver sources current and Z leaves a
+driven 1, which Liberty's ``cell_fall`` holds (1 to Z). With A low it sinks
+current and Z leaves a driven 0, held in ``cell_rise`` (0 to Z). The tables
+are measured and refined by slew alone, then written on the kit's load index
+of Z with each row repeated across the loads, as a ``three_state_disable``
+group, ``positive_unate``, with ``rise_transition`` and ``fall_transition``
+scalar zero, because a disabled output has no edge of its own.
+
+At slow slews of TE_B the pull-up's current falls to 10% before TE_B reaches
+its threshold, so ``cell_fall`` of the disable table is negative there
+(about -108 ps at 1.5 ns). This is the value that the definition gives, and
+it is written as measured.
 
 Register clock to output
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -243,6 +292,10 @@ load of its kit tables.
 ``rise_capacitance`` and ``fall_capacitance`` are the charges divided by the
 supply voltage, each the largest over the side states. ``capacitance`` is
 their mean.
+
+The three-state output Z of ebufn_2 is measured the same way with the driver
+off: Z is the ramped pin, TE_B is held high, A is run at both levels, and no
+load is connected.
 
 Capture criterion
 -----------------
@@ -442,10 +495,16 @@ Fresh constraints and pulse widths are bisected from the search's ends.
    * - high and low pulse width
      - clock slews 0.0233, 0.0833, 0.2667 and 0.8333 ns
      - 5% of the fresh value or 2 ps, whichever is larger
-   * - rise and fall capacitance of each input
+   * - rise and fall capacitance of each input, and of a three-state
+       output with the driver off
      - the first, third, fifth and sixth intervals of the kit's 7 slews,
        the largest over the side states
      - 5% of the written value
+   * - three-state disable, ``cell_rise`` and ``cell_fall``
+     - (slew, load) one third into the first and sixth, third and fourth,
+       fifth and second, and sixth and first intervals of the kit's slews
+       and Z loads; the loads only show that the table is flat
+     - 5% of the fresh value or 2 ps, whichever is larger
 
 ``make gate`` writes the comparisons to ``build/gate/hd.md`` and fails on a
 miss.

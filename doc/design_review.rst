@@ -3,9 +3,10 @@ Design review findings
 
 The plan of ugram was reviewed before the code was written. The first review
 found eleven distinct faults, and a second review, done by reading the plan
-and the specification, added three cases. This table records each finding,
-how the design answers it and which test or run covers it. A finding whose
-part is not built yet stands on ``signoff/pending`` under
+and the specification, added three cases. A review of the plan's changes
+after the first landing added findings 12 to 15. These tables record each
+finding, how the design answers it and which test or run covers it. A finding
+whose part is not built yet stands on ``signoff/pending`` under
 ``ugram:design_review:N`` or ``ugram:review_2:N``.
 
 First review
@@ -69,7 +70,11 @@ First review
      - medium
      - Disable is timed to the fall of the driver's current to 10%, with the
        output held at mid-rail by a source, flat across load.
-     - Not built yet (ebufn_2 and macro).
+     - For ebufn_2: the unseen-point gate (``ugram gate``) holds the disable
+       tables to 5% or 2 ps at four slews and loads the tables never used,
+       and ``tests/test_sim_three_state.py`` compares the written disable
+       at one slew with a run that holds Z at a third of the supply. The
+       macro's DOUT is not built yet.
    * - 7
      - ``signoff`` on a four-column netlist is too slow (91.7 s to read).
      - high
@@ -83,8 +88,10 @@ First review
        tenth of the fastest edge and 20 ps. After a run, a point whose output
        edge is faster than ten steps runs again at a twelfth of that edge.
      - ``tests/test_sim_arcs.py``: runs at half the step agree within 0.5 ps
-       for a combinational arc (mux2_1 S to X), CLK to Q of dfxtp_1 and a
-       setup bracket of dfxtp_1. The macro's cross-checks are not built yet.
+       for a combinational arc (mux2_1 S to X), CLK to Q of dfxtp_1, a setup
+       and a hold bracket and a pulse-width bracket of dfxtp_1.
+       ``tests/test_sim_three_state.py`` does the same for the enable and
+       disable arcs of ebufn_2. The macro's cross-checks are not built yet.
    * - 9
      - Probing only cell centres misses setup errors that cancel there.
      - high
@@ -144,6 +151,51 @@ is built and runs them.
      - ``make check`` runs every committed macro constraint, pulse width and
        period at its unseen points at the table value plus and minus its
        bound; the safe side must pass and the other must fail.
+
+Review of the changes after the first landing
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - OpenSTA 3.1.0 ignores a ``minimum_period`` group with a scalar
+       ``constraint``, so a clock at both written pulse widths of dfxtp_1
+       passes STA and fails in simulation.
+     - high
+     - The period is a ``minimum_period`` timing group with tables by clock
+       slew, searched at each pulse-width slew.
+     - Not built yet: ``ugram:design_review:12`` and
+       ``ugram:cells_hd:dfxtp_1_min_period``.
+   * - 13
+     - The macro's pulse-width pattern never read a stored 0, so the low
+       pulse and min_period would come out near 2 ns instead of about 9.
+     - high
+     - The pattern reads a stored 0 after a write of 1, and the low phase is
+       judged on that read.
+     - Not built yet (macro): ``ugram:design_review:13``.
+   * - 14
+     - The full-ramp rule puts a bend in the pulse-width table, which a
+       midpoint probe misses.
+     - high
+     - The slew where the functional width meets the ramp is added to the
+       index, and probes and unseen points compare with the larger of the
+       two.
+     - Not built yet: the pulse widths of dfxtp_1 are written as the
+       functional minimum, without the ramp rule
+       (``ugram:design_review:14``).
+   * - 15
+     - The CI budget left out ``signoff``'s slice trials on the macro.
+     - medium
+     - The budget counts them, and each macro issue reports every stage's
+       wall time on 2 cores.
+     - Not built yet (macro): ``ugram:design_review:15``.
 
 Cases found while building
 --------------------------

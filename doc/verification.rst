@@ -4,8 +4,9 @@ Verification
 The written library is judged in two ways. ``signoff``, the project's
 sign-off, simulates the written models again and judges them against the
 limits in ``signoff/``. The project judges by its tests and gate what
-``signoff`` leaves to it: constraints and pulse widths away from the grid,
-the accuracy of the time step, and its faults. Only a last line of
+``signoff`` leaves to it: constraints, pulse widths, three-state disable and
+capacitance away from the grid, the accuracy of the time step, and its
+faults. Only a last line of
 ``SIGNOFF PASS`` is signed off.
 
 Sign-off of the hd configuration
@@ -14,9 +15,10 @@ Sign-off of the hd configuration
 ``signoff/ugram_hd.toml`` includes the locked file
 ``signoff/ugram_hd.limits.toml``, which sets the kind ``models``, the kit
 ``sky130hd``, the tt corner at 1.8 V and 25 C, and the limits. The unlocked
-file names the library ``lib/ugram_cells_hd__tt_025C_1v80.lib``, its cells
-sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__dfxtp_1, the rebuilt CI sample
-and the project's fault. No ``netlist`` key is given, so ``signoff`` simulates
+file names the library ``lib/ugram_cells_hd__tt_025C_1v80.lib``, its nine
+cells (sky130_fd_sc_hd mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1,
+clkbuf_4, clkbuf_8 and clkinv_8), the rebuilt CI sample and the project's
+fault. No ``netlist`` key is given, so ``signoff`` simulates
 the kit's SPICE netlist, which is the one that ugram characterises.
 
 .. list-table::
@@ -38,7 +40,9 @@ the kit's SPICE netlist, which is the one that ugram characterises.
      - each delay and slew table at one grid point, at one point between grid
        points and at any sharp bend, against ngspice with the library's
        thresholds and a straight ramp, and the delay of the slowest side
-       state where a group has no ``when``
+       state where a group has no ``when``; an enabled three-state output
+       starts at the other rail. ``signoff`` does not simulate
+       ``three_state_disable``, which the project's gate judges.
      - 5% or 2 ps, whichever is larger
    * - arcs
      - the cell works at each setup, hold and pulse width at one grid point,
@@ -75,15 +79,31 @@ The project's own checks
      - Judgement
    * - unseen-point gate
      - ``ugram gate``, run by ``make gate``
-     - setup, hold, pulse widths and pin capacitance of the committed library
-       at points that no table used, with the bounds given in
-       :ref:`unseen-point-gate`
+     - setup, hold, pulse widths, three-state disable and pin capacitance
+       (ebufn_2's Z with the driver off) of the committed library at points
+       that no table used, with the bounds given in :ref:`unseen-point-gate`
    * - half-step runs
      - ``tests/test_sim_arcs.py``
-     - mux2_1 S to X, dfxtp_1 CLK to Q and one setup bracket of dfxtp_1 run
-       again at half the time step. Delays and transitions must agree within
-       0.5 ps, and the two setup brackets must lie within 0.5 ps of each
-       other.
+     - mux2_1 S to X, dfxtp_1 CLK to Q, one setup, one hold and one
+       pulse-width bracket of dfxtp_1 run again at half the time step
+       (``tests/test_sim_arcs.py``), and so do one enable and one disable
+       point of ebufn_2 (``tests/test_sim_three_state.py``). Delays and
+       transitions must agree within 0.5 ps, and the brackets must lie
+       within 0.5 ps of each other.
+   * - disable at a second holding voltage
+     - ``tests/test_sim_three_state.py``
+     - The written disable of ebufn_2 at the kit's third slew (0.0531 ns) is
+       compared with a run that holds Z at a third of the supply instead of
+       half. Each of ``cell_rise`` and ``cell_fall`` must agree within 20%,
+       and the two must come in the same order. The holding level moves the
+       delay by 3 to 9% there, and a factor of 2 or swapped edges would put
+       the values 35% or more apart.
+   * - run length of the largest load
+     - ``tests/test_sim_three_state.py``
+     - clkbuf_8 at 1.5 ns and its largest kit load (0.91 pF), with the run
+       length from its calibration, settles within 1% of each rail, and its
+       time step is at most a tenth of its output transition. The same run
+       with no time allowed for the load stops at the settled check.
    * - capacitance from gate area
      - ``tests/test_sim_arcs.py``
      - The capacitance of mux2_1 S, with A0 at 0 and A1 at 1, is compared
@@ -203,8 +223,7 @@ the pending list alone.
    * - Part
      - Rows
    * - ``ugram:cells_hd``
-     - the hd kit cells not characterised yet, the disable arc, and the
-       min_period of dfxtp_1
+     - the min_period of dfxtp_1
    * - ``ugram:cells_hdll``
      - the hdll cell library, the conversion of its netlists and its
        ``signoff`` configuration

@@ -289,7 +289,8 @@ def test_empty_gate_fails(corner, folder):
 def test_plots_are_written(corner, folder):
     plots = folder.parent / "plots"
     text = written(corner, folder, plots=plots)
-    for figure in report.CLASSES:
+    # the cases hold no three-state cell, so no disable figure
+    for figure in set(report.CLASSES) - {"disable"}:
         path = plots / f"{figure.replace(' ', '_')}.png"
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert str(plots) in text
@@ -297,3 +298,22 @@ def test_plots_are_written(corner, folder):
 
 def test_report_is_reproducible(corner, folder):
     assert written(corner, folder) == written(corner, folder)
+
+
+# three-state driver
+
+def test_disable_is_its_own_class():
+    assert report.figure_class("three_state_disable", "cell_rise") == "disable"
+    assert report.figure_class("three_state_disable", "cell_fall") == "disable"
+    assert report.figure_class("three_state_enable", "cell_rise") == "delay"
+    assert report.unit_of("disable") == "ps"
+
+
+def test_disable_transitions_are_not_compared(corner):
+    cell = results.load(CASES / "ebufn_2.json")
+    compared, skipped = report.kit_comparison(corner, cell)
+    scalars = [item for item in skipped if "three_state_disable" in item and "scalar" in item]
+    assert len(scalars) == 2
+    disable = [item for item in compared if item.timing_type == "three_state_disable"]
+    assert {item.table for item in disable} == {"cell_rise", "cell_fall"}
+    assert all(item.figure == "disable" for item in disable)

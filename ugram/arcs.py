@@ -19,6 +19,12 @@ SETTLE_FLOOR = 0.3e-9
 SETTLE_RAMPS = 0.5
 SETTLE_PER_FARAD = 30e-12 / 1e-15
 
+# the run-length calibration of a combinational arc: a first run at the largest load and slew settles
+# within this time per farad, and the output's tail lasts this many transitions past its delay
+CALIBRATION_PER_FARAD = 300e-12 / 1e-15
+TAIL_TRANSITIONS = 3.0
+SETTLE_MARGIN = 1.5
+
 # an output counts as settled within this share of the supply
 SETTLED = 0.01
 
@@ -130,13 +136,14 @@ def side_states(function: str, pin: str, inputs: list[str]) -> list[SideState]:
 
 # combinational arcs
 
-def settle_time(corner: Corner, slew: float, load: float) -> float:
-    return SETTLE_FLOOR + SETTLE_RAMPS * corner.ramp(slew) + SETTLE_PER_FARAD * load
+def settle_time(corner: Corner, slew: float, load: float, per_farad: float = SETTLE_PER_FARAD) -> float:
+    return SETTLE_FLOOR + SETTLE_RAMPS * corner.ramp(slew) + per_farad * load
 
 
-def combinational_point(corner: Corner, slew: float, load: float, sense: str) -> dict:
+def combinational_point(corner: Corner, slew: float, load: float, sense: str,
+                        per_farad: float = SETTLE_PER_FARAD) -> dict:
     ramp = max(corner.ramp(slew, "rise"), corner.ramp(slew, "fall"))
-    settle = settle_time(corner, slew, load)
+    settle = settle_time(corner, slew, load, per_farad)
     first = 0.1e-9
     second = first + ramp + settle
     tstop = second + ramp + settle
@@ -150,10 +157,12 @@ def combinational_point(corner: Corner, slew: float, load: float, sense: str) ->
         "t_second": second,
         "tstop": tstop,
         "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+        "per_farad": per_farad,
     }
 
 
-def combinational_context(corner: Corner, cell: str, pin: str, output: str, state: SideState) -> dict:
+def combinational_context(corner: Corner, cell: str, pin: str, output: str, state: SideState,
+                          fixed: dict[str, int] | None = None) -> dict:
     positive = state.sense == "positive_unate"
     rise_from = "rise" if positive else "fall"
     fall_from = "fall" if positive else "rise"
@@ -161,7 +170,7 @@ def combinational_context(corner: Corner, cell: str, pin: str, output: str, stat
     context.update(
         pin=pin.lower(),
         output=output.lower(),
-        sides=[(name.lower(), corner.vdd * level) for name, level in state.levels.items()],
+        sides=[(name.lower(), corner.vdd * level) for name, level in {**(fixed or {}), **state.levels}.items()],
         rise_from=rise_from,
         fall_from=fall_from,
         rise_trigger=corner.threshold(f"input_threshold_pct_{rise_from}"),
@@ -192,7 +201,8 @@ def _check_settled(corner: Corner, job: str, point: dict, values: dict, positive
 
 
 def run_edges(corner: Corner, name: str, deck: str, context: dict, points: list[dict],
-              measures: list[str]) -> list[dict]:
+              measures: list[str], transitions: tuple[str, ...] = ("rise_transition", "fall_transition")
+              ) -> list[dict]:
     """Runs points whose output makes a rising and a falling edge, and again at a twelfth of the faster
     edge wherever that edge was shorter than ten time steps, so that the step rule holds for the output too.
 
@@ -201,13 +211,13 @@ def run_edges(corner: Corner, name: str, deck: str, context: dict, points: list[
     results = ngspice.run(ngspice.Job(name, deck, context, points, measures))
     for attempt in range(3):
         redo = [index for index, (point, values) in enumerate(zip(points, results))
-                if min(values["rise_transition"], values["fall_transition"]) < 10 * point["tmax"]]
+                if min(values[key] for key in transitions) < 10 * point["tmax"]]
         if not redo:
             return results
         if attempt == 2:
             raise ArcError(f"{name}: time step still above a tenth of the output edge")
         for index in redo:
-            fastest = min(results[index]["rise_transition"], results[index]["fall_transition"])
+            fastest = min(results[index][key] for key in transitions)
             points[index] = dict(points[index], tmax=fastest / 12 * corner.step_scale)
         again = ngspice.run(ngspice.Job(f"{name}.fine{attempt}", deck, context, [points[i] for i in redo], measures))
         for index, values in zip(redo, again):
@@ -227,11 +237,46 @@ def run_combinational(corner: Corner, name: str, context: dict, points: list[dic
     return results
 
 
+def settle_rate(corner: Corner, load: float, values: list[dict[str, float]]) -> float:
+    """Settling time per farad that covers the slowest output edge of a calibration run at load.
+
+    The edge has settled a tail of TAIL_TRANSITIONS transitions after its
+    delay, and the rate keeps SETTLE_MARGIN over what that needs.
+    """
+    if load <= 0:
+        raise ArcError(f"a run-length calibration needs a positive load, not {load}")
+    needed = 0.0
+    for entry in values:
+        edges = [edge for edge in EDGES if f"cell_{edge}" in entry]
+        if not edges:
+            raise ArcError(f"a calibration run gave no delay: {sorted(entry)}")
+        for edge in edges:
+            delay, transition = entry[f"cell_{edge}"], entry[f"{edge}_transition"] * corner.derate
+            if transition <= 0:
+                raise ArcError(f"a calibration run gave a non-positive {edge} transition ({transition})")
+            needed = max(needed, delay + TAIL_TRANSITIONS * transition)
+    if not values:
+        raise ArcError("a run-length calibration needs at least one run")
+    return max(SETTLE_PER_FARAD, SETTLE_MARGIN * needed / load)
+
+
+def calibrate_settle(corner: Corner, cell: str, pin: str, output: str, states: list["SideState"],
+                     contexts: list[dict], slew: float, load: float) -> float:
+    """Settling rate of an arc from one long run per side state at the largest slew and load."""
+    values = []
+    for state, context in zip(states, contexts):
+        spec = combinational_point(corner, slew, load, state.sense, CALIBRATION_PER_FARAD)
+        name = f"{cell}.{pin}.{output}.{state.label or 'only'}.calibration"
+        values += run_combinational(corner, name, context, [spec], state.sense == "positive_unate")
+    return settle_rate(corner, load, values)
+
+
 @dataclass
 class ArcResult:
     timings: list[Timing]
     refined: table.Refined
     states: list[SideState]
+    settle_per_farad: float = SETTLE_PER_FARAD
 
 
 def slowest(values: dict[str, float], labels: list[str]) -> dict[str, float]:
@@ -246,17 +291,21 @@ def slowest(values: dict[str, float], labels: list[str]) -> dict[str, float]:
 
 def combinational_arc(corner: Corner, cell: str, pin: str, output: str, function: str,
                       inputs: list[str], slews: list[float], loads: list[float],
-                      rounds: int = 3) -> ArcResult:
+                      rounds: int = 3, fixed: dict[str, int] | None = None) -> ArcResult:
+    """Delay tables of one input to one output; fixed holds pins outside the function, such as an enable."""
+    if fixed and set(fixed) & set(inputs):
+        raise ArcError(f"{cell}: pins {sorted(set(fixed) & set(inputs))} are both fixed and inputs of {function!r}")
     states = side_states(function, pin, inputs)
     labels = [state.label or "only" for state in states]
-    contexts = [combinational_context(corner, cell, pin, output, state) for state in states]
+    contexts = [combinational_context(corner, cell, pin, output, state, fixed) for state in states]
+    per_farad = calibrate_settle(corner, cell, pin, output, states, contexts, max(slews), max(loads))
     counter = itertools.count()
 
     def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
         batch = next(counter)
         merged: list[dict[str, float]] = [{} for _ in points]
         for state, label, context in zip(states, labels, contexts):
-            specs = [combinational_point(corner, slew, load, state.sense) for slew, load in points]
+            specs = [combinational_point(corner, slew, load, state.sense, per_farad) for slew, load in points]
             name = f"{cell}.{pin}.{output}.{label}.{batch}"
             results = run_combinational(corner, name, context, specs, state.sense == "positive_unate")
             for entry, values in zip(merged, results):
@@ -287,7 +336,7 @@ def combinational_arc(corner: Corner, cell: str, pin: str, output: str, function
     else:
         timings.append(Timing(related_pin=pin, timing_type="combinational", timing_sense=states[0].sense,
                               tables=tables("")))
-    return ArcResult(timings, refined, states)
+    return ArcResult(timings, refined, states, per_farad)
 
 
 # waveforms
@@ -630,6 +679,198 @@ def pin_capacitance(corner: Corner, cell: str, pin: str, sides: list[str], outpu
     return out
 
 
+# three-state arcs
+
+ENABLE_MEASURES = ["start", "delay", "transition", "settled"]
+DISABLE_MEASURES = ["enabled", "delay", "remaining"]
+
+# a driver counts as off once its current into the held output falls to this share of the enabled current
+DISABLED_SHARE = 0.1
+
+# the level at which a source holds the output during a disable run, as a share of the supply
+HOLD_SHARE = 0.5
+
+# run length after the enable pin's ramp in a disable run
+DISABLE_SETTLE = 1e-9
+
+
+@dataclass
+class ThreeState:
+    """A three-state driver whose output is off while the enable pin is high, with one data input."""
+
+    corner: Corner
+    cell: str
+    enable: str
+    data: str
+    output: str
+
+    def context(self, mode: str, data_level: int, hold_share: float = HOLD_SHARE) -> dict:
+        corner = self.corner
+        context = corner.context(self.cell)
+        context.update(mode=mode, enable=self.enable.lower(), data=self.data.lower(), output=self.output.lower(),
+                       data_level=corner.vdd * data_level)
+        if mode == "enable":
+            edge = "rise" if data_level else "fall"
+            lower = corner.threshold(f"slew_lower_threshold_pct_{edge}")
+            upper = corner.threshold(f"slew_upper_threshold_pct_{edge}")
+            context.update(edge=edge, start_level=corner.vdd * (1 - data_level),
+                           enable_trigger=corner.threshold("input_threshold_pct_fall"),
+                           output_threshold=corner.threshold(f"output_threshold_pct_{edge}"),
+                           slew_first=lower if data_level else upper, slew_second=upper if data_level else lower)
+        elif mode == "disable":
+            if not 0 < hold_share < 1:
+                raise ArcError(f"a disable run holds the output between the rails, not at {hold_share} of the supply")
+            # the driver sources current into the held output while data is high, and sinks it while low
+            context.update(hold_level=corner.vdd * hold_share, share=DISABLED_SHARE,
+                           enable_trigger=corner.threshold("input_threshold_pct_rise"),
+                           current_edge="fall" if data_level else "rise")
+        else:
+            raise ArcError(f"unknown three-state bench mode {mode!r}")
+        return context
+
+    def enable_point(self, slew: float, load: float, per_farad: float = SETTLE_PER_FARAD) -> dict:
+        corner = self.corner
+        ramp = corner.ramp(slew, "fall")
+        settle = settle_time(corner, slew, load, per_farad)
+        return {
+            "slew": slew,
+            "load": load,
+            "pwl": pwl(corner, 1, [(START + ramp / 2, "fall")], slew),
+            "t_edge": START,
+            "tstop": START + ramp + settle,
+            "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+        }
+
+    def disable_point(self, slew: float) -> dict:
+        corner = self.corner
+        ramp = corner.ramp(slew, "rise")
+        return {
+            "slew": slew,
+            "pwl": pwl(corner, 0, [(START + ramp / 2, "rise")], slew),
+            "t_edge": START,
+            "tstop": START + ramp + DISABLE_SETTLE,
+            "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+        }
+
+    def enable_values(self, name: str, points: list[tuple[float, float]],
+                      per_farad: float = SETTLE_PER_FARAD) -> list[dict[str, float]]:
+        """Enable delay and transition of the output rising (data high) and falling (data low) at each point."""
+        merged: list[dict[str, float]] = [{} for _ in points]
+        for data_level, edge in ((1, "rise"), (0, "fall")):
+            specs = [self.enable_point(slew, load, per_farad) for slew, load in points]
+            job = f"{name}.{edge}"
+            results = run_edges(self.corner, job, "three_state.sp.j2", self.context("enable", data_level), specs,
+                                ENABLE_MEASURES, transitions=("transition",))
+            start = self.corner.vdd * (1 - data_level)
+            final = self.corner.vdd * data_level
+            for spec, values, entry in zip(specs, results, merged):
+                where = f"{job}: slew {spec['slew']:.4g} s, load {spec['load']:.4g} F"
+                if abs(values["start"] - start) > SETTLED * self.corner.vdd:
+                    raise ArcError(f"{where}: output at {values['start']:.4f} V instead of {start:.2f} V "
+                                   f"before the enable edge, so the load did not hold the other rail")
+                if abs(values["settled"] - final) > SETTLED * self.corner.vdd:
+                    raise ArcError(f"{where}: output at {values['settled']:.4f} V instead of {final:.2f} V "
+                                   f"at the end of the run; the run is too short")
+                if values["transition"] <= 0:
+                    raise ArcError(f"{where}: non-positive transition {values['transition']}")
+                entry[f"cell_{edge}"] = values["delay"]
+                entry[f"{edge}_transition"] = values["transition"] / self.corner.derate
+        return merged
+
+    def disable_values(self, name: str, slews: list[float], hold_share: float = HOLD_SHARE
+                       ) -> list[dict[str, float]]:
+        """Time from the enable pin's threshold until the driver's current falls to DISABLED_SHARE.
+
+        cell_rise is the output leaving a driven 0 (data low) and cell_fall
+        leaving a driven 1 (data high), as Liberty's 0 to Z and 1 to Z.
+        """
+        merged: list[dict[str, float]] = [{} for _ in slews]
+        for data_level, quantity in ((0, "cell_rise"), (1, "cell_fall")):
+            specs = [self.disable_point(slew) for slew in slews]
+            job = f"{name}.{quantity}"
+            results = ngspice.run(ngspice.Job(job, "three_state.sp.j2",
+                                              self.context("disable", data_level, hold_share), specs,
+                                              DISABLE_MEASURES))
+            for spec, values, entry in zip(specs, results, merged):
+                where = f"{job}: slew {spec['slew']:.4g} s"
+                enabled = values["enabled"]
+                if (enabled > 0) != bool(data_level) or enabled == 0:
+                    raise ArcError(f"{where}: enabled current {enabled:.4g} A has the wrong sign for data "
+                                   f"{'high' if data_level else 'low'}, so the driver does not drive the output")
+                if abs(values["remaining"]) >= DISABLED_SHARE * abs(enabled):
+                    raise ArcError(f"{where}: {values['remaining']:.4g} A still flows at the end of the run, "
+                                   f"against {enabled:.4g} A enabled; the driver did not turn off")
+                entry[quantity] = values["delay"]
+        return merged
+
+
+def three_state_enable_table(driver: ThreeState, slews: list[float], loads: list[float],
+                             rounds: int = 3) -> tuple[Timing, object, float]:
+    """three_state_enable of the enable pin, refined on both axes like a combinational arc."""
+    calibration = driver.enable_values(f"{driver.cell}.{driver.enable}.enable.calibration",
+                                       [(max(slews), max(loads))], CALIBRATION_PER_FARAD)
+    per_farad = settle_rate(driver.corner, max(loads), calibration)
+    counter = itertools.count()
+
+    def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
+        return driver.enable_values(f"{driver.cell}.{driver.enable}.enable.{next(counter)}", points, per_farad)
+
+    refined = table.refine(measure, list(slews), list(loads), table.within_delay(), rounds=rounds)
+    tables = {key: _table(refined, key, "input_net_transition", "total_output_net_capacitance")
+              for key in DELAY_TABLES}
+    timing = Timing(related_pin=driver.enable, timing_type="three_state_enable", timing_sense="negative_unate",
+                    tables=tables)
+    return timing, refined, per_farad
+
+
+def flat_table(table_1d: Table, loads: list[float]) -> Table:
+    """A table by slew alone, repeated across the load axis."""
+    if table_1d.index_2:
+        raise ArcError("only a table by slew alone can be spread across load")
+    return Table(index_1=list(table_1d.index_1), index_2=list(loads),
+                 values=[[float(value)] * len(loads) for value in table_1d.values],
+                 variable_1=table_1d.variable_1, variable_2="total_output_net_capacitance",
+                 added_1=list(table_1d.added_1), misses=list(table_1d.misses),
+                 added_by_round=list(table_1d.added_by_round), probes=dict(table_1d.probes))
+
+
+def zero_table(slew: float) -> Table:
+    """A scalar table of zero, the transition of an output that has no edge of its own."""
+    return Table(index_1=[slew], index_2=[], values=[0.0])
+
+
+def three_state_disable_table(driver: ThreeState, slews: list[float], loads: list[float],
+                              rounds: int = 3) -> tuple[Timing, object]:
+    """three_state_disable of the enable pin, refined by slew and flat across load."""
+    counter = itertools.count()
+
+    def measure(points: list[tuple[float, None]]) -> list[dict[str, float]]:
+        return driver.disable_values(f"{driver.cell}.{driver.enable}.disable.{next(counter)}",
+                                     [point[0] for point in points])
+
+    refined = table.refine(measure, list(slews), [], table.within_delay(), rounds=rounds)
+    tables = {key: flat_table(_table(refined, key, "input_net_transition", ""), loads)
+              for key in ("cell_rise", "cell_fall")}
+    tables["rise_transition"] = zero_table(slews[0])
+    tables["fall_transition"] = zero_table(slews[0])
+    timing = Timing(related_pin=driver.enable, timing_type="three_state_disable", timing_sense="positive_unate",
+                    tables=tables)
+    return timing, refined
+
+
+def set_capacitance(pin, entries: list[dict]) -> None:
+    """Rise and fall capacitance of a pin, each the largest over the states of the other pins."""
+    if not entries:
+        raise ArcError(f"pin {pin.name} has no capacitance runs")
+    pin.rise_capacitance = max(entry["rise"] for entry in entries)
+    pin.fall_capacitance = max(entry["fall"] for entry in entries)
+    pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
+    pin.capacitance_states = {
+        "_".join(f"{k}{v}" for k, v in entry["state"].items()) + f".{edge}": entry[edge]
+        for entry in entries for edge in EDGES
+    }
+
+
 # constraint and pulse-width searches
 
 CONSTRAINT_SLEWS = [0.01e-9, 0.05e-9, 0.15e-9, 0.5e-9, 1.5e-9]
@@ -847,11 +1088,19 @@ class CellSpec:
     outputs: dict[str, str]
     clock: str | None = None
     next_state: str | None = None
+    enable: str | None = None
 
 
 CELLS = {
     "mux2_1": CellSpec("mux2_1", ["A0", "A1", "S"], {"X": "(A0&!S) | (A1&S)"}),
     "dfxtp_1": CellSpec("dfxtp_1", ["CLK", "D"], {"Q": "IQ"}, clock="CLK", next_state="D"),
+    "nor3_1": CellSpec("nor3_1", ["A", "B", "C"], {"Y": "!A&!B&!C"}),
+    "nand2_1": CellSpec("nand2_1", ["A", "B"], {"Y": "!A | !B"}),
+    "inv_1": CellSpec("inv_1", ["A"], {"Y": "!A"}),
+    "clkbuf_4": CellSpec("clkbuf_4", ["A"], {"X": "A"}),
+    "clkbuf_8": CellSpec("clkbuf_8", ["A"], {"X": "A"}),
+    "clkinv_8": CellSpec("clkinv_8", ["A"], {"Y": "!A"}),
+    "ebufn_2": CellSpec("ebufn_2", ["A", "TE_B"], {"Z": "A"}, enable="TE_B"),
 }
 
 # the fourth of the kit's seven slews for pin capacitance, and the fourth load of the output for constraints
@@ -877,12 +1126,36 @@ def characterise(corner: Corner, name: str, rounds: int = 3) -> "Cell":
     pins: list[Pin] = []
     notes = []
 
-    if spec.clock is None:
+    if spec.enable is not None:
+        data_inputs = [pin for pin in spec.inputs if pin != spec.enable]
+        if len(data_inputs) != 1:
+            raise ArcError(f"{full}: a three-state driver needs one data input, not {data_inputs}")
+        output_pin = Pin(name=output, direction="output", function=spec.outputs[output], three_state=spec.enable,
+                         max_capacitance=max(loads))
+        result = combinational_arc(corner, full, data_inputs[0], output, spec.outputs[output], data_inputs,
+                                   slews, loads, rounds, fixed={spec.enable: 0})
+        output_pin.timing.extend(result.timings)
+        driver = ThreeState(corner, full, enable=spec.enable, data=data_inputs[0], output=output)
+        timing, _, per_farad = three_state_enable_table(driver, slews, loads, rounds)
+        output_pin.timing.append(timing)
+        notes.append(f"{spec.enable} to {output} enable: runs settle {per_farad * 1e-15 / 1e-12:.1f} ps per fF")
+        timing, _ = three_state_disable_table(driver, slews, loads, rounds)
+        output_pin.timing.append(timing)
+
+        # the output with the driver off, the largest over the data states
+        entries = pin_capacitance(corner, full, output, [spec.enable, data_inputs[0]], [], loads[0],
+                                  [slews[CAPACITANCE_SLEW_INDEX]],
+                                  states=[{spec.enable: 1, data_inputs[0]: level} for level in (0, 1)])
+        set_capacitance(output_pin, entries)
+        others = spec.inputs
+    elif spec.clock is None:
         output_pin = Pin(name=output, direction="output", function=spec.outputs[output], max_capacitance=max(loads))
         for pin in spec.inputs:
             result = combinational_arc(corner, full, pin, output, spec.outputs[output], spec.inputs,
                                        slews, loads, rounds)
             output_pin.timing.extend(result.timings)
+            notes.append(f"{pin} to {output}: runs settle {result.settle_per_farad * 1e-15 / 1e-12:.1f} ps per fF "
+                         f"of load, from a run at {max(loads) / 1e-15:.1f} fF")
         others = spec.inputs
     else:
         register = Register(corner, full, clock=spec.clock, data=spec.next_state, output=output)
@@ -911,13 +1184,7 @@ def characterise(corner: Corner, name: str, rounds: int = 3) -> "Cell":
             by_name[pin_name] = pin
         sides = [other for other in others if other != pin_name]
         entries = pin_capacitance(corner, full, pin_name, sides, [output], loads[0], [capacitance_slew])
-        pin.rise_capacitance = max(entry["rise"] for entry in entries)
-        pin.fall_capacitance = max(entry["fall"] for entry in entries)
-        pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
-        pin.capacitance_states = {
-            "_".join(f"{k}{v}" for k, v in entry["state"].items()) + f".{edge}": entry[edge]
-            for entry in entries for edge in EDGES
-        }
+        set_capacitance(pin, entries)
 
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
     notes.append(f"{spent['points']} points in {spent['jobs']} jobs and {spent['runs']} ngspice runs; "

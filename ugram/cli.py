@@ -100,7 +100,7 @@ def command_gate(options: argparse.Namespace) -> int:
     comparisons, text = compare.run_gate(corner, Path(options.lib), options.cells)
     misses = [item for item in comparisons if not item.passed]
     summary = (f"{len(comparisons)} points compared, {len(misses)} missed. Bounds: setup and hold 5 ps; "
-               f"pulse width 5% or 2 ps; capacitance 5%.\n")
+               f"pulse width and three_state_disable 5% or 2 ps; capacitance 5%.\n")
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"# Unseen-point gate of {options.lib}\n\n{summary}\n{text}")

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,9 @@ from ugram import arcs, liberty, table
 CONSTRAINT_CELLS = [(0, 0), (1, 2), (2, 1), (0, 3), (3, 0), (3, 3)]
 PULSE_INTERVALS = [0, 1, 2, 3]
 CAPACITANCE_INTERVALS = [0, 2, 4, 5]
+
+# slew and load intervals of the disable points, each pair one point; the loads only show that the table is flat
+DISABLE_CELLS = [(0, 5), (2, 3), (4, 1), (5, 0)]
 
 CONSTRAINT_GATE = 5e-12
 PERCENT_GATE = 5.0
@@ -141,6 +145,66 @@ def capacitance_gate(corner: arcs.Corner, library, spec: arcs.CellSpec) -> list[
     return comparisons
 
 
+def disable_gate(corner: arcs.Corner, library, spec: arcs.CellSpec) -> list[Comparison]:
+    """three_state_disable at unseen slews and loads, against fresh disable runs."""
+    seconds, farads = liberty.library_scales(library)
+    full = corner.kit.full_name(spec.name)
+    output = next(iter(spec.outputs))
+    data = [pin for pin in spec.inputs if pin != spec.enable]
+    if spec.enable is None or len(data) != 1:
+        raise GateError(f"{full} is not a three-state driver with one data input")
+    kit_slews, kit_loads = corner.kit.table_index(corner.liberty_corner, full, output)
+    kit_seconds = liberty.time_scale(corner.liberty["time_unit"])
+    kit_farads = liberty.capacitance_scale(corner.liberty["capacitive_load_unit"])
+    kit_slews = [slew * kit_seconds for slew in kit_slews]
+    kit_loads = [load * kit_farads for load in kit_loads]
+    points = [(third(kit_slews, i), third(kit_loads, j)) for i, j in DISABLE_CELLS]
+    driver = arcs.ThreeState(corner, full, enable=spec.enable, data=data[0], output=output)
+    fresh = driver.disable_values(f"{full}.gate.disable", [slew for slew, _ in points])
+    comparisons = []
+    for quantity in ("cell_rise", "cell_fall"):
+        index_1, index_2, values = liberty.read_table(library, full, output, spec.enable, "three_state_disable",
+                                                      quantity)
+        index_1 = [x * seconds for x in index_1]
+        index_2 = [x * farads for x in index_2]
+        values = [[v * seconds for v in row] for row in values]
+        for (slew, load), measured in zip(points, fresh):
+            unseen(slew, index_1)
+            unseen(load, index_2)
+            expected = table.interpolate(index_1, index_2, values, slew, load)
+            comparisons.append(Comparison(f"three_state_disable {quantity}",
+                                          f"slew {slew * 1e9:.4f} ns, load {load * 1e15:.2f} fF",
+                                          expected, measured[quantity], time_bound(measured[quantity]), "s"))
+    return comparisons
+
+
+def off_capacitance_gate(corner: arcs.Corner, library, spec: arcs.CellSpec) -> list[Comparison]:
+    """Capacitance of a three-state output with the driver off, at unseen slews."""
+    _, farads = liberty.library_scales(library)
+    full = corner.kit.full_name(spec.name)
+    output = next(iter(spec.outputs))
+    data = [pin for pin in spec.inputs if pin != spec.enable]
+    slews, _ = corner.kit.table_index(corner.liberty_corner, full, output)
+    seconds = liberty.time_scale(corner.liberty["time_unit"])
+    chosen = [third([slew * seconds for slew in slews], i) for i in CAPACITANCE_INTERVALS]
+    written = {}
+    for edge in arcs.EDGES:
+        value = _pin(_cell(library, full), output).get(f"{edge}_capacitance")
+        if value is None:
+            raise GateError(f"{full} {output} has no {edge}_capacitance")
+        written[edge] = float(value) * farads
+    states = [{spec.enable: 1, **dict(zip(data, levels))} for levels in itertools.product((0, 1), repeat=len(data))]
+    entries = arcs.pin_capacitance(corner, full, output, [spec.enable, *data], [], 0.0, chosen, states=states,
+                                   name=f"{full}.{output}.gate.capacitance")
+    comparisons = []
+    for slew in chosen:
+        for edge in arcs.EDGES:
+            fresh = max(entry[edge] for entry in entries if entry["slew"] == slew)
+            comparisons.append(Comparison(f"{edge}_capacitance {output} (driver off)", f"slew {slew * 1e9:.4f} ns",
+                                          written[edge], fresh, capacitance_bound(written[edge]), "F"))
+    return comparisons
+
+
 def _cell(library, name: str):
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') == name:
@@ -175,6 +239,9 @@ def run_gate(corner: arcs.Corner, library_path: Path, cells: list[str]) -> tuple
         spec = arcs.CELLS[name]
         full = corner.kit.full_name(name)
         found = capacitance_gate(corner, library, spec)
+        if spec.enable:
+            found += off_capacitance_gate(corner, library, spec)
+            found += disable_gate(corner, library, spec)
         if spec.clock:
             output = next(iter(spec.outputs))
             slews, loads = corner.kit.table_index(corner.liberty_corner, full, output)

@@ -24,8 +24,10 @@ class ReportError(Exception):
     pass
 
 
-CLASSES = ("delay", "slew", "setup", "hold", "pulse width", "capacitance")
-ABSOLUTE = ("setup", "hold", "pulse width")
+CLASSES = ("delay", "slew", "disable", "setup", "hold", "pulse width", "capacitance")
+BRACKETED = ("setup", "hold", "pulse width")
+# figures compared in picoseconds: those found by bisection, and disable delays, which pass through zero
+ABSOLUTE = (*BRACKETED, "disable")
 PERCENT_EDGES = (-30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0)
 PS_EDGES = (-100.0, -50.0, -20.0, -5.0, 5.0, 20.0, 50.0, 100.0)
 
@@ -38,6 +40,7 @@ SLEW_VARIABLES = {"input_net_transition", "related_pin_transition", "constrained
 KIT_VARIABLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "slew": ("input_net_transition", "total_output_net_capacitance"),
+    "disable": ("input_net_transition", "total_output_net_capacitance"),
     "setup": ("related_pin_transition", "constrained_pin_transition"),
     "hold": ("related_pin_transition", "constrained_pin_transition"),
     "pulse width": ("related_pin_transition", ""),
@@ -54,6 +57,8 @@ def figure_class(timing_type: str, table_name: str) -> str:
         return "hold"
     if timing_type == "min_pulse_width":
         return "pulse width"
+    if timing_type == "three_state_disable" and table_name in ("cell_rise", "cell_fall"):
+        return "disable"
     if table_name in ("cell_rise", "cell_fall"):
         return "delay"
     if table_name in ("rise_transition", "fall_transition"):
@@ -224,6 +229,9 @@ def kit_comparison(corner: arcs.Corner, cell: Cell) -> tuple[list[KitComparison]
             for name, ours in timing.tables.items():
                 figure = figure_class(timing.timing_type, name)
                 label = f"{pin.name} from {timing.related_pin} {timing.timing_type} {when} {name}"
+                if len(ours.index_1) == 1 and not ours.index_2:
+                    skipped.append(f"{label} (a scalar, as a disabled output has no edge of its own)")
+                    continue
                 kit_group = _match(groups, timing, name)
                 if kit_group is None:
                     skipped.append(f"{label} (the kit has no timing group of that arc and sense)")
@@ -404,7 +412,7 @@ def _bracket_section(cell: Cell) -> list[str]:
     for pin in cell.pins:
         for timing in pin.timing:
             for name, table in timing.tables.items():
-                if figure_class(timing.timing_type, name) not in ABSOLUTE:
+                if figure_class(timing.timing_type, name) not in BRACKETED:
                     continue
                 where = f"{cell.name} pin {pin.name} from {timing.related_pin} {timing.timing_type} {name}"
                 pairs = bracket_pairs(table, where)
@@ -493,8 +501,8 @@ def _class_section(corner: arcs.Corner, compared: list[KitComparison], plots: Pa
     intro = (f"ugram's tables are interpolated at every index point of the kit's tables in "
              f"{corner.kit.liberty_path(corner.liberty_corner)} that lies inside ugram's own range, and pin "
              "capacitances are set against the kit's rise_capacitance and fall_capacitance. Delay, slew and "
-             "capacitance errors are relative to the kit's value. Setup, hold and pulse width errors are "
-             "absolute, in ps, because constraints near zero make relative errors meaningless. A positive "
+             "capacitance errors are relative to the kit's value. Setup, hold, pulse width and three-state disable "
+             "errors are absolute, in ps, because values near zero make relative errors meaningless. A positive "
              "error means that ugram's value is the larger. The comparison is reported only and is not a gate "
              "of this run.")
     lines = ["## Comparison with the kit by figure class", "", intro, "",
