@@ -19,7 +19,7 @@ RESULTS_HD := build/char/hd
 LIBERTY_HD := lib/ugram_cells_hd__tt_025C_1v80.lib
 REPORT_HD := reports/ugram_cells_hd.md
 
-.PHONY: lib check venv test sample gate signoff pending lock clean
+.PHONY: lib check venv test sample gate mapping signoff pending lock clean
 
 # full build
 lib: $(INSTALLED)
@@ -32,7 +32,7 @@ lib: $(INSTALLED)
 # steps in turn, pending list always
 check:
 	@status=0; \
-	$(MAKE) --no-print-directory test sample gate signoff || status=1; \
+	$(MAKE) --no-print-directory test sample gate mapping signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
 
@@ -53,6 +53,9 @@ sample: $(INSTALLED)
 
 gate: $(INSTALLED)
 	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --out build/gate/hd.md
+
+mapping: $(INSTALLED)
+	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md
 
 # signoff exits 0 on OPEN and on PARTIAL, so the verdict is read from its last line.
 signoff:

@@ -114,9 +114,95 @@ The project's own checks
      - ``tests/test_liberty.py``
      - OpenSTA and Yosys read a library written by the writer without a
        warning or error.
+   * - mapping
+     - ``ugram map``, run by ``make mapping``
+     - Yosys maps ``synth/counter.v`` onto the committed library with no
+       unmapped cell, and OpenSTA times the netlist with no warning or
+       error, as described in :ref:`mapping-check`.
 
 Tests marked ``sim`` run ngspice, and tests marked ``tools`` run OpenSTA or
 Yosys. ``make test`` runs all of them.
+
+.. _mapping-check:
+
+Mapping check
+~~~~~~~~~~~~~
+
+The design ``synth/counter.v`` is a 4-bit counter whose registers drive a
+three-state output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clock``
+     - input
+     - the registers capture on the rising edge
+   * - ``reset``
+     - input
+     - synchronous, active high, clears the count
+   * - ``enable``
+     - input
+     - the count advances by one while it is high
+   * - ``output_enable_b``
+     - input
+     - active low, not registered
+   * - ``count[3:0]``
+     - three-state output
+     - the count registers, driven while ``output_enable_b`` is low and
+       floating while it is high
+
+``synth/counter_map.tcl`` is a Yosys Tcl script that takes the Liberty file,
+the netlist and the statistics file as arguments. It reads the library's
+cells as black boxes, synthesises the design, maps the registers with
+``dfflibmap`` and the logic with ``abc`` against that library, and turns each
+``$_TBUF_`` cell into sky130_fd_sc_hd__ebufn_2 by the techmap file
+``synth/tribuf_map.v``, with TE_B driven by the inverted enable. The
+statistics are written before Yosys's own check, because a three-state cell
+missing from the library makes the check fail and the statistics name the
+cell. The design uses ``bufif0`` primitives for its output, because the
+Verilog frontend of Yosys warns on every ``z`` constant.
+
+``sta/counter.tcl`` reads the same library and the netlist, sets a 10 ns
+clock, input and output delays of 2 ns, transitions of 0.1 ns and a load of
+0.01 pF on each output, and reports the worst path of each group below for
+max and min, followed by the worst slack over every endpoint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Section
+     - Paths
+   * - ``setup``, ``hold``
+     - every path to a register D pin
+   * - ``output_max``, ``output_min``
+     - from the register clock pins through ebufn_2 A to ``count``
+   * - ``enable_max``, ``enable_min``
+     - from ``output_enable_b`` through ebufn_2 TE_B to ``count``
+
+``ugram map`` runs both tools with a time-out of 300 s each and ``TMPDIR``
+set to ``/tmp``, because Yosys's ``abc`` hangs with a long one. It writes the
+cell counts and the slack of each section to ``build/mapping/hd.md``, and
+fails when:
+
+* ``yosys`` or ``sta`` is not on PATH, or a tool runs past its time-out
+* the library is missing or holds no cell group, or Yosys stops on it
+* a cell of the mapped design is internal to Yosys (``$_DFF_P_``) or is not a
+  cell of the library
+* Yosys prints a warning of its own (ABC's notes on the network are left
+  out)
+* OpenSTA prints any warning or error, ``check_setup`` reports anything, a
+  section is missing or reports no path, a three-state section does not pass
+  through ebufn_2, or a slack is negative
+
+A library without an inverter and a buffer fails in ``abc``, which needs at
+least three classes of combinational cells. The committed library holds
+mux2_1 and dfxtp_1 alone, so ``make mapping`` fails on it until the other kit
+cells are written.
 
 Fault
 ~~~~~
@@ -173,6 +259,10 @@ failed.
    * - ``gate``
      - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib``
      - a point misses its bound
+   * - ``mapping``
+     - ``ugram map --lib lib/ugram_cells_hd__tt_025C_1v80.lib``, which
+       writes ``build/mapping/hd.md``
+     - a cell stays unmapped, or Yosys or OpenSTA warns or fails
    * - ``signoff``
      - ``signoff run signoff/ugram_hd.toml``
      - the verdict is not PASS or OPEN

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ugram import arcs, bisect, compare, liberty, measure, ngspice, report, results, table
+from ugram import arcs, bisect, compare, liberty, mapping, measure, ngspice, report, results, table
 from ugram.kit import Kit, KitError
 
 LIBRARIES = {"hd": "sky130_fd_sc_hd"}
@@ -109,6 +109,20 @@ def command_gate(options: argparse.Namespace) -> int:
     return 1 if misses else 0
 
 
+def command_map(options: argparse.Namespace) -> int:
+    out = Path(options.out)
+    out.unlink(missing_ok=True)
+    work = Path(options.work) if options.work else out.with_suffix("")
+    result = mapping.run(Path(options.lib), work, timeout=options.timeout)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(mapping.summary(result))
+    cells = ", ".join(f"{count} {name}" for name, count in sorted(result.cells.items()))
+    print(f"ugram: mapped onto {options.lib}: {cells}")
+    print(f"ugram: worst setup slack {result.timing.worst_max:.4f} ns, worst hold slack "
+          f"{result.timing.worst_min:.4f} ns, summary in {out}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ugram")
     commands = parser.add_subparsers(dest="command_name", required=True)
@@ -152,12 +166,19 @@ def main(argv: list[str] | None = None) -> int:
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)
 
+    mapped = commands.add_parser("map", help="map the design in synth/ onto a library and time it in OpenSTA")
+    mapped.add_argument("--lib", required=True)
+    mapped.add_argument("--out", required=True)
+    mapped.add_argument("--work", default=None, help="folder of the run, by default --out without its suffix")
+    mapped.add_argument("--timeout", type=float, default=mapping.TIMEOUT, help="seconds allowed to each tool")
+    mapped.set_defaults(run=command_map)
+
     options = parser.parse_args(argv)
     try:
         return options.run(options)
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
-            report.ReportError) as error:
+            report.ReportError, mapping.MappingError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 

@@ -28,7 +28,7 @@ make check
 
 `make lib` creates `.venv`, characterises the kit cells, and writes the cell library and its report. At present it characterises sky130_fd_sc_hd mux2_1 and dfxtp_1. It measures each table in full, which takes long, so it is not part of `make check`.
 
-`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
+`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
 
 The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice, and tests marked `tools` run OpenSTA or Yosys.
 
@@ -37,11 +37,12 @@ The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice,
 | target | action |
 | --- | --- |
 | `lib` | characterises the cells and writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md` |
-| `check` | `test`, `sample`, `gate` and `signoff` in turn, then `pending` |
+| `check` | `test`, `sample`, `gate`, `mapping` and `signoff` in turn, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
 | `sample` | rebuilds the CI sample into `build/lib/ugram_cells_hd__tt_025C_1v80.lib` |
 | `gate` | checks the committed library at unseen points, writes `build/gate/hd.md`, and fails on a miss |
+| `mapping` | maps `synth/counter.v` onto the committed library with Yosys, times the netlist with OpenSTA, writes `build/mapping/hd.md`, and fails on an unmapped cell, a warning or an error |
 | `signoff` | runs `signoff run signoff/ugram_hd.toml`, keeps its output in `build/signoff.out`, and fails unless the verdict is PASS or OPEN |
 | `pending` | prints `signoff/pending` |
 | `lock` | copies the locked files from `../shared/lock`, except the pending list |
