@@ -92,6 +92,14 @@ The project's own checks
        the oxide thickness (``toxe``) of the kit's nfet_01v8 and
        pfet_01v8_hvt models. Rise and fall must lie between 0.75 and 1.33
        times the hand value.
+   * - three-state capacitance by hand
+     - ``tests/test_sim_three_state_capacitance.py``
+     - The capacitance of ebufn_2 Z with TE_B at 1, for A at 0 and at 1, is
+       compared with a hand value from ``ugram.handcalc``. It sums the
+       overlap, fringing and junction charge of every device terminal on Z
+       and on the node behind the conducting output pair, and the inversion
+       charge of that pair, from the kit's model bins. Rise and fall must lie
+       between 0.8 and 1.25 times the hand value.
    * - capture window
      - ``tests/test_sim_arcs.py``
      - The written setup of dfxtp_1 captures and the failing end of its
