@@ -26,7 +26,7 @@ make lib
 make check
 ```
 
-`make lib` creates `.venv`, characterises the kit cells, and writes the cell library and its report. At present it characterises sky130_fd_sc_hd mux2_1 and dfxtp_1. It measures each table in full, which takes long, so it is not part of `make check`.
+`make lib` creates `.venv`, characterises the kit cells, and writes the cell library and its report. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
 
 `make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
 

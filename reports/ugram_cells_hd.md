@@ -1,18 +1,21 @@
 # ugram characterisation of sky130_fd_sc_hd at tt_025C_1v80
 
-This report covers the characterisation of sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__dfxtp_1 with the tt section of the models in /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, Liberty corner tt_025C_1v80, 1.8 V and 25 C. The cells were simulated in ngspice from the kit netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, and their results were read from build/char/hd. The report was written by `make lib`.
+This report covers the characterisation of sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__ebufn_2, sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__clkinv_8 with the tt section of the models in /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, Liberty corner tt_025C_1v80, 1.8 V and 25 C. The cells were simulated in ngspice from the kit netlist /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, and their results were read from build/char/hd. The report was written by `make lib`.
 
 ## sky130_fd_sc_hd__mux2_1
 
-Simulation: 1544 points in 39 jobs and 243 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: A0 to X: runs settle 60.2 ps per fF of load, from a run at 173.0 fF.
+Simulation: A1 to X: runs settle 60.2 ps per fF of load, from a run at 173.0 fF.
+Simulation: S to X: runs settle 62.6 ps per fF of load, from a run at 173.0 fF.
+Simulation: 1549 points in 45 jobs and 146 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
 | pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | X | A0 | combinational | !A1&!S | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
-| X | A0 | combinational | !A1&!S | cell_fall | 7 x 7 | none | 120 / 0 | 13.47 ps (2.2%) | none |
-| X | A0 | combinational | !A1&!S | rise_transition | 7 x 7 | none | 120 / 0 | 1.96 ps (2.2%) | none |
+| X | A0 | combinational | !A1&!S | cell_fall | 7 x 7 | none | 120 / 0 | 13.48 ps (2.2%) | none |
+| X | A0 | combinational | !A1&!S | rise_transition | 7 x 7 | none | 120 / 0 | 1.98 ps (2.2%) | none |
 | X | A0 | combinational | !A1&!S | fall_transition | 7 x 7 | none | 120 / 0 | 3.79 ps (3.1%) | none |
 | X | A0 | combinational | A1&!S | cell_rise | 7 x 7 | none | 120 / 0 | 8.18 ps (4.1%) | none |
 | X | A0 | combinational | A1&!S | cell_fall | 7 x 7 | none | 120 / 0 | 12.92 ps (2.1%) | none |
@@ -23,28 +26,28 @@ Simulation: 1544 points in 39 jobs and 243 ngspice runs; 0 points ran again at h
 | X | A0 | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 4.87 ps (4.9%) | none |
 | X | A0 | combinational | slowest | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
 | X | A1 | combinational | !A0&S | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
-| X | A1 | combinational | !A0&S | cell_fall | 7 x 7 | none | 120 / 0 | 13.47 ps (2.2%) | none |
-| X | A1 | combinational | !A0&S | rise_transition | 7 x 7 | none | 120 / 0 | 1.96 ps (2.0%) | none |
+| X | A1 | combinational | !A0&S | cell_fall | 7 x 7 | none | 120 / 0 | 13.48 ps (2.2%) | none |
+| X | A1 | combinational | !A0&S | rise_transition | 7 x 7 | none | 120 / 0 | 1.98 ps (2.0%) | none |
 | X | A1 | combinational | !A0&S | fall_transition | 7 x 7 | none | 120 / 0 | 3.79 ps (3.1%) | none |
 | X | A1 | combinational | A0&S | cell_rise | 7 x 7 | none | 120 / 0 | 8.18 ps (4.1%) | none |
-| X | A1 | combinational | A0&S | cell_fall | 7 x 7 | none | 120 / 0 | 12.91 ps (2.1%) | none |
+| X | A1 | combinational | A0&S | cell_fall | 7 x 7 | none | 120 / 0 | 12.92 ps (2.1%) | none |
 | X | A1 | combinational | A0&S | rise_transition | 7 x 7 | none | 120 / 0 | 3.07 ps (2.4%) | none |
 | X | A1 | combinational | A0&S | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
 | X | A1 | combinational | slowest | cell_rise | 7 x 7 | none | 120 / 0 | 7.71 ps (3.9%) | none |
-| X | A1 | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 12.91 ps (2.1%) | none |
+| X | A1 | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 12.92 ps (2.1%) | none |
 | X | A1 | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 4.87 ps (4.9%) | none |
 | X | A1 | combinational | slowest | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (2.6%) | none |
-| X | S | combinational | !A0&A1 | cell_rise | 7 x 7 | none | 120 / 0 | 7.57 ps (3.9%) | none |
-| X | S | combinational | !A0&A1 | cell_fall | 7 x 7 | none | 120 / 0 | 9.91 ps (1.6%) | none |
+| X | S | combinational | !A0&A1 | cell_rise | 7 x 7 | none | 120 / 0 | 7.58 ps (3.9%) | none |
+| X | S | combinational | !A0&A1 | cell_fall | 7 x 7 | none | 120 / 0 | 9.90 ps (1.6%) | none |
 | X | S | combinational | !A0&A1 | rise_transition | 7 x 7 | none | 120 / 0 | 1.77 ps (2.0%) | none |
 | X | S | combinational | !A0&A1 | fall_transition | 7 x 7 | none | 120 / 0 | 2.71 ps (1.1%) | none |
-| X | S | combinational | A0&!A1 | cell_rise | 7 x 7 | none | 120 / 0 | 5.40 ps (1.4%) | none |
+| X | S | combinational | A0&!A1 | cell_rise | 7 x 7 | none | 120 / 0 | 5.49 ps (1.4%) | none |
 | X | S | combinational | A0&!A1 | cell_fall | 7 x 7 | none | 120 / 0 | 5.59 ps (1.9%) | none |
-| X | S | combinational | A0&!A1 | rise_transition | 7 x 7 | none | 120 / 0 | 0.35 ps (0.5%) | none |
+| X | S | combinational | A0&!A1 | rise_transition | 7 x 7 | none | 120 / 0 | 0.32 ps (0.4%) | none |
 | X | S | combinational | A0&!A1 | fall_transition | 7 x 7 | none | 120 / 0 | 1.66 ps (0.9%) | none |
-| X | S | combinational | slowest | cell_rise | 7 x 7 | none | 120 / 0 | 5.40 ps (1.4%) | none |
-| X | S | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 9.91 ps (1.6%) | none |
-| X | S | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 0.35 ps (0.5%) | none |
+| X | S | combinational | slowest | cell_rise | 7 x 7 | none | 120 / 0 | 5.49 ps (1.4%) | none |
+| X | S | combinational | slowest | cell_fall | 7 x 7 | none | 120 / 0 | 9.90 ps (1.6%) | none |
+| X | S | combinational | slowest | rise_transition | 7 x 7 | none | 120 / 0 | 0.32 ps (0.4%) | none |
 | X | S | combinational | slowest | fall_transition | 7 x 7 | none | 120 / 0 | 2.71 ps (1.1%) | none |
 
 Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
@@ -68,19 +71,19 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 | X | A0 | combinational | !A1&!S | positive_unate | cell_rise | delay | 49 | -9.9% | -24.8% |
 | X | A0 | combinational | !A1&!S | positive_unate | cell_fall | delay | 49 | -24.8% | -41.0% |
 | X | A0 | combinational | !A1&!S | positive_unate | rise_transition | slew | 49 | +10.1% | -37.2% |
-| X | A0 | combinational | !A1&!S | positive_unate | fall_transition | slew | 49 | -10.0% | -37.3% |
+| X | A0 | combinational | !A1&!S | positive_unate | fall_transition | slew | 49 | -9.9% | -37.3% |
 | X | A0 | combinational | A1&!S | positive_unate | cell_rise | delay | 49 | -9.5% | -28.7% |
-| X | A0 | combinational | A1&!S | positive_unate | cell_fall | delay | 49 | -18.3% | -28.6% |
+| X | A0 | combinational | A1&!S | positive_unate | cell_fall | delay | 49 | -18.2% | -28.6% |
 | X | A0 | combinational | A1&!S | positive_unate | rise_transition | slew | 49 | +10.7% | -28.7% |
 | X | A0 | combinational | A1&!S | positive_unate | fall_transition | slew | 49 | -17.2% | -34.0% |
 | X | A0 | combinational | slowest | positive_unate | cell_rise | delay | 49 | -9.5% | -24.8% |
-| X | A0 | combinational | slowest | positive_unate | cell_fall | delay | 49 | -18.3% | -28.6% |
+| X | A0 | combinational | slowest | positive_unate | cell_fall | delay | 49 | -18.2% | -28.6% |
 | X | A0 | combinational | slowest | positive_unate | rise_transition | slew | 49 | +10.7% | -37.2% |
 | X | A0 | combinational | slowest | positive_unate | fall_transition | slew | 49 | -17.2% | -34.0% |
 | X | A1 | combinational | !A0&S | positive_unate | cell_rise | delay | 49 | -11.1% | -27.2% |
 | X | A1 | combinational | !A0&S | positive_unate | cell_fall | delay | 49 | -26.0% | -43.8% |
 | X | A1 | combinational | !A0&S | positive_unate | rise_transition | slew | 49 | +9.5% | -37.9% |
-| X | A1 | combinational | !A0&S | positive_unate | fall_transition | slew | 49 | -10.4% | -37.9% |
+| X | A1 | combinational | !A0&S | positive_unate | fall_transition | slew | 49 | -10.3% | -37.9% |
 | X | A1 | combinational | A0&S | positive_unate | cell_rise | delay | 49 | -10.5% | -30.1% |
 | X | A1 | combinational | A0&S | positive_unate | cell_fall | delay | 49 | -20.2% | -32.0% |
 | X | A1 | combinational | A0&S | positive_unate | rise_transition | slew | 49 | +10.1% | -30.0% |
@@ -90,12 +93,12 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 | X | A1 | combinational | slowest | positive_unate | rise_transition | slew | 49 | +10.1% | -37.9% |
 | X | A1 | combinational | slowest | positive_unate | fall_transition | slew | 49 | -17.8% | -35.1% |
 | X | S | combinational | !A0&A1 | positive_unate | cell_rise | delay | 49 | -11.7% | -30.9% |
-| X | S | combinational | !A0&A1 | positive_unate | cell_fall | delay | 49 | -21.2% | -33.8% |
+| X | S | combinational | !A0&A1 | positive_unate | cell_fall | delay | 49 | -21.1% | -33.8% |
 | X | S | combinational | !A0&A1 | positive_unate | rise_transition | slew | 49 | +11.3% | -30.7% |
 | X | S | combinational | !A0&A1 | positive_unate | fall_transition | slew | 49 | -18.6% | -34.8% |
-| X | S | combinational | A0&!A1 | negative_unate | cell_rise | delay | 49 | -14.5% | -32.5% |
+| X | S | combinational | A0&!A1 | negative_unate | cell_rise | delay | 49 | -14.5% | -32.2% |
 | X | S | combinational | A0&!A1 | negative_unate | cell_fall | delay | 49 | -26.4% | -45.3% |
-| X | S | combinational | A0&!A1 | negative_unate | rise_transition | slew | 49 | +11.7% | -30.0% |
+| X | S | combinational | A0&!A1 | negative_unate | rise_transition | slew | 49 | +11.7% | -30.1% |
 | X | S | combinational | A0&!A1 | negative_unate | fall_transition | slew | 49 | -22.5% | -34.8% |
 | A0 | - | - | - | - | rise_capacitance | capacitance | 1 | -32.1% | -32.1% |
 | A0 | - | - | - | - | fall_capacitance | capacitance | 1 | -27.5% | -27.5% |
@@ -113,7 +116,7 @@ Not compared:
 
 ## sky130_fd_sc_hd__dfxtp_1
 
-Simulation: 6181 points in 188 jobs and 1184 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 6181 points in 188 jobs and 670 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -254,18 +257,338 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 | D | - | - | - | - | rise_capacitance | capacitance | 1 | -34.8% | -34.8% |
 | D | - | - | - | - | fall_capacitance | capacitance | 1 | -35.2% | -35.2% |
 
+## sky130_fd_sc_hd__ebufn_2
+
+Simulation: TE_B to Z enable: runs settle 68.6 ps per fF.
+Simulation: 772 points in 24 jobs and 77 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Z | A | combinational | - | cell_rise | 7 x 7 | none | 120 / 0 | 6.01 ps (2.9%) | none |
+| Z | A | combinational | - | cell_fall | 7 x 7 | none | 120 / 0 | 9.59 ps (2.0%) | none |
+| Z | A | combinational | - | rise_transition | 7 x 7 | none | 120 / 0 | 1.04 ps (0.9%) | none |
+| Z | A | combinational | - | fall_transition | 7 x 7 | none | 120 / 0 | 2.05 ps (3.1%) | none |
+| Z | TE_B | three_state_enable | - | cell_rise | 7 x 7 | none | 120 / 0 | 17.11 ps (3.0%) | none |
+| Z | TE_B | three_state_enable | - | cell_fall | 7 x 7 | none | 120 / 0 | 6.12 ps (1.7%) | none |
+| Z | TE_B | three_state_enable | - | rise_transition | 7 x 7 | none | 120 / 0 | 17.70 ps (1.8%) | none |
+| Z | TE_B | three_state_enable | - | fall_transition | 7 x 7 | none | 120 / 0 | 1.37 ps (1.5%) | none |
+| Z | TE_B | three_state_disable | - | cell_rise | 7 x 7 | none | 6 / 0 | 2.99 ps | none |
+| Z | TE_B | three_state_disable | - | cell_fall | 7 x 7 | none | 6 / 0 | 1.89 ps | none |
+| Z | TE_B | three_state_disable | - | rise_transition | 1 | none | not recorded | not recorded | none |
+| Z | TE_B | three_state_disable | - | fall_transition | 1 | none | not recorded | not recorded | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 1.342 | TE_B=0 | 1.332 | TE_B=0 |
+| TE_B | 3.201 | A=1 | 3.211 | A=1 |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Z | A | combinational | - | positive_unate | cell_rise | delay | 49 | -7.9% | -26.6% |
+| Z | A | combinational | - | positive_unate | cell_fall | delay | 49 | -4.8% | -9.2% |
+| Z | A | combinational | - | positive_unate | rise_transition | slew | 49 | +5.6% | +39.6% |
+| Z | A | combinational | - | positive_unate | fall_transition | slew | 49 | -0.2% | +15.4% |
+| Z | TE_B | three_state_enable | - | negative_unate | cell_rise | delay | 49 | -3.1% | +17.4% |
+| Z | TE_B | three_state_enable | - | negative_unate | cell_fall | delay | 49 | -10.7% | -18.7% |
+| Z | TE_B | three_state_enable | - | negative_unate | rise_transition | slew | 49 | +5.9% | +36.5% |
+| Z | TE_B | three_state_enable | - | negative_unate | fall_transition | slew | 49 | -1.2% | +32.1% |
+| Z | TE_B | three_state_disable | - | positive_unate | cell_rise | disable | 49 | -24.9 ps | -102.3 ps |
+| Z | TE_B | three_state_disable | - | positive_unate | cell_fall | disable | 49 | -9.9 ps | -47.4 ps |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -29.1% | -29.1% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -23.6% | -23.6% |
+| TE_B | - | - | - | - | rise_capacitance | capacitance | 1 | -27.4% | -27.4% |
+| TE_B | - | - | - | - | fall_capacitance | capacitance | 1 | -14.5% | -14.5% |
+
+Not compared:
+
+- Z from TE_B three_state_disable - rise_transition (a scalar, as a disabled output has no edge of its own)
+- Z from TE_B three_state_disable - fall_transition (a scalar, as a disabled output has no edge of its own)
+- Z rise_capacitance (the kit gives none)
+- Z fall_capacitance (the kit gives none)
+
+## sky130_fd_sc_hd__nor3_1
+
+Simulation: A to Y: runs settle 196.1 ps per fF of load, from a run at 52.2 fF.
+Simulation: B to Y: runs settle 198.1 ps per fF of load, from a run at 52.2 fF.
+Simulation: C to Y: runs settle 198.3 ps per fF of load, from a run at 52.2 fF.
+Simulation: 1197 points in 26 jobs and 95 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | cell_rise | 8 x 7 | 1: 1.075 / none | 259 / 0 | 7.23 ps (1.5%) | none |
+| Y | A | combinational | - | cell_fall | 8 x 7 | 1: 1.075 / none | 259 / 0 | 11.64 ps (4.1%) | none |
+| Y | A | combinational | - | rise_transition | 8 x 7 | 1: 1.075 / none | 259 / 0 | 7.30 ps (1.2%) | none |
+| Y | A | combinational | - | fall_transition | 8 x 7 | 1: 1.075 / none | 259 / 0 | 6.66 ps (3.0%) | none |
+| Y | B | combinational | - | cell_rise | 8 x 7 | 1: 1.075 / none | 259 / 0 | 10.04 ps (1.8%) | none |
+| Y | B | combinational | - | cell_fall | 8 x 7 | 1: 1.075 / none | 259 / 0 | 11.97 ps (4.6%) | none |
+| Y | B | combinational | - | rise_transition | 8 x 7 | 1: 1.075 / none | 259 / 0 | 10.81 ps (2.1%) | none |
+| Y | B | combinational | - | fall_transition | 8 x 7 | 1: 1.075 / none | 259 / 0 | 6.45 ps (3.3%) | none |
+| Y | C | combinational | - | cell_rise | 10 x 9 | 1: 0.4665, 1.075 / none; 2: 0.8631 / 1.72e-06, 3.731e-06 | 511 / 0 | 14.18 ps (2.1%) | none |
+| Y | C | combinational | - | cell_fall | 10 x 9 | 1: 0.4665, 1.075 / none; 2: 0.8631 / 1.72e-06, 3.731e-06 | 511 / 0 | 12.68 ps (36.1%) | none |
+| Y | C | combinational | - | rise_transition | 10 x 9 | 1: 0.4665, 1.075 / none; 2: 0.8631 / 1.72e-06, 3.731e-06 | 511 / 0 | 16.49 ps (3.6%) | none |
+| Y | C | combinational | - | fall_transition | 10 x 9 | 1: 0.4665, 1.075 / none; 2: 0.8631 / 1.72e-06, 3.731e-06 | 511 / 0 | 6.57 ps (4.9%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 2.014 | B=0, C=0 | 2.024 | B=0, C=0 |
+| B | 2.031 | A=0, C=0 | 2.021 | A=0, C=0 |
+| C | 2.067 | A=0, B=0 | 2.055 | A=0, B=0 |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | negative_unate | cell_rise | delay | 49 | -3.6% | -30.3% |
+| Y | A | combinational | - | negative_unate | cell_fall | delay | 49 | -14.3% | -56.4% |
+| Y | A | combinational | - | negative_unate | rise_transition | slew | 49 | -1.5% | -28.2% |
+| Y | A | combinational | - | negative_unate | fall_transition | slew | 49 | -13.0% | -43.1% |
+| Y | B | combinational | - | negative_unate | cell_rise | delay | 49 | -4.0% | -27.5% |
+| Y | B | combinational | - | negative_unate | cell_fall | delay | 49 | -11.0% | -77.7% |
+| Y | B | combinational | - | negative_unate | rise_transition | slew | 49 | -1.4% | -28.2% |
+| Y | B | combinational | - | negative_unate | fall_transition | slew | 49 | -11.5% | -39.5% |
+| Y | C | combinational | - | negative_unate | cell_rise | delay | 49 | +1.3% | -29.7% |
+| Y | C | combinational | - | negative_unate | cell_fall | delay | 49 | -15.6% | -342.4% |
+| Y | C | combinational | - | negative_unate | rise_transition | slew | 49 | -1.6% | -30.3% |
+| Y | C | combinational | - | negative_unate | fall_transition | slew | 49 | -12.9% | -46.0% |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -21.0% | -21.0% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -13.2% | -13.2% |
+| B | - | - | - | - | rise_capacitance | capacitance | 1 | -19.7% | -19.7% |
+| B | - | - | - | - | fall_capacitance | capacitance | 1 | -9.4% | -9.4% |
+| C | - | - | - | - | rise_capacitance | capacitance | 1 | -17.2% | -17.2% |
+| C | - | - | - | - | fall_capacitance | capacitance | 1 | -4.7% | -4.7% |
+
+## sky130_fd_sc_hd__nand2_1
+
+Simulation: A to Y: runs settle 65.0 ps per fF of load, from a run at 166.6 fF.
+Simulation: B to Y: runs settle 65.3 ps per fF of load, from a run at 166.6 fF.
+Simulation: 954 points in 18 jobs and 62 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | cell_rise | 9 x 11 | 1: 0.4665, 1.075 / 2.392e-06, 6.297e-06, 1.658e-05, 4.366e-05 | 378 / 0 | 10.62 ps (2.5%) | none |
+| Y | A | combinational | - | cell_fall | 9 x 11 | 1: 0.4665, 1.075 / 2.392e-06, 6.297e-06, 1.658e-05, 4.366e-05 | 378 / 0 | 28.60 ps (24.0%) | none |
+| Y | A | combinational | - | rise_transition | 9 x 11 | 1: 0.4665, 1.075 / 2.392e-06, 6.297e-06, 1.658e-05, 4.366e-05 | 378 / 0 | 26.11 ps (4.0%) | none |
+| Y | A | combinational | - | fall_transition | 9 x 11 | 1: 0.4665, 1.075 / 2.392e-06, 6.297e-06, 1.658e-05, 4.366e-05 | 378 / 0 | 21.55 ps (4.0%) | none |
+| Y | B | combinational | - | cell_rise | 9 x 9 | 1: 0.4665, 1.075 / 1.658e-05; 2: none / 2.392e-06 | 511 / 0 | 23.37 ps (2.4%) | none |
+| Y | B | combinational | - | cell_fall | 9 x 9 | 1: 0.4665, 1.075 / 1.658e-05; 2: none / 2.392e-06 | 511 / 0 | 18.32 ps (10.7%) | none |
+| Y | B | combinational | - | rise_transition | 9 x 9 | 1: 0.4665, 1.075 / 1.658e-05; 2: none / 2.392e-06 | 511 / 0 | 25.53 ps (3.3%) | none |
+| Y | B | combinational | - | fall_transition | 9 x 9 | 1: 0.4665, 1.075 / 1.658e-05; 2: none / 2.392e-06 | 511 / 0 | 15.95 ps (2.3%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 2.058 | B=1 | 2.053 | B=1 |
+| B | 2.026 | A=1 | 1.994 | A=1 |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | negative_unate | cell_rise | delay | 49 | +9.1% | +19.1% |
+| Y | A | combinational | - | negative_unate | cell_fall | delay | 49 | -2.5% | -182.7% |
+| Y | A | combinational | - | negative_unate | rise_transition | slew | 49 | +2.9% | -21.4% |
+| Y | A | combinational | - | negative_unate | fall_transition | slew | 49 | +0.0% | -27.8% |
+| Y | B | combinational | - | negative_unate | cell_rise | delay | 49 | +9.4% | +19.5% |
+| Y | B | combinational | - | negative_unate | cell_fall | delay | 49 | -4.6% | -119.1% |
+| Y | B | combinational | - | negative_unate | rise_transition | slew | 49 | +4.0% | +20.2% |
+| Y | B | combinational | - | negative_unate | fall_transition | slew | 49 | -0.9% | -27.7% |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -13.3% | -13.3% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -8.9% | -8.9% |
+| B | - | - | - | - | rise_capacitance | capacitance | 1 | -16.6% | -16.6% |
+| B | - | - | - | - | fall_capacitance | capacitance | 1 | -10.2% | -10.2% |
+
+## sky130_fd_sc_hd__inv_1
+
+Simulation: A to Y: runs settle 64.3 ps per fF of load, from a run at 181.3 fF.
+Simulation: 689 points in 10 jobs and 34 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | cell_rise | 11 x 11 | 1: 0.2024, 0.4665, 1.075 / 2.45e-06, 6.543e-06, 1.747e-05, 4.666e-05; 2: 0.8631 / none | 729 / 0 | 11.24 ps (2.6%) | none |
+| Y | A | combinational | - | cell_fall | 11 x 11 | 1: 0.2024, 0.4665, 1.075 / 2.45e-06, 6.543e-06, 1.747e-05, 4.666e-05; 2: 0.8631 / none | 729 / 0 | 30.42 ps (47.2%) | none |
+| Y | A | combinational | - | rise_transition | 11 x 11 | 1: 0.2024, 0.4665, 1.075 / 2.45e-06, 6.543e-06, 1.747e-05, 4.666e-05; 2: 0.8631 / none | 729 / 0 | 27.54 ps (4.2%) | none |
+| Y | A | combinational | - | fall_transition | 11 x 11 | 1: 0.2024, 0.4665, 1.075 / 2.45e-06, 6.543e-06, 1.747e-05, 4.666e-05; 2: 0.8631 / none | 729 / 0 | 15.44 ps (4.7%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 2.042 | no side input | 2.060 | no side input |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | negative_unate | cell_rise | delay | 49 | +19.0% | +34.9% |
+| Y | A | combinational | - | negative_unate | cell_fall | delay | 49 | -10.7% | -298.1% |
+| Y | A | combinational | - | negative_unate | rise_transition | slew | 49 | +9.9% | +29.9% |
+| Y | A | combinational | - | negative_unate | fall_transition | slew | 49 | -6.9% | -42.4% |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -14.6% | -14.6% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -7.0% | -7.0% |
+
+## sky130_fd_sc_hd__clkbuf_4
+
+Simulation: A to X: runs settle 30.0 ps per fF of load, from a run at 517.3 fF.
+Simulation: 270 points in 8 jobs and 22 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X | A | combinational | - | cell_rise | 7 x 7 | none | 120 / 0 | 9.95 ps (3.7%) | none |
+| X | A | combinational | - | cell_fall | 7 x 7 | none | 120 / 0 | 12.25 ps (2.4%) | none |
+| X | A | combinational | - | rise_transition | 7 x 7 | none | 120 / 0 | 3.77 ps (3.0%) | none |
+| X | A | combinational | - | fall_transition | 7 x 7 | none | 120 / 0 | 3.55 ps (5.0%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 1.711 | no side input | 1.706 | no side input |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X | A | combinational | - | positive_unate | cell_rise | delay | 49 | -19.1% | -29.1% |
+| X | A | combinational | - | positive_unate | cell_fall | delay | 49 | -7.7% | -17.4% |
+| X | A | combinational | - | positive_unate | rise_transition | slew | 49 | -16.0% | -34.8% |
+| X | A | combinational | - | positive_unate | fall_transition | slew | 49 | -14.5% | -26.4% |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -23.2% | -23.2% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -14.0% | -14.0% |
+
+## sky130_fd_sc_hd__clkbuf_8
+
+Simulation: A to X: runs settle 30.0 ps per fF of load, from a run at 909.1 fF.
+Simulation: 275 points in 8 jobs and 22 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X | A | combinational | - | cell_rise | 7 x 7 | none | 120 / 0 | 10.85 ps (3.7%) | none |
+| X | A | combinational | - | cell_fall | 7 x 7 | none | 120 / 0 | 12.63 ps (2.6%) | none |
+| X | A | combinational | - | rise_transition | 7 x 7 | none | 120 / 0 | 5.10 ps (3.2%) | none |
+| X | A | combinational | - | fall_transition | 7 x 7 | none | 120 / 0 | 3.83 ps (5.0%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 3.421 | no side input | 3.410 | no side input |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X | A | combinational | - | positive_unate | cell_rise | delay | 49 | -19.6% | -27.2% |
+| X | A | combinational | - | positive_unate | cell_fall | delay | 49 | -10.6% | -19.0% |
+| X | A | combinational | - | positive_unate | rise_transition | slew | 49 | -22.6% | -37.6% |
+| X | A | combinational | - | positive_unate | fall_transition | slew | 49 | -17.6% | -31.1% |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -17.7% | -17.7% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -7.3% | -7.3% |
+
+## sky130_fd_sc_hd__clkinv_8
+
+Simulation: A to Y: runs settle 30.0 ps per fF of load, from a run at 1381.5 fF.
+Simulation: 508 points in 8 jobs and 26 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | cell_rise | 9 x 10 | 1: 0.4665, 1.075 / 1.665e-05, 6.237e-05, 0.0002336 | 353 / 0 | 36.24 ps (3.6%) | none |
+| Y | A | combinational | - | cell_fall | 9 x 10 | 1: 0.4665, 1.075 / 1.665e-05, 6.237e-05, 0.0002336 | 353 / 0 | 50.94 ps (23.1%) | none |
+| Y | A | combinational | - | rise_transition | 9 x 10 | 1: 0.4665, 1.075 / 1.665e-05, 6.237e-05, 0.0002336 | 353 / 0 | 34.95 ps (7.0%) | none |
+| Y | A | combinational | - | fall_transition | 9 x 10 | 1: 0.4665, 1.075 / 1.665e-05, 6.237e-05, 0.0002336 | 353 / 0 | 32.68 ps (7.4%) | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| A | 17.883 | no side input | 17.991 | no side input |
+
+Each capacitance is the largest over the states of the other inputs, and the state that gave it is named beside it.
+
+### Comparison with the kit
+
+| pin | related pin | timing type | when | sense | table | class | points | median | largest |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Y | A | combinational | - | negative_unate | cell_rise | delay | 49 | -17.0% | -37.6% |
+| Y | A | combinational | - | negative_unate | cell_fall | delay | 49 | -18.1% | -247.6% |
+| Y | A | combinational | - | negative_unate | rise_transition | slew | 49 | -18.8% | -50.1% |
+| Y | A | combinational | - | negative_unate | fall_transition | slew | 49 | -17.6% | -52.1% |
+| A | - | - | - | - | rise_capacitance | capacitance | 1 | -17.1% | -17.1% |
+| A | - | - | - | - | fall_capacitance | capacitance | 1 | -4.5% | -4.5% |
+
 ## Comparison with the kit by figure class
 
-ugram's tables are interpolated at every index point of the kit's tables in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib that lies inside ugram's own range, and pin capacitances are set against the kit's rise_capacitance and fall_capacitance. Delay, slew and capacitance errors are relative to the kit's value. Setup, hold and pulse width errors are absolute, in ps, because constraints near zero make relative errors meaningless. A positive error means that ugram's value is the larger. The comparison is reported only and is not a gate of this run.
+ugram's tables are interpolated at every index point of the kit's tables in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib that lies inside ugram's own range, and pin capacitances are set against the kit's rise_capacitance and fall_capacitance. Delay, slew and capacitance errors are relative to the kit's value. Setup, hold, pulse width and three-state disable errors are absolute, in ps, because values near zero make relative errors meaningless. A positive error means that ugram's value is the larger. The comparison is reported only and is not a gate of this run.
 
 | class | tables | points | median | median magnitude |
 | --- | --- | --- | --- | --- |
-| delay | 18 | 882 | -18.9% | 18.9% |
-| slew | 18 | 882 | -8.5% | 18.7% |
+| delay | 40 | 1960 | -13.6% | 15.5% |
+| slew | 40 | 1960 | -8.1% | 15.2% |
+| disable | 2 | 98 | -19.2 ps | 19.2 ps |
 | setup | 2 | 18 | -3.2 ps | 44.0 ps |
 | hold | 2 | 18 | -12.5 ps | 40.3 ps |
 | pulse width | 2 | 6 | -571.2 ps | 571.2 ps |
-| capacitance | 10 | 10 | -35.0% | 35.0% |
+| capacitance | 32 | 32 | -18.7% | 18.7% |
 
 Each histogram bin holds the errors from its lower edge up to, but not including, its upper edge.
 
@@ -275,27 +598,41 @@ PNG plots of the histograms are written to build/report.
 
 | error | points |  |
 | --- | --- | --- |
-| below -30% | 125 | ############## |
-| -30 to -20% | 278 | ############################## |
-| -20 to -10% | 277 | ############################## |
-| -10 to 0% | 58 | ####### |
-| 0 to 10% | 61 | ####### |
-| 10 to 20% | 83 | ######### |
-| 20 to 30% | 0 |  |
-| 30% and above | 0 |  |
+| below -30% | 183 | ########## |
+| -30 to -20% | 414 | ####################### |
+| -20 to -10% | 555 | ############################## |
+| -10 to 0% | 421 | ####################### |
+| 0 to 10% | 194 | ########### |
+| 10 to 20% | 170 | ########## |
+| 20 to 30% | 18 | # |
+| 30% and above | 5 | # |
 
 ### slew
 
 | error | points |  |
 | --- | --- | --- |
-| below -30% | 141 | ##################### |
-| -30 to -20% | 147 | ###################### |
-| -20 to -10% | 139 | ##################### |
-| -10 to 0% | 207 | ############################## |
-| 0 to 10% | 25 | #### |
-| 10 to 20% | 111 | ################# |
-| 20 to 30% | 112 | ################# |
-| 30% and above | 0 |  |
+| below -30% | 193 | ############ |
+| -30 to -20% | 292 | ################# |
+| -20 to -10% | 393 | ####################### |
+| -10 to 0% | 526 | ############################## |
+| 0 to 10% | 161 | ########## |
+| 10 to 20% | 227 | ############# |
+| 20 to 30% | 151 | ######### |
+| 30% and above | 17 | # |
+
+### disable
+
+| error | points |  |
+| --- | --- | --- |
+| below -100 ps | 7 | ##### |
+| -100 to -50 ps | 7 | ##### |
+| -50 to -20 ps | 26 | ################### |
+| -20 to -5 ps | 43 | ############################## |
+| -5 to 5 ps | 15 | ########### |
+| 5 to 20 ps | 0 |  |
+| 20 to 50 ps | 0 |  |
+| 50 to 100 ps | 0 |  |
+| 100 ps and above | 0 |  |
 
 ### setup
 
@@ -343,10 +680,10 @@ PNG plots of the histograms are written to build/report.
 
 | error | points |  |
 | --- | --- | --- |
-| below -30% | 7 | ############################## |
-| -30 to -20% | 3 | ############# |
-| -20 to -10% | 0 |  |
-| -10 to 0% | 0 |  |
+| below -30% | 7 | #################### |
+| -30 to -20% | 8 | ###################### |
+| -20 to -10% | 11 | ############################## |
+| -10 to 0% | 6 | ################# |
 | 0 to 10% | 0 |  |
 | 10 to 20% | 0 |  |
 | 20 to 30% | 0 |  |
@@ -357,7 +694,46 @@ PNG plots of the histograms are written to build/report.
 The gate's report (build/gate/hd.md) follows.
 
 
-72 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width 5% or 2 ps; capacitance 5%.
+176 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width and three_state_disable 5% or 2 ps; capacitance 5%.
+
+### sky130_fd_sc_hd__clkbuf_4
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 1.71 fF | 1.71 fF | 0.00 fF | 0.09 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 1.71 fF | 1.70 fF | 0.00 fF | 0.09 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 1.71 fF | 1.71 fF | 0.00 fF | 0.09 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 1.71 fF | 1.71 fF | 0.01 fF | 0.09 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 1.71 fF | 1.71 fF | 0.00 fF | 0.09 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 1.71 fF | 1.71 fF | 0.01 fF | 0.09 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 1.71 fF | 1.71 fF | 0.00 fF | 0.09 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 1.71 fF | 1.71 fF | 0.00 fF | 0.09 fF | pass |
+
+### sky130_fd_sc_hd__clkbuf_8
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 3.42 fF | 3.42 fF | 0.00 fF | 0.17 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 3.41 fF | 3.41 fF | 0.00 fF | 0.17 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 3.42 fF | 3.42 fF | 0.00 fF | 0.17 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 3.41 fF | 3.42 fF | 0.01 fF | 0.17 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 3.42 fF | 3.41 fF | 0.01 fF | 0.17 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 3.41 fF | 3.43 fF | 0.02 fF | 0.17 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 3.42 fF | 3.42 fF | 0.00 fF | 0.17 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 3.41 fF | 3.42 fF | 0.01 fF | 0.17 fF | pass |
+
+### sky130_fd_sc_hd__clkinv_8
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 17.88 fF | 17.97 fF | 0.08 fF | 0.89 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 17.99 fF | 17.93 fF | 0.06 fF | 0.90 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 17.88 fF | 18.12 fF | 0.24 fF | 0.89 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 17.99 fF | 17.96 fF | 0.03 fF | 0.90 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 17.88 fF | 18.03 fF | 0.15 fF | 0.89 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 17.99 fF | 18.01 fF | 0.02 fF | 0.90 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 17.88 fF | 17.99 fF | 0.10 fF | 0.89 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 17.99 fF | 17.99 fF | 0.00 fF | 0.90 fF | pass |
 
 ### sky130_fd_sc_hd__dfxtp_1
 
@@ -412,6 +788,56 @@ The gate's report (build/gate/hd.md) follows.
 | min_pulse_width fall_constraint | clock 0.2667 ns | 240.85 ps | 248.01 ps | 7.16 ps | 12.40 ps | pass |
 | min_pulse_width fall_constraint | clock 0.8333 ns | 460.52 ps | 463.77 ps | 3.25 ps | 23.19 ps | pass |
 
+### sky130_fd_sc_hd__ebufn_2
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 1.34 fF | 1.33 fF | 0.01 fF | 0.07 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 1.33 fF | 1.33 fF | 0.01 fF | 0.07 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 1.34 fF | 1.33 fF | 0.01 fF | 0.07 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 1.33 fF | 1.33 fF | 0.00 fF | 0.07 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 1.34 fF | 1.34 fF | 0.00 fF | 0.07 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 1.33 fF | 1.34 fF | 0.01 fF | 0.07 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 1.34 fF | 1.33 fF | 0.01 fF | 0.07 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 1.33 fF | 1.33 fF | 0.00 fF | 0.07 fF | pass |
+| rise_capacitance TE_B | slew 0.0144 ns | 3.20 fF | 3.21 fF | 0.01 fF | 0.16 fF | pass |
+| fall_capacitance TE_B | slew 0.0144 ns | 3.21 fF | 3.20 fF | 0.01 fF | 0.16 fF | pass |
+| rise_capacitance TE_B | slew 0.0762 ns | 3.20 fF | 3.22 fF | 0.02 fF | 0.16 fF | pass |
+| fall_capacitance TE_B | slew 0.0762 ns | 3.21 fF | 3.22 fF | 0.00 fF | 0.16 fF | pass |
+| rise_capacitance TE_B | slew 0.4051 ns | 3.20 fF | 3.23 fF | 0.03 fF | 0.16 fF | pass |
+| fall_capacitance TE_B | slew 0.4051 ns | 3.21 fF | 3.21 fF | 0.00 fF | 0.16 fF | pass |
+| rise_capacitance TE_B | slew 0.9338 ns | 3.20 fF | 3.22 fF | 0.02 fF | 0.16 fF | pass |
+| fall_capacitance TE_B | slew 0.9338 ns | 3.21 fF | 3.22 fF | 0.00 fF | 0.16 fF | pass |
+| rise_capacitance Z (driver off) | slew 0.0144 ns | 3.17 fF | 3.17 fF | 0.00 fF | 0.16 fF | pass |
+| fall_capacitance Z (driver off) | slew 0.0144 ns | 3.00 fF | 3.01 fF | 0.01 fF | 0.15 fF | pass |
+| rise_capacitance Z (driver off) | slew 0.0762 ns | 3.17 fF | 3.17 fF | 0.00 fF | 0.16 fF | pass |
+| fall_capacitance Z (driver off) | slew 0.0762 ns | 3.00 fF | 3.01 fF | 0.01 fF | 0.15 fF | pass |
+| rise_capacitance Z (driver off) | slew 0.4051 ns | 3.17 fF | 3.17 fF | 0.00 fF | 0.16 fF | pass |
+| fall_capacitance Z (driver off) | slew 0.4051 ns | 3.00 fF | 3.01 fF | 0.02 fF | 0.15 fF | pass |
+| rise_capacitance Z (driver off) | slew 0.9338 ns | 3.17 fF | 3.17 fF | 0.00 fF | 0.16 fF | pass |
+| fall_capacitance Z (driver off) | slew 0.9338 ns | 3.00 fF | 3.02 fF | 0.02 fF | 0.15 fF | pass |
+| three_state_disable cell_rise | slew 0.0144 ns, load 77.86 fF | 31.15 ps | 31.15 ps | 0.01 ps | 2.00 ps | pass |
+| three_state_disable cell_rise | slew 0.0762 ns, load 14.66 fF | 48.95 ps | 50.08 ps | 1.13 ps | 2.50 ps | pass |
+| three_state_disable cell_rise | slew 0.4051 ns, load 4.64 fF | 75.35 ps | 76.90 ps | 1.55 ps | 3.84 ps | pass |
+| three_state_disable cell_rise | slew 0.9338 ns, load 3.51 fF | 72.64 ps | 75.05 ps | 2.41 ps | 3.75 ps | pass |
+| three_state_disable cell_fall | slew 0.0144 ns, load 77.86 fF | 34.70 ps | 34.52 ps | 0.18 ps | 2.00 ps | pass |
+| three_state_disable cell_fall | slew 0.0762 ns, load 14.66 fF | 25.48 ps | 25.32 ps | 0.17 ps | 2.00 ps | pass |
+| three_state_disable cell_fall | slew 0.4051 ns, load 4.64 fF | -8.46 ps | -9.03 ps | 0.57 ps | 2.00 ps | pass |
+| three_state_disable cell_fall | slew 0.9338 ns, load 3.51 fF | -57.19 ps | -56.95 ps | 0.24 ps | 2.85 ps | pass |
+
+### sky130_fd_sc_hd__inv_1
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 2.04 fF | 2.06 fF | 0.02 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 2.06 fF | 2.05 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 2.04 fF | 2.07 fF | 0.02 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 2.06 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 2.04 fF | 2.05 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 2.06 fF | 2.07 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 2.04 fF | 2.05 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 2.06 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
+
 ### sky130_fd_sc_hd__mux2_1
 
 | figure | point | table | fresh run | error | bound | result |
@@ -440,3 +866,53 @@ The gate's report (build/gate/hd.md) follows.
 | fall_capacitance S | slew 0.4051 ns | 2.13 fF | 2.13 fF | 0.00 fF | 0.11 fF | pass |
 | rise_capacitance S | slew 0.9338 ns | 2.15 fF | 2.14 fF | 0.01 fF | 0.11 fF | pass |
 | fall_capacitance S | slew 0.9338 ns | 2.13 fF | 2.13 fF | 0.00 fF | 0.11 fF | pass |
+
+### sky130_fd_sc_hd__nand2_1
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 2.06 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 2.05 fF | 2.05 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 2.06 fF | 2.05 fF | 0.00 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 2.05 fF | 2.06 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 2.06 fF | 2.05 fF | 0.00 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 2.05 fF | 2.04 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 2.06 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 2.05 fF | 2.05 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.0144 ns | 2.03 fF | 2.02 fF | 0.00 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.0144 ns | 1.99 fF | 1.99 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.0762 ns | 2.03 fF | 2.01 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.0762 ns | 1.99 fF | 2.00 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.4051 ns | 2.03 fF | 2.01 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.4051 ns | 1.99 fF | 2.01 fF | 0.02 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.9338 ns | 2.03 fF | 2.02 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.9338 ns | 1.99 fF | 2.00 fF | 0.01 fF | 0.10 fF | pass |
+
+### sky130_fd_sc_hd__nor3_1
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance A | slew 0.0144 ns | 2.01 fF | 2.02 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.0144 ns | 2.02 fF | 2.02 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.0762 ns | 2.01 fF | 2.03 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.0762 ns | 2.02 fF | 2.03 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.4051 ns | 2.01 fF | 2.04 fF | 0.03 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.4051 ns | 2.02 fF | 2.02 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance A | slew 0.9338 ns | 2.01 fF | 2.03 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance A | slew 0.9338 ns | 2.02 fF | 2.02 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.0144 ns | 2.03 fF | 2.03 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.0144 ns | 2.02 fF | 2.02 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.0762 ns | 2.03 fF | 2.03 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.0762 ns | 2.02 fF | 2.03 fF | 0.01 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.4051 ns | 2.03 fF | 2.03 fF | 0.00 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.4051 ns | 2.02 fF | 2.03 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance B | slew 0.9338 ns | 2.03 fF | 2.02 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance B | slew 0.9338 ns | 2.02 fF | 2.02 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance C | slew 0.0144 ns | 2.07 fF | 2.06 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance C | slew 0.0144 ns | 2.05 fF | 2.05 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance C | slew 0.0762 ns | 2.07 fF | 2.05 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance C | slew 0.0762 ns | 2.05 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance C | slew 0.4051 ns | 2.07 fF | 2.06 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance C | slew 0.4051 ns | 2.05 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
+| rise_capacitance C | slew 0.9338 ns | 2.07 fF | 2.06 fF | 0.01 fF | 0.10 fF | pass |
+| fall_capacitance C | slew 0.9338 ns | 2.05 fF | 2.06 fF | 0.00 fF | 0.10 fF | pass |
