@@ -49,7 +49,7 @@ test: $(INSTALLED)
 	$(PYTHON) -m pytest
 
 sample: $(INSTALLED)
-	$(UGRAM) sample --list signoff/ci_sample --results build/char/sample --out build/lib
+	$(UGRAM) sample --list signoff/ci_sample --committed lib --results build/char/sample --out build/lib
 
 gate: $(INSTALLED)
 	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --out build/gate/hd.md

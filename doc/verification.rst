@@ -147,10 +147,72 @@ CI sample and ``make check``
 ----------------------------
 
 The full build does not fit the time of CI, so CI rebuilds the sample listed
-in ``signoff/ci_sample`` and takes the rest of each library from the
-committed files. The sample holds sky130_fd_sc_hd mux2_1 and dfxtp_1, each in
-full. The ``rebuilt`` check of ``signoff`` compares the sample with the
-committed library.
+in ``signoff/ci_sample`` and takes every other group of each library from the
+committed file. ``ugram sample`` reads the committed library, puts the
+rebuilt cells and groups in place of its own, and writes the result with the
+library writer to ``build/lib``. The ``rebuilt`` check of ``signoff`` then
+compares the whole built library with the committed one, so that a group
+outside the sample is compared with itself.
+
+A line of the list holds the library variant, the cell, and either ``full``
+or a table kind and a pin. A ``#`` starts a comment.
+
+.. code-block:: text
+
+   hd  mux2_1   full
+   hd  dfxtp_1  setup_rising  D
+
+A cell marked ``full`` is characterised as ``make lib`` does it, refinement
+included. Any other line names one group of the committed library. It is
+measured at exactly the points of the committed grid, with no probes and no
+refinement, and searches start from the committed value.
+
+.. list-table:: Table kinds of the sample list
+   :header-rows: 1
+   :widths: 20 28 20 32
+
+   * - Kind
+     - Group
+     - Pin of the line
+     - First bracket of each search
+   * - ``rising_edge``
+     - clock to output, held by the output
+     - related pin (CLK)
+     - no search
+   * - ``setup_rising``, ``hold_rising``
+     - check held by the data pin, related to the clock
+     - data pin (D)
+     - committed value plus and minus 2.5 ps
+   * - ``min_pulse_width``
+     - check held by the clock
+     - clock (CLK)
+     - committed width plus and minus 5% of it or 2 ps, whichever is larger
+   * - ``capacitance``
+     - capacitance of an input
+     - the input
+     - no search
+
+A search from such a bracket costs about 6 register transients, against
+about 19 from the fixed ends, and halves the bracket to the same resolution
+(0.5 ps for setup and hold). The rebuilt value therefore lies within that
+resolution of the committed one. A search whose boundary lies outside the
+first bracket steps out until it brackets it, so a moved boundary costs time
+but is still found.
+
+Reading the list stops with an error on a garbled line, an unknown variant,
+cell or kind, a pin that the cell does not have, a group that the committed
+library does not hold, a line given twice, a cell listed both in full and by
+table, and a list without entries. The committed library is read back in
+full, and an attribute or group that the writer does not produce stops the
+build instead of being dropped. A rebuilt group whose grid differs from the
+committed grid as the file shows it stops the build, because ``rebuilt``
+would then compare different points. ``ugram sample`` prints the wall time
+of each entry and its largest change against the committed library, and
+keeps each rebuilt cell or group as JSON under ``build/char/sample``.
+
+A kind is added to ``KINDS`` in ``ugram/sample.py`` with its timing type,
+whether its group is held by the output, and the function that rebuilds the
+committed group on its grid.
 
 ``make check`` runs the steps below in turn. It stops at the first failed
 step, prints the pending list in any case, and exits non-zero if a step
@@ -167,9 +229,10 @@ failed.
      - ``.venv/bin/python -m pytest``
      - a test fails
    * - ``sample``
-     - ``ugram sample --list signoff/ci_sample``, which writes
-       ``build/lib/ugram_cells_hd__tt_025C_1v80.lib``
-     - a run or a search fails
+     - ``ugram sample --list signoff/ci_sample --committed lib``, which
+       writes ``build/lib/ugram_cells_hd__tt_025C_1v80.lib``
+     - a run or a search fails, or a rebuilt group does not fit the
+       committed library
    * - ``gate``
      - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib``
      - a point misses its bound

@@ -439,6 +439,31 @@ def test_search_mixing_tests(searched):
     assert searched.calls == []
 
 
+def test_pulse_widths_from_expected_values_need_a_spread(searched):
+    with pytest.raises(ArcError, match="need a spread"):
+        arcs.pulse_width_values(register(), "dfxtp_stub.pulse", [0.01e-9], LOAD,
+                                expected=[{"rise_constraint": 97e-12, "fall_constraint": 125e-12}])
+
+
+def test_constraint_values_from_expected_values_with_a_spread(monkeypatch):
+    boundaries = {"rise": 31.6e-12, "fall": 80.3e-12}
+    values = []
+
+    def capture(self, name, specs):
+        values.extend(spec["value"] for spec in specs)
+        return [spec["value"] >= boundaries[spec["edge"]] for spec in specs]
+
+    monkeypatch.setattr(Register, "capture", capture)
+    monkeypatch.setattr(Register, "references_for", lambda self, slews, load: None)
+    found, brackets = arcs.constraint_values(register(), "dfxtp_stub.setup", "setup", [(0.01e-9, 0.05e-9)], LOAD,
+                                             [{"rise_constraint": 31.7e-12, "fall_constraint": 80.4e-12}],
+                                             spread=arcs.CONSTRAINT_BOUND)
+    assert sorted(values[:4]) == pytest.approx(sorted([29.2e-12, 34.2e-12, 77.9e-12, 82.9e-12]))
+    assert len(values) == 12
+    assert found[0]["rise_constraint"] == pytest.approx(31.6e-12, abs=0.5e-12)
+    assert brackets[("fall", 0.01e-9, 0.05e-9)].passing == found[0]["fall_constraint"]
+
+
 def test_pwl_ramps_that_touch_share_one_point():
     ramp = corner().ramp(0.1e-9)
     text = arcs.pwl(corner(), 1, [(1e-9, "fall"), (1e-9 + ramp, "rise")], 0.1e-9)

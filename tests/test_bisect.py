@@ -189,6 +189,36 @@ def test_guess_needs_a_spread():
         bisect(lambda points: [True] * len(points), [(1.0, 0.0)], fixed_resolution(5e-12), guesses=[0.5])
 
 
+def test_spread_per_search():
+    evaluate, calls = boundary_evaluate([0.1e-9, 0.3e-9])
+    found = bisect(evaluate, [(1e-9, -0.5e-9), (1e-9, -0.5e-9)], fixed_resolution(5e-12),
+                   guesses=[0.1e-9, 0.3e-9], spread=[2.5e-12, 20e-12])
+    assert sorted(calls[0]) == sorted([(0, 0.1e-9 + 2.5e-12), (0, 0.1e-9 - 2.5e-12),
+                                       (1, 0.3e-9 + 20e-12), (1, 0.3e-9 - 20e-12)])
+    assert found[0].failing < 0.1e-9 <= found[0].passing
+    assert found[1].failing < 0.3e-9 <= found[1].passing
+
+
+def test_spread_list_of_the_wrong_length():
+    with pytest.raises(BisectError, match="1 spreads for 2 searches"):
+        bisect(lambda points: [True] * len(points), [(1.0, 0.0), (1.0, 0.0)], fixed_resolution(5e-12),
+               guesses=[0.5, 0.5], spread=[0.1])
+
+
+@pytest.mark.parametrize("width", [0.0, -1e-12, float("nan")])
+def test_guessed_search_needs_its_own_positive_spread(width):
+    with pytest.raises(BisectError, match="search 1: a guessed search needs a positive spread"):
+        bisect(lambda points: [True] * len(points), [(1.0, 0.0), (1.0, 0.0)], fixed_resolution(5e-12),
+               guesses=[0.5, 0.5], spread=[0.1, width])
+
+
+def test_search_without_a_guess_takes_no_spread():
+    evaluate, _ = boundary_evaluate([0.1e-9, 0.3e-9])
+    found = bisect(evaluate, [(1e-9, -0.5e-9), (1e-9, -0.5e-9)], fixed_resolution(5e-12),
+                   guesses=[None, 0.3e-9], spread=[0.0, 10e-12])
+    assert found[0].failing < 0.1e-9 <= found[0].passing
+
+
 def test_guesses_and_ends_mixed():
     evaluate, _ = boundary_evaluate([0.1e-9, 0.3e-9])
     found = bisect(evaluate, [(1e-9, -0.5e-9), (1e-9, -0.5e-9)], fixed_resolution(5e-12),

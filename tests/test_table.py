@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ugram.table import Grid, TableError, interpolate, refine, within_absolute, within_delay
+from ugram.table import Grid, TableError, interpolate, measure_grid, refine, within_absolute, within_delay
 
 INDEX_1 = [1.0, 2.0, 4.0]
 INDEX_2 = [10.0, 20.0, 40.0]
@@ -180,6 +180,54 @@ def test_refine_rounds_zero_only_probes():
     result = refine(recorder, [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], within_delay(), rounds=0)
     assert result.added_by_round == [] and result.misses
     assert len(recorder.calls) == 2
+
+
+def test_measure_grid_measures_the_grid_alone():
+    recorder = Recorder(bent(8.0))
+    result = measure_grid(recorder, [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
+    assert recorder.calls == [[(a, b) for a in [0.0, 1.0, 2.0, 3.0] for b in [0.0, 1.0, 2.0]]]
+    assert result.probes == [] and result.added_by_round == [] and result.misses == []
+    assert result.index_1 == result.initial_1 == [0.0, 1.0, 2.0, 3.0]
+    assert result.simulated == 12
+    assert result.values["cell_fall"][3, 1] == pytest.approx(2 * bent(8.0)(3.0, 1.0))
+
+
+def test_measure_grid_one_dimensional():
+    recorder = Recorder(lambda x1, x2: 1e-10 * (1 + x1))
+    result = measure_grid(recorder, [0.0, 1.0], [])
+    assert recorder.calls == [[(0.0, None), (1.0, None)]]
+    assert result.index_2 == [] and result.values["cell_rise"].shape == (2,)
+
+
+def test_measure_grid_hands_expected_values_in_order():
+    seen = []
+
+    def measure(points, expected):
+        seen.append((list(points), list(expected)))
+        return [{"rise_constraint": guess["rise_constraint"] + 1e-12} for guess in expected]
+
+    expected = {(a, b): {"rise_constraint": 10 * a + b} for a in [1.0, 2.0] for b in [5.0, 6.0]}
+    result = measure_grid(measure, [1.0, 2.0], [5.0, 6.0], expected)
+    assert seen[0][0] == [(1.0, 5.0), (1.0, 6.0), (2.0, 5.0), (2.0, 6.0)]
+    assert [guess["rise_constraint"] for guess in seen[0][1]] == [15.0, 16.0, 25.0, 26.0]
+    assert result.values["rise_constraint"][1, 0] == pytest.approx(25.0 + 1e-12)
+
+
+def test_measure_grid_needs_every_expected_value():
+    expected = {(1.0, None): {"rise_constraint": 1.0}}
+    with pytest.raises(TableError, match="no expected values at 1 grid points"):
+        measure_grid(lambda points, guesses: [], [1.0, 2.0], [], expected)
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, True])
+def test_measure_grid_garbled_value(value):
+    with pytest.raises(TableError, match="not a finite number"):
+        measure_grid(lambda points: [{"cell_rise": value} for _ in points], [1.0, 2.0], [])
+
+
+def test_measure_grid_count_mismatch():
+    with pytest.raises(TableError, match="1 results for 2 points"):
+        measure_grid(lambda points: [{"cell_rise": 1.0}], [1.0, 2.0], [])
 
 
 def test_refine_axis_2():

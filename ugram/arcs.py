@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import re
+from collections.abc import Callable
 from dataclasses import dataclass, field
 
 from ugram import bisect, liberty, ngspice, table
@@ -663,7 +664,8 @@ class Search:
 
 
 def run_searches(register: Register, name: str, searches: list[Search], load: float,
-                 guesses: list[float | None] | None = None) -> list[bisect.Bracket]:
+                 guesses: list[float | None] | None = None,
+                 spread: float | list[float] = GUESS_SPREAD) -> list[bisect.Bracket]:
     register.references_for([search.clock_slew for search in searches], load)
     counter = itertools.count()
 
@@ -677,7 +679,7 @@ def run_searches(register: Register, name: str, searches: list[Search], load: fl
     tests = {search.test for search in searches}
     if len(tests) != 1:
         raise ArcError(f"{name}: one search run holds one kind of test, not {sorted(tests)}")
-    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=GUESS_SPREAD)
+    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=spread)
 
 
 def probe_summary(refined, quantity: str) -> dict:
@@ -732,7 +734,8 @@ def clock_to_output_table(register: Register, slews: list[float], loads: list[fl
 
 
 def constraint_values(register: Register, name: str, test: str, points: list[tuple[float, float]],
-                      load: float, expected: list[dict[str, float]] | None = None) -> tuple[list[dict[str, float]], dict]:
+                      load: float, expected: list[dict[str, float]] | None = None,
+                      spread: float = GUESS_SPREAD) -> tuple[list[dict[str, float]], dict]:
     """Setup or hold by rise and fall of data at each (clock slew, data slew) point.
 
     The Liberty value is the passing end of each bracket. Where expected
@@ -742,7 +745,7 @@ def constraint_values(register: Register, name: str, test: str, points: list[tup
     guesses = None
     if expected is not None:
         guesses = [guess[f"{edge}_constraint"] for edge in EDGES for guess in expected]
-    found = run_searches(register, name, searches, load, guesses)
+    found = run_searches(register, name, searches, load, guesses, spread)
     brackets = {(search.edge, search.clock_slew, search.data_slew): bracket
                 for search, bracket in zip(searches, found)}
     half = len(points)
@@ -797,18 +800,28 @@ def constraint_table(register: Register, test: str, clock_slews: list[float], da
     return timing, refined
 
 
-def pulse_width_values(register: Register, name: str, clock_slews: list[float], load: float
-                       ) -> tuple[list[dict[str, float]], dict]:
+def pulse_width_values(register: Register, name: str, clock_slews: list[float], load: float,
+                       expected: list[dict[str, float]] | None = None,
+                       spread: Callable[[float], float] | None = None) -> tuple[list[dict[str, float]], dict]:
     """Least low and high pulse widths of the clock at each clock slew, each with the other phase held long.
 
-    Each width is the larger of the searches that capture a 1 and a 0.
+    Each width is the larger of the searches that capture a 1 and a 0. Where
+    expected widths are given, both searches of a width start from a bracket
+    of spread(width) on each side of it.
     """
     brackets: dict[tuple[str, float], bisect.Bracket] = {}
     values: list[dict[str, float]] = [{} for _ in clock_slews]
     half = len(clock_slews)
     for quantity, test in (("fall_constraint", "pulse_low"), ("rise_constraint", "pulse_high")):
         searches = [Search(test, edge, slew, SETTING_SLEW) for edge in EDGES for slew in clock_slews]
-        found = run_searches(register, f"{name}.{test}", searches, load)
+        if expected is None:
+            found = run_searches(register, f"{name}.{test}", searches, load)
+        elif spread is None:
+            raise ArcError(f"{name}: pulse widths started from expected values need a spread")
+        else:
+            guesses = [expected[i][quantity] for _ in EDGES for i in range(half)]
+            found = run_searches(register, f"{name}.{test}", searches, load, guesses,
+                                 [spread(guess) for guess in guesses])
         for i, slew in enumerate(clock_slews):
             pair = (found[i], found[half + i])
             worst = max(pair, key=lambda bracket: bracket.passing)

@@ -74,7 +74,7 @@ def bisect(evaluate: Evaluate,
            resolution: Callable[[float], float],
            max_rounds: int = 64,
            guesses: list[float | None] | None = None,
-           spread: float = 0.0) -> list[Bracket]:
+           spread: float | list[float] = 0.0) -> list[Bracket]:
     """Halves every (passing end, failing end) bracket until it is narrower than resolution(passing end).
 
     evaluate takes (search index, value) pairs, so that it can set up each
@@ -85,7 +85,8 @@ def bisect(evaluate: Evaluate,
     its ends, and steps out by three times as far on a side that does not
     pass or fail as it must, up to the search's own ends. An end reached that
     way which still does not pass or fail as it must is a BracketError, as is
-    a pass found beyond a fail.
+    a pass found beyond a fail. spread is one width for every search or a
+    list with one per search.
     """
     guesses = list(guesses) if guesses is not None else [None] * len(searches)
     if len(guesses) != len(searches):
@@ -101,8 +102,12 @@ def bisect(evaluate: Evaluate,
         brackets.append(Bracket(float(passing), float(failing), 0) if guesses[index] is None else None)
     if not limits:
         return []
-    if any(guess is not None for guess in guesses) and not (math.isfinite(spread) and spread > 0):
-        raise BisectError(f"a guessed search needs a positive spread, not {spread!r}")
+    spreads = list(spread) if isinstance(spread, (list, tuple)) else [spread] * len(searches)
+    if len(spreads) != len(searches):
+        raise BisectError(f"{len(spreads)} spreads for {len(searches)} searches")
+    for index, (guess, width) in enumerate(zip(guesses, spreads)):
+        if guess is not None and not (isinstance(width, (int, float)) and math.isfinite(width) and width > 0):
+            raise BisectError(f"search {index}: a guessed search needs a positive spread, not {width!r}")
 
     # both ends of every search without a guess
     ends = [(index, value) for index, bracket in enumerate(brackets) if bracket is not None
@@ -118,7 +123,7 @@ def bisect(evaluate: Evaluate,
                 raise BracketError(index, bracket.passing, bracket.failing, passed, failed)
 
     # brackets grown around the guesses
-    found = _bracket_guesses(evaluate, limits, guesses, brackets, spread, max_rounds)
+    found = _bracket_guesses(evaluate, limits, guesses, brackets, spreads, max_rounds)
 
     # midpoint rounds
     rounds = 0
@@ -140,11 +145,11 @@ def bisect(evaluate: Evaluate,
 
 
 def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], guesses: list[float | None],
-                     brackets: list[Bracket | None], spread: float, max_rounds: int) -> list[Bracket]:
+                     brackets: list[Bracket | None], spreads: list[float], max_rounds: int) -> list[Bracket]:
     passes: dict[int, float] = {}
     fails: dict[int, float] = {}
     steps = {index: 0 for index, bracket in enumerate(brackets) if bracket is None}
-    reach = {index: spread for index in steps}
+    reach = {index: float(spreads[index]) for index in steps}
     for _ in range(max_rounds):
         open_searches = [index for index in steps if index not in passes or index not in fails]
         if not open_searches:

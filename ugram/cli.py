@@ -3,11 +3,14 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import sys
+import time
 from pathlib import Path
 
-from ugram import arcs, bisect, compare, liberty, measure, ngspice, report, results, table
+from ugram import arcs, bisect, compare, liberty, measure, ngspice, report, results, sample, table
 from ugram.kit import Kit, KitError
+from ugram.sample import SampleError
 
 LIBRARIES = {"hd": "sky130_fd_sc_hd"}
 LIBERTY_CORNER = "tt_025C_1v80"
@@ -53,45 +56,67 @@ def command_report(options: argparse.Namespace) -> int:
     return 0
 
 
-def read_sample(path: Path) -> dict[str, list[str]]:
-    """Cells to rebuild per library variant, from the CI sample list."""
+def read_sample(path: Path, committed: Path = Path("lib")) -> dict[str, list[sample.Entry]]:
+    """Entries of the CI sample list by library variant, each checked against its committed library."""
     if not path.is_file():
         raise SampleError(f"no CI sample list at {path}")
-    sample: dict[str, list[str]] = {}
+    entries: dict[str, list[sample.Entry]] = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].split()
-        if not text:
+        try:
+            entry = sample.parse_entry(line)
+        except SampleError as error:
+            raise SampleError(f"{path}:{number}: {error}") from error
+        if entry is None:
             continue
-        if len(text) != 3 or text[2] != "full":
-            raise SampleError(f"{path}:{number}: expected 'library cell full', got {line.strip()!r}")
-        variant, cell, _ = text
-        if variant not in LIBRARIES:
-            raise SampleError(f"{path}:{number}: unknown library variant {variant}")
-        if cell not in arcs.CELLS:
-            raise SampleError(f"{path}:{number}: ugram has no description of cell {cell}")
-        sample.setdefault(variant, []).append(cell)
-    if not sample:
+        entry = dataclasses.replace(entry, line=number)
+        if entry.variant not in LIBRARIES:
+            raise SampleError(f"{path}:{number}: unknown library variant {entry.variant}")
+        if entry.cell not in arcs.CELLS:
+            raise SampleError(f"{path}:{number}: ugram has no description of cell {entry.cell}")
+        listed = entries.setdefault(entry.variant, [])
+        if entry in listed:
+            raise SampleError(f"{path}:{number}: {entry.label} is listed twice")
+        if any(other.cell == entry.cell and sample.FULL in (other.kind, entry.kind) for other in listed):
+            raise SampleError(f"{path}:{number}: {entry.cell} is rebuilt in full and by table at once")
+        listed.append(entry)
+    if not entries:
         raise SampleError(f"{path} lists nothing")
-    return sample
 
-
-class SampleError(Exception):
-    pass
+    # every named group must be in the committed library
+    for variant, listed in entries.items():
+        library = sample.read_committed(committed / f"{library_name(variant)}.lib")
+        for entry in listed:
+            where = f"{path}:{entry.line}"
+            full_name = f"{LIBRARIES[variant]}__{entry.cell}"
+            try:
+                cell = sample.find_cell(library.cells, full_name, entry.label)
+                if entry.kind != sample.FULL:
+                    sample.find_group(cell, *sample.location(entry, arcs.CELLS[entry.cell]), entry.label)
+            except SampleError as error:
+                raise SampleError(f"{where}: {error}") from error
+    return entries
 
 
 def command_sample(options: argparse.Namespace) -> int:
-    sample = read_sample(Path(options.list))
-    for variant, cells in sample.items():
+    listed = read_sample(Path(options.list), Path(options.committed))
+    started = time.monotonic()
+    for variant, entries in listed.items():
         corner = open_corner(variant)
-        folder = Path(options.results) / variant
-        built = []
-        for name in cells:
-            cell = arcs.characterise(corner, name, rounds=options.rounds)
-            results.save(cell, folder / f"{name}.json")
-            built.append(cell)
-        out = Path(options.out) / f"{library_name(variant)}.lib"
-        liberty.write_library(out, library_name(variant), corner.liberty, built, command="make sample")
-        print(f"ugram: rebuilt {out} with {', '.join(cells)}")
+        name = library_name(variant)
+        committed = sample.read_committed(Path(options.committed) / f"{name}.lib")
+        if committed.name != name:
+            raise SampleError(f"{options.committed}/{name}.lib holds library {committed.name}, not {name}")
+        sample.check_header(committed.header, corner.liberty, f"{options.committed}/{name}.lib")
+
+        def report(outcome: sample.Outcome) -> None:
+            print(f"ugram: {outcome.entry.label}: {outcome.points} points in {outcome.seconds:.1f} s, largest "
+                  f"change against the committed library {outcome.change.text}", flush=True)
+
+        cells, outcomes = sample.rebuild(corner, entries, committed, Path(options.results) / variant, report)
+        out = Path(options.out) / f"{name}.lib"
+        liberty.write_library(out, name, committed.header, cells, command="make sample")
+        print(f"ugram: wrote {out} with {len(outcomes)} rebuilt entries in {sum(o.seconds for o in outcomes):.1f} s")
+    print(f"ugram: sample done in {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -138,12 +163,12 @@ def main(argv: list[str] | None = None) -> int:
     written.add_argument("--command", default="make lib")
     written.set_defaults(run=command_report)
 
-    sample = commands.add_parser("sample", help="rebuild the CI sample")
-    sample.add_argument("--list", default="signoff/ci_sample")
-    sample.add_argument("--results", required=True)
-    sample.add_argument("--out", required=True)
-    sample.add_argument("--rounds", type=int, default=3)
-    sample.set_defaults(run=command_sample)
+    rebuilt = commands.add_parser("sample", help="rebuild the CI sample")
+    rebuilt.add_argument("--list", default="signoff/ci_sample")
+    rebuilt.add_argument("--committed", default="lib")
+    rebuilt.add_argument("--results", required=True)
+    rebuilt.add_argument("--out", required=True)
+    rebuilt.set_defaults(run=command_sample)
 
     gate = commands.add_parser("gate", help="compare a written library with fresh runs at unseen points")
     gate.add_argument("--library", default="hd")

@@ -121,6 +121,55 @@ def within_absolute(abs_s: float) -> Within:
     return within
 
 
+def _measured(measure: Measure, points: list[Point], expected: list[dict[str, float]] | None,
+              quantities: list[str]) -> list[dict[str, float]]:
+    """Results of measure at points, each holding the same finite quantities.
+
+    quantities is filled from the first result where it is empty.
+    """
+    results = list(measure(points)) if expected is None else list(measure(points, expected))
+    if len(results) != len(points):
+        raise TableError(f"measure returned {len(results)} results for {len(points)} points")
+    out = []
+    for point, result in zip(points, results):
+        names = sorted(result)
+        if not names:
+            raise TableError(f"measure returned no quantity at {point}")
+        if not quantities:
+            quantities.extend(names)
+        if names != quantities:
+            raise TableError(f"measure returned {names} at {point}, not {quantities}")
+        for name, value in result.items():
+            if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+                raise TableError(f"{name} at {point} is {value!r}, not a finite number")
+        out.append({name: float(value) for name, value in result.items()})
+    return out
+
+
+def measure_grid(measure: Measure, index_1: list[float], index_2: list[float],
+                 expected: dict[Point, dict[str, float]] | None = None) -> Refined:
+    """Measures a table on its grid alone, with no probes and no added points.
+
+    Where expected values are given for every grid point, measure takes them
+    as its second argument, in the order of the points.
+    """
+    axis_1 = [float(value) for value in _axis("index_1", index_1)]
+    axis_2 = [float(value) for value in _axis("index_2", index_2)] if len(index_2) else []
+    points: list[Point] = [(a, b) for a in axis_1 for b in axis_2] if axis_2 else [(a, None) for a in axis_1]
+    guesses = None
+    if expected is not None:
+        missing = [point for point in points if point not in expected]
+        if missing:
+            raise TableError(f"no expected values at {len(missing)} grid points, the first {missing[0]}")
+        guesses = [expected[point] for point in points]
+    quantities: list[str] = []
+    results = _measured(measure, points, guesses, quantities)
+    shape = (len(axis_1), len(axis_2)) if axis_2 else (len(axis_1),)
+    values = {name: np.array([result[name] for result in results]).reshape(shape) for name in quantities}
+    return Refined(index_1=axis_1, index_2=axis_2, values=values, initial_1=list(axis_1), initial_2=list(axis_2),
+                   added_by_round=[], probes=[], simulated=len(points), misses=[])
+
+
 def refine(measure: Measure, index_1: list[float], index_2: list[float], within: Within,
            rounds: int = 3, check: Check | None = None) -> Refined:
     """Measures a table on its grid and adds rows and columns where probes miss interpolation.
@@ -150,24 +199,8 @@ def refine(measure: Measure, index_1: list[float], index_2: list[float], within:
         wanted = [point for point in dict.fromkeys(points) if point not in cache]
         if not wanted:
             return
-        if guesses is None:
-            results = list(measure(wanted))
-        else:
-            results = list(measure(wanted, [guesses[point] for point in wanted]))
-        if len(results) != len(wanted):
-            raise TableError(f"measure returned {len(results)} results for {len(wanted)} points")
-        for point, result in zip(wanted, results):
-            names = sorted(result)
-            if not names:
-                raise TableError(f"measure returned no quantity at {point}")
-            if not quantities:
-                quantities.extend(names)
-            if names != quantities:
-                raise TableError(f"measure returned {names} at {point}, not {quantities}")
-            for name, value in result.items():
-                if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-                    raise TableError(f"{name} at {point} is {value!r}, not a finite number")
-            cache[point] = {name: float(value) for name, value in result.items()}
+        expected = None if guesses is None else [guesses[point] for point in wanted]
+        cache.update(zip(wanted, _measured(measure, wanted, expected, quantities)))
 
     def grid() -> list[Point]:
         if axis_2:
