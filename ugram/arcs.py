@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import re
+from collections.abc import Callable
 from dataclasses import dataclass, field
 
 from ugram import bisect, liberty, ngspice, table
@@ -804,12 +805,17 @@ class ThreeState:
         return merged
 
 
+def enable_settle(driver: ThreeState, slews: list[float], loads: list[float]) -> float:
+    """Settling rate of the enable arc from one long run of each edge at the largest slew and load."""
+    calibration = driver.enable_values(f"{driver.cell}.{driver.enable}.enable.calibration",
+                                       [(max(slews), max(loads))], CALIBRATION_PER_FARAD)
+    return settle_rate(driver.corner, max(loads), calibration)
+
+
 def three_state_enable_table(driver: ThreeState, slews: list[float], loads: list[float],
                              rounds: int = 3) -> tuple[Timing, object, float]:
     """three_state_enable of the enable pin, refined on both axes like a combinational arc."""
-    calibration = driver.enable_values(f"{driver.cell}.{driver.enable}.enable.calibration",
-                                       [(max(slews), max(loads))], CALIBRATION_PER_FARAD)
-    per_farad = settle_rate(driver.corner, max(loads), calibration)
+    per_farad = enable_settle(driver, slews, loads)
     counter = itertools.count()
 
     def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
@@ -904,7 +910,8 @@ class Search:
 
 
 def run_searches(register: Register, name: str, searches: list[Search], load: float,
-                 guesses: list[float | None] | None = None) -> list[bisect.Bracket]:
+                 guesses: list[float | None] | None = None,
+                 spread: float | list[float] = GUESS_SPREAD) -> list[bisect.Bracket]:
     register.references_for([search.clock_slew for search in searches], load)
     counter = itertools.count()
 
@@ -918,7 +925,7 @@ def run_searches(register: Register, name: str, searches: list[Search], load: fl
     tests = {search.test for search in searches}
     if len(tests) != 1:
         raise ArcError(f"{name}: one search run holds one kind of test, not {sorted(tests)}")
-    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=GUESS_SPREAD)
+    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=spread)
 
 
 def probe_summary(refined, quantity: str) -> dict:
@@ -973,7 +980,8 @@ def clock_to_output_table(register: Register, slews: list[float], loads: list[fl
 
 
 def constraint_values(register: Register, name: str, test: str, points: list[tuple[float, float]],
-                      load: float, expected: list[dict[str, float]] | None = None) -> tuple[list[dict[str, float]], dict]:
+                      load: float, expected: list[dict[str, float]] | None = None,
+                      spread: float = GUESS_SPREAD) -> tuple[list[dict[str, float]], dict]:
     """Setup or hold by rise and fall of data at each (clock slew, data slew) point.
 
     The Liberty value is the passing end of each bracket. Where expected
@@ -983,7 +991,7 @@ def constraint_values(register: Register, name: str, test: str, points: list[tup
     guesses = None
     if expected is not None:
         guesses = [guess[f"{edge}_constraint"] for edge in EDGES for guess in expected]
-    found = run_searches(register, name, searches, load, guesses)
+    found = run_searches(register, name, searches, load, guesses, spread)
     brackets = {(search.edge, search.clock_slew, search.data_slew): bracket
                 for search, bracket in zip(searches, found)}
     half = len(points)
@@ -1038,18 +1046,28 @@ def constraint_table(register: Register, test: str, clock_slews: list[float], da
     return timing, refined
 
 
-def pulse_width_values(register: Register, name: str, clock_slews: list[float], load: float
-                       ) -> tuple[list[dict[str, float]], dict]:
+def pulse_width_values(register: Register, name: str, clock_slews: list[float], load: float,
+                       expected: list[dict[str, float]] | None = None,
+                       spread: Callable[[float], float] | None = None) -> tuple[list[dict[str, float]], dict]:
     """Least low and high pulse widths of the clock at each clock slew, each with the other phase held long.
 
-    Each width is the larger of the searches that capture a 1 and a 0.
+    Each width is the larger of the searches that capture a 1 and a 0. Where
+    expected widths are given, both searches of a width start from a bracket
+    of spread(width) on each side of it.
     """
     brackets: dict[tuple[str, float], bisect.Bracket] = {}
     values: list[dict[str, float]] = [{} for _ in clock_slews]
     half = len(clock_slews)
     for quantity, test in (("fall_constraint", "pulse_low"), ("rise_constraint", "pulse_high")):
         searches = [Search(test, edge, slew, SETTING_SLEW) for edge in EDGES for slew in clock_slews]
-        found = run_searches(register, f"{name}.{test}", searches, load)
+        if expected is None:
+            found = run_searches(register, f"{name}.{test}", searches, load)
+        elif spread is None:
+            raise ArcError(f"{name}: pulse widths started from expected values need a spread")
+        else:
+            guesses = [expected[i][quantity] for _ in EDGES for i in range(half)]
+            found = run_searches(register, f"{name}.{test}", searches, load, guesses,
+                                 [spread(guess) for guess in guesses])
         for i, slew in enumerate(clock_slews):
             pair = (found[i], found[half + i])
             worst = max(pair, key=lambda bracket: bracket.passing)
