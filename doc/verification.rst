@@ -305,6 +305,21 @@ refinement, and searches start from the committed value.
      - capacitance of an input
      - the input
      - no search
+   * - ``three_state_enable``
+     - enable of a three-state driver, held by the output
+     - related pin (TE_B)
+     - no search
+   * - ``three_state_disable``
+     - disable of a three-state driver, held by the output; measured by
+       slew and spread across the committed loads, the scalar transitions
+       kept
+     - related pin (TE_B)
+     - no search
+
+The committed list rebuilds mux2_1 in full, and CLK to Q, setup, hold and
+the pulse widths of dfxtp_1 and the enable and disable of ebufn_2 on their
+committed grids. It holds no period, because no cell of the library has one
+yet.
 
 A search from such a bracket costs about 6 register transients, against
 about 19 from the fixed ends, and halves the bracket to the same resolution
