@@ -193,8 +193,8 @@ Review of the changes after the first landing
    * - 15
      - The CI budget left out ``signoff``'s slice trials on the macro.
      - medium
-     - The budget counts them, and each macro issue reports every stage's
-       wall time on 2 cores.
+     - The budget counts them, and the wall time of every stage on 2 cores
+       is measured when each macro lands.
      - Not built yet (macro): ``ugram:design_review:15``.
 
 Cases found while building

@@ -112,7 +112,7 @@ The project's own checks
        the oxide thickness (``toxe``) of the kit's nfet_01v8 and
        pfet_01v8_hvt models. Rise and fall must lie between 0.75 and 1.33
        times the hand value.
-   * - three-state capacitance by hand
+   * - three-state capacitance, hand calculation
      - ``tests/test_sim_three_state_capacitance.py``
      - The capacitance of ebufn_2 Z with TE_B at 1, for A at 0 and at 1, is
        compared with a hand value from ``ugram.handcalc``. It sums the

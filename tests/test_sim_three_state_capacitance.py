@@ -42,4 +42,4 @@ def test_z_with_driver_off_against_hand(corner):
             ratio = entry[edge] / hand.total
             assert LOW <= ratio <= HIGH, (
                 f"A={entry['state']['A']} {edge}: {entry[edge] * 1e15:.3f} fF against {hand.total * 1e15:.3f} fF "
-                f"by hand ({kinds})")
+                f"from the hand calculation ({kinds})")

@@ -1,4 +1,4 @@
-"""Capacitance of a cell pin by hand, from the devices on it and the kit's BSIM4 model cards."""
+"""Hand calculation of the capacitance of a cell pin from the devices on it and the kit's BSIM4 model cards."""
 
 from __future__ import annotations
 
