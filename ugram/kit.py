@@ -103,8 +103,11 @@ class Kit:
     def library_folder(self) -> Path:
         return self.root / "libs.ref" / self.library
 
-    def models_lib(self) -> Path:
-        return _existing(self.root / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
+    def models_lib(self, model_set: str = "combined") -> Path:
+        """The model library of libs.tech/combined, or of libs.tech/ngspice as a second model set."""
+        if model_set not in ("combined", "ngspice"):
+            raise KitError(f"unknown model set {model_set!r}; known: combined, ngspice")
+        return _existing(self.root / "libs.tech" / model_set / "sky130.lib.spice", "model library")
 
     def spice_netlist(self) -> Path:
         return _existing(self.library_folder / "spice" / f"{self.library}.spice", "SPICE netlist")
@@ -124,8 +127,8 @@ class Kit:
 
     # corner header
 
-    def corner_header(self, section: str = "tt") -> str:
-        path = self.models_lib()
+    def corner_header(self, section: str = "tt", model_set: str = "combined") -> str:
+        path = self.models_lib(model_set)
         lines = path.read_text().splitlines()
         starts = [n for n, line in enumerate(lines) if _directive(line) == (".lib", [section])]
         if not starts:
