@@ -57,15 +57,21 @@ gate: $(INSTALLED)
 mapping: $(INSTALLED)
 	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md
 
-# signoff exits 0 on OPEN and on PARTIAL, so the verdict is read from its last line.
+# signoff exits 0 on OPEN and on PARTIAL, so each verdict is read from its last line.
+SIGNOFF_CONFIGS := ugram_hd bitcell
+
 signoff:
 	mkdir -p build
-	signoff run signoff/ugram_hd.toml 2>&1 | tee build/signoff.out
-	@verdict=$$(tail -n 1 build/signoff.out); \
-	case "$$verdict" in \
-	"SIGNOFF PASS "* | "SIGNOFF OPEN "*) ;; \
-	*) echo "make signoff: last line is not SIGNOFF PASS or SIGNOFF OPEN: $$verdict" >&2; exit 1 ;; \
-	esac
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		signoff run signoff/$$config.toml 2>&1 | tee build/signoff.$$config.out || true; \
+		verdict=$$(tail -n 1 build/signoff.$$config.out); \
+		case "$$verdict" in \
+		"SIGNOFF PASS "* | "SIGNOFF OPEN "*) ;; \
+		*) echo "make signoff: last line of $$config is not SIGNOFF PASS or SIGNOFF OPEN: $$verdict" >&2; status=1 ;; \
+		esac; \
+	done; \
+	exit $$status
 
 pending:
 	@echo

@@ -7,14 +7,15 @@ cells that its periphery uses. It writes Liberty files that OpenSTA and Yosys
 read. Every table value comes from ngspice runs of the project on the device
 models of the PDK.
 
-At present the sky130_fd_sc_hd cell library is built, with mux2_1 and
-dfxtp_1. The macro, the other kit cells and the hdll variant stand on the
-pending list.
+At present the sky130_fd_sc_hd cell library is built with its nine cells,
+and the bit-cell bench runs the 6T cell, precharge and write drivers that
+the macro will use. The macro and the hdll variant stand on the pending list.
 
 .. toctree::
    :maxdepth: 2
 
    characterisation
+   bitcell
    verification
    macro
    design_review

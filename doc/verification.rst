@@ -62,8 +62,10 @@ the kit's SPICE netlist, which is the one that ugram characterises.
      - ``constraint_failing_end`` is caught
      -
 
-``make signoff`` keeps the output in ``build/signoff.out`` and fails unless
-the last line is ``SIGNOFF PASS`` or ``SIGNOFF OPEN``. ``SIGNOFF OPEN`` means
+``make signoff`` runs ``signoff/ugram_hd.toml`` and then
+``signoff/bitcell.toml``, whose bench and faults the bit-cell page
+describes. It keeps each output in ``build/signoff.NAME.out`` and fails
+unless each last line is ``SIGNOFF PASS`` or ``SIGNOFF OPEN``. ``SIGNOFF OPEN`` means
 that every failure stands on ``signoff/pending``, and is accepted so that
 work can go on.
 

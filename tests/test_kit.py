@@ -253,3 +253,23 @@ def test_fake_area(fake):
 def test_bad_macro(fake, cell, message):
     with pytest.raises(KitError, match=message):
         fake.cell_area(cell)
+
+
+# second model set
+
+def test_ngspice_model_set_header(kit):
+    header = kit.corner_header("tt", "ngspice")
+    includes = [line.split()[1] for line in header.splitlines() if line.startswith(".include")]
+    assert includes and all(Path(path).is_file() for path in includes)
+    assert all("/libs.tech/ngspice/" in path for path in includes)
+    assert "/libs.tech/combined/" in kit.corner_header("tt")
+
+
+def test_unknown_model_set(kit):
+    with pytest.raises(KitError, match="unknown model set 'spectre'"):
+        kit.models_lib("spectre")
+
+
+def test_missing_second_model_set(tmp_path):
+    with pytest.raises(KitError, match="does not exist"):
+        Kit(tmp_path).models_lib("ngspice")

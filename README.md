@@ -43,7 +43,7 @@ The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice,
 | `sample` | rebuilds the CI sample into `build/lib/ugram_cells_hd__tt_025C_1v80.lib` |
 | `gate` | checks the committed library at unseen points, writes `build/gate/hd.md`, and fails on a miss |
 | `mapping` | maps `synth/counter.v` onto the committed library with Yosys, times the netlist with OpenSTA, writes `build/mapping/hd.md`, and fails on an unmapped cell, a warning or an error |
-| `signoff` | runs `signoff run signoff/ugram_hd.toml`, keeps its output in `build/signoff.out`, and fails unless the verdict is PASS or OPEN |
+| `signoff` | runs `signoff run` on `signoff/ugram_hd.toml` and `signoff/bitcell.toml` in turn, keeps each output in `build/signoff.NAME.out`, and fails unless each verdict is PASS or OPEN |
 | `pending` | prints `signoff/pending` |
 | `lock` | copies the locked files from `../shared/lock`, except the pending list |
 | `clean` | removes `build/` |
