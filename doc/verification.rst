@@ -142,6 +142,22 @@ The project's own checks
      - ``tests/test_liberty.py``
      - OpenSTA and Yosys read a library written by the writer without a
        warning or error.
+   * - bit-cell hand calculations
+     - ``tests/test_sim_bitcell.py``
+     - The nominal bit-cell bench is compared with an operating point of
+       the cell's access and driver nfets in series (``decks/read_divider.sp``,
+       run by ``ugram.readcalc``), with the word line, the bit line and the
+       driver's gate at VPWR. Read disturb is compared with the node between
+       the two devices, and read time with the bit-line capacitance times the
+       200 mV separation over the access current, as given in
+       :ref:`bit-cell-hand-calculations`.
+   * - bit-cell fault sizes
+     - ``tests/test_sim_bitcell.py``
+     - The nominal bench writes its node above the ``write_taken`` limit, a
+       driver of W 0.6 disturbs the low node past the ``read_disturb``
+       limit, and a load of W 6.0 with an access device of W 0.42 leaves the
+       write untaken. The limits are read from
+       ``signoff/bitcell.limits.toml``.
    * - mapping
      - ``ugram map``, run by ``make mapping``
      - Yosys maps ``synth/counter.v`` onto the committed library with no
@@ -232,15 +248,74 @@ least three classes of combinational cells. The committed library holds
 mux2_1 and dfxtp_1 alone, so ``make mapping`` fails on it until the other kit
 cells are written.
 
-Fault
-~~~~~
+.. _bit-cell-hand-calculations:
 
-The fault ``constraint_failing_end`` is the patch
-``tests/faults/constraint_failing_end.patch``, whose first lines say that it
-is a deliberate test bug. It makes the setup and hold bisection report the
-failing end of each bracket as the Liberty value. ``signoff`` applies it to a
-copy of the project and runs the capture test of ``tests/test_sim_arcs.py``,
-which must fail with the message "does not capture within 10% push-out".
+Bit-cell hand calculations
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point on libs.tech/combined at 1.8 V and 25 C puts the node
+between the access and driver nfets at 137.5 mV with 121.2 µA of access
+current, which gives 1 pF times 0.2 V over that current, or 1.650 ns. The
+windows are ratios of the bench's figure to the hand value and are set in
+``ugram.readcalc.WINDOWS``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 12 14
+
+   * - Figure
+     - Bench
+     - Hand
+     - Ratio
+     - Window
+   * - read_disturb_mv
+     - 136.8
+     - 137.5
+     - 0.995
+     - 0.95 to 1.05
+   * - read_time_ns
+     - 1.581
+     - 1.650
+     - 0.958
+     - 0.90 to 1.05
+
+The divider leaves out the load pfet on the low node, which is off, the sag
+of the bit line before the node peaks and the word line's coupling into the
+node. Each is worth under 1%, so the disturb window is narrow.
+
+The bench's read time is shorter than the hand value because BLB enters the
+read about 13 mV below BL. Its precharge after the write has not settled by
+29 ns, so the bench needs some 7% less discharge. The access current falls by
+under 1% over the 200 mV, and the second half of the word line's ramp, the
+precharge pfets that still conduct while PRE_B rises and the device drains on
+the bit line lengthen the time by a few percent.
+
+Faults
+~~~~~~
+
+Each fault is a patch whose first lines say that it is a deliberate test
+bug. ``signoff`` applies it to a copy of the project and runs the named
+test, which must fail with the message given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Fault
+     - Change
+     - Test and message
+   * - ``constraint_failing_end``
+     - The setup and hold bisection reports the failing end of each bracket
+       as the Liberty value.
+     - the capture test of ``tests/test_sim_arcs.py``, "does not capture
+       within 10% push-out"
+   * - ``read_time_first_crossing``
+     - The read_time measure of ``decks/bitslice.sp`` loses its delays, so
+       it runs from the word line's rise in the write to the first 200 mV of
+       separation, which the write driver makes (0.248 ns).
+     - ``test_read_time_matches_access_current`` of
+       ``tests/test_sim_bitcell.py``, "read time outside the access-current
+       window"
 
 Listed miss of dfxtp_1
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -96,15 +96,19 @@ def _read(path: Path) -> str:
         raise StudyError(f"cannot read {path}: {error}") from error
 
 
-def parse_figures(text: str, where: str) -> dict[str, float]:
-    """The bench's figures from ngspice's output; a failed or missing measure is an error."""
+def parse_figures(text: str, where: str, names: tuple[str, ...] = FIGURES) -> dict[str, float]:
+    """The named figures from ngspice's output; a failed or missing measure is an error."""
     figures: dict[str, float] = {}
     for line in text.splitlines():
-        failed = re.match(r"^\s*(?:Error: measure\s+)?(\w+)\s.*failed", line)
-        if failed and failed.group(1) in FIGURES + ("read_time", "low_node"):
+        # ngspice's reason line for a failed measure is an error by itself
+        error = re.match(r"^\s*Error: measure\s+(\w+)", line)
+        if error:
+            raise StudyError(f"{where}: measure {error.group(1)} failed: {line.strip()}")
+        failed = re.match(r"^\s*(\w+)\s.*failed", line)
+        if failed and failed.group(1) in names + ("read_time", "low_node"):
             raise StudyError(f"{where}: measure {failed.group(1)} failed: {line.strip()}")
         match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             name = match.group(1)
             try:
                 value = float(match.group(2))
@@ -115,7 +119,7 @@ def parse_figures(text: str, where: str) -> dict[str, float]:
             if name in figures:
                 raise StudyError(f"{where}: {name} printed twice")
             figures[name] = value
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise StudyError(f"{where}: no value for {', '.join(missing)}")
     return figures
