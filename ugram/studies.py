@@ -9,6 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ugram import ngspice
 from ugram.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +27,6 @@ WAVEFORMS = ("v(bl)", "v(blb)", "v(wl)", "v(xcell.q)", "v(xcell.qb)")
 # the notes' figures, which the report sets beside the runs
 NOTES = {"read_time_ns": 1.45, "read_disturb_mv": 144.0}
 
-# the bench runs 40 ns at 10 ps; a run that takes far more points has lost its way
-STEP_LIMIT = 200000
 
 MODEL_SETS = ("combined", "ngspice")
 
@@ -83,7 +82,9 @@ def bench_text(variant: Variant, kit: Kit, vdd: float, temp: float, save: bool =
     if variant.sizes:
         lines[instance[0]] += " " + " ".join(f"{name}={value:g}" for name, value in variant.sizes.items())
     lines[include[0]] = cells.rstrip("\n")
-    header = [kit.corner_header("tt", variant.model_set).rstrip("\n"), f".temp {temp:g}", f".param vdd={vdd:g}"]
+    options = " ".join(f"{key}={value}" for key, value in ngspice.ITERATIONS.items())
+    header = [kit.corner_header("tt", variant.model_set).rstrip("\n"), f".temp {temp:g}", f".param vdd={vdd:g}",
+              f".options {options}"]
     if save:
         lines[ends[0]:ends[0]] = [".save " + " ".join(WAVEFORMS)]
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
