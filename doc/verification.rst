@@ -246,16 +246,18 @@ fails when:
   through ebufn_2, or a slack is negative
 
 A library without an inverter and a buffer fails in ``abc``, which needs at
-least three classes of combinational cells. The committed library holds
-mux2_1 and dfxtp_1 alone, so ``make mapping`` fails on it until the other kit
-cells are written.
+least three classes of combinational cells. On the committed library the
+CI run of ``make check`` at the landing of the nine hd cells mapped the
+counter onto 4 dfxtp_1, 4 ebufn_2, 12 inv_1, 7 nand2_1 and 6 nor3_1, with a
+worst setup slack of 5.826 ns and a worst hold slack of 0.356 ns.
 
 .. _bit-cell-hand-calculations:
 
 Bit-cell hand calculations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The operating point on libs.tech/combined at 1.8 V and 25 C puts the node
+In a run of ``tests/test_sim_bitcell.py`` when the check was built, the
+operating point on libs.tech/combined at 1.8 V and 25 C put the node
 between the access and driver nfets at 137.5 mV with 121.2 µA of access
 current, which gives 1 pF times 0.2 V over that current, or 1.650 ns. The
 windows are ratios of the bench's figure to the hand value and are set in
@@ -267,7 +269,7 @@ windows are ratios of the bench's figure to the hand value and are set in
 
    * - Figure
      - Bench
-     - Hand
+     - Hand calculation
      - Ratio
      - Window
    * - read_disturb_mv
@@ -485,8 +487,6 @@ the pending list alone.
        model and its ``signoff`` cell
    * - ``ugram:macro_hdll``
      - the hdll macro
-   * - ``ugram:bitcell``
-     - the bit-cell bench and its faults
    * - ``ugram:path``
      - the path check and its fault
    * - ``ugram:charlib``
