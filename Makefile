@@ -19,7 +19,10 @@ RESULTS_HD := build/char/hd
 LIBERTY_HD := lib/ugram_cells_hd__tt_025C_1v80.lib
 REPORT_HD := reports/ugram_cells_hd.md
 
-.PHONY: lib check venv test sample gate mapping signoff pending lock clean
+# bit-cell study
+BITCELL := --out reports/ugram_bitcell.md --plots build/bitcell/plots --runs build/bitcell
+
+.PHONY: lib check venv test sample gate mapping bitcell signoff pending lock clean
 
 # full build
 lib: $(INSTALLED)
@@ -28,6 +31,7 @@ lib: $(INSTALLED)
 	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --out build/gate/hd.md
 	$(UGRAM) report --library hd --cells $(CELLS_HD) --results $(RESULTS_HD) --out $(REPORT_HD) \
 		--gate build/gate/hd.md --plots build/report
+	$(UGRAM) bitcell $(BITCELL)
 
 # steps in turn, pending list always
 check:
@@ -56,6 +60,9 @@ gate: $(INSTALLED)
 
 mapping: $(INSTALLED)
 	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md
+
+bitcell: $(INSTALLED)
+	$(UGRAM) bitcell $(BITCELL) --command "make bitcell"
 
 # signoff exits 0 on OPEN and on PARTIAL, so the verdict is read from its last line.
 signoff:

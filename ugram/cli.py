@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from ugram import arcs, bisect, compare, liberty, mapping, measure, ngspice, report, results, sample, table
+from ugram import arcs, bisect, compare, liberty, mapping, measure, ngspice, report, results, sample, studies, table
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -148,6 +148,26 @@ def command_map(options: argparse.Namespace) -> int:
     return 0
 
 
+def command_bitcell(options: argparse.Namespace) -> int:
+    kit = Kit.from_environment()
+    version = studies.ngspice_version()
+    started = time.monotonic()
+    outcomes = studies.run_study(kit, Path(options.runs))
+    seconds = time.monotonic() - started
+    for outcome in outcomes:
+        figures = ", ".join(f"{name} {outcome.figures[name]:g}" for name in studies.FIGURES)
+        print(f"ugram: {outcome.variant.model_set} {outcome.variant.name}: {figures}")
+    print(f"ugram: {len(outcomes)} bit-cell runs in {seconds:.1f} s")
+
+    plots = studies.plot_study(outcomes, Path(options.plots))
+    write_end = studies.write_fault_end_q(outcomes)
+    text = studies.bitcell_report(outcomes, plots, write_end, kit, version, Path(options.runs),
+                                  command=options.command)
+    studies.write_bitcell_report(Path(options.out), text)
+    print(f"ugram: wrote {options.out} and {len(plots)} plots in {options.plots}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ugram")
     commands = parser.add_subparsers(dest="command_name", required=True)
@@ -198,12 +218,19 @@ def main(argv: list[str] | None = None) -> int:
     mapped.add_argument("--timeout", type=float, default=mapping.TIMEOUT, help="seconds allowed to each tool")
     mapped.set_defaults(run=command_map)
 
+    bitcell = commands.add_parser("bitcell", help="run the bit-cell study and write its report")
+    bitcell.add_argument("--out", required=True)
+    bitcell.add_argument("--plots", required=True)
+    bitcell.add_argument("--runs", required=True)
+    bitcell.add_argument("--command", default="make lib")
+    bitcell.set_defaults(run=command_bitcell)
+
     options = parser.parse_args(argv)
     try:
         return options.run(options)
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
-            report.ReportError, mapping.MappingError) as error:
+            report.ReportError, mapping.MappingError, studies.StudyError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 

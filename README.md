@@ -26,7 +26,7 @@ make lib
 make check
 ```
 
-`make lib` creates `.venv`, characterises the kit cells, and writes the cell library and its report. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
+`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, and runs the bit-cell study. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
 
 `make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
 
@@ -36,13 +36,14 @@ The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice,
 
 | target | action |
 | --- | --- |
-| `lib` | characterises the cells and writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md` |
+| `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, and runs `bitcell` |
 | `check` | `test`, `sample`, `gate`, `mapping` and `signoff` in turn, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
 | `sample` | rebuilds the CI sample into `build/lib/ugram_cells_hd__tt_025C_1v80.lib` |
 | `gate` | checks the committed library at unseen points, writes `build/gate/hd.md`, and fails on a miss |
 | `mapping` | maps `synth/counter.v` onto the committed library with Yosys, times the netlist with OpenSTA, writes `build/mapping/hd.md`, and fails on an unmapped cell, a warning or an error |
+| `bitcell` | runs the bit-cell bench on both model sets, plots the saved waveforms into `build/bitcell/plots`, and writes `reports/ugram_bitcell.md` |
 | `signoff` | runs `signoff run signoff/ugram_hd.toml`, keeps its output in `build/signoff.out`, and fails unless the verdict is PASS or OPEN |
 | `pending` | prints `signoff/pending` |
 | `lock` | copies the locked files from `../shared/lock`, except the pending list |
@@ -55,7 +56,7 @@ CI runs `.ci/run` from a fresh clone. The script installs the Debian packages th
 | path | content |
 | --- | --- |
 | `lib/` | the committed Liberty files, tt corner at 25 C and 1.80 V |
-| `reports/` | the short report of the run that made each committed library |
+| `reports/` | the short report of the run that made each committed library, and the bit-cell report |
 | `verilog/` | behavioural models of the macro with `specify` blocks (not built yet) |
 | `build/` | work files of the runs, not committed |
 
