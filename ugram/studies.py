@@ -30,6 +30,10 @@ NOTES = {"read_time_ns": 1.45, "read_disturb_mv": 144.0}
 
 MODEL_SETS = ("combined", "ngspice")
 
+# limits of the specification rows on the bench
+WRITE_LIMIT_V = 1.62
+DISTURB_LIMIT_MV = 300.0
+
 
 class StudyError(Exception):
     pass
@@ -52,7 +56,7 @@ class Outcome:
 
     @property
     def written(self) -> bool:
-        return self.figures["written_node_v"] > 1.62
+        return self.figures["written_node_v"] > WRITE_LIMIT_V
 
 
 def bench_text(variant: Variant, kit: Kit, vdd: float, temp: float, save: bool = False) -> str:
@@ -174,9 +178,6 @@ SIZE_ROLES = {"w_load": "load", "w_access": "access", "w_driver": "driver"}
 VDD = 1.8
 TEMP = 25.0
 
-# limits of the specification rows on the bench
-WRITE_LIMIT_V = 1.62
-DISTURB_LIMIT_MV = 300.0
 
 WEAK_DRIVER = 0.6
 STRONG_LOAD = 6.0
