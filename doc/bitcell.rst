@@ -123,3 +123,28 @@ temperature and inlines the included subcircuits.
      - ``tests/faults/bitcell_load_6_access_0p42.patch``: load W 6.0 and
        access W 0.42
      - row ``write_taken``
+   * - ``read_time_first_crossing``
+     - ``tests/faults/read_time_first_crossing.patch``: the read-time
+       measure loses its window and matches the write's first crossing
+     - the read-time test of ``tests/test_sim_bitcell.py``, which compares
+       the read time with the hand calculation
+
+The read time and the read disturb are each compared with an operating
+point of the access and driver devices in series, as
+:ref:`bit-cell-hand-calculations` describes.
+
+Report
+------
+
+``ugram bitcell``, run by ``make lib`` and ``make bitcell``, runs the bench
+on both model sets: nominal, driver W 0.6, load W 6.0 with the narrow access
+device, load W 6.0 alone and the narrow access device alone, where the
+narrow access width is 0.42 on ``libs.tech/combined`` and 0.36 on
+``libs.tech/ngspice``. It writes ``reports/ugram_bitcell.md`` with every
+figure beside the notes' values, states which runs write on which model
+set, and plots the bit lines and both internal nodes of the nominal run and
+the two fault runs on ``libs.tech/combined`` from their raw files into
+``build/bitcell/plots``. On ``libs.tech/combined`` the load at W 6.0 alone
+does not write, unlike the notes' statement in section L7; on
+``libs.tech/ngspice`` both single changes write (the run of ``make lib``
+that made the committed report).
