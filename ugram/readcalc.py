@@ -14,7 +14,7 @@ from ugram.kit import Kit
 from ugram.studies import Outcome, StudyError, Variant
 
 DIVIDER = "read_divider.sp"
-CELL_SUBCKT = "ugram_sram_cell"
+CELL_SUBCKT = studies.CELL_SUBCKT
 DIVIDER_FIGURES = ("divider_node_v", "access_current_a")
 DIVIDER_SIZES = ("w_access", "w_driver", "length")
 
@@ -58,15 +58,8 @@ class HandCheck:
         return self.low <= self.ratio <= self.high
 
     def describe(self) -> str:
-        return (f"{self.figure} {self.bench:.4g} on the bench against {self.hand:.4g} by hand, "
+        return (f"{self.figure} {self.bench:.4g} on the bench against {self.hand:.4g} from the hand calculation, "
                 f"ratio {self.ratio:.3f}, window {self.low:g} to {self.high:g}")
-
-
-def _read(path: Path) -> str:
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error}") from error
 
 
 def _positive(text: str, what: str) -> float:
@@ -82,7 +75,7 @@ def _positive(text: str, what: str) -> float:
 def cell_sizes() -> dict[str, float]:
     """The cell's own widths and length, from the parameters of its subcircuit line."""
     path = studies.DECKS / studies.CELLS
-    lines = [line for line in _read(path).splitlines() if line.split()[:2] == [".subckt", CELL_SUBCKT]]
+    lines = [line for line in studies._read(path).splitlines() if line.split()[:2] == [".subckt", CELL_SUBCKT]]
     if len(lines) != 1:
         raise StudyError(f"{path} must define {CELL_SUBCKT} exactly once, on one line")
     sizes = {name: _positive(value, f"{path}: {name} of {CELL_SUBCKT}")
@@ -96,7 +89,7 @@ def cell_sizes() -> dict[str, float]:
 def bit_line_load() -> tuple[float, float]:
     """The bench's capacitance on each bit line in F and the separation in V at which its read time ends."""
     path = studies.DECKS / studies.BENCH
-    lines = _read(path).splitlines()
+    lines = studies._read(path).splitlines()
 
     # capacitors
     values = {}
@@ -134,7 +127,7 @@ def divider_text(variant: Variant, kit: Kit, vdd: float, temp: float) -> str:
         sizes[name] = value
 
     path = studies.DECKS / DIVIDER
-    lines = _read(path).splitlines()
+    lines = studies._read(path).splitlines()
     if not lines or not lines[0].startswith("*"):
         raise StudyError(f"{path} has no title line")
     if [line.strip().lower() for line in lines].count(".end") != 1:

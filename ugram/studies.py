@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -220,12 +221,8 @@ def run_folder(folder: Path, variant: Variant) -> Path:
 
 def run_study(kit: Kit, folder: Path, worker_count: int | None = None) -> list[Outcome]:
     """Runs the study on a pool of workers, one ngspice run each, and returns the outcomes in study order."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    from ugram.ngspice import workers
-
     runs = study_runs()
-    count = min(worker_count or workers(), len(runs))
+    count = min(worker_count or ngspice.workers(), len(runs))
     with ThreadPoolExecutor(max_workers=count) as pool:
         futures = [pool.submit(run_bench, variant, kit, run_folder(folder, variant), VDD, TEMP, save)
                    for variant, save in runs]
