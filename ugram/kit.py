@@ -169,6 +169,18 @@ class Kit:
             raise KitError(f"{path}:{found[0].line}: subcircuit {name} has no .ends")
         return list(found[0].ports)
 
+    def subckt_text(self, cell: str) -> str:
+        """The lines of a cell's subcircuit in the kit's SPICE netlist, from .subckt to .ends."""
+        name = self.full_name(cell)
+        self.subckt_ports(name)
+        lines = self.spice_netlist().read_text().splitlines()
+        start = self._netlist_index()[name][0].line - 1
+        for number in range(start + 1, len(lines)):
+            keyword, _ = _directive(lines[number])
+            if keyword == ".ends":
+                return "\n".join(lines[start:number + 1]) + "\n"
+        raise KitError(f"{self.spice_netlist()}:{start + 1}: subcircuit {name} has no .ends")
+
     def _netlist_index(self) -> dict[str, list[Subckt]]:
         if self._subckts is not None:
             return self._subckts
