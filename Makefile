@@ -32,6 +32,7 @@ lib: $(INSTALLED)
 	$(UGRAM) report --library hd --cells $(CELLS_HD) --results $(RESULTS_HD) --out $(REPORT_HD) \
 		--gate build/gate/hd.md --plots build/report
 	$(UGRAM) bitcell $(BITCELL)
+	$(UGRAM) march --out reports/ugram_slice_hd.md
 
 # steps in turn, pending list always
 check:

@@ -11,6 +11,9 @@ xslice {{ connections }} {{ slice }}
 v{{ name }} {{ name }} 0 pwl({{ text }})
 {% endfor %}
 cdout dout 0 {{ load | n }}
+{% for name, expression in probes %}
+b{{ name }} {{ name }} 0 v={{ expression }}
+{% endfor %}
 
 * every cell starts at 0; the march writes each one before it reads it
 .ic {% for node in cells %}v({{ node }})=0 v({{ node }}b)={{ vdd }} {% endfor %}
@@ -18,7 +21,8 @@ cdout dout 0 {{ load | n }}
 .control
 {% include "_control.j2" %}
 * keep only the vectors that the measures read
-save v(dout){% for line in bit_lines %} v({{ line }}){% endfor %}
+save v(dout){% for line in bit_lines %} v({{ line }}){% endfor %}{% for name, _ in probes %} v({{ name }}){% endfor %}{% for node in saved %} v({{ node }}){% endfor %}
+
 
 {% for p in points %}
 echo "ugram point {{ loop.index0 }} begin"
@@ -28,6 +32,9 @@ meas tran {{ name }} find v(dout) at={{ time | n }}
 {% endfor %}
 {% for name, line, time in p.samples %}
 meas tran {{ name }} find v({{ line }}) at={{ time | n }}
+{% endfor %}
+{% for text in p.in_place %}
+{{ text }}
 {% endfor %}
 echo "ugram point {{ loop.index0 }} end"
 destroy all

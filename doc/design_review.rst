@@ -119,10 +119,10 @@ First review
 Second review
 -------------
 
-The three cases of the second review concern the macro, which is not built
-yet, so none was simulated. Read against the plan, each held, and each is now
-a rule on the macro page. The cases stand on the pending list until the macro
-is built and runs them.
+The three cases of the second review concern the macro. Read against the
+plan, each held, and each is now a rule on the macro page. Case 2 runs on the
+hd slice's march. Cases 1 and 3 stand on the pending list until the macro's
+pulse-width search and its gate run them.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,11 @@ is built and runs them.
        muxes built from the pins switch before the edge.
      - The column muxes take the registered ADDR[3:2]. The ``signoff``
        vector sequence of each variant marches over all 16 addresses with a
-       row and a column change between consecutive cycles.
+       row and a column change between consecutive cycles. For the hd slice
+       the march runs in ``tests/test_sim_march.py``, and the fault
+       ``column_select_unregistered``, which moves the first two column
+       muxes onto the ADDR[2] pin, must make it fail. The vector sequence of
+       ``signoff`` waits for the macro's Liberty cell.
    * - 3
      - CI never simulates most committed macro constraints, pulse widths and
        periods.

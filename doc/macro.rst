@@ -1,10 +1,88 @@
 The macro
 =========
 
-The macro is not built yet. This page holds the rules that its decks and
-checks must follow, beyond the design of the slice itself, so that the parts
-are built to them. Each rule stands on ``signoff/pending`` until the part that
-carries it runs.
+The bit slice ugram_sram16x1_hd is built as a netlist and runs a functional
+march over all 16 addresses. Its Liberty cell, its arcs and its ``signoff``
+configuration are not built yet. The later sections of this page hold the
+rules that those parts must follow. Each rule stands on ``signoff/pending``
+until the part that carries it runs.
+
+Slice netlist
+-------------
+
+``ugram.macro.write_netlist`` writes ``build/macro/hd/ugram_sram16x1_hd.sp``.
+The file is self-contained: it holds the subcircuits of the kit cells that
+the slice uses, copied from the kit's hd SPICE netlist, the project's cell,
+precharge and write-driver subcircuits from ``decks/sram_cells.sp``, and the
+slice subcircuit with the ports CLK, ADDR[0] to ADDR[3], DIN[0], WE, OE_B,
+DOUT[0], VPWR and VGND. VPB and VNB of every kit cell are tied to VPWR and
+VGND.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Instances
+   * - clock
+     - ``xclock_buffer`` (clkbuf_4) makes CLKI from CLK, and
+       ``xprecharge_clock`` (clkinv_8) makes PRE_B from CLKI
+   * - registers
+     - dfxtp_1 on CLKI for ADDR[0] to ADDR[3], DIN[0], WE and DOUT; inv_1
+       complements of the four address bits and of DIN_q
+   * - row decode
+     - ``xrow_R`` (nor3_1 of the two row bits or their complements and
+       CLKI) and ``xword_line_R`` (clkbuf_8) drive WL_R
+   * - write enable
+     - ``xwrite_clock`` (nand2_1 of WE_q and PRE_B) and ``xwrite_enable_C``
+       (nor3_1 of the two column bits or their complements and WCLK_B)
+   * - array
+     - 4 rows by 4 columns of ``ugram_sram_cell``; per column one
+       ``ugram_precharge``, one ``ugram_write_driver`` and 1 pF on each bit
+       line
+   * - column select
+     - ``xcolumn_01`` and ``xcolumn_23`` (mux2_1 on A2_q) and ``xcolumn``
+       (mux2_1 on A3_q) select BL of the addressed column
+   * - output
+     - ``xdata_out`` (dfxtp_1) captures the selected bit line, and
+       ``xdriver`` (ebufn_2, TE_B on OE_B) drives DOUT[0]
+
+ADDR[1:0] select the row and ADDR[3:2] the column, so cell (row, column)
+holds address 4 times column plus row. The writer stops with an error on a
+kit cell missing from the kit's netlist, a kit cell whose ports differ from
+those the slice connects, a project subcircuit missing from
+``decks/sram_cells.sp``, and a device of the project's subcircuits whose width
+and length fall into no bin of its model in ``libs.tech/combined``.
+
+Functional march
+----------------
+
+``ugram.macro.march`` lists 66 operations. A write of 1 and then of 0 at
+address 0 comes first, with OE_B raised and lowered once while DOUT holds
+each value, so that DOUT rises and falls and OE_B toggles early in the
+sequence, which will become the ``signoff`` vector sequence. The march then
+writes 0 to every address, reads 0 and writes 1 at each address, and reads 1
+at each, in the order 5k mod 16 (0, 5, 10, 15, 4, ...), in which the row and
+the column both change between consecutive addresses.
+
+The slice runs one transient of the whole march at a clock 10 ns high and
+12 ns low, with a maximum step of 50 ps. CLK starts high for a full
+precharge, and edge n rises at n + 1 periods. The inputs of operation n
+change half way through the high phase after edge n - 1. The word of
+operation n reaches DOUT after edge n + 1 and is judged against half the
+supply 0.3 ns before edge n + 2. Every cell starts at 0 through ``.ic``. The
+high phase is long enough for the precharge to bring a bit line back from
+0 V, so that the read measured in place starts from full bit lines, as the
+bit-cell bench does.
+
+``tests/test_sim_march.py`` runs the march in CI and fails on any wrong read.
+The fault ``column_select_unregistered`` (``tests/faults/``) moves the first
+two column muxes onto the ADDR[2] pin, and the march test must fail on it
+(second review, case 2). ``ugram march``, run by ``make lib``, runs the march
+at 50 ps and at 10 ps, requires the same reads and bit lines within 10 mV at
+every sampling edge, measures the read time and read disturb of the first
+read of a stored 0 (address 0) in place, and writes
+``reports/ugram_slice_hd.md`` with the bit-cell bench's figures beside them.
 
 Column select
 -------------

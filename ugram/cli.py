@@ -6,9 +6,10 @@ import argparse
 import dataclasses
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ugram import arcs, bisect, compare, liberty, mapping, measure, ngspice, report, results, sample, studies, table
+from ugram import arcs, bisect, compare, liberty, macro, mapping, measure, ngspice, report, results, sample, studies, table
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -134,6 +135,40 @@ def command_gate(options: argparse.Namespace) -> int:
     return 1 if misses else 0
 
 
+def command_march(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    path = macro.write_netlist(corner.kit, Path(options.netlist), options.library)
+    operations = macro.march()
+    steps = (macro.MARCH_STEP, macro.FINE_STEP)
+
+    def one(step: float):
+        start = time.monotonic()
+        result = macro.run_march(corner, path, operations, step=step, name=f"march.{options.library}.{step * 1e12:g}ps",
+                                 variant=options.library, measured_read=macro.MEASURED_READ)
+        return result, time.monotonic() - start
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = dict(zip(steps, pool.map(one, steps)))
+    results = {step: done[step][0] for step in steps}
+    walls = {step: done[step][1] for step in steps}
+    comparison = macro.compare_steps(operations, results[steps[0]], results[steps[1]], corner.vdd)
+    bench = studies.run_bench(studies.Variant("nominal"), corner.kit, Path(options.netlist).parent / "bench")
+    text = macro.march_report(operations, macro.RELAXED, results, walls, comparison, bench.figures,
+                              options.command, path)
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    failed = [f"{step * 1e12:g} ps: wrong reads at {results[step].wrong}" for step in steps if results[step].wrong]
+    if not comparison.agrees:
+        failed.append(f"the steps disagree: reads {comparison.differing_reads}, bit lines "
+                      f"{comparison.largest_bit_line * 1e3:.2f} mV")
+    if failed:
+        print("ugram: the march failed: " + "; ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_map(options: argparse.Namespace) -> int:
     out = Path(options.out)
     out.unlink(missing_ok=True)
@@ -225,12 +260,19 @@ def main(argv: list[str] | None = None) -> int:
     bitcell.add_argument("--command", default="make lib")
     bitcell.set_defaults(run=command_bitcell)
 
+    walk = commands.add_parser("march", help="run the slice march at the march step and a fine step")
+    walk.add_argument("--library", default="hd")
+    walk.add_argument("--netlist", default="build/macro/hd/ugram_sram16x1_hd.sp")
+    walk.add_argument("--out", required=True)
+    walk.add_argument("--command", default="make lib")
+    walk.set_defaults(run=command_march)
+
     options = parser.parse_args(argv)
     try:
         return options.run(options)
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
-            report.ReportError, mapping.MappingError, studies.StudyError) as error:
+            report.ReportError, mapping.MappingError, macro.MacroError, studies.StudyError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 

@@ -278,8 +278,13 @@ class Clock:
         return self.high + self.low
 
 
-# a clock well above the expected limits of about 3 ns high and 9 ns low
-RELAXED = Clock(high=5e-9, low=15e-9)
+# A clock well above the expected limits of about 3 ns high and 9 ns low. The high phase is long
+# enough for the precharge to bring a bit line back from 0 V, so that a read measured in place
+# starts from full bit lines, as the bit-cell bench does.
+RELAXED = Clock(high=10e-9, low=12e-9)
+
+# the first read of a stored 0, whose read time and disturb the march measures in place
+MEASURED_READ = 2 + ADDRESSES
 
 STIMULUS_EDGE = 0.1e-9
 
@@ -369,6 +374,36 @@ class MarchResult:
     dout: list[float]
     bit_lines: dict[tuple[str, int], float]
     wrong: list[int]
+    in_place: dict[str, float] | None = None
+
+
+IN_PLACE_MEASURES = ["read_time", "read_disturb"]
+
+
+def in_place(operations: list[Operation], number: int, clock: Clock, vdd: float) -> tuple[list, list[str]]:
+    """Probes and measures of the read time and read disturb of one read, in the slice itself.
+
+    Read time runs from the word line's 50% point in the operation's low phase to 200 mV
+    between the column's bit lines, and read disturb is the highest voltage of the cell's
+    lower node in that phase.
+    """
+    if not 0 <= number < len(operations) or operations[number].write:
+        raise MacroError(f"operation {number} is not a read of the march")
+    address = operations[number].address
+    row, column = address & 3, address >> 2
+    start = edge_time(clock, number) + clock.high - STIMULUS_EDGE
+    end = edge_time(clock, number + 1)
+    q, qb = cell_node(address, "q"), cell_node(address, "qb")
+    probes = [("separation", f"abs(v(xslice.bl_{column})-v(xslice.blb_{column}))"),
+              ("low_node", f"min(v({q}),v({qb}))")]
+    from ugram.ngspice import number as text
+
+    measures = [
+        f"meas tran read_time trig v(xslice.wl_{row}) val={text(vdd / 2)} rise=1 td={text(start)} "
+        f"targ v(separation) val=0.2 rise=1 td={text(start)}",
+        f"meas tran read_disturb max v(low_node) from={text(start)} to={text(end)}",
+    ]
+    return probes, measures
 
 
 def bit_line_nodes() -> list[str]:
@@ -376,17 +411,22 @@ def bit_line_nodes() -> list[str]:
 
 
 def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
-              step: float = MARCH_STEP, name: str = "march", variant: str = "hd") -> MarchResult:
-    """One slice transient over the operations, with DOUT and every bit line at each sampling edge."""
+              step: float = MARCH_STEP, name: str = "march", variant: str = "hd",
+              measured_read: int | None = None) -> MarchResult:
+    """One slice transient over the operations, with DOUT and every bit line at each sampling edge.
+
+    Where measured_read names a read operation, its read time and read disturb are measured in place.
+    """
     from ugram import ngspice
 
     check_operations(operations)
+    probes, extra = in_place(operations, measured_read, clock, corner.vdd) if measured_read is not None else ([], [])
     dout = [(f"dout_{number}", judge_time(clock, number)) for number in range(len(operations))]
     lines = bit_line_nodes()
     samples = [(f"{line.split('.')[-1]}_{number}", line, edge_time(clock, number + 1))
                for number in range(len(operations)) for line in lines]
     point = {"dout": dout, "samples": samples, "tstop": edge_time(clock, len(operations) + 2) + clock.high,
-             "tmax": step}
+             "tmax": step, "in_place": extra}
     kit_loads = corner.kit.table_index(corner.liberty_corner, corner.kit.full_name("ebufn_2"), "Z")[1]
     from ugram import liberty
     load = kit_loads[3] * liberty.capacitance_scale(corner.liberty["capacitive_load_unit"])
@@ -403,9 +443,87 @@ def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Cl
         "load": load,
         "cells": [cell_node(address, "q") for address in range(ADDRESSES)],
         "bit_lines": lines,
+        "probes": probes,
+        "saved": [],
     }
-    measures = [key for key, _ in dout] + [key for key, _, _ in samples]
+    measures = [key for key, _ in dout] + [key for key, _, _ in samples] + (IN_PLACE_MEASURES if extra else [])
     values = ngspice.run(ngspice.Job(name, "slice_march.sp.j2", context, [point], measures), worker_count=1)[0]
     levels = [values[key] for key, _ in dout]
     bit_lines = {(key.rsplit("_", 1)[0], int(key.rsplit("_", 1)[1])): values[key] for key, _, _ in samples}
-    return MarchResult(levels, bit_lines, judge(operations, levels, corner.vdd))
+    found = {key: values[key] for key in IN_PLACE_MEASURES} if extra else None
+    return MarchResult(levels, bit_lines, judge(operations, levels, corner.vdd), found)
+
+
+# the march at two steps, for make lib
+
+FINE_STEP = 10e-12
+BIT_LINE_AGREEMENT = 10e-3
+
+
+@dataclass
+class StepComparison:
+    differing_reads: list[int]
+    largest_bit_line: float
+    where: tuple[str, int]
+
+    @property
+    def agrees(self) -> bool:
+        return not self.differing_reads and self.largest_bit_line <= BIT_LINE_AGREEMENT
+
+
+def compare_steps(operations: list[Operation], coarse: MarchResult, fine: MarchResult, vdd: float) -> StepComparison:
+    """Reads that come out differently at the two steps, and the largest bit-line difference at a sampling edge."""
+    if len(coarse.dout) != len(operations) or len(fine.dout) != len(operations):
+        raise MacroError("the two marches do not cover the same operations")
+    if set(coarse.bit_lines) != set(fine.bit_lines) or not coarse.bit_lines:
+        raise MacroError("the two marches do not sample the same bit lines")
+    differing = [number for number, (a, b) in enumerate(zip(coarse.dout, fine.dout)) if (a > vdd / 2) != (b > vdd / 2)]
+    where = max(coarse.bit_lines, key=lambda key: abs(coarse.bit_lines[key] - fine.bit_lines[key]))
+    return StepComparison(differing, abs(coarse.bit_lines[where] - fine.bit_lines[where]), where)
+
+
+def march_report(operations: list[Operation], clock: Clock, results: dict[float, MarchResult],
+                 walls: dict[float, float], comparison: StepComparison, bench: dict[str, float],
+                 command: str, netlist_path: Path) -> str:
+    """The short report of the slice march, with the read measured in place beside the bit-cell bench."""
+    stop = edge_time(clock, len(operations) + 2) + clock.high
+    lines = [
+        "# ugram slice march: ugram_sram16x1_hd",
+        "",
+        f"The march drives the slice netlist {netlist_path} through {len(operations)} operations at a clock "
+        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a write of 1 and then 0 at address "
+        f"{operations[0].address} with OE_B raised and lowered once at each DOUT value, a write of 0 to every "
+        f"address, a read of 0 and a write of 1 at each, and a read of 1 at each, in the address order "
+        f"{', '.join(str(address) for address in MARCH_ORDER)}. Each word is judged on DOUT against half the "
+        f"supply {JUDGE_MARGIN * 1e9:g} ns before the second rising edge after its operation. The report was "
+        f"written by `{command}`.",
+        "",
+        "| maximum step | wrong reads | wall time | seconds per simulated ns |",
+        "| --- | --- | --- | --- |",
+    ]
+    for step in sorted(results, reverse=True):
+        wrong = ", ".join(str(number) for number in results[step].wrong) or "none"
+        lines.append(f"| {step * 1e12:g} ps | {wrong} | {walls[step]:.0f} s | {walls[step] / (stop * 1e9):.3f} |")
+    side, number = comparison.where
+    lines += [
+        "",
+        f"The reads at the two steps {'agree' if not comparison.differing_reads else 'differ at operations ' + ', '.join(map(str, comparison.differing_reads))}. "
+        f"The largest bit-line difference at a sampling edge is {comparison.largest_bit_line * 1e3:.2f} mV "
+        f"({side} after operation {number}), against {BIT_LINE_AGREEMENT * 1e3:g} mV.",
+        "",
+        "## Read in place",
+        "",
+        f"Operation {MEASURED_READ} reads the stored 0 at address {operations[MEASURED_READ].address}. Its read time "
+        "runs from the word line's 50% point to 200 mV between the column's bit lines, and its read disturb is "
+        "the highest voltage of the cell's lower node in that low phase. The bit-cell bench's figures are those "
+        "of its nominal run on libs.tech/combined.",
+        "",
+        "| figure | slice, fine step | slice, march step | bit-cell bench |",
+        "| --- | --- | --- | --- |",
+    ]
+    fine, coarse = results[min(results)], results[max(results)]
+    lines.append(f"| read time (ns) | {fine.in_place['read_time'] * 1e9:.3f} | {coarse.in_place['read_time'] * 1e9:.3f} "
+                 f"| {bench['read_time_ns']:.3f} |")
+    lines.append(f"| read disturb (mV) | {fine.in_place['read_disturb'] * 1e3:.1f} | "
+                 f"{coarse.in_place['read_disturb'] * 1e3:.1f} | {bench['read_disturb_mv']:.1f} |")
+    return "\n".join(lines) + "\n"

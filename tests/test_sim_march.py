@@ -1,0 +1,25 @@
+import pytest
+
+from ugram import arcs, macro, ngspice
+from ugram.kit import Kit
+
+pytestmark = pytest.mark.sim
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return arcs.Corner.open(Kit.from_environment())
+
+
+@pytest.fixture(autouse=True)
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "RUNS", tmp_path / "run")
+
+
+def test_march_reads_every_address(corner, tmp_path):
+    operations = macro.march()
+    path = macro.write_netlist(corner.kit, tmp_path / "ugram_sram16x1_hd.sp")
+    result = macro.run_march(corner, path, operations)
+    shown = ", ".join(f"{number} ({operations[number].address}: {result.dout[number]:.3f} V for "
+                      f"{operations[number].data})" for number in result.wrong)
+    assert not result.wrong, f"the slice read a wrong value in the march at operations {shown}"
