@@ -11,6 +11,7 @@ At present ugram writes the library of the sky130_fd_sc_hd kit cells. The macro 
 | ngspice 45 | every simulation, in batch mode |
 | OpenSTA (`sta`) | reads the written Liberty files |
 | Yosys | reads the written Liberty files |
+| Icarus Verilog (`iverilog`, `vvp`) | runs the Verilog model of the macro |
 | sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) | device models, cell netlists and the headers of the shipped Liberty files, read where they lie |
 | `signoff` | the project's sign-off |
 | Python 3.11 or newer with venv | the `ugram` package, installed into `.venv` |
@@ -30,7 +31,7 @@ make check
 
 `make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
 
-The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice, and tests marked `tools` run OpenSTA or Yosys.
+The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice, and tests marked `tools` run OpenSTA, Yosys or Icarus Verilog.
 
 `UGRAM_WORKERS` sets the number of ngspice workers. It defaults to one per core.
 
@@ -49,7 +50,7 @@ The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice,
 | `lock` | copies the locked files from `../shared/lock`, except the pending list |
 | `clean` | removes `build/` |
 
-CI runs `.ci/run` from a fresh clone. The script installs the Debian packages that the build uses, checks that ngspice, `sta`, `yosys` and `signoff` are on PATH, and runs `make check`. It works with an empty HOME.
+CI runs `.ci/run` from a fresh clone. The script installs the Debian packages that the build uses, checks that ngspice, `sta`, `yosys`, `iverilog`, `vvp` and `signoff` are on PATH, and runs `make check`. It works with an empty HOME.
 
 ## Outputs
 
@@ -57,7 +58,7 @@ CI runs `.ci/run` from a fresh clone. The script installs the Debian packages th
 | --- | --- |
 | `lib/` | the committed Liberty files, tt corner at 25 C and 1.80 V |
 | `reports/` | the short report of the run that made each committed library, and the bit-cell report |
-| `verilog/` | behavioural models of the macro with `specify` blocks (not built yet) |
+| `verilog/` | behavioural models of the macro. `ugram_sram16x1_hd.v` has no `specify` block yet, and the hdll model is not built yet. |
 | `build/` | work files of the runs, not committed |
 
 A committed Liberty file names the command that generated it in its first lines. Figures and errors are given in the reports, with the run that made them.
