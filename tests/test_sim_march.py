@@ -1,6 +1,6 @@
 import pytest
 
-from ugram import arcs, macro, ngspice
+from ugram import arcs, macro, model, ngspice
 from ugram.kit import Kit
 
 pytestmark = pytest.mark.sim
@@ -23,3 +23,8 @@ def test_march_reads_every_address(corner, tmp_path):
     shown = ", ".join(f"{number} ({operations[number].address}: {result.dout[number]:.3f} V for "
                       f"{operations[number].data})" for number in result.wrong)
     assert not result.wrong, f"the slice read a wrong value in the march at operations {shown}"
+
+    # the Verilog model must show the same word on DOUT at every judged time
+    slice_words = [int(level > corner.vdd / 2) for level in result.dout]
+    model_words = model.run(operations, macro.RELAXED, folder=tmp_path / "model")
+    assert model_words == slice_words
