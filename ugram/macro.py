@@ -509,7 +509,8 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
         "",
         f"The reads at the two steps {'agree' if not comparison.differing_reads else 'differ at operations ' + ', '.join(map(str, comparison.differing_reads))}. "
         f"The largest bit-line difference at a sampling edge is {comparison.largest_bit_line * 1e3:.2f} mV "
-        f"({side} after operation {number}), against {BIT_LINE_AGREEMENT * 1e3:g} mV.",
+        f"({side} at the edge that ends operation {number}), against {BIT_LINE_AGREEMENT * 1e3:g} mV. The two runs "
+        "ran at the same time, on one core each.",
         "",
         "## Read in place",
         "",
