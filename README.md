@@ -2,7 +2,7 @@
 
 ugram characterises a small synchronous SRAM macro on sky130A and the kit cells that it uses, and writes Liberty files that OpenSTA and Yosys read. The macro is one bit slice (ugram_sram16x1) of a 16-word by 4-bit array. Four slices placed side by side form the array, and each slice contains its own address and data registers, row decode, word-line drivers, precharge, write drivers, column select and three-state output driver. The periphery exists in a sky130_fd_sc_hd and a sky130_fd_sc_hdll variant. The numbers in a written library come from ngspice runs of the project on the device models of the PDK, and none is copied from a shipped library.
 
-At present ugram writes the library of the sky130_fd_sc_hd kit cells. The macro and the hdll variant are not built yet.
+At present ugram writes the library of the sky130_fd_sc_hd kit cells, runs the bit-cell bench, and builds the hd slice's netlist, which passes a functional march over all 16 addresses, with its Verilog model. The macro's Liberty cell and the hdll variant are not built yet.
 
 ## Tools
 
@@ -27,7 +27,7 @@ make lib
 make check
 ```
 
-`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, and runs the bit-cell study. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
+`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, runs the bit-cell study, and runs the slice march at two time steps. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
 
 `make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
 
@@ -37,7 +37,7 @@ The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice,
 
 | target | action |
 | --- | --- |
-| `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, and runs `bitcell` |
+| `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, runs `bitcell`, and runs `ugram march`, which writes the slice netlist to `build/macro/hd` and `reports/ugram_slice_hd.md` |
 | `check` | `test`, `sample`, `gate`, `mapping` and `signoff` in turn, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
@@ -57,7 +57,7 @@ CI runs `.ci/run` from a fresh clone. The script installs the Debian packages th
 | path | content |
 | --- | --- |
 | `lib/` | the committed Liberty files, tt corner at 25 C and 1.80 V |
-| `reports/` | the short report of the run that made each committed library, and the bit-cell report |
+| `reports/` | the short report of the run that made each committed library, the bit-cell report and the slice march report |
 | `verilog/` | behavioural models of the macro. `ugram_sram16x1_hd.v` has no `specify` block yet, and the hdll model is not built yet. |
 | `build/` | work files of the runs, not committed |
 
