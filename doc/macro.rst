@@ -68,3 +68,46 @@ Committed constraints in CI
 of the macro at its unseen points, at the table value plus and minus its
 bound. The run on the safe side must pass and the other must fail, so that a
 change of the circuit after the library was written fails CI.
+
+Cost
+----
+
+The slice is simulated as one transient of the whole netlist, so its cost
+grows with the simulated time over the maximum step.
+``benchmarks/slice_cost.py`` measures it on the first 6 operations of the
+march at the relaxed clock (5 ns high and 15 ns low), which is 185 ns of
+simulated time on one worker. The figures below come from one run of that
+script under ``taskset -c 5`` on a machine with 8 cores (``nproc``) and
+ngspice-45. Other simulations ran on the other cores during the run, and the
+CPU time of ngspice matched its wall time within 1%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 45
+
+   * - Maximum step
+     - Retries
+     - Wall time
+     - Transient per simulated ns
+   * - 8 ps
+     - 1
+     - 797.3 s
+     - 4.26 s
+   * - 20 ps
+     - 0
+     - 85.1 s
+     - 0.428 s
+   * - 50 ps
+     - 0
+     - 44.2 s
+     - 0.206 s
+
+The transient per simulated ns leaves out the netlist read. A run of the same
+deck that stops after 1 ns takes 6.4 s, most of it to read the netlist and the
+models, and writing the netlist takes 0.9 s.
+
+At 8 ps ngspice stopped with "timestep too small" at 68 ns, where OE_B returns
+low at the end of the first output-enable pulse (node ``voe_b#branch``). The
+run was then repeated at 4 ps, as every point that stops this way is, so the
+8 ps figure holds the stopped attempt and a whole run at 4 ps. The runs at 20
+and 50 ps needed no retry, and every run read each value correctly.

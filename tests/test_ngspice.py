@@ -265,6 +265,94 @@ def test_stdbuf_missing(tmp_path, fake, monkeypatch):
         ngspice.run(rc_job("nostdbuf", [100]), 1, runs=tmp_path / "run")
 
 
+# progress
+
+def fake_clock(monkeypatch, readings: list[float]) -> list[float]:
+    """time.monotonic answering from a list, which is left holding the readings not taken."""
+    def monotonic() -> float:
+        return readings.pop(0)
+    monkeypatch.setattr(ngspice.time, "monotonic", monotonic)
+    return readings
+
+
+def progress_lines(capsys) -> list[str]:
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    return captured.err.splitlines()
+
+
+def test_progress_is_off_in_tests(tmp_path, fake, monkeypatch, capsys):
+    fake()
+    readings = fake_clock(monkeypatch, [0.0, 100.0, 200.0])
+    ngspice.run(rc_job("quiet", [100, 200]), 2, runs=tmp_path / "run")
+    assert progress_lines(capsys) == []
+    assert readings == [0.0, 100.0, 200.0]
+
+
+def test_progress_of_a_long_job(tmp_path, fake, monkeypatch, capsys):
+    fake()
+    monkeypatch.setenv("UGRAM_PROGRESS", "1")
+    readings = fake_clock(monkeypatch, [0.0, 5.0, 12.0, 15.0])
+    ngspice.run(rc_job("long", [100 * (index + 1) for index in range(6)]), 3, runs=tmp_path / "run")
+    assert progress_lines(capsys) == [
+        "ugram: job long: 2 of 3 workers done, 4 of 6 points, 12.0 s",
+        "ugram: job long: 3 of 3 workers done, 6 of 6 points, 15.0 s",
+    ]
+    assert readings == []
+
+
+def test_progress_interval(tmp_path, fake, monkeypatch, capsys):
+    fake()
+    monkeypatch.setenv("UGRAM_PROGRESS", "1")
+
+    # 10.0 s after the last line is not yet past the interval, 10.1 s is
+    fake_clock(monkeypatch, [0.0, 10.5, 20.5, 20.6, 21.0])
+    ngspice.run(rc_job("interval", [100 * (index + 1) for index in range(8)]), 4, runs=tmp_path / "run")
+    assert progress_lines(capsys) == [
+        "ugram: job interval: 1 of 4 workers done, 2 of 8 points, 10.5 s",
+        "ugram: job interval: 3 of 4 workers done, 6 of 8 points, 20.6 s",
+        "ugram: job interval: 4 of 4 workers done, 8 of 8 points, 21.0 s",
+    ]
+
+
+@pytest.mark.parametrize("end, lines", [
+    (10.0, []),
+    (10.1, ["ugram: job end: 1 of 1 workers done, 2 of 2 points, 10.1 s"]),
+])
+def test_progress_at_the_end_of_a_job(tmp_path, fake, monkeypatch, capsys, end, lines):
+    fake()
+    monkeypatch.setenv("UGRAM_PROGRESS", "1")
+    fake_clock(monkeypatch, [0.0, end])
+    ngspice.run(rc_job("end", [100, 200]), 1, runs=tmp_path / "run")
+    assert progress_lines(capsys) == lines
+
+
+def test_progress_of_a_short_job(tmp_path, fake, monkeypatch, capsys):
+    fake()
+    monkeypatch.setenv("UGRAM_PROGRESS", "1")
+    fake_clock(monkeypatch, [0.0, 3.0, 4.0, 9.9])
+    ngspice.run(rc_job("short", [100, 200, 300]), 3, runs=tmp_path / "run")
+    assert progress_lines(capsys) == []
+
+
+def test_progress_leaves_out_a_failed_worker(tmp_path, fake, monkeypatch, capsys):
+    fake("step_limit", fails=1)
+    monkeypatch.setenv("UGRAM_PROGRESS", "1")
+    readings = fake_clock(monkeypatch, [0.0, 11.0, 50.0])
+    with pytest.raises(SimulationError, match="step count limit reached"):
+        ngspice.run(rc_job("failed", [100, 200, 300, 400]), 2, runs=tmp_path / "run")
+    assert progress_lines(capsys) == ["ugram: job failed: 1 of 2 workers done, 2 of 4 points, 11.0 s"]
+    assert readings == [50.0]
+
+
+@pytest.mark.parametrize("value", ["", "2", "yes"])
+def test_progress_setting_garbled(tmp_path, fake, monkeypatch, value):
+    fake()
+    monkeypatch.setenv("UGRAM_PROGRESS", value)
+    with pytest.raises(ValueError, match="UGRAM_PROGRESS must be 0 or 1"):
+        ngspice.run(rc_job("garbled", [100]), 1, runs=tmp_path / "run")
+
+
 # real ngspice
 
 @pytest.mark.sim

@@ -375,9 +375,9 @@ def bit_line_nodes() -> list[str]:
     return [f"xslice.{side}_{column}" for column in range(COLUMNS) for side in ("bl", "blb")]
 
 
-def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
-              step: float = MARCH_STEP, name: str = "march", variant: str = "hd") -> MarchResult:
-    """One slice transient over the operations, with DOUT and every bit line at each sampling edge."""
+def march_job(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
+              step: float = MARCH_STEP, name: str = "march", variant: str = "hd"):
+    """The ngspice job of one slice transient over the operations, whose one point samples DOUT and the bit lines."""
     from ugram import ngspice
 
     check_operations(operations)
@@ -405,7 +405,17 @@ def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Cl
         "bit_lines": lines,
     }
     measures = [key for key, _ in dout] + [key for key, _, _ in samples]
-    values = ngspice.run(ngspice.Job(name, "slice_march.sp.j2", context, [point], measures), worker_count=1)[0]
-    levels = [values[key] for key, _ in dout]
-    bit_lines = {(key.rsplit("_", 1)[0], int(key.rsplit("_", 1)[1])): values[key] for key, _, _ in samples}
+    return ngspice.Job(name, "slice_march.sp.j2", context, [point], measures)
+
+
+def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
+              step: float = MARCH_STEP, name: str = "march", variant: str = "hd") -> MarchResult:
+    """One slice transient over the operations, with DOUT and every bit line at each sampling edge."""
+    from ugram import ngspice
+
+    job = march_job(corner, netlist_path, operations, clock, step, name, variant)
+    values = ngspice.run(job, worker_count=1)[0]
+    point = job.points[0]
+    levels = [values[key] for key, _ in point["dout"]]
+    bit_lines = {(key.rsplit("_", 1)[0], int(key.rsplit("_", 1)[1])): values[key] for key, _, _ in point["samples"]}
     return MarchResult(levels, bit_lines, judge(operations, levels, corner.vdd))

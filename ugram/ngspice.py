@@ -12,8 +12,10 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -35,6 +37,9 @@ STEPS_PER_TMAX = 8
 STEPS_FLOOR = 20000
 
 RETRIES = 2
+
+# a job prints progress at most this often, and once more at its end if it took longer
+PROGRESS_INTERVAL = 10.0
 
 # counts over every job of this process, for the report
 TOTALS = {"jobs": 0, "points": 0, "runs": 0, "retries": 0}
@@ -77,6 +82,14 @@ def workers() -> int:
     if hasattr(os, "sched_getaffinity"):
         return len(os.sched_getaffinity(0)) or 1
     return os.cpu_count() or 1
+
+
+def progress_enabled() -> bool:
+    """Progress lines go to stderr unless UGRAM_PROGRESS is 0."""
+    value = os.environ.get("UGRAM_PROGRESS", "1")
+    if value not in ("0", "1"):
+        raise ValueError(f"UGRAM_PROGRESS must be 0 or 1, not {value}")
+    return value == "1"
 
 
 def number(value: float) -> str:
@@ -178,6 +191,25 @@ def _run_worker(job: Job, folder: Path, points: list[dict], indices: list[int]) 
                                   points[local] if local is not None else None) from error
 
 
+def _report_progress(job: Job, futures: list, chunks: list[list[int]]) -> None:
+    """One line on stderr as workers finish, at most every PROGRESS_INTERVAL, and at the end of a long job."""
+    start = time.monotonic()
+    shown = start
+    workers_done = points_done = 0
+    sizes = {future: len(chunk) for future, chunk in zip(futures, chunks)}
+    for future in as_completed(futures):
+        if future.exception() is not None:
+            continue
+        workers_done += 1
+        points_done += sizes[future]
+        now = time.monotonic()
+        last = workers_done == len(futures)
+        if now - shown > PROGRESS_INTERVAL or (last and now - start > PROGRESS_INTERVAL):
+            print(f"ugram: job {job.name}: {workers_done} of {len(futures)} workers done, "
+                  f"{points_done} of {len(job.points)} points, {now - start:.1f} s", file=sys.stderr, flush=True)
+            shown = now
+
+
 def run(job: Job, worker_count: int | None = None, runs: Path | None = None) -> list[dict[str, float]]:
     """Runs every point of a job and returns the measures of each, in order."""
     if not job.points:
@@ -188,11 +220,16 @@ def run(job: Job, worker_count: int | None = None, runs: Path | None = None) -> 
     folders = [base / f"w{worker}" for worker in range(count)]
     job.folders = folders
     results: list[dict[str, float] | None] = [None] * len(job.points)
+    progress = progress_enabled()
     with ThreadPoolExecutor(max_workers=count) as pool:
         futures = [
             pool.submit(_run_worker, job, folder, [job.points[i] for i in chunk], chunk)
             for folder, chunk in zip(folders, chunks)
         ]
+        if progress:
+            _report_progress(job, futures, chunks)
+
+        # errors are raised in worker order
         for future, chunk in zip(futures, chunks):
             for index, values in zip(chunk, future.result()):
                 results[index] = values

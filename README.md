@@ -34,6 +34,8 @@ The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice,
 
 `UGRAM_WORKERS` sets the number of ngspice workers. It defaults to one per core.
 
+A job that runs longer than 10 s prints its progress on stderr as its workers finish: the workers and points done and the elapsed time, at most one line every 10 s and one when the job ends. `UGRAM_PROGRESS=0` turns these lines off, and the tests run with it.
+
 | target | action |
 | --- | --- |
 | `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, and runs `bitcell` |

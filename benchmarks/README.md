@@ -25,3 +25,23 @@ Run it from the repository with:
 ```
 
 It prints the table and writes `build/bench/point_cost.json`.
+
+## Cost of the slice
+
+`slice_cost.py` writes the slice netlist to `build/bench/slice_cost/` and runs the first 6 operations of the march (`macro.march()[:6]`) as one slice transient on one worker, once at each maximum step (8, 20 and 50 ps by default). The clock is the relaxed march clock, so the run simulates 185 ns. A run of the same deck that stops after 1 ns and measures nothing gives the time to read the netlist and the models.
+
+| result | meaning |
+| --- | --- |
+| wall per ns | wall time of the run divided by the simulated time |
+| transient per ns | wall time less that of the 1 ns run, divided by the simulated time less 1 ns |
+| cpu per ns | the same with the CPU time of ngspice, which is the fairer figure when other runs share the core |
+| netlist write | time of `macro.write_netlist`, which includes the check of the project's devices against the model bins |
+| load run | wall and CPU time of the 1 ns run |
+
+A run that stops with "timestep too small" is run again at half the step, as in a table run, and its times include every attempt. The table lists the retries of each run, and each netlist read is subtracted from the transient per ns. The benchmark stops with an error if the march read a wrong value. Run it on one core with:
+
+```
+taskset -c 0 .venv/bin/python benchmarks/slice_cost.py
+```
+
+It prints the table and writes `build/bench/slice_cost.json`.
