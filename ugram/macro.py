@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -143,7 +144,7 @@ def project_subckts(text: str) -> dict[str, str]:
     return found
 
 
-_DEVICE = re.compile(r"^x\w+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\s+(.*)$")
+_DEVICE = re.compile(r"^x\w+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\s*(.*)$", re.I)
 _DEFAULT = re.compile(r"(\w+)=(\S+)")
 
 
@@ -153,16 +154,24 @@ def check_bins(kit: Kit, subckts: dict[str, str]) -> None:
 
     models = handcalc.Models(kit)
     for name, text in subckts.items():
-        lines = text.splitlines()
-        defaults = dict(_DEFAULT.findall(lines[0]))
-        for line in lines[1:]:
-            match = _DEVICE.match(line.strip())
-            if not match:
+        # join continuation lines, so that sizes given on them are read too
+        statements: list[str] = []
+        for line in text.splitlines():
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:]
+            else:
+                statements.append(line)
+        defaults = dict(_DEFAULT.findall(statements[0]))
+        for statement in statements[1:]:
+            if "sky130_fd_pr__" not in statement or statement.lstrip().startswith("*"):
                 continue
+            element = statement.split()[0].lower()
+            match = _DEVICE.match(statement.strip())
+            if not match:
+                raise MacroError(f"{name}.{element}: a device line that ugram cannot read: {statement.strip()}")
             sizes = dict(_DEFAULT.findall(match.group(6)))
-            parameters = {key: defaults.get(value.strip("{}"), value) for key, value in sizes.items()}
-            device = handcalc.Device(f"{name}.{line.split()[0]}", *match.group(1, 2, 3, 4), match.group(5),
-                                     parameters)
+            parameters = {key.lower(): defaults.get(value.strip("{}"), value) for key, value in sizes.items()}
+            device = handcalc.Device(f"{name}.{element}", *match.group(1, 2, 3, 4), match.group(5), parameters)
             try:
                 models.transistor(device)
             except (KitError, handcalc.HandError) as error:
@@ -303,13 +312,15 @@ def digital_pwl(initial: int, changes: list[tuple[float, int]], vdd: float) -> s
     """PWL text of a logic signal that ramps over STIMULUS_EDGE from each change time."""
     from ugram.ngspice import number
 
+    if initial not in (0, 1):
+        raise MacroError(f"a logic level is 0 or 1, not {initial!r}")
     level = initial
     pairs = [(0.0, level * vdd)]
     last = 0.0
     for time, value in changes:
         if value not in (0, 1):
             raise MacroError(f"a logic level is 0 or 1, not {value!r}")
-        if time <= last:
+        if not math.isfinite(time) or time <= last:
             raise MacroError(f"a change at {time:.6g} s does not follow the one at {last:.6g} s")
         if value != level:
             pairs += [(time, level * vdd), (time + STIMULUS_EDGE, value * vdd)]
@@ -362,8 +373,8 @@ def judge(operations: list[Operation], levels: list[float], vdd: float) -> list[
         raise MacroError(f"{len(levels)} DOUT levels for {len(operations)} operations")
     wrong = []
     for number, (operation, level) in enumerate(zip(operations, levels)):
-        if not isinstance(level, float) or level != level:
-            raise MacroError(f"operation {number}: DOUT level {level!r} is not a number")
+        if not isinstance(level, float) or not math.isfinite(level):
+            raise MacroError(f"operation {number}: DOUT level {level!r} is not a finite number")
         if (level > vdd / 2) != bool(operation.data):
             wrong.append(number)
     return wrong
@@ -410,10 +421,10 @@ def bit_line_nodes() -> list[str]:
     return [f"xslice.{side}_{column}" for column in range(COLUMNS) for side in ("bl", "blb")]
 
 
-def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
+def march_job(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
               step: float = MARCH_STEP, name: str = "march", variant: str = "hd",
-              measured_read: int | None = None) -> MarchResult:
-    """One slice transient over the operations, with DOUT and every bit line at each sampling edge.
+              measured_read: int | None = None):
+    """The ngspice job of one slice transient over the operations, whose one point samples DOUT and the bit lines.
 
     Where measured_read names a read operation, its read time and read disturb are measured in place.
     """
@@ -447,10 +458,21 @@ def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Cl
         "saved": [],
     }
     measures = [key for key, _ in dout] + [key for key, _, _ in samples] + (IN_PLACE_MEASURES if extra else [])
-    values = ngspice.run(ngspice.Job(name, "slice_march.sp.j2", context, [point], measures), worker_count=1)[0]
-    levels = [values[key] for key, _ in dout]
-    bit_lines = {(key.rsplit("_", 1)[0], int(key.rsplit("_", 1)[1])): values[key] for key, _, _ in samples}
-    found = {key: values[key] for key in IN_PLACE_MEASURES} if extra else None
+    return ngspice.Job(name, "slice_march.sp.j2", context, [point], measures)
+
+
+def run_march(corner, netlist_path: Path, operations: list[Operation], clock: Clock = RELAXED,
+              step: float = MARCH_STEP, name: str = "march", variant: str = "hd",
+              measured_read: int | None = None) -> MarchResult:
+    """One slice transient over the operations, with DOUT and every bit line at each sampling edge."""
+    from ugram import ngspice
+
+    job = march_job(corner, netlist_path, operations, clock, step, name, variant, measured_read)
+    values = ngspice.run(job, worker_count=1)[0]
+    point = job.points[0]
+    levels = [values[key] for key, _ in point["dout"]]
+    bit_lines = {(key.rsplit("_", 1)[0], int(key.rsplit("_", 1)[1])): values[key] for key, _, _ in point["samples"]}
+    found = {key: values[key] for key in IN_PLACE_MEASURES} if point["in_place"] else None
     return MarchResult(levels, bit_lines, judge(operations, levels, corner.vdd), found)
 
 
