@@ -229,10 +229,11 @@ Cost
 The slice is simulated as one transient of the whole netlist, so its cost
 grows with the simulated time over the maximum step.
 ``benchmarks/slice_cost.py`` measures it on the first 6 operations of the
-march at the relaxed clock (5 ns high and 15 ns low), which is 185 ns of
-simulated time on one worker. The figures below come from one run of that
-script under ``taskset -c 5`` on a machine with 8 cores (``nproc``) and
-ngspice-45. Other simulations ran on the other cores during the run, and the
+march at the relaxed clock, on one worker. The figures below come from one
+run of that script under ``taskset -c 5`` on a machine with 8 cores
+(``nproc``) and ngspice-45, made while the relaxed clock was still 5 ns high
+and 15 ns low (185 ns of simulated time). The clock is now 10 ns high and
+12 ns low, and the script runs with it. Other simulations ran on the other cores during the run, and the
 CPU time of ngspice matched its wall time within 1%.
 
 .. list-table::
@@ -265,3 +266,8 @@ low at the end of the first output-enable pulse (node ``voe_b#branch``). The
 run was then repeated at 4 ps, as every point that stops this way is, so the
 8 ps figure holds the stopped attempt and a whole run at 4 ps. The runs at 20
 and 50 ps needed no retry, and every run read each value correctly.
+
+The whole march of 66 operations (1518 ns at the present clock) took 618 s
+at 50 ps and 2179 s at 10 ps in the run of ``ugram march`` that wrote
+``reports/ugram_slice_hd.md``, the two on one core each at the same time,
+which is 0.41 and 1.43 s per simulated ns with the netlist read included.
