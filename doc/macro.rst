@@ -65,15 +65,12 @@ writes 0 to every address, reads 0 and writes 1 at each address, and reads 1
 at each, in the order 5k mod 16 (0, 5, 10, 15, 4, ...), in which the row and
 the column both change between consecutive addresses.
 
-The slice runs one transient of the whole march at a clock 10 ns high and
+The slice runs one transient of the whole march at a clock 6 ns high and
 12 ns low, with a maximum step of 50 ps. CLK starts high for a full
 precharge, and edge n rises at n + 1 periods. The inputs of operation n
 change half way through the high phase after edge n - 1. The word of
 operation n reaches DOUT after edge n + 1 and is judged against half the
-supply 0.3 ns before edge n + 2. Every cell starts at 0 through ``.ic``. The
-high phase is long enough for the precharge to bring a bit line back from
-0 V, so that the read measured in place starts from full bit lines, as the
-bit-cell bench does.
+supply 0.3 ns before edge n + 2. Every cell starts at 0 through ``.ic``.
 
 ``tests/test_sim_march.py`` runs the march in CI and fails on any wrong read.
 The fault ``column_select_unregistered`` (``tests/faults/``) moves the first
@@ -83,6 +80,10 @@ at 50 ps and at 10 ps, requires the same reads and bit lines within 10 mV at
 every sampling edge, measures the read time and read disturb of the first
 read of a stored 0 (address 0) in place, and writes
 ``reports/ugram_slice_hd.md`` with the bit-cell bench's figures beside them.
+That run uses a clock 10 ns high, long enough for the precharge to bring a
+bit line back from 0 V, so that the read measured in place starts from full
+bit lines, as the bit-cell bench does. At a 5 ns high phase a trial left a
+bit line at 1.42 V after a write of 0.
 
 Column select
 -------------
@@ -232,7 +233,7 @@ grows with the simulated time over the maximum step.
 march at the relaxed clock, on one worker. The figures below come from one
 run of that script under ``taskset -c 5`` on a machine with 8 cores
 (``nproc``) and ngspice-45, made while the relaxed clock was still 5 ns high
-and 15 ns low (185 ns of simulated time). The clock is now 10 ns high and
+and 15 ns low (185 ns of simulated time). The clock is now 6 ns high and
 12 ns low, and the script runs with it. Other simulations ran on the other cores during the run, and the
 CPU time of ngspice matched its wall time within 1%.
 
@@ -267,7 +268,7 @@ run was then repeated at 4 ps, as every point that stops this way is, so the
 8 ps figure holds the stopped attempt and a whole run at 4 ps. The runs at 20
 and 50 ps needed no retry, and every run read each value correctly.
 
-The whole march of 66 operations (1518 ns at the present clock) took 618 s
+The whole march of 66 operations at the clock of ``ugram march`` (1518 ns) took 618 s
 at 50 ps and 2179 s at 10 ps in the run of ``ugram march`` that wrote
 ``reports/ugram_slice_hd.md``, the two on one core each at the same time,
 which is 0.41 and 1.43 s per simulated ns with the netlist read included.

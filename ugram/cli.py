@@ -143,7 +143,8 @@ def command_march(options: argparse.Namespace) -> int:
 
     def one(step: float):
         start = time.monotonic()
-        result = macro.run_march(corner, path, operations, step=step, name=f"march.{options.library}.{step * 1e12:g}ps",
+        result = macro.run_march(corner, path, operations, clock=macro.MEASURING, step=step,
+                                 name=f"march.{options.library}.{step * 1e12:g}ps",
                                  variant=options.library, measured_read=macro.MEASURED_READ)
         return result, time.monotonic() - start
 
@@ -153,7 +154,7 @@ def command_march(options: argparse.Namespace) -> int:
     walls = {step: done[step][1] for step in steps}
     comparison = macro.compare_steps(operations, results[steps[0]], results[steps[1]], corner.vdd)
     bench = studies.run_bench(studies.Variant("nominal"), corner.kit, Path(options.netlist).parent / "bench")
-    text = macro.march_report(operations, macro.RELAXED, results, walls, comparison, bench.figures,
+    text = macro.march_report(operations, macro.MEASURING, results, walls, comparison, bench.figures,
                               options.command, path)
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)

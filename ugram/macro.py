@@ -287,10 +287,12 @@ class Clock:
         return self.high + self.low
 
 
-# A clock well above the expected limits of about 3 ns high and 9 ns low. The high phase is long
-# enough for the precharge to bring a bit line back from 0 V, so that a read measured in place
-# starts from full bit lines, as the bit-cell bench does.
-RELAXED = Clock(high=10e-9, low=12e-9)
+# a clock well above the expected limits of about 3 ns high and 9 ns low, for the march judged on its reads
+RELAXED = Clock(high=6e-9, low=12e-9)
+
+# The march that measures a read in place has a high phase long enough for the precharge to bring a
+# bit line back from 0 V, so that the read starts from full bit lines, as the bit-cell bench does.
+MEASURING = Clock(high=10e-9, low=12e-9)
 
 # the first read of a stored 0, whose read time and disturb the march measures in place
 MEASURED_READ = 2 + ADDRESSES
