@@ -274,3 +274,13 @@ def test_opensta_reads(tmp_path: Path, written: Path):
 def test_yosys_reads(written: Path):
     output = tool_output(["yosys", "-q", "-p", f"read_liberty -lib {written}"])
     assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
+def test_committed_cell_library_is_written_again_byte_for_byte(tmp_path: Path):
+    from ugram import sample
+
+    committed = Path(__file__).resolve().parent.parent / "lib" / "ugram_cells_hd__tt_025C_1v80.lib"
+    library = sample.read_committed(committed)
+    again = tmp_path / committed.name
+    write_library(again, library.name, library.header, library.cells, "make lib")
+    assert again.read_bytes() == committed.read_bytes()

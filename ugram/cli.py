@@ -9,7 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ugram import arcs, bisect, compare, liberty, macro, mapping, measure, ngspice, report, results, sample, studies, table
+from ugram import (arcs, bisect, compare, liberty, macro, macro_liberty, mapping, measure, ngspice, report, results,
+                   sample, studies, table)
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -45,6 +46,30 @@ def command_liberty(options: argparse.Namespace) -> int:
     liberty.write_library(Path(options.out), library_name(options.library), corner.liberty, cells,
                           command=options.command)
     print(f"ugram: wrote {options.out} with {len(cells)} cells")
+    return 0
+
+
+def command_macro_liberty(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    name = macro.slice_name(options.variant)
+    cell = results.load(Path(options.results) / f"{name}.json")
+    parts = macro_liberty.write(corner.kit, corner.liberty, cell, Path(options.out), options.command,
+                                options.variant, LIBERTY_CORNER)
+    for part in parts:
+        kind = "estimated" if part.estimated else "LEF"
+        print(f"ugram: {part.count} x {part.name}, {part.each:.4f} um2 each ({kind})")
+    print(f"ugram: {macro_liberty.area_sentence(parts)}")
+    print(f"ugram: wrote {options.out} with {name}")
+    return 0
+
+
+def command_specify(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    slew, load = macro_liberty.specify_point(corner.kit, corner.liberty, LIBERTY_CORNER)
+    block = macro_liberty.specify_block(Path(options.lib), macro.slice_name(options.variant), slew, load,
+                                        options.command)
+    macro_liberty.write_specify(Path(options.model), block)
+    print(f"ugram: wrote the specify block of {options.model} from {options.lib}")
     return 0
 
 
@@ -184,6 +209,19 @@ def command_map(options: argparse.Namespace) -> int:
     return 0
 
 
+def command_array(options: argparse.Namespace) -> int:
+    out = Path(options.out)
+    out.unlink(missing_ok=True)
+    work = Path(options.work) if options.work else out.with_suffix("")
+    array = mapping.run_array(Path(options.lib), work, timeout=options.timeout, period=options.period)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(mapping.array_summary(array))
+    slacks = ", ".join(f"{mapping.ARRAY_REPORTS[name]} {slack:.4f}" for name, slack in array.timing.slacks.items())
+    print(f"ugram: the array of {mapping.ARRAY_SLICES} slices linked and timed at {array.period:g} ns: {slacks} (ns)")
+    print(f"ugram: summary in {out}")
+    return 0
+
+
 def command_bitcell(options: argparse.Namespace) -> int:
     kit = Kit.from_environment()
     version = studies.ngspice_version()
@@ -223,6 +261,20 @@ def main(argv: list[str] | None = None) -> int:
     write.add_argument("--command", default="make lib")
     write.set_defaults(run=command_liberty)
 
+    memory = commands.add_parser("macro-liberty", help="write the Liberty file of the macro from its results")
+    memory.add_argument("--variant", default="hd")
+    memory.add_argument("--results", required=True)
+    memory.add_argument("--out", required=True)
+    memory.add_argument("--command", default="make lib")
+    memory.set_defaults(run=command_macro_liberty)
+
+    specify = commands.add_parser("specify", help="write the Verilog model's specify block from the macro's Liberty")
+    specify.add_argument("--variant", default="hd")
+    specify.add_argument("--lib", required=True)
+    specify.add_argument("--model", required=True)
+    specify.add_argument("--command", default="make lib")
+    specify.set_defaults(run=command_specify)
+
     written = commands.add_parser("report", help="write the short report of a characterisation run")
     written.add_argument("--library", default="hd")
     written.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
@@ -254,6 +306,14 @@ def main(argv: list[str] | None = None) -> int:
     mapped.add_argument("--timeout", type=float, default=mapping.TIMEOUT, help="seconds allowed to each tool")
     mapped.set_defaults(run=command_map)
 
+    array = commands.add_parser("array", help="read the macro and the 16 by 4 array in Yosys and time it in OpenSTA")
+    array.add_argument("--lib", required=True)
+    array.add_argument("--out", required=True)
+    array.add_argument("--work", default=None, help="folder of the run, by default --out without its suffix")
+    array.add_argument("--period", type=float, default=mapping.ARRAY_PERIOD, help="clock period in ns")
+    array.add_argument("--timeout", type=float, default=mapping.TIMEOUT, help="seconds allowed to each tool")
+    array.set_defaults(run=command_array)
+
     bitcell = commands.add_parser("bitcell", help="run the bit-cell study and write its report")
     bitcell.add_argument("--out", required=True)
     bitcell.add_argument("--plots", required=True)
@@ -273,7 +333,8 @@ def main(argv: list[str] | None = None) -> int:
         return options.run(options)
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
-            report.ReportError, mapping.MappingError, macro.MacroError, studies.StudyError) as error:
+            report.ReportError, mapping.MappingError, macro.MacroError, macro_liberty.MacroLibertyError,
+            studies.StudyError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 

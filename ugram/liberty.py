@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,6 +41,9 @@ TEMPLATE_PREFIXES = {
 }
 PG_PINS = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell"))
 FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+
+BUS_BIT = re.compile(r"^([A-Za-z_]\w*)\[(\d+)\]$")
+MEMORY_SUPPLIES = (("VPWR", "primary_power"), ("VGND", "primary_ground"))
 
 HEADER_UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 HEADER_NUMBERS = (
@@ -79,6 +83,37 @@ def library_scales(library: Group) -> tuple[float, float]:
     return time_scale(_text(library.get("time_unit"))), capacitance_scale(tuple(_text(v) for v in units[0]))
 
 
+@dataclass(frozen=True)
+class Memory:
+    """The memory description of a macro cell, in the manner of the kit's sky130_sram_macros Liberty.
+
+    Each name is a bus whose bits are pins of the cell named bit by bit (ADDR[0]), except the
+    clock, which is a plain pin. The data-in bus carries memory_write and the data-out bus
+    memory_read, as in the kit's macros, and the cell has only the supply pins of supplies.
+    """
+
+    address: str
+    clock: str
+    data_in: str
+    data_out: str
+    kind: str = "ram"
+    supplies: tuple[tuple[str, str], ...] = MEMORY_SUPPLIES
+
+
+@dataclass
+class _Bus:
+    name: str
+    pins: list[Pin]
+
+    @property
+    def width(self) -> int:
+        return len(self.pins)
+
+    @property
+    def direction(self) -> str:
+        return self.pins[0].direction
+
+
 # writer
 
 @dataclass
@@ -109,6 +144,7 @@ class _Writer:
     units: _Units
     templates: dict[tuple, _Template] = field(default_factory=dict)
     slews: list[float] = field(default_factory=list)
+    bus_types: dict[int, str] = field(default_factory=dict)
 
     def table(self, name: str, table: Table, where: str) -> list[str]:
         where = f"{where} table {name}"
@@ -205,13 +241,33 @@ class _Writer:
             lines += self.timing(timing, names, where)
         return [f'pin ("{pin.name}") {{', *_indent(lines), "}"]
 
-    def cell(self, cell: Cell) -> list[str]:
+    def bus_type(self, width: int) -> str:
+        if width not in self.bus_types:
+            self.bus_types[width] = f"bus_{width - 1}_downto_0"
+        return self.bus_types[width]
+
+    def bus(self, bus: _Bus, names: set[str], memory: Memory | None, where: str) -> list[str]:
+        lines = [f"bus_type : {self.bus_type(bus.width)};", f"direction : {bus.direction};"]
+        if memory and bus.name == memory.data_in:
+            lines += ["memory_write () {", f'{INDENT}address : "{memory.address}";',
+                      f'{INDENT}clocked_on : "{memory.clock}";', "}"]
+        if memory and bus.name == memory.data_out:
+            lines += ["memory_read () {", f'{INDENT}address : "{memory.address}";', "}"]
+        for pin in bus.pins:
+            lines += self.pin(pin, names, where)
+        return [f'bus ("{bus.name}") {{', *_indent(lines), "}"]
+
+    def cell(self, cell: Cell, memory: Memory | None = None) -> list[str]:
         where = f"cell {cell.name}"
         names = {pin.name for pin in cell.pins}
         if len(names) != len(cell.pins):
             raise LibertyError(f"{where}: pin names repeat")
-        lines = [f"area : {_number(_finite(cell.area, f'{where} area'))};"]
-        for name, kind in PG_PINS:
+        layout = _layout(cell.pins, where)
+        lines = []
+        if memory is not None:
+            lines += _memory(memory, layout, cell.ff, where)
+        lines.append(f"area : {_number(_finite(cell.area, f'{where} area'))};")
+        for name, kind in (memory.supplies if memory else PG_PINS):
             lines += [f'pg_pin ("{name}") {{', f'{INDENT}voltage_name : "{name}";', f"{INDENT}pg_type : {kind};", "}"]
         if cell.ff is not None:
             unknown = sorted(set(cell.ff) - set(FF_ATTRIBUTES))
@@ -220,12 +276,15 @@ class _Writer:
             lines.append('ff ("IQ", "IQ_N") {')
             lines += [f'{INDENT}{name} : "{cell.ff[name]}";' for name in FF_ATTRIBUTES if name in cell.ff]
             lines.append("}")
-        for pin in cell.pins:
-            lines += self.pin(pin, names, where)
+        for item in layout:
+            lines += self.bus(item, names, memory, where) if isinstance(item, _Bus) else self.pin(item, names, where)
         return [f'cell ("{cell.name}") {{', *_indent(lines), "}"]
 
-    def library(self, name: str, cells: list[Cell], command: str) -> str:
-        body = [line for cell in cells for line in self.cell(cell)]
+    def library(self, name: str, cells: list[Cell], command: str, memories: dict[str, Memory]) -> str:
+        unknown = sorted(set(memories) - {cell.name for cell in cells})
+        if unknown:
+            raise LibertyError(f"library {name}: memory description of {', '.join(unknown)}, which is not a cell of it")
+        body = [line for cell in cells for line in self.cell(cell, memories.get(cell.name))]
         if not self.slews:
             raise LibertyError(f"library {name}: no table has a slew index, so default_max_transition is undefined")
 
@@ -273,17 +332,25 @@ class _Writer:
                 lines.append(f'{INDENT}index_2 ("{_row(template.index_2)}");')
             lines.append("}")
 
+        # bus types, every bus counting down to bit 0
+        for width, type_name in sorted(self.bus_types.items()):
+            lines += [f"type ({type_name}) {{", *_indent([
+                "base_type : array;", "data_type : bit;", f"bit_width : {width};", f"bit_from : {width - 1};",
+                "bit_to : 0;", "downto : true;"]), "}"]
+
         comment = [f'/* Generated by ugram with "{command}". */', "/* Do not edit by hand. Rerun the command. */"]
         return "\n".join(comment + [f'library ("{name}") {{', *_indent(lines + body), "}"]) + "\n"
 
 
-def write_library(path: Path, name: str, header: dict, cells: list[Cell], command: str) -> None:
+def write_library(path: Path, name: str, header: dict, cells: list[Cell], command: str,
+                  memories: dict[str, Memory] | None = None) -> None:
+    """Writes the cells as one library. A cell named in memories is written as a memory macro."""
     path = Path(path)
     if not command or "\n" in command or "*/" in command:
         raise LibertyError(f"command {command!r} cannot go in the file's comment")
     units = _Units(time_scale(_header(header, "time_unit", str)),
                    capacitance_scale(_header(header, "capacitive_load_unit", tuple)))
-    text = _Writer(header, units).library(name, cells, command)
+    text = _Writer(header, units).library(name, cells, command, memories or {})
 
     # write beside the target and rename, so that a failed write leaves no partial library
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -295,6 +362,55 @@ def write_library(path: Path, name: str, header: dict, cells: list[Cell], comman
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+def _layout(pins: list[Pin], where: str) -> list[Pin | _Bus]:
+    """The pins in their order, with the bits of each bus gathered where its first bit stands."""
+    layout: list[Pin | _Bus] = []
+    buses: dict[str, _Bus] = {}
+    for pin in pins:
+        match = BUS_BIT.match(pin.name)
+        if match is None:
+            layout.append(pin)
+        elif match.group(1) in buses:
+            buses[match.group(1)].pins.append(pin)
+        else:
+            buses[match.group(1)] = _Bus(match.group(1), [pin])
+            layout.append(buses[match.group(1)])
+
+    plain = {pin.name for pin in layout if isinstance(pin, Pin)}
+    for name, bus in buses.items():
+        if name in plain:
+            raise LibertyError(f"{where}: {name} is both a pin and a bus")
+        bits = sorted(int(BUS_BIT.match(pin.name).group(2)) for pin in bus.pins)
+        if bits != list(range(len(bits))):
+            raise LibertyError(f"{where} bus {name}: bits {bits} are not 0 to {len(bits) - 1} once each")
+        if len({pin.direction for pin in bus.pins}) != 1:
+            raise LibertyError(f"{where} bus {name}: its bits differ in direction")
+        bus.pins.sort(key=lambda pin: int(BUS_BIT.match(pin.name).group(2)))
+    return layout
+
+
+def _memory(memory: Memory, layout: list[Pin | _Bus], ff: dict | None, where: str) -> list[str]:
+    """The memory group and the attributes that keep synthesis from using or changing the macro."""
+    buses = {item.name: item for item in layout if isinstance(item, _Bus)}
+    pins = {item.name: item for item in layout if isinstance(item, Pin)}
+    for role, name, direction in (("address", memory.address, "input"), ("data_in", memory.data_in, "input"),
+                                  ("data_out", memory.data_out, "output")):
+        if name not in buses or buses[name].direction != direction:
+            raise LibertyError(f"{where}: memory {role} {name} is not an {direction} bus of the cell")
+    clock = pins.get(memory.clock)
+    if clock is None or not clock.clock or clock.direction != "input":
+        raise LibertyError(f"{where}: memory clock {memory.clock} is not a clock input pin of the cell")
+    if buses[memory.data_in].width != buses[memory.data_out].width:
+        raise LibertyError(f"{where}: memory buses {memory.data_in} and {memory.data_out} differ in width")
+    if ff is not None:
+        raise LibertyError(f"{where}: a memory cell has no ff group")
+    if memory.kind not in ("ram", "rom"):
+        raise LibertyError(f"{where}: memory type {memory.kind!r} is neither ram nor rom")
+    group = [f"type : {memory.kind};", f"address_width : {buses[memory.address].width};",
+             f"word_width : {buses[memory.data_out].width};"]
+    return ["memory () {", *_indent(group), "}", "dont_use : true;", "dont_touch : true;"]
 
 
 def _header(header: dict, key: str, kind: type):
@@ -401,6 +517,15 @@ def read_table(library: Group, cell: str, pin: str, related_pin: str, timing_typ
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise LibertyError(f"{where}: values do not match index_1 and index_2")
     return np.array(index_1), np.array(index_2), np.array(values)
+
+
+def timing_types(library: Group, cell: str) -> dict[str, list[str]]:
+    """The timing_type of every timing group of each pin of a cell, bus bits included, in file order."""
+    cells = [group for group in library.get_groups("cell") if _name(group) == cell]
+    if len(cells) != 1:
+        raise LibertyError(f"library {_name(library)}: {len(cells)} cell groups named {cell}")
+    return {_name(pin): [_text(timing.get("timing_type", "combinational")) for timing in pin.get_groups("timing")]
+            for pin in _pin_groups(cells[0]) if pin.group_name == "pin"}
 
 
 def _pin_groups(cell: Group):

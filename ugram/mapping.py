@@ -1,4 +1,4 @@
-"""Mapping of the small design in synth/ with a written cell library, and OpenSTA on the mapped netlist."""
+"""Yosys and OpenSTA on the designs in synth/: the counter mapped onto a cell library, and the array of four slices."""
 
 from __future__ import annotations
 
@@ -10,6 +10,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ugram.liberty import LibertyError, read_library, timing_types
 ROOT = Path(__file__).resolve().parent.parent
 YOSYS_SCRIPT = ROOT / "synth" / "counter_map.tcl"
 STA_SCRIPT = ROOT / "sta" / "counter.tcl"
@@ -112,17 +113,10 @@ def yosys_warnings(text: str) -> list[str]:
             if re.search(r"\bwarning\b", line, re.IGNORECASE) and not line.startswith("ABC:")]
 
 
-def parse_sta(text: str, three_state_cell: str = THREE_STATE_CELL, where: str = "sta log") -> Timing:
-    """Slack of every report section of sta/counter.tcl. A warning, an error or a missing section fails."""
-    lines = text.splitlines()
-    problems = [line.strip() for line in lines if re.search(r"warning|error", line, re.IGNORECASE)]
-    if problems:
-        raise MappingError(f"{where}: OpenSTA printed a warning or error:\n  " + "\n  ".join(problems))
-
-    # split into sections
+def _sections(text: str, names: list[str], where: str) -> dict[str, list[str]]:
     order: list[str] = []
     sections: dict[str, list[str]] = {}
-    for line in lines:
+    for line in text.splitlines():
         match = SECTION.match(line.strip())
         if match:
             name = match.group(1)
@@ -132,38 +126,30 @@ def parse_sta(text: str, three_state_cell: str = THREE_STATE_CELL, where: str = 
             sections[name] = []
         elif order:
             sections[order[-1]].append(line)
-    missing = [name for name in SECTIONS if name not in sections]
+    missing = [name for name in names if name not in sections]
     if missing:
         raise MappingError(f"{where}: section {', '.join(missing)} is missing, so the run ended early")
-    if order != SECTIONS:
-        raise MappingError(f"{where}: sections {order} are not in the order {SECTIONS}")
+    if order != names:
+        raise MappingError(f"{where}: sections {order} are not in the order {names}")
+    return sections
 
-    # constraints
-    leftover = [line.strip() for line in sections["check_setup"] if line.strip()]
-    if leftover:
-        raise MappingError(f"{where}: check_setup reported:\n  " + "\n  ".join(leftover))
 
-    # path reports
-    slacks: dict[str, float] = {}
-    for name in REPORTS:
-        body = sections[name]
-        if not any(line.startswith("Startpoint:") for line in body) or \
-                not any(line.startswith("Endpoint:") for line in body):
-            raise MappingError(f"{where}: section {name} reports no path")
-        found = [SLACK.match(line) for line in body]
-        found = [match for match in found if match]
-        if len(found) != 1:
-            raise MappingError(f"{where}: section {name} holds {len(found)} slack lines, expected one")
-        slack, verdict = float(found[0].group(1)), found[0].group(2)
-        if verdict != "MET" or slack < 0:
-            raise MappingError(f"{where}: section {name} ({REPORTS[name]}) is violated with slack {slack:g} ns")
-        if name in THREE_STATE_REPORTS and not any(f"({three_state_cell})" in line for line in body):
-            raise MappingError(f"{where}: the path of section {name} does not pass through {three_state_cell}")
-        slacks[name] = slack
+def _path_slack(body: list[str], name: str, label: str, where: str) -> float:
+    ends = [line.split(":")[0] for line in body if line.startswith(("Startpoint:", "Endpoint:"))]
+    if "Startpoint" not in ends or "Endpoint" not in ends:
+        raise MappingError(f"{where}: section {name} reports no path ({label})")
+    found = [match for match in map(SLACK.match, body) if match]
+    if len(found) != 1:
+        raise MappingError(f"{where}: section {name} holds {len(found)} slack lines, expected one")
+    slack, verdict = float(found[0].group(1)), found[0].group(2)
+    if verdict != "MET" or slack < 0:
+        raise MappingError(f"{where}: section {name} ({label}) is violated with slack {slack:g} ns")
+    return slack
 
-    # worst slack
+
+def _worst(lines: list[str], where: str) -> tuple[float, float]:
     worst: dict[str, float] = {}
-    for line in sections["worst"]:
+    for line in lines:
         match = WORST.match(line.strip())
         if match:
             worst[match.group(1)] = float(match.group(2))
@@ -174,7 +160,33 @@ def parse_sta(text: str, three_state_cell: str = THREE_STATE_CELL, where: str = 
             raise MappingError(f"{where}: no worst {kind} slack")
         if worst[kind] < 0:
             raise MappingError(f"{where}: worst {kind} slack is {worst[kind]:g} ns")
-    return Timing(slacks, worst["max"], worst["min"])
+    return worst["max"], worst["min"]
+
+
+def parse_sta(text: str, three_state_cell: str = THREE_STATE_CELL, where: str = "sta log") -> Timing:
+    """Slack of every report section of sta/counter.tcl. A warning, an error or a missing section fails."""
+    lines = text.splitlines()
+    problems = [line.strip() for line in lines if re.search(r"warning|error", line, re.IGNORECASE)]
+    if problems:
+        raise MappingError(f"{where}: OpenSTA printed a warning or error:\n  " + "\n  ".join(problems))
+
+    sections = _sections(text, SECTIONS, where)
+
+    # constraints
+    leftover = [line.strip() for line in sections["check_setup"] if line.strip()]
+    if leftover:
+        raise MappingError(f"{where}: check_setup reported:\n  " + "\n  ".join(leftover))
+
+    # path reports
+    slacks: dict[str, float] = {}
+    for name, label in REPORTS.items():
+        body = sections[name]
+        slacks[name] = _path_slack(body, name, label, where)
+        if name in THREE_STATE_REPORTS and not any(f"({three_state_cell})" in line for line in body):
+            raise MappingError(f"{where}: the path of section {name} does not pass through {three_state_cell}")
+
+    worst_max, worst_min = _worst(sections["worst"], where)
+    return Timing(slacks, worst_max, worst_min)
 
 
 def _tool(name: str) -> str:
@@ -278,4 +290,179 @@ def summary(mapping: Mapping) -> str:
         f"| worst hold, every endpoint | {mapping.timing.worst_min:.4f} |",
         "",
     ]
+    return "\n".join(lines)
+
+
+# the 16 by 4 array of four slices
+
+ARRAY_TOP = "ugram_sram16x4"
+ARRAY_SLICE = "ugram_sram16x1_hd"
+ARRAY_SLICES = 4
+ARRAY_DESIGN = ROOT / "synth" / "ugram_sram16x4.v"
+ARRAY_YOSYS_SCRIPT = ROOT / "synth" / "ugram_sram16x4_read.tcl"
+ARRAY_STA_SCRIPT = ROOT / "sta" / "ugram_sram16x4.tcl"
+
+# a clock well above the expected minimum period of about 12 ns
+ARRAY_PERIOD = 20.0
+
+# sections that sta/ugram_sram16x4.tcl prints, in order
+ARRAY_REPORTS = {
+    "clock_max": "CLK to DOUT, max",
+    "clock_min": "CLK to DOUT, min",
+    "enable_max": "OE_B to DOUT, max",
+    "enable_min": "OE_B to DOUT, min",
+    "setup": "ADDR, DIN and WE setup",
+    "hold": "ADDR, DIN and WE hold",
+}
+ARRAY_SECTIONS = ["check_setup", "instances", *ARRAY_REPORTS, "clock_checks", "worst", "end"]
+CONSTRAINT_REPORTS = ("setup", "hold")
+INSTANCE = re.compile(r"^ugram instance (\S+) (\S+) (\S+)$")
+NO_PATHS = "No paths found."
+
+
+@dataclass
+class ArrayTiming:
+    instances: dict[str, str]
+    slacks: dict[str, float]
+    worst_max: float
+    worst_min: float
+
+
+@dataclass
+class Array:
+    liberty: Path
+    period: float
+    cells: dict[str, int]
+    timing: ArrayTiming
+
+
+def parse_array_sta(text: str, constraints: bool, slice_cell: str = ARRAY_SLICE, count: int = ARRAY_SLICES,
+                    where: str = "sta log") -> ArrayTiming:
+    """Slack of every section of sta/ugram_sram16x4.tcl.
+
+    A warning, an error, a missing section or an instance that is not linked to the slice's
+    Liberty cell fails. The setup and hold sections must report a path exactly when the
+    library has constraints, and the clock checks must list no violation.
+    """
+    lines = text.splitlines()
+    problems = [line.strip() for line in lines if re.search(r"warning|error", line, re.IGNORECASE)]
+    if problems:
+        raise MappingError(f"{where}: OpenSTA printed a warning or error:\n  " + "\n  ".join(problems))
+    sections = _sections(text, ARRAY_SECTIONS, where)
+
+    leftover = [line.strip() for line in sections["check_setup"] if line.strip()]
+    if leftover:
+        raise MappingError(f"{where}: check_setup reported:\n  " + "\n  ".join(leftover))
+
+    # instances and their Liberty cells
+    instances: dict[str, str] = {}
+    for line in sections["instances"]:
+        if not line.strip():
+            continue
+        match = INSTANCE.match(line.strip())
+        if not match:
+            raise MappingError(f"{where}: unparsed line in section instances: {line.strip()!r}")
+        name, reference, linked = match.groups()
+        if name in instances:
+            raise MappingError(f"{where}: instance {name} is listed twice")
+        if linked == "none" or linked.rsplit("/", 1)[-1] != slice_cell or reference != slice_cell:
+            raise MappingError(f"{where}: instance {name} of {reference} is linked to {linked}, not to the Liberty "
+                               f"cell {slice_cell}")
+        instances[name] = linked
+    if len(instances) != count:
+        raise MappingError(f"{where}: {len(instances)} instances for the {count} slices of the array")
+
+    # path reports
+    slacks: dict[str, float] = {}
+    for name, label in ARRAY_REPORTS.items():
+        body = sections[name]
+        if name in CONSTRAINT_REPORTS and not constraints:
+            if [line.strip() for line in body if line.strip()] != [NO_PATHS]:
+                raise MappingError(f"{where}: section {name} ({label}) reports a path, but the library has no "
+                                   "setup or hold")
+            continue
+        slacks[name] = _path_slack(body, name, label, where)
+        if not any(f"({slice_cell})" in line for line in body):
+            raise MappingError(f"{where}: the path of section {name} does not pass through {slice_cell}")
+
+    violations = [line.strip() for line in sections["clock_checks"] if line.strip()]
+    if violations:
+        raise MappingError(f"{where}: the clock breaks the slices' pulse width or period:\n  "
+                           + "\n  ".join(violations))
+
+    worst_max, worst_min = _worst(sections["worst"], where)
+    return ArrayTiming(instances, slacks, worst_max, worst_min)
+
+
+def has_constraints(liberty_path: Path, slice_cell: str = ARRAY_SLICE) -> bool:
+    """Whether the slice's cell in a Liberty file has setup_rising or hold_rising groups."""
+    try:
+        kinds = timing_types(read_library(liberty_path), slice_cell)
+    except LibertyError as error:
+        raise MappingError(f"cannot read the slice from {liberty_path}: {error}") from error
+    return any(kind in ("setup_rising", "hold_rising") for found in kinds.values() for kind in found)
+
+
+def run_array(liberty: Path, work: Path, netlist: Path = ARRAY_DESIGN, timeout: float = TIMEOUT,
+              period: float = ARRAY_PERIOD, yosys: str = "yosys", sta: str = "sta") -> Array:
+    """Reads the macro's Liberty and the array netlist in Yosys, and times the array in OpenSTA."""
+    yosys_path, sta_path = _tool(yosys), _tool(sta)
+    liberty, netlist = Path(liberty).resolve(), Path(netlist).resolve()
+    for path in (liberty, netlist):
+        if not path.is_file():
+            raise MappingError(f"no file at {path}")
+    constraints = has_constraints(liberty)
+
+    work = Path(work).resolve()
+    for path in (liberty, netlist, work, ARRAY_YOSYS_SCRIPT):
+        if re.search(r"\s", str(path)):
+            raise MappingError(f"path {str(path)!r} holds a blank, which the yosys command line cannot carry")
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    # Yosys reads the library and the netlist
+    log, statistics = work / "yosys.out", work / "stat.txt"
+    status, output = _run([yosys_path, "-p", f"tcl {ARRAY_YOSYS_SCRIPT} {liberty} {netlist} {statistics}"], log,
+                          timeout)
+    if status != 0:
+        raise MappingError(f"yosys exited with {status}, log in {log}:\n  " + _error_lines(output))
+    warnings = yosys_warnings(output)
+    if warnings:
+        raise MappingError(f"yosys printed warnings, log in {log}:\n  " + "\n  ".join(warnings))
+    if not statistics.is_file():
+        raise MappingError(f"yosys wrote no statistics to {statistics}, log in {log}")
+    cells = parse_stat(statistics.read_text(), where=str(statistics))
+    if cells != {ARRAY_SLICE: ARRAY_SLICES}:
+        raise MappingError(f"{statistics}: the array holds {cells}, expected {ARRAY_SLICES} {ARRAY_SLICE}")
+
+    # OpenSTA times the array
+    driver = work / "sta.tcl"
+    driver.write_text(f"set liberty {{{liberty}}}\nset netlist {{{netlist}}}\nset period {period!r}\n"
+                      f"source {{{ARRAY_STA_SCRIPT}}}\n")
+    log = work / "sta.out"
+    status, output = _run([sta_path, "-no_init", "-no_splash", "-exit", str(driver)], log, timeout)
+    timing = parse_array_sta(output, constraints, where=str(log))
+    if status != 0:
+        raise MappingError(f"sta exited with {status}, log in {log}")
+    return Array(liberty, period, cells, timing)
+
+
+def array_summary(array: Array) -> str:
+    lines = [
+        f"# The 16 by 4 array with {array.liberty.name}",
+        "",
+        f"Yosys read `{array.liberty}` and {ARRAY_DESIGN.relative_to(ROOT)} with no warning, and OpenSTA linked "
+        f"the {ARRAY_SLICES} slices of {ARRAY_TOP} to {ARRAY_SLICE} and timed them with a {array.period:g} ns clock, "
+        "with no warning or error. Slack is given in ns.",
+        "",
+        "| path | slack |",
+        "| --- | --- |",
+        *[f"| {ARRAY_REPORTS[name]} | {slack:.4f} |" for name, slack in array.timing.slacks.items()],
+        f"| worst setup, every endpoint | {array.timing.worst_max:.4f} |",
+        f"| worst hold, every endpoint | {array.timing.worst_min:.4f} |",
+        "",
+    ]
+    if not any(name in array.timing.slacks for name in CONSTRAINT_REPORTS):
+        lines += ["The library has no setup or hold yet, so the slices' inputs are not timed.", ""]
     return "\n".join(lines)
