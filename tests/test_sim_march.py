@@ -28,3 +28,16 @@ def test_march_reads_every_address(corner, tmp_path):
     slice_words = [int(level > corner.vdd / 2) for level in result.dout]
     model_words = model.run(operations, macro.RELAXED, folder=tmp_path / "model")
     assert model_words == slice_words
+
+
+def test_reads_alternate_between_columns(corner, tmp_path):
+    # one row, two columns holding different values, read in turn so that the column changes every cycle
+    first, second = 0, 4
+    operations = [macro.Operation(first, True, 1), macro.Operation(second, True, 0),
+                  macro.Operation(first, False, 1), macro.Operation(second, False, 0),
+                  macro.Operation(first, False, 1), macro.Operation(second, False, 0)]
+    path = macro.write_netlist(corner.kit, tmp_path / "ugram_sram16x1_hd.sp")
+    result = macro.run_march(corner, path, operations, name="columns")
+    shown = ", ".join(f"{number} ({operations[number].address}: {result.dout[number]:.3f} V for "
+                      f"{operations[number].data})" for number in result.wrong)
+    assert not result.wrong, f"the slice read a wrong value in the march at operations {shown}"
