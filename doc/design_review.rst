@@ -147,7 +147,8 @@ pulse-width search and its gate run them.
        row and a column change between consecutive cycles. For the hd slice
        the march runs in ``tests/test_sim_march.py``, and the fault
        ``column_select_unregistered``, which moves the first two column
-       muxes onto the ADDR[2] pin, must make it fail. The vector sequence of
+       muxes onto the ADDR[2] pin, must make the six-operation read across
+       two columns in the same file fail. The vector sequence of
        ``signoff`` waits for the macro's Liberty cell.
    * - 3
      - CI never simulates most committed macro constraints, pulse widths and

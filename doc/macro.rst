@@ -74,8 +74,11 @@ supply 0.3 ns before edge n + 2. Every cell starts at 0 through ``.ic``.
 
 ``tests/test_sim_march.py`` runs the march in CI and fails on any wrong read.
 The fault ``column_select_unregistered`` (``tests/faults/``) moves the first
-two column muxes onto the ADDR[2] pin, and the march test must fail on it
-(second review, case 2). ``ugram march``, run by ``make lib``, runs the march
+two column muxes onto the ADDR[2] pin. The test that catches it writes 1
+and 0 into two columns of row 0 and reads them in turn, six operations in
+all, so that the column changes every cycle (second review, case 2). It
+runs in about a minute, where the whole march takes about eight, and
+``signoff`` runs a fault's command twice. ``ugram march``, run by ``make lib``, runs the march
 at 50 ps and at 10 ps, requires the same reads and bit lines within 10 mV at
 every sampling edge, measures the read time and read disturb of the first
 read of a stored 0 (address 0) in place, and writes
