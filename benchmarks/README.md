@@ -45,3 +45,13 @@ taskset -c 0 .venv/bin/python benchmarks/slice_cost.py
 ```
 
 It prints the table and writes `build/bench/slice_cost.json`.
+
+## Slice side of the CLK to DOUT cross-check
+
+`slice_crosscheck.py` writes the slice netlist to `build/bench/slice_crosscheck/` and runs `crosscheck.slice_clock_to_output` at the three cross-check points (`crosscheck.check_points`) in one ngspice job at the 8 ps step. It prints the wall and CPU time of the job, the simulated time, the retries at half the step, CLK to DOUT at each point, and the sum check of the middle point against `lib/ugram_cells_hd__tt_025C_1v80.lib`. It exits with 1 if the sum check misses. Run it on one core with:
+
+```
+taskset -c 0 .venv/bin/python benchmarks/slice_crosscheck.py
+```
+
+It writes `build/bench/slice_crosscheck.json`.
