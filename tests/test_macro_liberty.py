@@ -12,6 +12,8 @@ from ugram.liberty import LibertyError, Memory, read_library, read_table, write_
 from ugram.macro_liberty import MacroLibertyError
 from ugram.results import Cell, Pin, Table, Timing
 
+CASES = Path(__file__).parent / "cases"
+
 from test_liberty import CONSTRAINT, header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -507,8 +509,8 @@ def test_model_gains_the_block_and_keeps_the_rest(written: Path, grid, kit: Kit)
     assert lines[start + 1:].index("    endspecify") < lines[start + 1:].index("endmodule")
 
     # the rest of the model is unchanged, and a second run replaces the block
-    assert text.replace("\n".join("    " + line if line else "" for line in block.splitlines()) + "\n\n", "") \
-        == original
+    end = lines.index("    endspecify")
+    assert "\n".join(lines[:start - 1] + lines[end + 2:]) + "\n" == original
     assert macro_liberty.with_specify(text, block) == text
     other = block.replace("specify\n", "specify\n    // changed\n", 1)
     assert "// changed" in macro_liberty.with_specify(text, other)
@@ -542,8 +544,8 @@ VECTOR_PORTS = """\
 
 
 def port_form(form: str) -> str:
-    """The committed model with its one-bit buses declared as vectors, escaped names or port expressions."""
-    text = model.MODEL.read_text()
+    """The model with its one-bit buses declared as vectors, escaped names or port expressions."""
+    text = (CASES / "model" / "vector_ports.v").read_text()
     assert VECTOR_PORTS in text and "DIN[0];" in text and "(DOUT[0]," in text
     if form == "vector":
         return text
@@ -558,6 +560,7 @@ def port_form(form: str) -> str:
 
 
 def test_terminals_of_each_port_form():
+    assert macro_liberty.terminals(model.MODEL.read_text()) == {"DIN[0]": "\\DIN[0] ", "DOUT[0]": "\\DOUT[0] "}
     assert macro_liberty.terminals(port_form("vector")) == {}
     assert macro_liberty.terminals(port_form("escaped")) == {"DIN[0]": "\\DIN[0] ", "DOUT[0]": "\\DOUT[0] "}
     assert macro_liberty.terminals(port_form("expression")) == {"DIN[0]": "DIN", "DOUT[0]": "DOUT"}

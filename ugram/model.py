@@ -108,7 +108,8 @@ def testbench(operations: list[macro.Operation], clock: macro.Clock, times: list
         "    reg [0:0] DIN;",
         "    wire [0:0] DOUT;",
         "",
-        "    ugram_sram16x1_hd dut (.CLK(CLK), .ADDR(ADDR), .DIN(DIN), .WE(WE), .OE_B(OE_B), .DOUT(DOUT));",
+        "    ugram_sram16x1_hd dut (.CLK(CLK), .ADDR(ADDR), .\\DIN[0] (DIN[0]), .WE(WE), .OE_B(OE_B), "
+        ".\\DOUT[0] (DOUT[0]));",
         "",
         "    initial begin",
         f"        CLK = 1'b{initial.pop('CLK')};",

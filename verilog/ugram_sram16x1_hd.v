@@ -2,13 +2,16 @@
 // VPWR and VGND are left out, because the model's behaviour does not depend on them and netlists connect the slice by its signal pins.
 `timescale 1ns / 1ps
 
+// DIN[0] and DOUT[0] are scalar ports named by their bit, as the Liberty bus bits and the netlist's
+// ports are, because a [0:0] vector port is taken elsewhere for a scalar named DIN or DOUT. An
+// instance connects them by position or as .\DIN[0] (net) and .\DOUT[0] (net).
 module ugram_sram16x1_hd (
     input  wire       CLK,
     input  wire [3:0] ADDR,
-    input  wire [0:0] DIN,
+    input  wire       \DIN[0] ,
     input  wire       WE,
     input  wire       OE_B,
-    output wire [0:0] DOUT
+    output wire       \DOUT[0] 
 );
 
     reg [3:0] address_q;
@@ -20,7 +23,7 @@ module ugram_sram16x1_hd (
     // input registers
     always @(posedge CLK) begin
         address_q <= ADDR;
-        data_q <= DIN[0];
+        data_q <= \DIN[0] ;
         write_q <= WE;
     end
 
@@ -35,6 +38,6 @@ module ugram_sram16x1_hd (
         dout_q <= memory[address_q];
 
     // A gate primitive drives the output because Yosys warns on every z constant.
-    bufif0 driver (DOUT[0], dout_q, OE_B);
+    bufif0 driver (\DOUT[0] , dout_q, OE_B);
 
 endmodule
