@@ -242,6 +242,31 @@ def command_bitcell(options: argparse.Namespace) -> int:
     return 0
 
 
+def command_netlist(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    path = macro.write_netlist(corner.kit, Path(options.out), options.library)
+    print(f"ugram: wrote {path}")
+    return 0
+
+
+def command_vectors(options: argparse.Namespace) -> int:
+    """Writes the march into the configuration as signoff's vector sequence, or checks that it is there."""
+    path = Path(options.config)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise macro.MacroError(f"cannot read {path}: {error}") from error
+    updated = macro.with_vectors(text, macro.signoff_vectors(macro.march()))
+    if options.check:
+        if updated != text:
+            raise macro.MacroError(f"the vectors in {path} are not those of the march; run ugram vectors")
+        print(f"ugram: the vectors in {path} are the march's")
+        return 0
+    path.write_text(updated)
+    print(f"ugram: wrote the march's vectors into {path}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ugram")
     commands = parser.add_subparsers(dest="command_name", required=True)
@@ -327,6 +352,16 @@ def main(argv: list[str] | None = None) -> int:
     walk.add_argument("--out", required=True)
     walk.add_argument("--command", default="make lib")
     walk.set_defaults(run=command_march)
+
+    netlist = commands.add_parser("netlist", help="write the slice netlist")
+    netlist.add_argument("--library", default="hd")
+    netlist.add_argument("--out", default="build/macro/hd/ugram_sram16x1_hd.sp")
+    netlist.set_defaults(run=command_netlist)
+
+    vectors = commands.add_parser("vectors", help="write the march into a signoff configuration as its vectors")
+    vectors.add_argument("--config", required=True)
+    vectors.add_argument("--check", action="store_true", help="only check that the configuration holds them")
+    vectors.set_defaults(run=command_vectors)
 
     options = parser.parse_args(argv)
     try:

@@ -552,3 +552,67 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
     lines.append(f"| read disturb (mV) | {fine.in_place['read_disturb'] * 1e3:.1f} | "
                  f"{coarse.in_place['read_disturb'] * 1e3:.1f} | {bench['read_disturb_mv']:.1f} |")
     return "\n".join(lines) + "\n"
+
+
+# the march as signoff's vector sequence
+
+# Each vector lasts VECTOR_STEP_NS. A cycle is one vector high and two low, the RELAXED clock.
+VECTOR_STEP_NS = 6
+SIGNOFF_PINS = ("ADDR[0]", "ADDR[1]", "ADDR[2]", "ADDR[3]", "DIN[0]", "WE")
+
+
+def input_levels(operation: Operation) -> dict[str, int]:
+    levels = {f"ADDR[{bit}]": operation.address >> bit & 1 for bit in range(4)}
+    levels.update({"DIN[0]": operation.data if operation.write else 0, "WE": int(operation.write)})
+    return levels
+
+
+def signoff_vectors(operations: list[Operation]) -> list[str]:
+    """The operations as vectors of `signoff`, which start with every input at 0.
+
+    CLK rises first for a full precharge and captures operation 0. The inputs of the next
+    operation change with the falling edge, so they are held a whole high phase after the
+    edge that captured the last one. DOUT shows operation n after edge n + 1, and vectors
+    before that are not judged (a leading ?). Where an operation has oe_pulse, OE_B is high
+    for the first low vector of the next cycle, while that operation's word is on DOUT.
+    """
+    check_operations(operations)
+
+    def assign(levels: dict[str, int]) -> str:
+        return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+    vectors = ["? " + assign(input_levels(operations[0])), "? CLK=1"]
+    for number, operation in enumerate(operations):
+        judged = "" if number >= 1 else "? "
+        following = assign(input_levels(operations[number + 1])) if number + 1 < len(operations) else ""
+        falling = f"CLK=0 {following}".strip()
+        if number >= 1 and operations[number - 1].oe_pulse:
+            vectors += [f"{judged}{falling} OE_B=1", f"{judged}OE_B=0"]
+        else:
+            vectors += [f"{judged}{falling}", f"{judged}CLK=0"]
+        vectors.append(f"{judged}CLK=1")
+
+    # the last edge shows the last operation's word, judged once more as the clock falls
+    vectors.append("CLK=0")
+    return vectors
+
+
+VECTORS_BEGIN = "# vectors of the march, written by `ugram vectors`; not edited by hand"
+VECTORS_END = "# end of the vectors of the march"
+
+
+def vectors_toml(vectors: list[str]) -> str:
+    lines = [VECTORS_BEGIN, f"step_ns = {VECTOR_STEP_NS}", "vectors = ["]
+    lines += [f'    "{vector}",' for vector in vectors]
+    lines += ["]", VECTORS_END]
+    return "\n".join(lines) + "\n"
+
+
+def with_vectors(config: str, vectors: list[str]) -> str:
+    """The configuration's text with the block between the two marker lines replaced."""
+    lines = config.splitlines(keepends=True)
+    begins = [number for number, line in enumerate(lines) if line.rstrip("\n") == VECTORS_BEGIN]
+    ends = [number for number, line in enumerate(lines) if line.rstrip("\n") == VECTORS_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise MacroError("the configuration must hold the vector block's two marker lines once each, in order")
+    return "".join(lines[:begins[0]]) + vectors_toml(vectors) + "".join(lines[ends[0] + 1:])
