@@ -333,13 +333,14 @@ def row_column(address: int) -> tuple[int, int]:
 
 def test_march_operations():
     operations = macro.march()
-    assert len(operations) == 66
+    begin = len(macro.start())
+    assert len(operations) == begin + 64
     macro.check_operations(operations)
     assert [operation.oe_pulse for operation in operations[:3]] == [True, True, False]
     assert not any(operation.oe_pulse for operation in operations[2:])
 
     # every address is written and read with both values
-    part = operations[2:]
+    part = operations[begin:]
     for address in range(macro.ADDRESSES):
         done = {(operation.write, operation.data) for operation in part if operation.address == address}
         assert done == {(True, 0), (True, 1), (False, 0), (False, 1)}, address
@@ -347,6 +348,8 @@ def test_march_operations():
 
 def test_march_changes_row_and_column():
     part = macro.march()[2:]
+    assert macro.MEASURED_READ == len(macro.start()) + macro.ADDRESSES
+    assert macro.march()[macro.MEASURED_READ] == Operation(0, False, 0)
 
     # the read and the write of one address in the middle element share a cycle pair
     for first, second in zip(part, part[1:]):
@@ -576,3 +579,14 @@ def test_march_output_complete(fake_march, tmp_path):
 def test_march_output_without_one_cycle(fake_march, case, words):
     with pytest.raises(ngspice.SimulationError, match=f"job short, point 0.*{words}"):
         fake_march(case)
+
+
+def test_start_moves_every_input_both_ways():
+    # the inputs are at 0 before the first operation
+    operations = macro.start()
+    levels = [dict.fromkeys(macro.SIGNOFF_PINS, 0)] + [macro.input_levels(operation) for operation in operations]
+    for pin in macro.SIGNOFF_PINS:
+        seen = [level[pin] for level in levels]
+        assert any(a < b for a, b in zip(seen, seen[1:])) and any(a > b for a, b in zip(seen, seen[1:])), pin
+    words = [operation.data for operation in operations]
+    assert 0 in words[1:] and 1 in words[1:]

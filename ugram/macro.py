@@ -245,15 +245,25 @@ class Operation:
     oe_pulse: bool = False
 
 
-def march() -> list[Operation]:
-    """The functional march over all 16 addresses, after a short start that moves DOUT and OE_B early.
+def start() -> list[Operation]:
+    """Operations that move every input, DOUT and OE_B both ways within the first cycles.
 
-    The start writes 1 and then 0 to the first address, so that DOUT rises and falls, and OE_B
-    is toggled once with DOUT at each value. The march then writes 0 everywhere, reads 0 and
-    writes 1 at each address, and reads 1 everywhere.
+    The first address takes a 1 and then a 0, so that DOUT rises and falls, and OE_B is
+    toggled once with DOUT at each value. A write of 1 and a read at the last address and a
+    read of the first then raise and lower every address bit, DIN and WE. signoff replays
+    its sequence from power-up to each pin's first edges, so these edges come early.
     """
-    first = MARCH_ORDER[0]
-    operations = [Operation(first, True, 1, oe_pulse=True), Operation(first, True, 0, oe_pulse=True)]
+    first, last = MARCH_ORDER[0], ADDRESSES - 1
+    return [Operation(first, True, 1, oe_pulse=True), Operation(first, True, 0, oe_pulse=True),
+            Operation(last, True, 1), Operation(first, False, 0), Operation(last, False, 1)]
+
+
+def march() -> list[Operation]:
+    """The functional march over all 16 addresses, after the start.
+
+    The march writes 0 everywhere, reads 0 and writes 1 at each address, and reads 1 everywhere.
+    """
+    operations = start()
     operations += [Operation(address, True, 0) for address in MARCH_ORDER]
     for address in MARCH_ORDER:
         operations += [Operation(address, False, 0), Operation(address, True, 1)]
@@ -295,7 +305,7 @@ RELAXED = Clock(high=6e-9, low=12e-9)
 MEASURING = Clock(high=10e-9, low=12e-9)
 
 # the first read of a stored 0, whose read time and disturb the march measures in place
-MEASURED_READ = 2 + ADDRESSES
+MEASURED_READ = len(start()) + ADDRESSES
 
 STIMULUS_EDGE = 0.1e-9
 
@@ -515,8 +525,10 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
         "# ugram slice march: ugram_sram16x1_hd",
         "",
         f"The march drives the slice netlist {netlist_path} through {len(operations)} operations at a clock "
-        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a write of 1 and then 0 at address "
-        f"{operations[0].address} with OE_B raised and lowered once at each DOUT value, a write of 0 to every "
+        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a start of {len(start())} operations (a "
+        f"write of 1 and then 0 at address {operations[0].address} with OE_B raised and lowered once at each DOUT "
+        f"value, a write of 1 and a read at address {ADDRESSES - 1}, and a read at address {operations[0].address} "
+        f"between them), a write of 0 to every "
         f"address, a read of 0 and a write of 1 at each, and a read of 1 at each, in the address order "
         f"{', '.join(str(address) for address in MARCH_ORDER)}. Each word is judged on DOUT against half the "
         f"supply {JUDGE_MARGIN * 1e9:g} ns before the second rising edge after its operation. The report was "
