@@ -249,13 +249,15 @@ def start() -> list[Operation]:
     """Operations that move every input, DOUT and OE_B both ways within the first cycles.
 
     The first address takes a 1 and then a 0, so that DOUT rises and falls, and OE_B is
-    toggled once with DOUT at each value. A write of 1 and a read at the last address and a
-    read of the first then raise and lower every address bit, DIN and WE. signoff replays
-    its sequence from power-up to each pin's first edges, so these edges come early.
+    toggled once with DOUT at each value. Writes and reads at the last address, at 5 and at
+    10 then make DOUT rise and fall again with every address bit, DIN and WE at both levels
+    on the edges where it moves. signoff replays its sequence from power-up to each edge
+    that it measures, so these edges come early.
     """
     first, last = MARCH_ORDER[0], ADDRESSES - 1
     return [Operation(first, True, 1, oe_pulse=True), Operation(first, True, 0, oe_pulse=True),
-            Operation(last, True, 1), Operation(first, False, 0), Operation(last, False, 1)]
+            Operation(last, True, 1), Operation(first, False, 0), Operation(last, False, 1),
+            Operation(5, True, 0), Operation(10, True, 1), Operation(5, False, 0), Operation(10, False, 1)]
 
 
 def march() -> list[Operation]:
