@@ -9,8 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ugram import (arcs, bisect, compare, liberty, macro, macro_liberty, mapping, measure, ngspice, report, results,
-                   sample, studies, table)
+from ugram import (arcs, bisect, compare, crosscheck, liberty, macro, macro_liberty, mapping, measure, ngspice,
+                   report, results, sample, studies, table)
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -60,6 +60,40 @@ def command_macro_liberty(options: argparse.Namespace) -> int:
         print(f"ugram: {part.count} x {part.name}, {part.each:.4f} um2 each ({kind})")
     print(f"ugram: {macro_liberty.area_sentence(parts)}")
     print(f"ugram: wrote {options.out} with {name}")
+    return 0
+
+
+def command_macro_crosscheck(options: argparse.Namespace) -> int:
+    """The output deck against the whole slice, and CLK to DOUT against the sum of the cell tables."""
+    from ugram import crosscheck, output_deck
+
+    corner = open_corner(options.variant)
+    folder = Path(options.netlists)
+    netlist = macro.write_netlist(corner.kit, folder / f"{macro.slice_name(options.variant)}.sp", options.variant)
+    deck = output_deck.write_deck(corner.kit, folder / f"{output_deck.deck_name(options.variant)}.sp", options.variant)
+    started = time.monotonic()
+    check, slice_values = crosscheck.cross_check(
+        corner, netlist, lambda points: output_deck.clock_to_dout(corner, deck, points))
+    seconds = time.monotonic() - started
+    points = crosscheck.check_points(corner)
+    middle = len(points) // 2
+    summed = crosscheck.sum_check(liberty.read_library(Path(options.cells)), corner.kit, points[middle],
+                                  slice_values[middle])
+    text = "\n".join([
+        "## Output deck against the slice", "",
+        f"CLK to DOUT of the whole slice at a {crosscheck.SLICE_STEP * 1e12:g} ps step and of the output deck, "
+        f"at {len(points)} fixed points ({seconds:.0f} s). cell_rise and cell_fall must agree within "
+        f"{crosscheck.AGREEMENT * 1e12:g} ps; transitions are reported.", "",
+        check.markdown(),
+        "## CLK to DOUT against the cell tables", "",
+        summed.markdown()])
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    crosscheck.require_agreement(check)
+    crosscheck.require_sum(summed)
+    print(f"ugram: the output deck agrees with the slice, and CLK to DOUT with the cell tables; {out}")
     return 0
 
 
@@ -353,6 +387,14 @@ def main(argv: list[str] | None = None) -> int:
     walk.add_argument("--command", default="make lib")
     walk.set_defaults(run=command_march)
 
+    crossed = commands.add_parser("macro-crosscheck",
+                                  help="check the output deck against the slice and the sum of the cell tables")
+    crossed.add_argument("--variant", default="hd")
+    crossed.add_argument("--netlists", default="build/macro/hd")
+    crossed.add_argument("--cells", default="lib/ugram_cells_hd__tt_025C_1v80.lib")
+    crossed.add_argument("--out", required=True)
+    crossed.set_defaults(run=command_macro_crosscheck)
+
     netlist = commands.add_parser("netlist", help="write the slice netlist")
     netlist.add_argument("--library", default="hd")
     netlist.add_argument("--out", default="build/macro/hd/ugram_sram16x1_hd.sp")
@@ -369,7 +411,7 @@ def main(argv: list[str] | None = None) -> int:
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
             report.ReportError, mapping.MappingError, macro.MacroError, macro_liberty.MacroLibertyError,
-            studies.StudyError) as error:
+            studies.StudyError, crosscheck.CrossCheckError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 
