@@ -19,10 +19,15 @@ RESULTS_HD := build/char/hd
 LIBERTY_HD := lib/ugram_cells_hd__tt_025C_1v80.lib
 REPORT_HD := reports/ugram_cells_hd.md
 
+# hd macro
+RESULTS_MACRO_HD := build/char/macro_hd
+LIBERTY_MACRO_HD := lib/ugram_sram16x1_hd__tt_025C_1v80.lib
+MODEL_HD := verilog/ugram_sram16x1_hd.v
+
 # bit-cell study
 BITCELL := --out reports/ugram_bitcell.md --plots build/bitcell/plots --runs build/bitcell
 
-.PHONY: lib check venv test sample gate mapping bitcell signoff pending lock clean
+.PHONY: lib check venv test sample gate mapping array netlist vectors bitcell signoff pending lock clean
 
 # full build
 lib: $(INSTALLED)
@@ -33,11 +38,20 @@ lib: $(INSTALLED)
 		--gate build/gate/hd.md --plots build/report
 	$(UGRAM) bitcell $(BITCELL)
 	$(UGRAM) march --out reports/ugram_slice_hd.md
+	$(UGRAM) macro-output --variant hd --results $(RESULTS_MACRO_HD)
+	$(UGRAM) macro-crosscheck --variant hd --out build/macro/hd/crosscheck.md
+	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(LIBERTY_MACRO_HD) --command "make lib"
+	$(UGRAM) specify --variant hd --lib $(LIBERTY_MACRO_HD) --model $(MODEL_HD) --command "make lib"
 
-# steps in turn, pending list always
-check:
-	@status=0; \
-	$(MAKE) --no-print-directory test sample gate mapping signoff || status=1; \
+# The tests run beside the other steps, because most of them keep one core busy and the
+# signoff runs of the slice keep one core busy for long stretches. Their output follows at the end.
+check: $(INSTALLED)
+	@mkdir -p build; status=0; \
+	( $(MAKE) --no-print-directory test > build/check.test.out 2>&1; echo $$? > build/check.test.status ) & \
+	$(MAKE) --no-print-directory sample gate mapping array netlist signoff || status=1; \
+	wait; \
+	echo; echo "Tests (make test, run beside the steps above)"; cat build/check.test.out; \
+	[ "$$(cat build/check.test.status)" = 0 ] || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
 
@@ -61,6 +75,17 @@ gate: $(INSTALLED)
 
 mapping: $(INSTALLED)
 	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md
+
+array: $(INSTALLED)
+	$(UGRAM) array --lib $(LIBERTY_MACRO_HD) --out build/array/hd.md
+
+# the slice netlist that signoff simulates
+netlist: $(INSTALLED)
+	$(UGRAM) netlist --library hd --out build/macro/hd/ugram_sram16x1_hd.sp
+
+# the march as signoff's vectors of the slice
+vectors: $(INSTALLED)
+	$(UGRAM) vectors --config signoff/ugram_hd.toml
 
 bitcell: $(INSTALLED)
 	$(UGRAM) bitcell $(BITCELL) --command "make bitcell"
