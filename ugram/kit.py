@@ -159,15 +159,7 @@ class Kit:
 
     def subckt_ports(self, cell: str) -> list[str]:
         name = self.full_name(cell)
-        path = self.spice_netlist()
-        found = self._netlist_index().get(name, [])
-        if not found:
-            raise KitError(f"{path}: no subcircuit {name}")
-        if len(found) > 1:
-            raise KitError(f"{path}: subcircuit {name} is defined at lines {', '.join(str(s.line) for s in found)}")
-        if not found[0].ended:
-            raise KitError(f"{path}:{found[0].line}: subcircuit {name} has no .ends")
-        return list(found[0].ports)
+        return _ports(self.spice_netlist(), self._netlist_index(), name)
 
     def subckt_text(self, cell: str) -> str:
         """The lines of a cell's subcircuit in the kit's SPICE netlist, from .subckt to .ends."""
@@ -182,39 +174,9 @@ class Kit:
         raise KitError(f"{self.spice_netlist()}:{start + 1}: subcircuit {name} has no .ends")
 
     def _netlist_index(self) -> dict[str, list[Subckt]]:
-        if self._subckts is not None:
-            return self._subckts
-        path = self.spice_netlist()
-
-        # join continuation lines
-        statements: list[tuple[int, str]] = []
-        for number, line in enumerate(path.read_text().splitlines(), 1):
-            if line.startswith("+") and statements:
-                statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:])
-            else:
-                statements.append((number, line))
-
-        index: dict[str, list[Subckt]] = {}
-        open_name: str | None = None
-        for number, line in statements:
-            keyword, words = _directive(line)
-            if keyword == ".subckt":
-                if not words:
-                    raise KitError(f"{path}:{number}: .subckt without a name")
-                ports = []
-                for word in words[1:]:
-                    if "=" in word or word.lower() == "params:":
-                        break
-                    ports.append(word)
-                open_name = words[0]
-                index.setdefault(open_name, []).append(Subckt(ports, number))
-            elif keyword == ".ends":
-                if open_name is None or words not in ([], [open_name]):
-                    raise KitError(f"{path}:{number}: .ends does not close an open .subckt")
-                index[open_name][-1].ended = True
-                open_name = None
-        self._subckts = index
-        return index
+        if self._subckts is None:
+            self._subckts = subckt_index(self.spice_netlist())
+        return self._subckts
 
     # Liberty
 
@@ -419,6 +381,58 @@ class Kit:
             return float(match[1]) * float(match[2])
         except (TypeError, ValueError):
             raise KitError(f"{path}:{sizes[0] + 1}: garbled SIZE line: {lines[sizes[0]].strip()}") from None
+
+
+# subcircuits of a SPICE file
+
+def subckt_index(path: Path) -> dict[str, list[Subckt]]:
+    """Every subcircuit of a SPICE file by name, with its ports and the line of its .subckt."""
+    path = _existing(Path(path), "SPICE netlist")
+
+    # join continuation lines
+    statements: list[tuple[int, str]] = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("+") and statements:
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:])
+        else:
+            statements.append((number, line))
+
+    index: dict[str, list[Subckt]] = {}
+    open_name: str | None = None
+    for number, line in statements:
+        keyword, words = _directive(line)
+        if keyword == ".subckt":
+            if not words:
+                raise KitError(f"{path}:{number}: .subckt without a name")
+            ports = []
+            for word in words[1:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            open_name = words[0]
+            index.setdefault(open_name, []).append(Subckt(ports, number))
+        elif keyword == ".ends":
+            if open_name is None or words not in ([], [open_name]):
+                raise KitError(f"{path}:{number}: .ends does not close an open .subckt")
+            index[open_name][-1].ended = True
+            open_name = None
+    return index
+
+
+def netlist_ports(path: Path, name: str) -> list[str]:
+    """Ports of one subcircuit of a SPICE file that is not the kit's own netlist."""
+    return _ports(Path(path), subckt_index(path), name)
+
+
+def _ports(path: Path, index: dict[str, list[Subckt]], name: str) -> list[str]:
+    found = index.get(name, [])
+    if not found:
+        raise KitError(f"{path}: no subcircuit {name}")
+    if len(found) > 1:
+        raise KitError(f"{path}: subcircuit {name} is defined at lines {', '.join(str(s.line) for s in found)}")
+    if not found[0].ended:
+        raise KitError(f"{path}:{found[0].line}: subcircuit {name} has no .ends")
+    return list(found[0].ports)
 
 
 def _directive(line: str) -> tuple[str, list[str]]:
