@@ -14,11 +14,20 @@ vside_{{ name }} {{ name }} 0 0
 {% for name in outputs %}
 cload_{{ name }} {{ name }} 0 {{ load | n }}
 {% endfor %}
+{% if clock %}
+* one fast clock edge sets the registers before the measured edges
+vclock {{ clock }} 0 pwl({{ clock_pwl }})
+{% endif %}
+{% if initial %}
+.ic{% for name, level in initial %} v({{ name }})={{ level | n }}{% endfor %}
+
+{% endif %}
 
 .control
 {% include "_control.j2" %}
 * keep only the vectors that the measures read
-save vin#branch
+save vin#branch{% for _, target in probes %} v({{ target }}){% endfor %}
+
 {% for p in points %}
 echo "ugram point {{ loop.index0 }} begin"
 alter @vin[pwl] = [ {{ p.pwl }} ]
@@ -28,6 +37,9 @@ alter vside_{{ name }} dc = {{ level | n }}
 {% include "_point.j2" %}
 meas tran charge_rise integ i(vin) from={{ p.t_rise | n }} to={{ p.t_fall | n }}
 meas tran charge_fall integ i(vin) from={{ p.t_fall | n }} to={{ p.t_last | n }}
+{% for name, target in probes %}
+meas tran {{ name }} find v({{ target }}) at={{ p.t_rise | n }}
+{% endfor %}
 echo "ugram point {{ loop.index0 }} end"
 destroy all
 {% endfor %}

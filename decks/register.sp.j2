@@ -9,6 +9,9 @@ vgnd vgnd 0 0
 x0 {{ connections }} {{ cell }}
 vclock {{ clock }} 0 pwl(0 0 1e-9 0)
 vdata {{ data }} 0 pwl(0 0 1e-9 0)
+{% for name, level in sides %}
+vside_{{ name }} {{ name }} 0 {{ level | n }}
+{% endfor %}
 cload {{ output }} 0 1e-15
 
 .control

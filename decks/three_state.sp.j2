@@ -9,10 +9,22 @@ vgnd vgnd 0 0
 x0 {{ connections }} {{ cell }}
 venable {{ enable }} 0 pwl(0 0 1e-9 0)
 vdata {{ data }} 0 {{ data_level | n }}
+{% if clock %}
+* the register in front of the driver takes the data at one fast clock edge
+vclock {{ clock }} 0 pwl({{ clock_pwl }})
+{% endif %}
 {% if mode == "enable" %}
 * the load starts at the other rail with the driver off
 cload {{ output }} 0 1e-15
 .ic v({{ output }})={{ start_level | n }}
+{% if clock %}
+* A switch holds the output at the other rail until just before the enable edge, because the driver's
+* floating internal nodes share their charge with the output while the register moves its input.
+vheld held 0 {{ start_level | n }}
+vrelease release 0 pwl({{ release_pwl }})
+shold {{ output }} held release 0 hold
+.model hold sw vt={{ (vdd / 2) | n }} vh=0 ron=1 roff=1e12
+{% endif %}
 {% else %}
 * a source holds the output while the driver turns off
 vhold {{ output }} 0 {{ hold_level | n }}

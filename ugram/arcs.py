@@ -1,4 +1,4 @@
-"""Measurements of each arc kind on a kit cell."""
+"""Measurements of each arc kind on a kit cell, or on a subcircuit of another netlist."""
 
 from __future__ import annotations
 
@@ -6,9 +6,10 @@ import itertools
 import re
 from collections.abc import Callable
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from ugram import bisect, liberty, ngspice, table
-from ugram.kit import Kit
+from ugram.kit import Kit, netlist_ports
 from ugram.results import Table, Timing
 
 POWER_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -37,6 +38,16 @@ class ArcError(Exception):
     pass
 
 
+def node(port: str) -> str:
+    """The bench node of a subcircuit port: supplies by POWER_NETS, buses without brackets (ADDR[0] is addr0)."""
+    if port in POWER_NETS:
+        return POWER_NETS[port]
+    name = port.lower().replace("[", "").replace("]", "")
+    if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+        raise ArcError(f"port {port!r} has no bench node name")
+    return name
+
+
 @dataclass
 class Corner:
     """What every bench of one characterisation run shares."""
@@ -49,6 +60,8 @@ class Corner:
     header_text: str = ""
     liberty: dict = field(default_factory=dict)
     step_scale: float = 1.0
+    # subcircuits that are not kit cells, by name, each with the netlist file that holds it
+    netlists: dict[str, Path] = field(default_factory=dict)
 
     @classmethod
     def open(cls, kit: Kit, models: str = "tt", liberty_corner: str = "tt_025C_1v80") -> "Corner":
@@ -72,15 +85,25 @@ class Corner:
         return slew * self.derate / ((upper - lower) / 100)
 
     def context(self, cell: str) -> dict:
-        full = self.kit.full_name(cell)
-        ports = self.kit.subckt_ports(full)
+        if cell in self.netlists:
+            full = cell
+            netlist = Path(self.netlists[cell]).resolve()
+            ports = netlist_ports(netlist, cell)
+        else:
+            full = self.kit.full_name(cell)
+            netlist = self.kit.spice_netlist()
+            ports = self.kit.subckt_ports(full)
+        nodes = [node(port) for port in ports]
+        signals = [name for port, name in zip(ports, nodes) if port not in POWER_NETS]
+        if len(set(signals)) != len(signals):
+            raise ArcError(f"{full}: ports {' '.join(ports)} share a bench node name")
         return {
             "cell": full,
             "header": self.header_text,
-            "netlist": str(self.kit.spice_netlist()),
+            "netlist": str(netlist),
             "temp": self.temp,
             "vdd": self.vdd,
-            "connections": " ".join(POWER_NETS.get(port, port.lower()) for port in ports),
+            "connections": " ".join(nodes),
             "ports": ports,
         }
 
@@ -169,9 +192,9 @@ def combinational_context(corner: Corner, cell: str, pin: str, output: str, stat
     fall_from = "fall" if positive else "rise"
     context = corner.context(cell)
     context.update(
-        pin=pin.lower(),
-        output=output.lower(),
-        sides=[(name.lower(), corner.vdd * level) for name, level in {**(fixed or {}), **state.levels}.items()],
+        pin=node(pin),
+        output=node(output),
+        sides=[(node(name), corner.vdd * level) for name, level in {**(fixed or {}), **state.levels}.items()],
         rise_from=rise_from,
         fall_from=fall_from,
         rise_trigger=corner.threshold(f"input_threshold_pct_{rise_from}"),
@@ -390,6 +413,21 @@ def pwl(corner: Corner, initial: int, events: list[tuple], slew: float) -> str:
     return " ".join(f"{ngspice.number(t)} {ngspice.number(v)}" for t, v in pairs)
 
 
+def fixed_sides(corner: Corner, ports: list[str], fixed: dict[str, int], taken: tuple[str, ...]
+                ) -> list[tuple[str, float]]:
+    """Bench nodes and voltages of inputs held at a fixed logic level."""
+    sides = []
+    for name, level in fixed.items():
+        if name not in ports or name in POWER_NETS:
+            raise ArcError(f"a fixed level on {name}, which is not an input port ({' '.join(ports)})")
+        if name in taken:
+            raise ArcError(f"{name} is driven by the bench and cannot also be held at a fixed level")
+        if level not in (0, 1):
+            raise ArcError(f"a fixed level is 0 or 1, not {level!r} on {name}")
+        sides.append((node(name), corner.vdd * level))
+    return sides
+
+
 # registers
 
 CAPTURE = 0.9          # share of the swing that a captured output must pass
@@ -424,15 +462,20 @@ class Register:
     data: str = "D"
     output: str = "Q"
     references: dict = field(default_factory=dict)
+    # other inputs held at a logic level for the whole run, such as an output enable
+    fixed: dict[str, int] = field(default_factory=dict)
+    # run length added after each edge, for a register whose output follows the clock through other cells
+    settle_extra: float = 0.0
 
     def context(self, mode: str) -> dict:
         corner = self.corner
         context = corner.context(self.cell)
         context.update(
             mode=mode,
-            clock=self.clock.lower(),
-            data=self.data.lower(),
-            output=self.output.lower(),
+            clock=node(self.clock),
+            data=node(self.data),
+            output=node(self.output),
+            sides=fixed_sides(corner, context["ports"], self.fixed, (self.clock, self.data, self.output)),
             clock_threshold=corner.threshold("input_threshold_pct_rise"),
             output_rise_threshold=corner.threshold("output_threshold_pct_rise"),
             output_fall_threshold=corner.threshold("output_threshold_pct_fall"),
@@ -446,7 +489,7 @@ class Register:
         return context
 
     def settle(self, clock_slew: float, load: float) -> float:
-        return settle_time(self.corner, clock_slew, load)
+        return settle_time(self.corner, clock_slew, load) + self.settle_extra
 
     def step(self, *slews: float) -> float:
         return min(MAX_STEP, min(slews) * self.corner.derate / 10) * self.corner.step_scale
@@ -462,7 +505,7 @@ class Register:
         ramp = self.corner.ramp(clock_slew)
         fast = self.corner.ramp(SETTING_SLEW)
         settle = self.settle(clock_slew, load)
-        output_settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load
+        output_settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load + self.settle_extra
         first = START + fast / 2
         first_fall = first + fast + output_settle
         data_rise = first_fall + fast + SETTLED_DATA
@@ -635,49 +678,96 @@ class Register:
 
 CAPACITANCE_MEASURES = ["charge_rise", "charge_fall"]
 
+# A clocked bench gives its clock pin one fast rising edge at START, so that the registers behind it hold
+# their data, and the measured edges come this long after the end of that edge's ramp.
+REGISTER_SETTLE = 1e-9
 
-def capacitance_point(corner: Corner, slew: float, levels: dict[str, int], settle: float) -> dict:
+
+def register_lead(corner: Corner, clock: str | None) -> float:
+    """Time by which a clocked bench's measured edges follow those of a bench without a clock."""
+    return 0.0 if clock is None else corner.ramp(SETTING_SLEW) + REGISTER_SETTLE
+
+
+def setting_clock(corner: Corner) -> str:
+    """PWL text of the clock of a clocked bench: low, then one fast rising edge."""
+    return pwl(corner, 0, [(START + corner.ramp(SETTING_SLEW) / 2, "rise")], SETTING_SLEW)
+
+
+def capacitance_point(corner: Corner, slew: float, levels: dict[str, int], settle: float,
+                      lead: float = 0.0) -> dict:
     ramp = corner.ramp(slew)
-    rise = START + ramp / 2
+    rise = lead + START + ramp / 2
     fall = rise + ramp + settle
+    fastest = min(slew, SETTING_SLEW) if lead else slew
     return {
         "slew": slew,
         "levels": dict(levels),
-        "sides": [(name.lower(), corner.vdd * level) for name, level in levels.items()],
+        "sides": [(node(name), corner.vdd * level) for name, level in levels.items()],
         "pwl": pwl(corner, 0, [(rise, "rise"), (fall, "fall")], slew),
-        "t_rise": START,
+        "t_rise": lead + START,
         "t_fall": fall - ramp / 2,
         "tstop": fall + ramp / 2 + settle,
-        "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+        "tmax": min(MAX_STEP, fastest * corner.derate / 10) * corner.step_scale,
     }
+
+
+def capacitance_job(corner: Corner, cell: str, pin: str, sides: list[str], outputs: list[str],
+                    load: float, slews: list[float], states: list[dict[str, int]] | None = None,
+                    name: str | None = None, clock: str | None = None,
+                    initial: list[tuple[str, float]] = (), probes: list[tuple[str, str]] = ()) -> ngspice.Job:
+    """The ngspice job of pin_capacitance, whose points are every slew by every state of the side inputs.
+
+    Where clock is given, that pin gets one fast rising edge before the measured edges. Initial holds
+    node voltages for .ic, and each probe (measure name, node) is the node's voltage at the start of the
+    measured rising edge.
+    """
+    if states is None:
+        states = [dict(zip(sides, levels)) for levels in itertools.product((0, 1), repeat=len(sides))]
+    for state in states:
+        if set(state) != set(sides):
+            raise ArcError(f"{cell} {pin}: a state sets {sorted(state)}, not the side inputs {sorted(sides)}")
+    if clock is not None and clock in (pin, *sides, *outputs):
+        raise ArcError(f"{cell}: the clock {clock} of a capacitance bench is also its pin, a side or an output")
+    lead = register_lead(corner, clock)
+    settle = settle_time(corner, max(slews), load) + 1e-9
+    specs = [capacitance_point(corner, slew, state, settle, lead) for slew in slews for state in states]
+    context = corner.context(cell)
+    context.update(pin=node(pin), sides=[node(side) for side in sides],
+                   outputs=[node(output) for output in outputs], load=load,
+                   clock=node(clock) if clock is not None else None,
+                   clock_pwl=setting_clock(corner) if clock is not None else None,
+                   initial=list(initial), probes=list(probes))
+    return ngspice.Job(name or f"{cell}.{pin}.capacitance", "capacitance.sp.j2", context, specs,
+                       CAPACITANCE_MEASURES + [probe for probe, _ in probes])
+
+
+def capacitance_entries(corner: Corner, job: ngspice.Job, results: list[dict]) -> list[dict]:
+    """Rise and fall capacitance of every point of a capacitance job, with its probes where it has any."""
+    out = []
+    for spec, values in zip(job.points, results, strict=True):
+        rise = -values["charge_rise"] / corner.vdd
+        fall = values["charge_fall"] / corner.vdd
+        if rise <= 0 or fall <= 0:
+            raise ArcError(f"{job.context['cell']} {job.context['pin']}: charge of the wrong sign "
+                           f"({rise:.4g} F rising, {fall:.4g} F falling)")
+        entry = {"slew": spec["slew"], "state": spec["levels"], "rise": rise, "fall": fall}
+        if job.context["probes"]:
+            entry["probes"] = {probe: values[probe] for probe, _ in job.context["probes"]}
+        out.append(entry)
+    return out
 
 
 def pin_capacitance(corner: Corner, cell: str, pin: str, sides: list[str], outputs: list[str],
                     load: float, slews: list[float], states: list[dict[str, int]] | None = None,
-                    name: str | None = None) -> list[dict]:
+                    name: str | None = None, clock: str | None = None,
+                    initial: list[tuple[str, float]] = (), probes: list[tuple[str, str]] = ()) -> list[dict]:
     """Charge that the driving source delivers over each edge, divided by the swing.
 
     Every state of the side inputs is run, and each entry of the result holds
     the rise and fall capacitance of one slew and one state.
     """
-    if states is None:
-        states = [dict(zip(sides, levels)) for levels in itertools.product((0, 1), repeat=len(sides))]
-    settle = settle_time(corner, max(slews), load) + 1e-9
-    specs = [capacitance_point(corner, slew, state, settle) for slew in slews for state in states]
-    context = corner.context(cell)
-    context.update(pin=pin.lower(), sides=[side.lower() for side in sides],
-                   outputs=[output.lower() for output in outputs], load=load)
-    job = ngspice.Job(name or f"{cell}.{pin}.capacitance", "capacitance.sp.j2", context, specs,
-                      CAPACITANCE_MEASURES)
-    results = ngspice.run(job)
-    out = []
-    for spec, values in zip(specs, results):
-        rise = -values["charge_rise"] / corner.vdd
-        fall = values["charge_fall"] / corner.vdd
-        if rise <= 0 or fall <= 0:
-            raise ArcError(f"{cell} {pin}: charge of the wrong sign ({rise:.4g} F rising, {fall:.4g} F falling)")
-        out.append({"slew": spec["slew"], "state": spec["levels"], "rise": rise, "fall": fall})
-    return out
+    job = capacitance_job(corner, cell, pin, sides, outputs, load, slews, states, name, clock, initial, probes)
+    return capacitance_entries(corner, job, ngspice.run(job))
 
 
 # three-state arcs
@@ -694,22 +784,45 @@ HOLD_SHARE = 0.5
 # run length after the enable pin's ramp in a disable run
 DISABLE_SETTLE = 1e-9
 
+# the switch that holds a clocked enable run's output at the other rail opens this long before the measured edge
+HOLD_RELEASE = 0.1e-9
+
 
 @dataclass
 class ThreeState:
-    """A three-state driver whose output is off while the enable pin is high, with one data input."""
+    """A three-state driver whose output is off while the enable pin is high, with one data input.
+
+    Where clock is given, data reaches the driver through a register, which takes it at one fast
+    clock edge before the measured edge.
+    """
 
     corner: Corner
     cell: str
     enable: str
     data: str
     output: str
+    clock: str | None = None
+
+    @property
+    def lead(self) -> float:
+        return register_lead(self.corner, self.clock)
+
+    def step(self, slew: float) -> float:
+        fastest = slew if self.clock is None else min(slew, SETTING_SLEW)
+        return min(MAX_STEP, fastest * self.corner.derate / 10) * self.corner.step_scale
 
     def context(self, mode: str, data_level: int, hold_share: float = HOLD_SHARE) -> dict:
         corner = self.corner
         context = corner.context(self.cell)
-        context.update(mode=mode, enable=self.enable.lower(), data=self.data.lower(), output=self.output.lower(),
-                       data_level=corner.vdd * data_level)
+        clocked = self.clock is not None
+        if clocked and self.clock in (self.enable, self.data, self.output):
+            raise ArcError(f"{self.cell}: the clock {self.clock} is also the enable, data or output pin")
+        context.update(mode=mode, enable=node(self.enable), data=node(self.data), output=node(self.output),
+                       data_level=corner.vdd * data_level, clock=node(self.clock) if clocked else None)
+        if clocked:
+            release = START + self.lead - HOLD_RELEASE
+            context.update(clock_pwl=setting_clock(corner),
+                           release_pwl=pwl(corner, 1, [(release, "fall")], SETTING_SLEW))
         if mode == "enable":
             edge = "rise" if data_level else "fall"
             lower = corner.threshold(f"slew_lower_threshold_pct_{edge}")
@@ -733,24 +846,26 @@ class ThreeState:
         corner = self.corner
         ramp = corner.ramp(slew, "fall")
         settle = settle_time(corner, slew, load, per_farad)
+        start = self.lead + START
         return {
             "slew": slew,
             "load": load,
-            "pwl": pwl(corner, 1, [(START + ramp / 2, "fall")], slew),
-            "t_edge": START,
-            "tstop": START + ramp + settle,
-            "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+            "pwl": pwl(corner, 1, [(start + ramp / 2, "fall")], slew),
+            "t_edge": start,
+            "tstop": start + ramp + settle,
+            "tmax": self.step(slew),
         }
 
     def disable_point(self, slew: float) -> dict:
         corner = self.corner
         ramp = corner.ramp(slew, "rise")
+        start = self.lead + START
         return {
             "slew": slew,
-            "pwl": pwl(corner, 0, [(START + ramp / 2, "rise")], slew),
-            "t_edge": START,
-            "tstop": START + ramp + DISABLE_SETTLE,
-            "tmax": min(MAX_STEP, slew * corner.derate / 10) * corner.step_scale,
+            "pwl": pwl(corner, 0, [(start + ramp / 2, "rise")], slew),
+            "t_edge": start,
+            "tstop": start + ramp + DISABLE_SETTLE,
+            "tmax": self.step(slew),
         }
 
     def enable_values(self, name: str, points: list[tuple[float, float]],
