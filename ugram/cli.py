@@ -9,7 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ugram import arcs, bisect, compare, liberty, macro, mapping, measure, ngspice, report, results, sample, studies, table
+from ugram import (arcs, bisect, compare, liberty, macro, macro_cell, mapping, measure, ngspice, report, results,
+                   sample, studies, table)
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -170,6 +171,19 @@ def command_march(options: argparse.Namespace) -> int:
     return 0
 
 
+def command_macro_output(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    folder = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
+    started = time.monotonic()
+    cell = macro_cell.characterise(corner, options.variant, folder, rounds=options.rounds)
+    path = Path(options.results) / f"{cell.name}.json"
+    results.save(cell, path)
+    print(f"ugram: {cell.name} characterised in {time.monotonic() - started:.0f} s, results in {path}")
+    for note in cell.notes:
+        print(f"ugram: {note}")
+    return 0
+
+
 def command_map(options: argparse.Namespace) -> int:
     out = Path(options.out)
     out.unlink(missing_ok=True)
@@ -246,6 +260,14 @@ def main(argv: list[str] | None = None) -> int:
     gate.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)
+
+    output = commands.add_parser("macro-output", help="measure the macro's output arcs and pin capacitances")
+    output.add_argument("--variant", default="hd")
+    output.add_argument("--results", required=True)
+    output.add_argument("--netlists", default=None, help="folder of the slice and output deck netlists, "
+                        "by default build/macro/VARIANT")
+    output.add_argument("--rounds", type=int, default=3)
+    output.set_defaults(run=command_macro_output)
 
     mapped = commands.add_parser("map", help="map the design in synth/ onto a library and time it in OpenSTA")
     mapped.add_argument("--lib", required=True)
