@@ -16,8 +16,8 @@ DRIVER = "sky130_fd_sc_hd__ebufn_2"
 HALF_STEP = 0.5e-12
 
 # The deck's enable differs from ebufn_2's own table only in what drives A (the DOUT register instead of an
-# ideal source), which moved it by 1.5% in the characterisation run. A bound of 5% still fails a deck whose
-# driver is wired to another enable or load.
+# ideal source). Over the grid of the first macro characterisation the two lay within 2.9% (1.2% at this
+# point). A bound of 5% still fails a deck whose driver is wired to another enable or load.
 ENABLE_BOUND = 0.05
 
 
