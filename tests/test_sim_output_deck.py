@@ -17,7 +17,7 @@ HALF_STEP = 0.5e-12
 
 # The deck's enable differs from ebufn_2's own table only in what drives A (the DOUT register instead of an
 # ideal source). Over the grid of the first macro characterisation the two lay within 2.9% (1.2% at this
-# point). A bound of 5% still fails a deck whose driver is wired to another enable or load.
+# point), so the bound of 5% keeps room over that difference.
 ENABLE_BOUND = 0.05
 
 
