@@ -42,6 +42,8 @@ lib: $(INSTALLED)
 	$(UGRAM) macro-crosscheck --variant hd --out build/macro/hd/crosscheck.md
 	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(LIBERTY_MACRO_HD) --command "make lib"
 	$(UGRAM) specify --variant hd --lib $(LIBERTY_MACRO_HD) --model $(MODEL_HD) --command "make lib"
+	$(UGRAM) macro-report --variant hd --results $(RESULTS_MACRO_HD) --crosscheck build/macro/hd/crosscheck.md \
+		--out reports/ugram_sram16x1_hd.md
 
 # The tests run beside the other steps, because most of them keep one core busy and the
 # signoff runs of the slice keep one core busy for long stretches. Their output follows at the end.

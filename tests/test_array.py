@@ -216,7 +216,5 @@ def test_array_command_on_a_fast_clock(tmp_path: Path, kit: Kit, grid, capsys):
 
 
 @pytest.mark.tools
-@pytest.mark.xfail(strict=True, reason="the macro's measured results have not landed, so "
-                                       "lib/ugram_sram16x1_hd__tt_025C_1v80.lib is not written yet")
 def test_array_on_the_committed_macro(tmp_path: Path):
     mapping.run_array(ROOT / "lib" / "ugram_sram16x1_hd__tt_025C_1v80.lib", tmp_path / "run")

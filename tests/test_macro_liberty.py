@@ -500,7 +500,7 @@ def test_specify_from_a_missing_library(tmp_path: Path, grid, kit: Kit):
 
 
 def test_model_gains_the_block_and_keeps_the_rest(written: Path, grid, kit: Kit):
-    original = model.MODEL.read_text()
+    original = (CASES / "model" / "vector_ports.v").read_text()
     block = specify(written, grid, kit)
     text = macro_liberty.with_specify(original, block)
     lines = text.splitlines()
@@ -706,10 +706,8 @@ def test_specify_command_on_a_foreign_block(tmp_path: Path, written: Path, capsy
 # the committed files
 
 COMMITTED = ROOT / "lib" / "ugram_sram16x1_hd__tt_025C_1v80.lib"
-WAITING = "the macro's measured results have not landed, so lib/ugram_sram16x1_hd__tt_025C_1v80.lib is not written yet"
 
 
-@pytest.mark.xfail(strict=True, reason=WAITING)
 def test_committed_model_carries_the_committed_specify_block(kit: Kit, monkeypatch):
     monkeypatch.chdir(ROOT)
     slew, load = macro_liberty.specify_point(kit, kit.liberty_header(CORNER))

@@ -109,3 +109,7 @@ def test_vectors_command_checks_and_writes(tmp_path, capsys):
     assert cli.main(["vectors", "--config", str(path)]) == 0
     assert cli.main(["vectors", "--config", str(path), "--check"]) == 0
     assert cli.main(["vectors", "--config", str(tmp_path / "absent.toml")]) == 1
+
+
+def test_configuration_holds_the_march():
+    assert cli.main(["vectors", "--config", str(ROOT / "signoff" / "ugram_hd.toml"), "--check"]) == 0

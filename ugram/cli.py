@@ -81,7 +81,7 @@ def command_macro_crosscheck(options: argparse.Namespace) -> int:
                                   slice_values[middle])
     text = "\n".join([
         "## Output deck against the slice", "",
-        f"CLK to DOUT of the whole slice at a {crosscheck.SLICE_STEP * 1e12:g} ps step and of the output deck, "
+        f"CLK to DOUT of the whole slice at a step of {crosscheck.SLICE_STEP * 1e12:g} ps and of the output deck, "
         f"at {len(points)} fixed points ({seconds:.0f} s). cell_rise and cell_fall must agree within "
         f"{crosscheck.AGREEMENT * 1e12:g} ps; transitions are reported.", "",
         check.markdown(),
@@ -94,6 +94,21 @@ def command_macro_crosscheck(options: argparse.Namespace) -> int:
     crosscheck.require_agreement(check)
     crosscheck.require_sum(summed)
     print(f"ugram: the output deck agrees with the slice, and CLK to DOUT with the cell tables; {out}")
+    return 0
+
+
+def command_macro_report(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    parts = macro_liberty.slice_area(corner.kit)
+    rows = ["| part | count | area each (um2) | source |", "| --- | --- | --- | --- |"]
+    rows += [f"| {part.name} | {part.count} | {part.each:.4f} | {'estimate' if part.estimated else 'LEF SIZE'} |"
+             for part in parts]
+    area = [macro_liberty.area_sentence(parts), "", *rows]
+    name = macro.slice_name(options.variant)
+    report.write_macro_report(corner, Path(options.results) / f"{name}.json", Path(options.crosscheck),
+                              Path(options.out), area, Path(options.gate) if options.gate else None,
+                              options.command)
+    print(f"ugram: wrote {options.out}")
     return 0
 
 
@@ -415,6 +430,15 @@ def main(argv: list[str] | None = None) -> int:
     crossed.add_argument("--cells", default="lib/ugram_cells_hd__tt_025C_1v80.lib")
     crossed.add_argument("--out", required=True)
     crossed.set_defaults(run=command_macro_crosscheck)
+
+    reported = commands.add_parser("macro-report", help="write the short report of the macro's characterisation")
+    reported.add_argument("--variant", default="hd")
+    reported.add_argument("--results", required=True)
+    reported.add_argument("--crosscheck", required=True)
+    reported.add_argument("--gate", default=None)
+    reported.add_argument("--out", required=True)
+    reported.add_argument("--command", default="make lib")
+    reported.set_defaults(run=command_macro_report)
 
     netlist = commands.add_parser("netlist", help="write the slice netlist")
     netlist.add_argument("--library", default="hd")

@@ -260,6 +260,12 @@ def start() -> list[Operation]:
             Operation(5, True, 0), Operation(10, True, 1), Operation(5, False, 0), Operation(10, False, 1)]
 
 
+def describe(operations: list[Operation]) -> str:
+    """The operations in words, as W1@0 for a write of 1 to address 0 and R0@0 for a read of 0."""
+    return ", ".join(f"{'W' if operation.write else 'R'}{operation.data}@{operation.address}"
+                     for operation in operations)
+
+
 def march() -> list[Operation]:
     """The functional march over all 16 addresses, after the start.
 
@@ -527,10 +533,9 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
         "# ugram slice march: ugram_sram16x1_hd",
         "",
         f"The march drives the slice netlist {netlist_path} through {len(operations)} operations at a clock "
-        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a start of {len(start())} operations (a "
-        f"write of 1 and then 0 at address {operations[0].address} with OE_B raised and lowered once at each DOUT "
-        f"value, a write of 1 and a read at address {ADDRESSES - 1}, and a read at address {operations[0].address} "
-        f"between them), a write of 0 to every "
+        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a start of {len(start())} operations "
+        f"({describe(start())}, with OE_B raised and lowered once in the cycles that show the first two on DOUT), "
+        f"a write of 0 to every "
         f"address, a read of 0 and a write of 1 at each, and a read of 1 at each, in the address order "
         f"{', '.join(str(address) for address in MARCH_ORDER)}. Each word is judged on DOUT against half the "
         f"supply {JUDGE_MARGIN * 1e9:g} ns before the second rising edge after its operation. The report was "

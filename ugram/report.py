@@ -597,3 +597,57 @@ def write_report(corner: arcs.Corner, cells: list[str], results: Path, out: Path
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip("\n") + "\n")
+
+
+# the macro
+
+def _macro_capacitance_section(cell: Cell, extra: list[str]) -> list[str]:
+    names = [pin.name for pin in cell.pins] + extra
+    rows = []
+    for pin in cell.pins:
+        where = f"{cell.name} pin {pin.name}"
+        row = [pin.name + (" (driver off)" if pin.direction == "output" else "")]
+        for edge in ("rise", "fall"):
+            value = getattr(pin, f"{edge}_capacitance")
+            if value is None:
+                raise ReportError(f"{where}: no {edge}_capacitance")
+            states = [key[:-len(edge) - 1] for key, found in pin.capacitance_states.items()
+                      if key.endswith(f".{edge}") and math.isclose(found, value, rel_tol=1e-9)]
+            if not states:
+                raise ReportError(f"{where}: {edge}_capacitance matches none of its recorded states")
+            row += [f"{value * 1e15:.3f}", "; ".join(_state_text(state, names, where) for state in states)]
+        rows.append(row)
+    return ["## Pin capacitance", "", *_table(["pin", "rise (fF)", "rise state", "fall (fF)", "fall state"], rows),
+            "", "Each capacitance is the largest over the states that were run, and the state that gave it is "
+            "named beside it. dout_q is the DOUT register's output, which drives ebufn_2 A.", ""]
+
+
+def write_macro_report(corner: arcs.Corner, results: Path, crosscheck: Path, out: Path, area: list[str],
+                       gate: Path | None = None, command: str = "make lib") -> None:
+    """The short report of the macro's characterisation, with its cross-checks and the derivation of its area."""
+    results = Path(results)
+    cell = load(results)
+    crosscheck = Path(crosscheck)
+    if not crosscheck.is_file():
+        raise ReportError(f"no cross-check report at {crosscheck}; run ugram macro-crosscheck first")
+    checked = crosscheck.read_text().strip().splitlines()
+    if not checked:
+        raise ReportError(f"cross-check report {crosscheck} is empty")
+
+    lines = [
+        f"# ugram characterisation of {cell.name} at {corner.liberty_corner}", "",
+        f"This report covers the bit slice {cell.name} with {corner.kit.library} periphery, with the "
+        f"{corner.models} section of the models in {corner.kit.models_lib()}, Liberty corner "
+        f"{corner.liberty_corner}, {corner.vdd:g} V and {corner.temp:g} C. Its results were read from {results}. "
+        f"The report was written by `{command}`.", "",
+        *[f"Simulation: {note}." for note in cell.notes], "",
+        *[line[1:] if line.startswith("### ") else line for line in _timing_section(cell)],
+        *_macro_capacitance_section(cell, ["dout_q", "D"]),
+        *checked, "",
+        "## Area", "", *area, "",
+    ]
+    if gate is not None:
+        lines += _gate_section(gate)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines).rstrip("\n") + "\n")

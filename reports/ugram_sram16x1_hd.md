@@ -1,0 +1,98 @@
+# ugram characterisation of ugram_sram16x1_hd at tt_025C_1v80
+
+This report covers the bit slice ugram_sram16x1_hd with sky130_fd_sc_hd periphery, with the tt section of the models in /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, Liberty corner tt_025C_1v80, 1.8 V and 25 C. Its results were read from build/char/macro_hd/ugram_sram16x1_hd.json. The report was written by `make lib`.
+
+Simulation: CLK to DOUT[0], OE_B to DOUT[0] and the DOUT[0] capacitance were run on the output deck ugram_output_hd, and the input capacitances on the whole slice netlist.
+Simulation: OE_B to DOUT[0] enable: runs settle 68.6 ps per fF.
+Simulation: input capacitance is the largest over: CLK at 0 and 1 for ADDR, DIN and WE; the DOUT register holding 0 and 1 for OE_B; the other inputs at a read of address 0 with OE_B low.
+Simulation: 739 points in 30 jobs and 65 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+
+## Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| DOUT[0] | CLK | rising_edge | - | cell_rise | 7 x 7 | none | 120 / 0 | 7.80 ps (1.2%) | none |
+| DOUT[0] | CLK | rising_edge | - | cell_fall | 7 x 7 | none | 120 / 0 | 8.13 ps (1.2%) | none |
+| DOUT[0] | CLK | rising_edge | - | rise_transition | 7 x 7 | none | 120 / 0 | 0.07 ps (0.0%) | none |
+| DOUT[0] | CLK | rising_edge | - | fall_transition | 7 x 7 | none | 120 / 0 | 0.41 ps (0.3%) | none |
+| DOUT[0] | OE_B | three_state_enable | - | cell_rise | 7 x 7 | none | 120 / 0 | 17.29 ps (3.0%) | none |
+| DOUT[0] | OE_B | three_state_enable | - | cell_fall | 7 x 7 | none | 120 / 0 | 6.03 ps (1.7%) | none |
+| DOUT[0] | OE_B | three_state_enable | - | rise_transition | 7 x 7 | none | 120 / 0 | 17.87 ps (1.8%) | none |
+| DOUT[0] | OE_B | three_state_enable | - | fall_transition | 7 x 7 | none | 120 / 0 | 1.35 ps (1.4%) | none |
+| DOUT[0] | OE_B | three_state_disable | - | cell_rise | 8 x 7 | 1: 1.075 / none | 13 / 0 | 2.08 ps | none |
+| DOUT[0] | OE_B | three_state_disable | - | cell_fall | 8 x 7 | 1: 1.075 / none | 13 / 0 | 1.87 ps | none |
+| DOUT[0] | OE_B | three_state_disable | - | rise_transition | 1 | none | not recorded | not recorded | none |
+| DOUT[0] | OE_B | three_state_disable | - | fall_transition | 1 | none | not recorded | not recorded | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+## Pin capacitance
+
+| pin | rise (fF) | rise state | fall (fF) | fall state |
+| --- | --- | --- | --- | --- |
+| CLK | 1.708 | ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 | 1.708 | ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 |
+| ADDR[0] | 1.091 | CLK=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 | 1.093 | CLK=1, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 |
+| ADDR[1] | 1.091 | CLK=0, ADDR[0]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 | 1.093 | CLK=1, ADDR[0]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 |
+| ADDR[2] | 1.091 | CLK=0, ADDR[0]=0, ADDR[1]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 | 1.093 | CLK=1, ADDR[0]=0, ADDR[1]=0, ADDR[3]=0, DIN[0]=0, WE=0, OE_B=0 |
+| ADDR[3] | 1.091 | CLK=0, ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, DIN[0]=0, WE=0, OE_B=0 | 1.093 | CLK=1, ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, DIN[0]=0, WE=0, OE_B=0 |
+| DIN[0] | 1.091 | CLK=0, ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, WE=0, OE_B=0 | 1.093 | CLK=1, ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, WE=0, OE_B=0 |
+| WE | 1.091 | CLK=0, ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, OE_B=0 | 1.093 | CLK=1, ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, OE_B=0 |
+| OE_B | 3.189 | ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, dout_q=1 | 3.203 | ADDR[0]=0, ADDR[1]=0, ADDR[2]=0, ADDR[3]=0, DIN[0]=0, WE=0, dout_q=1 |
+| DOUT[0] (driver off) | 2.970 | OE_B=1, D=1 | 2.989 | OE_B=1, D=1 |
+
+Each capacitance is the largest over the states that were run, and the state that gave it is named beside it. dout_q is the DOUT register's output, which drives ebufn_2 A.
+
+## Output deck against the slice
+
+CLK to DOUT of the whole slice at a step of 8 ps and of the output deck, at 3 fixed points (319 s). cell_rise and cell_fall must agree within 1 ps; transitions are reported.
+
+| clock slew | load | figure | slice | output deck | difference | bound | result |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.01 ns | 3.25 fF | cell_rise | 431.75 ps | 431.45 ps | -0.30 ps | 1.0 ps | pass |
+| 0.01 ns | 3.25 fF | cell_fall | 419.02 ps | 418.85 ps | -0.17 ps | 1.0 ps | pass |
+| 0.01 ns | 3.25 fF | rise_transition | 53.97 ps | 53.75 ps | -0.22 ps | reported | reported |
+| 0.01 ns | 3.25 fF | fall_transition | 27.66 ps | 26.76 ps | -0.91 ps | reported | reported |
+| 0.1225 ns | 10.7 fF | cell_rise | 535.65 ps | 535.24 ps | -0.41 ps | 1.0 ps | pass |
+| 0.1225 ns | 10.7 fF | cell_fall | 487.01 ps | 486.62 ps | -0.39 ps | 1.0 ps | pass |
+| 0.1225 ns | 10.7 fF | rise_transition | 134.03 ps | 133.96 ps | -0.07 ps | reported | reported |
+| 0.1225 ns | 10.7 fF | fall_transition | 52.21 ps | 51.95 ps | -0.26 ps | reported | reported |
+| 1.5 ns | 128 fF | cell_rise | 1634.40 ps | 1634.70 ps | +0.30 ps | 1.0 ps | pass |
+| 1.5 ns | 128 fF | cell_fall | 979.95 ps | 980.25 ps | +0.29 ps | 1.0 ps | pass |
+| 1.5 ns | 128 fF | rise_transition | 1395.79 ps | 1395.80 ps | +0.01 ps | reported | reported |
+| 1.5 ns | 128 fF | fall_transition | 467.77 ps | 467.78 ps | +0.01 ps | reported | reported |
+
+## CLK to DOUT against the cell tables
+
+CLK to DOUT at clock slew 0.1225 ns and load 10.7 fF, against the sum of the cell tables. CLK rises at both edges, so clkbuf_4 A to X is its cell_rise. dfxtp_1 CLK to Q and ebufn_2 A to Z take the edge of DOUT.
+
+| DOUT edge | stage | input slew | load | table | slice |
+| --- | --- | --- | --- | --- | --- |
+| rise | clkbuf_4 A to X cell_rise | 122.5 ps | 35.5 fF | 181.51 ps | 175.98 ps |
+| rise | dfxtp_1 CLK to Q cell_rise | 93.3 ps | 1.34 fF | 203.00 ps | 205.31 ps |
+| rise | ebufn_2 A to Z cell_rise | 22.8 ps | 10.7 fF | 151.60 ps | 154.35 ps |
+| rise | sum against CLK to DOUT | | | 536.11 ps | 535.65 ps (+0.09%, pass) |
+| fall | clkbuf_4 A to X cell_rise | 122.5 ps | 35.5 fF | 181.51 ps | 175.98 ps |
+| fall | dfxtp_1 CLK to Q cell_fall | 93.4 ps | 1.33 fF | 182.55 ps | 183.90 ps |
+| fall | ebufn_2 A to Z cell_fall | 15.5 ps | 10.7 fF | 126.11 ps | 127.13 ps |
+| fall | sum against CLK to DOUT | | | 490.16 ps | 487.01 ps (+0.65%, pass) |
+
+## Area
+
+The area of 948.2 um2 is the sum of the 31 kit cells of the slice at the SIZE of their LEF macros (326.6 um2) and an estimate for the project's own cells, precharge and write drivers, which have no layout (621.6 um2). Each of their devices is counted as its gate grown by 0.5 um on every side, and the bit-line capacitors, which stand in for a long array, are given no area.
+
+| part | count | area each (um2) | source |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__clkbuf_4 | 1 | 7.5072 | LEF SIZE |
+| sky130_fd_sc_hd__clkinv_8 | 1 | 16.2656 | LEF SIZE |
+| sky130_fd_sc_hd__dfxtp_1 | 7 | 20.0192 | LEF SIZE |
+| sky130_fd_sc_hd__inv_1 | 5 | 3.7536 | LEF SIZE |
+| sky130_fd_sc_hd__nor3_1 | 8 | 5.0048 | LEF SIZE |
+| sky130_fd_sc_hd__clkbuf_8 | 4 | 13.7632 | LEF SIZE |
+| sky130_fd_sc_hd__nand2_1 | 1 | 3.7536 | LEF SIZE |
+| sky130_fd_sc_hd__mux2_1 | 3 | 11.2608 | LEF SIZE |
+| sky130_fd_sc_hd__ebufn_2 | 1 | 11.2608 | LEF SIZE |
+| ugram_sram_cell | 16 | 18.6000 | estimate |
+| ugram_precharge | 4 | 27.0000 | estimate |
+| ugram_write_driver | 4 | 54.0000 | estimate |
