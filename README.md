@@ -2,7 +2,7 @@
 
 ugram characterises a small synchronous SRAM macro on sky130A and the kit cells that it uses, and writes Liberty files that OpenSTA and Yosys read. The macro is one bit slice (ugram_sram16x1) of a 16-word by 4-bit array. Four slices placed side by side form the array, and each slice contains its own address and data registers, row decode, word-line drivers, precharge, write drivers, column select and three-state output driver. The periphery exists in a sky130_fd_sc_hd and a sky130_fd_sc_hdll variant. The numbers in a written library come from ngspice runs of the project on the device models of the PDK, and none is copied from a shipped library.
 
-At present ugram writes the library of the sky130_fd_sc_hd kit cells, runs the bit-cell bench, and builds the hd slice's netlist, which passes a functional march over all 16 addresses, with its Verilog model. The macro's Liberty cell and the hdll variant are not built yet.
+At present ugram writes the library of the sky130_fd_sc_hd kit cells, runs the bit-cell bench, builds the hd slice's netlist, which passes a functional march over all 16 addresses, and writes the hd slice's Liberty cell with CLK to DOUT, the three-state arcs of OE_B and its pin capacitances, and its Verilog model with a `specify` block. The slice's setup, hold, pulse widths and min_period, and the hdll variant, are not built yet.
 
 ## Tools
 
@@ -27,9 +27,9 @@ make lib
 make check
 ```
 
-`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, runs the bit-cell study, and runs the slice march at two time steps. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
+`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, runs the bit-cell study, runs the slice march at two time steps, and characterises the hd slice's output arcs and pin capacitances, checks them against the whole slice, and writes the macro's Liberty file, the `specify` block of its model and its report. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
 
-`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, and runs `signoff`. It then prints `signoff/pending`, also when a step has failed. It stops at the first failed step and exits non-zero.
+`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, reads and times the 16 by 4 array of slices, writes the slice netlist, and runs `signoff`. The tests run beside the other steps, which run in turn and stop at the first failed one; the tests' output is printed after them. It then prints `signoff/pending`, also when a step has failed, and exits non-zero if any step failed.
 
 The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice, and tests marked `tools` run OpenSTA, Yosys or Icarus Verilog.
 
@@ -39,13 +39,16 @@ A job that runs longer than 10 s prints its progress on stderr as its workers fi
 
 | target | action |
 | --- | --- |
-| `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, runs `bitcell`, and runs `ugram march`, which writes the slice netlist to `build/macro/hd` and `reports/ugram_slice_hd.md` |
-| `check` | `test`, `sample`, `gate`, `mapping` and `signoff` in turn, then `pending` |
+| `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, runs `bitcell`, runs `ugram march`, which writes the slice netlist to `build/macro/hd` and `reports/ugram_slice_hd.md`, then `ugram macro-output`, `macro-crosscheck`, `macro-liberty`, `specify` and `macro-report`, which write `lib/ugram_sram16x1_hd__tt_025C_1v80.lib`, the `specify` block of `verilog/ugram_sram16x1_hd.v` and `reports/ugram_sram16x1_hd.md` |
+| `check` | `test` beside `sample`, `gate`, `mapping`, `array`, `netlist` and `signoff` in turn, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
 | `sample` | rebuilds the CI sample into `build/lib/ugram_cells_hd__tt_025C_1v80.lib` |
 | `gate` | checks the committed library at unseen points, writes `build/gate/hd.md`, and fails on a miss |
 | `mapping` | maps `synth/counter.v` onto the committed library with Yosys, times the netlist with OpenSTA, writes `build/mapping/hd.md`, and fails on an unmapped cell, a warning or an error |
+| `array` | reads `lib/ugram_sram16x1_hd__tt_025C_1v80.lib` and `synth/ugram_sram16x4.v` in Yosys, times the array in OpenSTA, writes `build/array/hd.md`, and fails on a warning, an error or a link failure |
+| `netlist` | writes the slice netlist `build/macro/hd/ugram_sram16x1_hd.sp` that `signoff` simulates |
+| `vectors` | writes the march into `signoff/ugram_hd.toml` as the slice's `signoff` vectors |
 | `bitcell` | runs the bit-cell bench on both model sets, plots the saved waveforms into `build/bitcell/plots`, and writes `reports/ugram_bitcell.md` |
 | `signoff` | runs `signoff run` on `signoff/ugram_hd.toml` and `signoff/bitcell.toml` in turn, keeps each output in `build/signoff.NAME.out`, and fails unless each verdict is PASS or OPEN |
 | `pending` | prints `signoff/pending` |
@@ -60,7 +63,7 @@ CI runs `.ci/run` from a fresh clone. The script installs the Debian packages th
 | --- | --- |
 | `lib/` | the committed Liberty files, tt corner at 25 C and 1.80 V |
 | `reports/` | the short report of the run that made each committed library, the bit-cell report and the slice march report |
-| `verilog/` | behavioural models of the macro. `ugram_sram16x1_hd.v` has no `specify` block yet, and the hdll model is not built yet. |
+| `verilog/` | behavioural models of the macro. The `specify` block of `ugram_sram16x1_hd.v` holds CLK to DOUT and OE_B to DOUT, and its one-bit buses are ports named by their bit (`\DIN[0]`, `\DOUT[0]`). The hdll model is not built yet. |
 | `build/` | work files of the runs, not committed |
 
 A committed Liberty file names the command that generated it in its first lines. Figures and errors are given in the reports, with the run that made them.
