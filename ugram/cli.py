@@ -123,15 +123,31 @@ def command_sample(options: argparse.Namespace) -> int:
 
 
 def command_gate(options: argparse.Namespace) -> int:
+    if options.lib is None and options.macro is None:
+        raise SystemExit("ugram: the gate needs --lib, --macro or both")
     corner = open_corner(options.library)
-    comparisons, text = compare.run_gate(corner, Path(options.lib), options.cells)
+
+    # a gate that stops leaves no report behind, so that an older one is never read as this run's
+    out = Path(options.out)
+    out.unlink(missing_ok=True)
+    comparisons = []
+    text = []
+    if options.lib is not None:
+        found, section = compare.run_gate(corner, Path(options.lib), options.cells)
+        comparisons += found
+        text.append(section)
+    if options.macro is not None:
+        found, section = compare.run_macro_gate(corner, Path(options.macro), out.parent / "macro" / options.library,
+                                                options.library)
+        comparisons += found
+        text.append(section)
     misses = [item for item in comparisons if not item.passed]
     summary = (f"{len(comparisons)} points compared, {len(misses)} missed. Bounds: setup and hold 5 ps; "
                f"pulse width and three_state_disable 5% or 2 ps; capacitance 5%.\n")
-    out = Path(options.out)
+    libraries = " and ".join(path for path in (options.lib, options.macro) if path is not None)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"# Unseen-point gate of {options.lib}\n\n{summary}\n{text}")
-    print(text)
+    out.write_text(f"# Unseen-point gate of {libraries}\n\n{summary}\n" + "\n".join(text))
+    print("\n".join(text))
     print(summary)
     return 1 if misses else 0
 
@@ -256,7 +272,8 @@ def main(argv: list[str] | None = None) -> int:
 
     gate = commands.add_parser("gate", help="compare a written library with fresh runs at unseen points")
     gate.add_argument("--library", default="hd")
-    gate.add_argument("--lib", required=True)
+    gate.add_argument("--lib", default=None, help="the cell library")
+    gate.add_argument("--macro", default=None, help="the macro library of the same variant")
     gate.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)

@@ -4,10 +4,11 @@ from __future__ import annotations
 
 import itertools
 import math
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugram import arcs, liberty, table
+from ugram import arcs, liberty, macro, macro_cell, ngspice, output_deck, table
 
 # grid cells, by interval of each axis, whose one-third points are judged
 CONSTRAINT_CELLS = [(0, 0), (1, 2), (2, 1), (0, 3), (3, 0), (3, 3)]
@@ -205,6 +206,82 @@ def off_capacitance_gate(corner: arcs.Corner, library, spec: arcs.CellSpec) -> l
     return comparisons
 
 
+def macro_tables(library, cell: str) -> dict[str, tuple[list[float], list[float], list[list[float]]]]:
+    """The macro's three_state_disable tables of DOUT[0] by quantity, in seconds and farads."""
+    seconds, farads = liberty.library_scales(library)
+    found = {}
+    for quantity in ("cell_rise", "cell_fall"):
+        index_1, index_2, values = liberty.read_table(library, cell, macro_cell.OUTPUT, macro_cell.ENABLE,
+                                                      "three_state_disable", quantity)
+        if index_1.size < 2 or index_2.size < 2:
+            raise GateError(f"{cell} {macro_cell.OUTPUT} three_state_disable {quantity} is not a table by slew "
+                            f"and load")
+        found[quantity] = ([x * seconds for x in index_1], [x * farads for x in index_2],
+                           [[v * seconds for v in row] for row in values])
+    return found
+
+
+def written_capacitance(library, cell: str, pin: str) -> dict[str, float]:
+    """rise_capacitance and fall_capacitance of a pin, bus bits included, in farads."""
+    _, farads = liberty.library_scales(library)
+    group = _pin(_cell(library, cell), pin)
+    written = {}
+    for edge in arcs.EDGES:
+        value = group.get(f"{edge}_capacitance")
+        if value is None:
+            raise GateError(f"{cell} {pin} has no {edge}_capacitance")
+        try:
+            written[edge] = float(value) * farads
+        except (TypeError, ValueError) as error:
+            raise GateError(f"{cell} {pin} {edge}_capacitance {value!r} is not a number") from error
+        if not math.isfinite(written[edge]) or written[edge] <= 0:
+            raise GateError(f"{cell} {pin} {edge}_capacitance {value!r} is not a positive number")
+    return written
+
+
+def macro_disable_gate(corner: arcs.Corner, library, deck: Path, variant: str = "hd") -> list[Comparison]:
+    """three_state_disable of OE_B to DOUT[0] at unseen slews and loads, against fresh runs on the output deck."""
+    cell = macro.slice_name(variant)
+    slews, loads = macro_cell.grid(corner)
+    points = [(third(slews, i), third(loads, j)) for i, j in DISABLE_CELLS]
+    tables = macro_tables(library, cell)
+    for index_1, index_2, _ in tables.values():
+        for slew, load in points:
+            unseen(slew, index_1)
+            unseen(load, index_2)
+
+    driver = output_deck.driver(corner, deck, variant)
+    fresh = driver.disable_values(f"{cell}.gate.disable", [slew for slew, _ in points])
+    comparisons = []
+    for quantity, (index_1, index_2, values) in tables.items():
+        for (slew, load), measured in zip(points, fresh, strict=True):
+            expected = table.interpolate(index_1, index_2, values, slew, load)
+            comparisons.append(Comparison(f"three_state_disable {quantity}",
+                                          f"slew {slew * 1e9:.4f} ns, load {load * 1e15:.2f} fF",
+                                          expected, measured[quantity], time_bound(measured[quantity]), "s"))
+    return comparisons
+
+
+def macro_capacitance_gate(corner: arcs.Corner, library, deck: Path, variant: str = "hd") -> list[Comparison]:
+    """Capacitance of DOUT[0] with the driver off at unseen slews, against fresh runs on the output deck."""
+    cell = macro.slice_name(variant)
+    slews, loads = macro_cell.grid(corner)
+    chosen = [third(slews, i) for i in CAPACITANCE_INTERVALS]
+    written = written_capacitance(library, cell, macro_cell.OUTPUT)
+    comparisons = []
+    for slew in chosen:
+        # the written value was run with the smallest load of the grid on DOUT
+        entries = output_deck.dout_capacitance(corner, deck, slew, loads[0], variant)
+        if not entries:
+            raise GateError(f"{cell} {macro_cell.OUTPUT}: no capacitance runs at slew {slew:.4g} s")
+        for edge in arcs.EDGES:
+            fresh = max(entry[edge] for entry in entries)
+            comparisons.append(Comparison(f"{edge}_capacitance {macro_cell.OUTPUT} (driver off)",
+                                          f"slew {slew * 1e9:.4f} ns", written[edge], fresh,
+                                          capacitance_bound(written[edge]), "F"))
+    return comparisons
+
+
 def _cell(library, name: str):
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') == name:
@@ -213,10 +290,16 @@ def _cell(library, name: str):
 
 
 def _pin(cell_group, name: str):
-    for group in cell_group.get_groups("pin"):
-        if str(group.args[0]).strip('"') == name:
-            return group
-    raise GateError(f"cell {cell_group.args[0]} has no pin {name}")
+    pins = []
+    for group in cell_group.groups:
+        if group.group_name == "pin":
+            pins.append(group)
+        elif group.group_name == "bus":
+            pins += group.get_groups("pin")
+    found = [group for group in pins if str(group.args[0]).strip('"') == name]
+    if len(found) != 1:
+        raise GateError(f"cell {cell_group.args[0]} has {len(found)} pins named {name}")
+    return found[0]
 
 
 def format_gate(comparisons: list[Comparison], title: str) -> str:
@@ -254,3 +337,26 @@ def run_gate(corner: arcs.Corner, library_path: Path, cells: list[str]) -> tuple
         comparisons += found
         text.append(format_gate(found, full))
     return comparisons, "\n".join(text)
+
+
+def run_macro_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, variant: str = "hd"
+                   ) -> tuple[list[Comparison], str]:
+    """The macro's rows: DOUT[0] with the driver off and three_state_disable, on a freshly written output deck."""
+    library = liberty.read_library(library_path)
+    cell = macro.slice_name(variant)
+
+    # every group is read before the first run, so that a broken library stops the gate at once
+    macro_tables(library, cell)
+    written_capacitance(library, cell, macro_cell.OUTPUT)
+
+    deck = output_deck.write_deck(corner.kit, Path(deck_folder) / f"output_{variant}.sp", variant)
+    before = dict(ngspice.TOTALS)
+    started = time.monotonic()
+    found = macro_capacitance_gate(corner, library, deck, variant)
+    found += macro_disable_gate(corner, library, deck, variant)
+    seconds = time.monotonic() - started
+    spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
+    note = (f"The rows of {cell} ran on the output deck {output_deck.deck_name(variant)}: {spent['points']} "
+            f"transients in {spent['runs']} ngspice runs on {ngspice.workers()} workers, {seconds:.0f} s, "
+            f"{spent['retries']} points again at half the step.\n")
+    return found, format_gate(found, cell) + "\n" + note
