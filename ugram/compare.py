@@ -356,7 +356,8 @@ def run_macro_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, v
     found += macro_disable_gate(corner, library, deck, variant)
     seconds = time.monotonic() - started
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
+    workers = ngspice.workers()
     note = (f"The rows of {cell} ran on the output deck {output_deck.deck_name(variant)}: {spent['points']} "
-            f"transients in {spent['runs']} ngspice runs on {ngspice.workers()} workers, {seconds:.0f} s, "
-            f"{spent['retries']} points again at half the step.\n")
+            f"transients in {spent['runs']} ngspice runs, {seconds:.0f} s on {workers} "
+            f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step.\n")
     return found, format_gate(found, cell) + "\n" + note
