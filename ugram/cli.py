@@ -9,8 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ugram import (arcs, bisect, compare, liberty, macro, macro_cell, mapping, measure, ngspice, report, results,
-                   sample, studies, table)
+from ugram import (arcs, bisect, compare, crosscheck, liberty, macro, macro_cell, macro_liberty, mapping, measure,
+                   ngspice, report, results, sample, studies, table)
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -46,6 +46,64 @@ def command_liberty(options: argparse.Namespace) -> int:
     liberty.write_library(Path(options.out), library_name(options.library), corner.liberty, cells,
                           command=options.command)
     print(f"ugram: wrote {options.out} with {len(cells)} cells")
+    return 0
+
+
+def command_macro_liberty(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    name = macro.slice_name(options.variant)
+    cell = results.load(Path(options.results) / f"{name}.json")
+    parts = macro_liberty.write(corner.kit, corner.liberty, cell, Path(options.out), options.command,
+                                options.variant, LIBERTY_CORNER)
+    for part in parts:
+        kind = "estimated" if part.estimated else "LEF"
+        print(f"ugram: {part.count} x {part.name}, {part.each:.4f} um2 each ({kind})")
+    print(f"ugram: {macro_liberty.area_sentence(parts)}")
+    print(f"ugram: wrote {options.out} with {name}")
+    return 0
+
+
+def command_macro_crosscheck(options: argparse.Namespace) -> int:
+    """The output deck against the whole slice, and CLK to DOUT against the sum of the cell tables."""
+    from ugram import crosscheck, output_deck
+
+    corner = open_corner(options.variant)
+    folder = Path(options.netlists)
+    netlist = macro.write_netlist(corner.kit, folder / f"{macro.slice_name(options.variant)}.sp", options.variant)
+    deck = output_deck.write_deck(corner.kit, folder / f"{output_deck.deck_name(options.variant)}.sp", options.variant)
+    started = time.monotonic()
+    check, slice_values = crosscheck.cross_check(
+        corner, netlist, lambda points: output_deck.clock_to_dout(corner, deck, points))
+    seconds = time.monotonic() - started
+    points = crosscheck.check_points(corner)
+    middle = len(points) // 2
+    summed = crosscheck.sum_check(liberty.read_library(Path(options.cells)), corner.kit, points[middle],
+                                  slice_values[middle])
+    text = "\n".join([
+        "## Output deck against the slice", "",
+        f"CLK to DOUT of the whole slice at a {crosscheck.SLICE_STEP * 1e12:g} ps step and of the output deck, "
+        f"at {len(points)} fixed points ({seconds:.0f} s). cell_rise and cell_fall must agree within "
+        f"{crosscheck.AGREEMENT * 1e12:g} ps; transitions are reported.", "",
+        check.markdown(),
+        "## CLK to DOUT against the cell tables", "",
+        summed.markdown()])
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    crosscheck.require_agreement(check)
+    crosscheck.require_sum(summed)
+    print(f"ugram: the output deck agrees with the slice, and CLK to DOUT with the cell tables; {out}")
+    return 0
+
+
+def command_specify(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    slew, load = macro_liberty.specify_point(corner.kit, corner.liberty, LIBERTY_CORNER)
+    block = macro_liberty.specify_block(Path(options.lib), macro.slice_name(options.variant), slew, load,
+                                        options.command)
+    macro_liberty.write_specify(Path(options.model), block)
+    print(f"ugram: wrote the specify block of {options.model} from {options.lib}")
     return 0
 
 
@@ -214,6 +272,19 @@ def command_map(options: argparse.Namespace) -> int:
     return 0
 
 
+def command_array(options: argparse.Namespace) -> int:
+    out = Path(options.out)
+    out.unlink(missing_ok=True)
+    work = Path(options.work) if options.work else out.with_suffix("")
+    array = mapping.run_array(Path(options.lib), work, timeout=options.timeout, period=options.period)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(mapping.array_summary(array))
+    slacks = ", ".join(f"{mapping.ARRAY_REPORTS[name]} {slack:.4f}" for name, slack in array.timing.slacks.items())
+    print(f"ugram: the array of {mapping.ARRAY_SLICES} slices linked and timed at {array.period:g} ns: {slacks} (ns)")
+    print(f"ugram: summary in {out}")
+    return 0
+
+
 def command_bitcell(options: argparse.Namespace) -> int:
     kit = Kit.from_environment()
     version = studies.ngspice_version()
@@ -231,6 +302,31 @@ def command_bitcell(options: argparse.Namespace) -> int:
                                   command=options.command)
     studies.write_bitcell_report(Path(options.out), text)
     print(f"ugram: wrote {options.out} and {len(plots)} plots in {options.plots}")
+    return 0
+
+
+def command_netlist(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    path = macro.write_netlist(corner.kit, Path(options.out), options.library)
+    print(f"ugram: wrote {path}")
+    return 0
+
+
+def command_vectors(options: argparse.Namespace) -> int:
+    """Writes the march into the configuration as signoff's vector sequence, or checks that it is there."""
+    path = Path(options.config)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise macro.MacroError(f"cannot read {path}: {error}") from error
+    updated = macro.with_vectors(text, macro.signoff_vectors(macro.march()))
+    if options.check:
+        if updated != text:
+            raise macro.MacroError(f"the vectors in {path} are not those of the march; run ugram vectors")
+        print(f"ugram: the vectors in {path} are the march's")
+        return 0
+    path.write_text(updated)
+    print(f"ugram: wrote the march's vectors into {path}")
     return 0
 
 
@@ -252,6 +348,20 @@ def main(argv: list[str] | None = None) -> int:
     write.add_argument("--out", required=True)
     write.add_argument("--command", default="make lib")
     write.set_defaults(run=command_liberty)
+
+    memory = commands.add_parser("macro-liberty", help="write the Liberty file of the macro from its results")
+    memory.add_argument("--variant", default="hd")
+    memory.add_argument("--results", required=True)
+    memory.add_argument("--out", required=True)
+    memory.add_argument("--command", default="make lib")
+    memory.set_defaults(run=command_macro_liberty)
+
+    specify = commands.add_parser("specify", help="write the Verilog model's specify block from the macro's Liberty")
+    specify.add_argument("--variant", default="hd")
+    specify.add_argument("--lib", required=True)
+    specify.add_argument("--model", required=True)
+    specify.add_argument("--command", default="make lib")
+    specify.set_defaults(run=command_specify)
 
     written = commands.add_parser("report", help="write the short report of a characterisation run")
     written.add_argument("--library", default="hd")
@@ -293,6 +403,14 @@ def main(argv: list[str] | None = None) -> int:
     mapped.add_argument("--timeout", type=float, default=mapping.TIMEOUT, help="seconds allowed to each tool")
     mapped.set_defaults(run=command_map)
 
+    array = commands.add_parser("array", help="read the macro and the 16 by 4 array in Yosys and time it in OpenSTA")
+    array.add_argument("--lib", required=True)
+    array.add_argument("--out", required=True)
+    array.add_argument("--work", default=None, help="folder of the run, by default --out without its suffix")
+    array.add_argument("--period", type=float, default=mapping.ARRAY_PERIOD, help="clock period in ns")
+    array.add_argument("--timeout", type=float, default=mapping.TIMEOUT, help="seconds allowed to each tool")
+    array.set_defaults(run=command_array)
+
     bitcell = commands.add_parser("bitcell", help="run the bit-cell study and write its report")
     bitcell.add_argument("--out", required=True)
     bitcell.add_argument("--plots", required=True)
@@ -307,12 +425,31 @@ def main(argv: list[str] | None = None) -> int:
     walk.add_argument("--command", default="make lib")
     walk.set_defaults(run=command_march)
 
+    crossed = commands.add_parser("macro-crosscheck",
+                                  help="check the output deck against the slice and the sum of the cell tables")
+    crossed.add_argument("--variant", default="hd")
+    crossed.add_argument("--netlists", default="build/macro/hd")
+    crossed.add_argument("--cells", default="lib/ugram_cells_hd__tt_025C_1v80.lib")
+    crossed.add_argument("--out", required=True)
+    crossed.set_defaults(run=command_macro_crosscheck)
+
+    netlist = commands.add_parser("netlist", help="write the slice netlist")
+    netlist.add_argument("--library", default="hd")
+    netlist.add_argument("--out", default="build/macro/hd/ugram_sram16x1_hd.sp")
+    netlist.set_defaults(run=command_netlist)
+
+    vectors = commands.add_parser("vectors", help="write the march into a signoff configuration as its vectors")
+    vectors.add_argument("--config", required=True)
+    vectors.add_argument("--check", action="store_true", help="only check that the configuration holds them")
+    vectors.set_defaults(run=command_vectors)
+
     options = parser.parse_args(argv)
     try:
         return options.run(options)
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
-            report.ReportError, mapping.MappingError, macro.MacroError, studies.StudyError) as error:
+            report.ReportError, mapping.MappingError, macro.MacroError, macro_liberty.MacroLibertyError,
+            studies.StudyError, crosscheck.CrossCheckError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 

@@ -245,15 +245,27 @@ class Operation:
     oe_pulse: bool = False
 
 
-def march() -> list[Operation]:
-    """The functional march over all 16 addresses, after a short start that moves DOUT and OE_B early.
+def start() -> list[Operation]:
+    """Operations that move every input, DOUT and OE_B both ways within the first cycles.
 
-    The start writes 1 and then 0 to the first address, so that DOUT rises and falls, and OE_B
-    is toggled once with DOUT at each value. The march then writes 0 everywhere, reads 0 and
-    writes 1 at each address, and reads 1 everywhere.
+    The first address takes a 1 and then a 0, so that DOUT rises and falls, and OE_B is
+    toggled once with DOUT at each value. Writes and reads at the last address, at 5 and at
+    10 then make DOUT rise and fall again with every address bit, DIN and WE at both levels
+    on the edges where it moves. signoff replays its sequence from power-up to each edge
+    that it measures, so these edges come early.
     """
-    first = MARCH_ORDER[0]
-    operations = [Operation(first, True, 1, oe_pulse=True), Operation(first, True, 0, oe_pulse=True)]
+    first, last = MARCH_ORDER[0], ADDRESSES - 1
+    return [Operation(first, True, 1, oe_pulse=True), Operation(first, True, 0, oe_pulse=True),
+            Operation(last, True, 1), Operation(first, False, 0), Operation(last, False, 1),
+            Operation(5, True, 0), Operation(10, True, 1), Operation(5, False, 0), Operation(10, False, 1)]
+
+
+def march() -> list[Operation]:
+    """The functional march over all 16 addresses, after the start.
+
+    The march writes 0 everywhere, reads 0 and writes 1 at each address, and reads 1 everywhere.
+    """
+    operations = start()
     operations += [Operation(address, True, 0) for address in MARCH_ORDER]
     for address in MARCH_ORDER:
         operations += [Operation(address, False, 0), Operation(address, True, 1)]
@@ -295,7 +307,7 @@ RELAXED = Clock(high=6e-9, low=12e-9)
 MEASURING = Clock(high=10e-9, low=12e-9)
 
 # the first read of a stored 0, whose read time and disturb the march measures in place
-MEASURED_READ = 2 + ADDRESSES
+MEASURED_READ = len(start()) + ADDRESSES
 
 STIMULUS_EDGE = 0.1e-9
 
@@ -515,8 +527,10 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
         "# ugram slice march: ugram_sram16x1_hd",
         "",
         f"The march drives the slice netlist {netlist_path} through {len(operations)} operations at a clock "
-        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a write of 1 and then 0 at address "
-        f"{operations[0].address} with OE_B raised and lowered once at each DOUT value, a write of 0 to every "
+        f"{clock.high * 1e9:g} ns high and {clock.low * 1e9:g} ns low: a start of {len(start())} operations (a "
+        f"write of 1 and then 0 at address {operations[0].address} with OE_B raised and lowered once at each DOUT "
+        f"value, a write of 1 and a read at address {ADDRESSES - 1}, and a read at address {operations[0].address} "
+        f"between them), a write of 0 to every "
         f"address, a read of 0 and a write of 1 at each, and a read of 1 at each, in the address order "
         f"{', '.join(str(address) for address in MARCH_ORDER)}. Each word is judged on DOUT against half the "
         f"supply {JUDGE_MARGIN * 1e9:g} ns before the second rising edge after its operation. The report was "
@@ -552,3 +566,67 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
     lines.append(f"| read disturb (mV) | {fine.in_place['read_disturb'] * 1e3:.1f} | "
                  f"{coarse.in_place['read_disturb'] * 1e3:.1f} | {bench['read_disturb_mv']:.1f} |")
     return "\n".join(lines) + "\n"
+
+
+# the march as signoff's vector sequence
+
+# Each vector lasts VECTOR_STEP_NS. A cycle is one vector high and two low, the RELAXED clock.
+VECTOR_STEP_NS = 6
+SIGNOFF_PINS = ("ADDR[0]", "ADDR[1]", "ADDR[2]", "ADDR[3]", "DIN[0]", "WE")
+
+
+def input_levels(operation: Operation) -> dict[str, int]:
+    levels = {f"ADDR[{bit}]": operation.address >> bit & 1 for bit in range(4)}
+    levels.update({"DIN[0]": operation.data if operation.write else 0, "WE": int(operation.write)})
+    return levels
+
+
+def signoff_vectors(operations: list[Operation]) -> list[str]:
+    """The operations as vectors of `signoff`, which start with every input at 0.
+
+    CLK rises first for a full precharge and captures operation 0. The inputs of the next
+    operation change with the falling edge, so they are held a whole high phase after the
+    edge that captured the last one. DOUT shows operation n after edge n + 1, and vectors
+    before that are not judged (a leading ?). Where an operation has oe_pulse, OE_B is high
+    for the first low vector of the next cycle, while that operation's word is on DOUT.
+    """
+    check_operations(operations)
+
+    def assign(levels: dict[str, int]) -> str:
+        return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+    vectors = ["? " + assign(input_levels(operations[0])), "? CLK=1"]
+    for number, operation in enumerate(operations):
+        judged = "" if number >= 1 else "? "
+        following = assign(input_levels(operations[number + 1])) if number + 1 < len(operations) else ""
+        falling = f"CLK=0 {following}".strip()
+        if number >= 1 and operations[number - 1].oe_pulse:
+            vectors += [f"{judged}{falling} OE_B=1", f"{judged}OE_B=0"]
+        else:
+            vectors += [f"{judged}{falling}", f"{judged}CLK=0"]
+        vectors.append(f"{judged}CLK=1")
+
+    # the last edge shows the last operation's word, judged once more as the clock falls
+    vectors.append("CLK=0")
+    return vectors
+
+
+VECTORS_BEGIN = "# vectors of the march, written by `ugram vectors`; not edited by hand"
+VECTORS_END = "# end of the vectors of the march"
+
+
+def vectors_toml(vectors: list[str]) -> str:
+    lines = [VECTORS_BEGIN, f"step_ns = {VECTOR_STEP_NS}", "vectors = ["]
+    lines += [f'    "{vector}",' for vector in vectors]
+    lines += ["]", VECTORS_END]
+    return "\n".join(lines) + "\n"
+
+
+def with_vectors(config: str, vectors: list[str]) -> str:
+    """The configuration's text with the block between the two marker lines replaced."""
+    lines = config.splitlines(keepends=True)
+    begins = [number for number, line in enumerate(lines) if line.rstrip("\n") == VECTORS_BEGIN]
+    ends = [number for number, line in enumerate(lines) if line.rstrip("\n") == VECTORS_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise MacroError("the configuration must hold the vector block's two marker lines once each, in order")
+    return "".join(lines[:begins[0]]) + vectors_toml(vectors) + "".join(lines[ends[0] + 1:])
