@@ -410,3 +410,16 @@ def test_command_that_stops_leaves_no_report(grid, tmp_path, fresh_disable, fres
 def test_command_needs_a_library(tmp_path):
     with pytest.raises(SystemExit, match="--lib, --macro or both"):
         cli.main(["gate", "--out", str(tmp_path / "gate.md")])
+
+
+# the committed library
+
+def test_committed_library_holds_what_the_gate_reads(grid):
+    written = liberty.read_library(Path(__file__).resolve().parent.parent / "lib" / f"{CELL}__tt_025C_1v80.lib")
+    tables = compare.macro_tables(written, CELL)
+    for index_1, index_2, _ in tables.values():
+        for slew, load in points(grid):
+            compare.unseen(slew, index_1)
+            compare.unseen(load, index_2)
+    capacitance = compare.written_capacitance(written, CELL, "DOUT[0]")
+    assert all(value > 0 for value in capacitance.values())
