@@ -42,8 +42,9 @@ lib: $(INSTALLED)
 	$(UGRAM) macro-crosscheck --variant hd --out build/macro/hd/crosscheck.md
 	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(LIBERTY_MACRO_HD) --command "make lib"
 	$(UGRAM) specify --variant hd --lib $(LIBERTY_MACRO_HD) --model $(MODEL_HD) --command "make lib"
+	$(UGRAM) gate --library hd --macro $(LIBERTY_MACRO_HD) --out build/gate/macro_hd.md
 	$(UGRAM) macro-report --variant hd --results $(RESULTS_MACRO_HD) --crosscheck build/macro/hd/crosscheck.md \
-		--out reports/ugram_sram16x1_hd.md
+		--gate build/gate/macro_hd.md --out reports/ugram_sram16x1_hd.md
 
 # The tests run beside the other steps, because most of them keep one core busy and the
 # signoff runs of the slice keep one core busy for long stretches. Their output follows at the end.
@@ -73,7 +74,7 @@ sample: $(INSTALLED)
 	$(UGRAM) sample --list signoff/ci_sample --committed lib --results build/char/sample --out build/lib
 
 gate: $(INSTALLED)
-	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --out build/gate/hd.md
+	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --macro $(LIBERTY_MACRO_HD) --out build/gate/hd.md
 
 mapping: $(INSTALLED)
 	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md
