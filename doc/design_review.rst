@@ -91,7 +91,13 @@ First review
        for a combinational arc (mux2_1 S to X), CLK to Q of dfxtp_1, a setup
        and a hold bracket and a pulse-width bracket of dfxtp_1.
        ``tests/test_sim_three_state.py`` does the same for the enable and
-       disable arcs of ebufn_2. The macro's cross-checks are not built yet.
+       disable arcs of ebufn_2, and ``tests/test_sim_output_deck.py`` for CLK
+       to DOUT and the clocked enable of the macro's output deck.
+       ``ugram macro-crosscheck`` in ``make lib`` holds the output deck to the
+       whole slice within 1 ps at three points of each CLK to DOUT edge
+       (largest difference 0.41 ps in the run that wrote the committed
+       library), and ``tests/test_sim_crosscheck.py`` runs the slice side at
+       one point.
    * - 9
      - Probing only cell centres misses setup errors that cancel there.
      - high

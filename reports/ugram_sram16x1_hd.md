@@ -96,3 +96,33 @@ The area of 948.2 um2 is the sum of the 31 kit cells of the slice at the SIZE of
 | ugram_sram_cell | 16 | 18.6000 | estimate |
 | ugram_precharge | 4 | 27.0000 | estimate |
 | ugram_write_driver | 4 | 54.0000 | estimate |
+
+## Unseen-point gate
+
+The gate's report (build/gate/macro_hd.md) follows.
+
+
+16 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width and three_state_disable 5% or 2 ps; capacitance 5%.
+
+### ugram_sram16x1_hd
+
+| figure | point | table | fresh run | error | bound | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| rise_capacitance DOUT[0] (driver off) | slew 0.0144 ns | 2.97 fF | 2.97 fF | 0.00 fF | 0.15 fF | pass |
+| fall_capacitance DOUT[0] (driver off) | slew 0.0144 ns | 2.99 fF | 2.99 fF | 0.00 fF | 0.15 fF | pass |
+| rise_capacitance DOUT[0] (driver off) | slew 0.0762 ns | 2.97 fF | 2.96 fF | 0.01 fF | 0.15 fF | pass |
+| fall_capacitance DOUT[0] (driver off) | slew 0.0762 ns | 2.99 fF | 2.99 fF | 0.00 fF | 0.15 fF | pass |
+| rise_capacitance DOUT[0] (driver off) | slew 0.4051 ns | 2.97 fF | 2.97 fF | 0.00 fF | 0.15 fF | pass |
+| fall_capacitance DOUT[0] (driver off) | slew 0.4051 ns | 2.99 fF | 3.00 fF | 0.01 fF | 0.15 fF | pass |
+| rise_capacitance DOUT[0] (driver off) | slew 0.9338 ns | 2.97 fF | 2.98 fF | 0.01 fF | 0.15 fF | pass |
+| fall_capacitance DOUT[0] (driver off) | slew 0.9338 ns | 2.99 fF | 3.02 fF | 0.03 fF | 0.15 fF | pass |
+| three_state_disable cell_rise | slew 0.0144 ns, load 77.86 fF | 31.18 ps | 31.16 ps | 0.01 ps | 2.00 ps | pass |
+| three_state_disable cell_rise | slew 0.0762 ns, load 14.66 fF | 48.81 ps | 50.12 ps | 1.31 ps | 2.51 ps | pass |
+| three_state_disable cell_rise | slew 0.4051 ns, load 4.64 fF | 72.25 ps | 75.07 ps | 2.83 ps | 3.75 ps | pass |
+| three_state_disable cell_rise | slew 0.9338 ns, load 3.51 fF | 72.95 ps | 74.02 ps | 1.07 ps | 3.70 ps | pass |
+| three_state_disable cell_fall | slew 0.0144 ns, load 77.86 fF | 34.69 ps | 34.51 ps | 0.18 ps | 2.00 ps | pass |
+| three_state_disable cell_fall | slew 0.0762 ns, load 14.66 fF | 25.45 ps | 25.26 ps | 0.19 ps | 2.00 ps | pass |
+| three_state_disable cell_fall | slew 0.4051 ns, load 4.64 fF | -8.79 ps | -8.96 ps | 0.17 ps | 2.00 ps | pass |
+| three_state_disable cell_fall | slew 0.9338 ns, load 3.51 fF | -56.75 ps | -56.74 ps | 0.01 ps | 2.84 ps | pass |
+
+The rows of ugram_sram16x1_hd ran on the output deck ugram_output_hd: 16 transients in 6 ngspice runs, 310 s on 1 worker, 0 points again at half the step.
