@@ -15,11 +15,23 @@ Sign-off of the hd configuration
 ``signoff/ugram_hd.toml`` includes the locked file
 ``signoff/ugram_hd.limits.toml``, which sets the kind ``models``, the kit
 ``sky130hd``, the tt corner at 1.8 V and 25 C, and the limits. The unlocked
-file names the library ``lib/ugram_cells_hd__tt_025C_1v80.lib``, its nine
-cells (sky130_fd_sc_hd mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1,
-clkbuf_4, clkbuf_8 and clkinv_8), the rebuilt CI sample and the project's
-fault. No ``netlist`` key is given, so ``signoff`` simulates
-the kit's SPICE netlist, which is the one that ugram characterises.
+file names the libraries ``lib/ugram_cells_hd__tt_025C_1v80.lib`` and
+``lib/ugram_sram16x1_hd__tt_025C_1v80.lib``, the nine kit cells
+(sky130_fd_sc_hd mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4,
+clkbuf_8 and clkinv_8) and the slice ugram_sram16x1_hd, the rebuilt CI
+sample and the project's faults. No ``netlist`` key is given for the kit
+cells, so ``signoff`` simulates the kit's SPICE netlist, which is the one that
+ugram characterises. The slice is a ``[[cell]]`` with the netlist
+``build/macro/hd/ugram_sram16x1_hd.sp``, its Verilog model and the march as
+its vectors, as the macro page describes.
+
+``signoff`` cannot read the delays of the slice model's ``specify`` block,
+whose paths end on the escaped port ``\DOUT[0]``, and fails the item
+``ugram_sram16x1_hd/specify`` of its liberty check. The item stands on
+``signoff/pending`` with a reason that starts with ``tool:``, and
+``tests/test_macro_liberty.py`` stands in for it: the committed model must
+carry exactly the block that the committed Liberty file gives, and each
+delay is the table entry at the stated point.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +177,45 @@ The project's own checks
      - Yosys maps ``synth/counter.v`` onto the committed library with no
        unmapped cell, and OpenSTA times the netlist with no warning or
        error, as described in :ref:`mapping-check`.
+   * - output deck against the slice
+     - ``ugram macro-crosscheck``, run by ``make lib`` before the macro's
+       library is written
+     - CLK to DOUT of the output deck and of the whole slice at an 8 ps step
+       at three points must agree within 1 ps in cell_rise and cell_fall.
+       ``tests/test_sim_crosscheck.py`` runs the slice side at the middle
+       point.
+   * - CLK to DOUT against the cell tables
+     - ``ugram macro-crosscheck``
+     - At the middle point, CLK to DOUT of the slice must lie within 10% of
+       the sum of ugram's clkbuf_4 A to X, dfxtp_1 CLK to Q and ebufn_2 A to
+       Z at the slews that the slice shows on CLKI and on the DOUT
+       register's Q. In the run that wrote the committed library the sum was
+       0.09% (rise) and 0.65% (fall) above the slice.
+   * - output deck at half the step
+     - ``tests/test_sim_output_deck.py``
+     - CLK to DOUT and one clocked enable point of the output deck agree
+       within 0.5 ps at half the step, the enable lies within 5% of ebufn_2's
+       own table, and a run whose register holds the other level fails.
+   * - the macro in the gate
+     - ``ugram gate --macro``, run by ``make gate``
+     - three_state_disable of OE_B to DOUT[0] at four unseen slews and the
+       DOUT[0] capacitance with the driver off at four slews, on the output
+       deck
+   * - the 16 by 4 array
+     - ``ugram array``, run by ``make array``
+     - Yosys reads the macro's library and ``synth/ugram_sram16x4.v``, and
+       OpenSTA links and times the array with no warning or error
+   * - vectors of the slice
+     - ``tests/test_vectors.py``
+     - The vectors in ``signoff/ugram_hd.toml`` are those that
+       ``ugram vectors`` makes from the march, every operation is captured
+       by its own rising edge with its inputs held a whole vector before it,
+       and OE_B is raised once with DOUT at each value.
+   * - column select
+     - ``tests/test_sim_march.py``
+     - The slice reads two columns of row 0 in turn without a wrong value,
+       and the whole march reads every address correctly and agrees with the
+       Verilog model.
 
 Tests marked ``sim`` run ngspice, and tests marked ``tools`` run OpenSTA or
 Yosys. ``make test`` runs all of them.
