@@ -419,7 +419,7 @@ run was then repeated at 4 ps, as every point that stops this way is, so the
 8 ps figure holds the stopped attempt and a whole run at 4 ps. The runs at 20
 and 50 ps needed no retry, and every run read each value correctly.
 
-The whole march of 73 operations at the clock of ``ugram march`` (1650 ns)
+The whole march of 73 operations at the clock of ``ugram march`` (1682 ns)
 took 403 s at 50 ps and 1845 s at 10 ps in the run of ``ugram march`` that
 wrote ``reports/ugram_slice_hd.md``, the two on one core each at the same
 time, which is 0.24 and 1.10 s per simulated ns with the netlist read
