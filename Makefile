@@ -46,15 +46,20 @@ lib: $(INSTALLED)
 	$(UGRAM) macro-report --variant hd --results $(RESULTS_MACRO_HD) --crosscheck build/macro/hd/crosscheck.md \
 		--gate build/gate/macro_hd.md --out reports/ugram_sram16x1_hd.md
 
-# The tests run beside the other steps, because most of them keep one core busy and the
-# signoff runs of the slice keep one core busy for long stretches. Their output follows at the end.
+# Two lanes share the cores. signoff on ugram_hd keeps one core busy for long stretches of its
+# slice runs and needs only the CI sample and the slice netlist, so it runs first in its lane;
+# the tests, the gate, the mapping, the array and signoff on the bit cell run in the other.
+# Each lane stops at its first failed step, and the second lane's output follows the first's.
 check: $(INSTALLED)
 	@mkdir -p build; status=0; \
-	( $(MAKE) --no-print-directory test > build/check.test.out 2>&1; echo $$? > build/check.test.status ) & \
-	$(MAKE) --no-print-directory sample gate mapping array netlist signoff || status=1; \
+	( $(MAKE) --no-print-directory test gate mapping array > build/check.side.out 2>&1 && \
+	  $(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS=bitcell >> build/check.side.out 2>&1; \
+	  echo $$? > build/check.side.status ) & \
+	$(MAKE) --no-print-directory sample netlist signoff SIGNOFF_CONFIGS=ugram_hd || status=1; \
 	wait; \
-	echo; echo "Tests (make test, run beside the steps above)"; cat build/check.test.out; \
-	[ "$$(cat build/check.test.status)" = 0 ] || status=1; \
+	echo; echo "Tests, gate, mapping, array and signoff on the bit cell (run beside the steps above)"; \
+	cat build/check.side.out; \
+	[ "$$(cat build/check.side.status)" = 0 ] || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
 

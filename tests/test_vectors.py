@@ -48,10 +48,16 @@ def test_inputs_change_only_while_the_clock_falls_or_is_low():
         assert not moved or after[1]["CLK"] == 0
 
 
-def test_a_cycle_is_one_vector_high_and_two_low():
-    states = replay(macro.signoff_vectors(macro.march()))
+def test_a_read_is_one_vector_high_and_two_low_and_a_write_one_low():
+    operations = macro.march()
+    vectors = macro.signoff_vectors(operations)
+    states = replay(vectors)
     clock = "".join(str(state[1]["CLK"]) for state in states[1:])
-    assert clock == "1" + "001" * len(macro.march()) + "0"
+    cycles = clock[1:-1].split("1")[:-1]
+    assert len(cycles) == len(operations)
+    for number, (operation, low) in enumerate(zip(operations, cycles)):
+        pulsed = number >= 1 and operations[number - 1].oe_pulse
+        assert len(low) == (1 if operation.write and not pulsed else 2), number
     assert macro.RELAXED.high == pytest.approx(macro.VECTOR_STEP_NS * 1e-9)
     assert macro.RELAXED.low == pytest.approx(2 * macro.VECTOR_STEP_NS * 1e-9)
 
@@ -59,8 +65,9 @@ def test_a_cycle_is_one_vector_high_and_two_low():
 def test_dout_is_judged_from_the_first_word_on():
     vectors = macro.signoff_vectors(macro.march())
     judged = [parse(vector)[0] for vector in vectors]
-    # power-up, the precharge and the cycle of operation 0 are not judged
-    assert judged[:5] == [False] * 5 and all(judged[5:])
+    # power-up, the precharge and the cycle of operation 0 (a write, one low vector) are not judged
+    assert macro.march()[0].write
+    assert judged[:4] == [False] * 4 and all(judged[4:])
 
 
 def test_oe_b_is_raised_once_with_dout_at_each_value():
@@ -69,8 +76,11 @@ def test_oe_b_is_raised_once_with_dout_at_each_value():
     raised = [number for number, (_, levels) in enumerate(states) if levels["OE_B"] == 1]
     assert len(raised) == 2
     # the vector that raises OE_B falls in the cycle after an operation with oe_pulse, whose word is on DOUT
+    edges = [number for number, (before, after) in enumerate(zip(states, states[1:]), 1)
+             if before[1]["CLK"] == 0 and after[1]["CLK"] == 1]
+    cycles = [sum(1 for edge in edges if edge < vector) - 1 for vector in raised]
     pulsed = [number for number, operation in enumerate(operations) if operation.oe_pulse]
-    assert [(vector - 2) // 3 - 1 for vector in raised] == pulsed
+    assert [cycle - 1 for cycle in cycles] == pulsed
     assert sorted(operations[number].data for number in pulsed) == [0, 1]
 
 

@@ -575,7 +575,8 @@ def march_report(operations: list[Operation], clock: Clock, results: dict[float,
 
 # the march as signoff's vector sequence
 
-# Each vector lasts VECTOR_STEP_NS. A cycle is one vector high and two low, the RELAXED clock.
+# Each vector lasts VECTOR_STEP_NS. A read cycle is one vector high and two low, the RELAXED clock,
+# and a write cycle one high and one low.
 VECTOR_STEP_NS = 6
 SIGNOFF_PINS = ("ADDR[0]", "ADDR[1]", "ADDR[2]", "ADDR[3]", "DIN[0]", "WE")
 
@@ -594,6 +595,11 @@ def signoff_vectors(operations: list[Operation]) -> list[str]:
     edge that captured the last one. DOUT shows operation n after edge n + 1, and vectors
     before that are not judged (a leading ?). Where an operation has oe_pulse, OE_B is high
     for the first low vector of the next cycle, while that operation's word is on DOUT.
+
+    A read's low phase is two vectors long, because the bit line of a stored 0 discharges
+    through one access device. A write's low phase is one vector, because the write drivers
+    pull a bit line down within a nanosecond, and signoff replays the sequence from power-up
+    for every edge that it measures, so the shorter writes shorten each replay.
     """
     check_operations(operations)
 
@@ -607,6 +613,8 @@ def signoff_vectors(operations: list[Operation]) -> list[str]:
         falling = f"CLK=0 {following}".strip()
         if number >= 1 and operations[number - 1].oe_pulse:
             vectors += [f"{judged}{falling} OE_B=1", f"{judged}OE_B=0"]
+        elif operation.write:
+            vectors.append(f"{judged}{falling}")
         else:
             vectors += [f"{judged}{falling}", f"{judged}CLK=0"]
         vectors.append(f"{judged}CLK=1")
