@@ -348,8 +348,11 @@ the march into the configuration between two marker lines, and a test fails
 when the committed block differs from the march.
 
 ``signoff`` starts every input at 0 and holds each vector for ``step_ns``
-(6 ns). A cycle is one vector with CLK high and two with CLK low, the relaxed
-clock of the march. The first vector sets the inputs of operation 0 and the
+(6 ns). A read cycle is one vector with CLK high and two with CLK low, the
+relaxed clock of the march, because the bit line of a stored 0 discharges
+through one access device. A write cycle has one vector low, because the
+write drivers pull a bit line down within a nanosecond, and the shorter
+writes shorten every replay. The first vector sets the inputs of operation 0 and the
 second raises CLK for a full precharge. The inputs of the next operation
 change with the falling edge, a whole high phase after the edge that captured
 the last one. Vectors before the word of operation 0 reaches DOUT are not
