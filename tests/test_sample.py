@@ -6,15 +6,19 @@ from pathlib import Path
 
 import pytest
 
-from ugram import arcs, liberty, ngspice, sample
+from ugram import arcs, liberty, macro_liberty, ngspice, sample
 from ugram.arcs import Corner, Reference, Register
-from ugram.results import Cell, Pin, Table, Timing
+from ugram.kit import Kit
+from ugram.results import Pin, Table, Timing
 from ugram.sample import Entry, Rebuilt, SampleError
+
+from test_macro_liberty import macro_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "ugram_cells_hd__tt_025C_1v80.lib"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 MUX = "sky130_fd_sc_hd__mux2_1"
+MACRO = "ugram_sram16x1_hd"
 PS = 1e-12
 NS = 1e-9
 PF = 1e-12
@@ -37,11 +41,12 @@ def fresh(committed: sample.Committed) -> sample.Committed:
 
 
 def group(committed: sample.Committed, cell: str, pin: str, related: str, timing_type: str) -> Timing:
-    return sample.find_group(sample.find_cell(committed.cells, cell, "test"), pin, related, timing_type, "test")
+    entry = Entry("hd", cell, timing_type, pin, related, "grid")
+    return sample.single(sample.committed_part(sample.find_cell(committed.cells, cell, "test"), entry), entry)
 
 
-def edited(tmp_path: Path, old: str, new: str) -> Path:
-    text = COMMITTED.read_text()
+def edited(tmp_path: Path, old: str, new: str, source: Path = COMMITTED) -> Path:
+    text = source.read_text()
     assert old in text
     path = tmp_path / "edited.lib"
     path.write_text(text.replace(old, new, 1))
@@ -51,54 +56,89 @@ def edited(tmp_path: Path, old: str, new: str) -> Path:
 # entries
 
 @pytest.mark.parametrize("line, entry", [
-    ("hd mux2_1 full", Entry("hd", "mux2_1", "full")),
-    ("  hd   dfxtp_1   setup_rising   D  # the data pin", Entry("hd", "dfxtp_1", "setup_rising", "D")),
-    ("hd dfxtp_1 rising_edge CLK", Entry("hd", "dfxtp_1", "rising_edge", "CLK")),
-    ("# hd mux2_1 full", None),
+    ("hd mux2_1 combinational X A0 refined", Entry("hd", "mux2_1", "combinational", "X", "A0", "refined")),
+    ("  hd   dfxtp_1   setup_rising   D  CLK grid  # the data pin",
+     Entry("hd", "dfxtp_1", "setup_rising", "D", "CLK", "grid")),
+    ("hd mux2_1 capacitance S - refined", Entry("hd", "mux2_1", "capacitance", "S", None, "refined")),
+    ("hd ugram_sram16x1_hd rising_edge DOUT[0] CLK grid",
+     Entry("hd", MACRO, "rising_edge", "DOUT[0]", "CLK", "grid")),
+    ("# hd mux2_1 combinational X A0 refined", None),
     ("   ", None),
 ])
 def test_parse_entry(line, entry):
     assert sample.parse_entry(line) == entry
 
 
-@pytest.mark.parametrize("line", ["hd", "hd mux2_1", "hd mux2_1 fully", "hd mux2_1 full A0",
-                                  "hd dfxtp_1 setup_rising full", "hd dfxtp_1 setup_rising D CLK"])
-def test_parse_garbled_entry(line):
-    with pytest.raises(SampleError, match="expected 'library cell full' or 'library cell table pin'"):
+@pytest.mark.parametrize("line, message", [
+    ("hd", "expected the 6 columns variant cell group pin related mode"),
+    ("hd mux2_1 full", "expected the 6 columns"),
+    ("hd dfxtp_1 setup_rising D CLK", "expected the 6 columns"),
+    ("hd dfxtp_1 setup_rising D CLK grid refined", "expected the 6 columns"),
+    ("hd dfxtp_1 falling_edge Q CLK grid", "unknown group falling_edge"),
+    ("hd dfxtp_1 minimum_period CLK CLK grid", "unknown group minimum_period"),
+    ("hd dfxtp_1 setup_rising D CLK full", "unknown mode full"),
+    ("hd dfxtp_1 setup_rising D CLK Grid", "unknown mode Grid"),
+    ("hd dfxtp_1 setup_rising - CLK grid", "setup_rising needs the pin that holds it"),
+    ("hd dfxtp_1 setup_rising D - grid", "every timing group has one, got setup_rising with -"),
+    ("hd mux2_1 capacitance S X refined", "a capacitance has no related pin"),
+])
+def test_parse_garbled_entry(line, message):
+    with pytest.raises(SampleError, match=message):
         sample.parse_entry(line)
 
 
-def test_entry_label_and_line_ignored_in_comparison():
-    entry = Entry("hd", "dfxtp_1", "hold_rising", "D", line=7)
-    assert entry.label == "hd dfxtp_1 hold_rising D"
-    assert entry == Entry("hd", "dfxtp_1", "hold_rising", "D")
-    assert Entry("hd", "mux2_1", "full").label == "hd mux2_1 full"
+def test_entry_label_key_and_line():
+    entry = Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid", line=7)
+    assert entry.label == "hd dfxtp_1 hold_rising D CLK grid"
+    assert entry == Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid")
+    assert entry.key == Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "refined").key
+    capacitance = Entry("hd", "mux2_1", "capacitance", "S", None, "refined")
+    assert capacitance.label == "hd mux2_1 capacitance S - refined" and capacitance.timing_type is None
 
 
-@pytest.mark.parametrize("kind, pin, place", [
-    ("rising_edge", "CLK", ("Q", "CLK", "rising_edge")),
-    ("setup_rising", "D", ("D", "CLK", "setup_rising")),
-    ("hold_rising", "D", ("D", "CLK", "hold_rising")),
-    ("min_pulse_width", "CLK", ("CLK", "CLK", "min_pulse_width")),
-    ("capacitance", "D", ("D", None, None)),
+# kinds
+
+@pytest.mark.parametrize("cell, group, pin, related, mode, rebuild", [
+    ("mux2_1", "combinational", "X", "S", "refined", sample.refine_combinational),
+    ("ebufn_2", "combinational", "Z", "A", "refined", sample.refine_combinational),
+    ("mux2_1", "capacitance", "A1", None, "refined", sample.refine_capacitance),
+    ("dfxtp_1", "capacitance", "CLK", None, "refined", sample.refine_capacitance),
+    ("dfxtp_1", "rising_edge", "Q", "CLK", "grid", sample.rebuild_clock_to_output),
+    ("dfxtp_1", "rising_edge", "Q", "CLK", "refined", sample.refine_clock_to_output),
+    ("dfxtp_1", "setup_rising", "D", "CLK", "grid", sample.rebuild_constraint),
+    ("dfxtp_1", "hold_rising", "D", "CLK", "refined", sample.refine_constraint),
+    ("dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid", sample.rebuild_pulse_width),
+    ("dfxtp_1", "min_pulse_width", "CLK", "CLK", "refined", sample.refine_pulse_width),
+    ("ebufn_2", "three_state_enable", "Z", "TE_B", "grid", sample.rebuild_three_state_enable),
+    ("ebufn_2", "three_state_disable", "Z", "TE_B", "refined", sample.refine_three_state_disable),
 ])
-def test_location_of_each_kind(kind, pin, place):
-    assert sample.location(Entry("hd", "dfxtp_1", kind, pin), arcs.CELLS["dfxtp_1"]) == place
+def test_rebuild_of_each_kind(cell, group, pin, related, mode, rebuild):
+    assert sample.rebuild_of(Entry("hd", cell, group, pin, related, mode), arcs.CELLS[cell]) is rebuild
 
 
 @pytest.mark.parametrize("entry, message", [
-    (Entry("hd", "dfxtp_1", "falling_edge", "CLK"), "unknown timing type falling_edge"),
-    (Entry("hd", "dfxtp_1", "setup_rising", "Q"), "has no input pin Q"),
-    (Entry("hd", "mux2_1", "hold_rising", "S"), "has no clock"),
+    (Entry("hd", "mux2_1", "setup_rising", "A0", "S", "grid"), "rebuilds no setup_rising group of mux2_1"),
+    (Entry("hd", "dfxtp_1", "combinational", "Q", "D", "refined"), "rebuilds no combinational group of dfxtp_1"),
+    (Entry("hd", "mux2_1", "three_state_enable", "X", "S", "grid"), "rebuilds no three_state_enable group"),
+    (Entry("hd", "dfxtp_1", "setup_rising", "Q", "CLK", "grid"),
+     "the setup_rising of dfxtp_1 only on D related to CLK"),
+    (Entry("hd", "dfxtp_1", "setup_rising", "D", "D", "grid"), "only on D related to CLK"),
+    (Entry("hd", "dfxtp_1", "rising_edge", "Q", "D", "grid"), "only on Q related to CLK"),
+    (Entry("hd", "mux2_1", "combinational", "X", "X", "refined"), "only on X related to A0, X related to A1"),
+    (Entry("hd", "ebufn_2", "combinational", "Z", "TE_B", "refined"), "only on Z related to A$"),
+    (Entry("hd", "mux2_1", "capacitance", "X", None, "refined"), "only on A0, A1, S"),
+    (Entry("hd", "mux2_1", "combinational", "X", "A0", "grid"), "combinational of mux2_1 refined only"),
+    (Entry("hd", "mux2_1", "capacitance", "S", None, "grid"), "capacitance of mux2_1 refined only"),
 ])
-def test_location_refuses(entry, message):
+def test_rebuild_of_refuses(entry, message):
     with pytest.raises(SampleError, match=message):
-        sample.location(entry, arcs.CELLS[entry.cell])
+        sample.rebuild_of(entry, arcs.CELLS[entry.cell])
 
 
-def test_every_kind_names_its_timing_type():
-    for name, kind in sample.KINDS.items():
-        assert kind.timing_type in (name, None)
+def test_every_group_has_a_kind_for_kit_cells():
+    assert sorted(sample.KINDS) == sorted(sample.GROUPS)
+    for kind in sample.KINDS.values():
+        assert kind.refined is not None
 
 
 # committed library
@@ -193,6 +233,142 @@ def test_header_against_the_kit(committed):
         sample.check_header(committed.header, other, "lib")
 
 
+def test_committed_library_that_does_not_come_out_as_written(tmp_path):
+    # the parser reads 0.00109060 as the committed 0.0010906, which the writer prints without the last zero
+    path = edited(tmp_path, "capacitance : 0.0010906;", "capacitance : 0.00109060;")
+    with pytest.raises(SampleError, match=r"edited.lib:\d+: written again from what was read, the line would be "
+                                          r"'            capacitance : 0.0010906;'"):
+        sample.read_committed(path)
+
+
+# committed macro library
+
+@pytest.fixture(scope="module")
+def kit() -> Kit:
+    return Kit.from_environment()
+
+
+@pytest.fixture(scope="module")
+def macro_grid(kit: Kit) -> tuple[list[float], list[float]]:
+    """The kit's slews and ebufn_2 Z loads in seconds and farads, the grid of the macro's DOUT tables."""
+    slews, loads = kit.table_index("tt_025C_1v80", "ebufn_2", "Z")
+    return [slew * NS for slew in slews], [load * PF for load in loads]
+
+
+@pytest.fixture(scope="module")
+def macro_library(tmp_path_factory, kit, committed, macro_grid) -> Path:
+    """The macro's library as make lib writes it, with the cell library's header and test inputs as values."""
+    path = tmp_path_factory.mktemp("macro") / f"{macro_liberty.library_name('hd')}.lib"
+    macro_liberty.write(kit, committed.header, macro_cell(macro_grid, constraints=True), path, "make lib")
+    return path
+
+
+@pytest.fixture(scope="module")
+def committed_macro(macro_library) -> sample.Committed:
+    return sample.read_committed(macro_library)
+
+
+def test_macro_library_written_again_byte_for_byte(macro_library, committed_macro, tmp_path):
+    again = tmp_path / macro_library.name
+    liberty.write_library(again, committed_macro.name, committed_macro.header, committed_macro.cells, "make lib",
+                          memories=committed_macro.memories)
+    assert again.read_bytes() == macro_library.read_bytes()
+
+
+def test_macro_read_by_bits_with_its_memory(committed_macro, macro_grid):
+    assert committed_macro.name == "ugram_sram16x1_hd__tt_025C_1v80"
+    assert committed_macro.memories == {MACRO: macro_liberty.MEMORY}
+    (cell,) = committed_macro.cells
+    assert [pin.name for pin in cell.pins] == ["CLK", "ADDR[0]", "ADDR[1]", "ADDR[2]", "ADDR[3]", "DIN[0]", "WE",
+                                               "OE_B", "DOUT[0]"]
+    assert cell.ff is None and cell.area > 0
+    dout = cell.pin("DOUT[0]")
+    assert (dout.direction, dout.three_state, dout.function) == ("output", "OE_B", None)
+    assert [(timing.related_pin, timing.timing_type) for timing in dout.timing] == [
+        ("CLK", "rising_edge"), ("OE_B", "three_state_enable"), ("OE_B", "three_state_disable")]
+    clock = group(committed_macro, MACRO, "DOUT[0]", "CLK", "rising_edge").tables["cell_fall"]
+    assert clock.index_1 == pytest.approx(macro_grid[0]) and clock.index_2 == pytest.approx(macro_grid[1])
+    # test inputs: 600 ps, 10 ps more for a fall, 20 ps a slew step and 300 ps a load step
+    assert clock.values[2][3] == pytest.approx(600 * PS + 10 * PS + 2 * 20 * PS + 3 * 300 * PS)
+    assert cell.pin("DIN[0]").capacitance == pytest.approx(1.75e-15)
+    assert [timing.timing_type for timing in cell.pin("ADDR[3]").timing] == ["setup_rising", "hold_rising"]
+
+
+MEMORY = "        memory () {\n            type : ram;\n            address_width : 4;\n            word_width : 1;\n        }\n"
+MEMORY_WRITE = "memory_write () {\n                address : \"ADDR\";\n                clocked_on : \"CLK\";\n            }"
+GROUND = "            pg_type : primary_ground;\n        }\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("            type : ram;\n", "            type : ram;\n            column_address : \"ADDR[3:2]\";\n",
+     "memory: attribute column_address cannot be carried over"),
+    ("            word_width : 1;\n", "", "memory needs type, address_width, word_width"),
+    ("            address_width : 4;", "            address_width : 3;", "memory address_width is 3, but its bus has 4"),
+    ("            word_width : 1;", "            word_width : 2;", "memory word_width is 2, but its bus has 1"),
+    (MEMORY, MEMORY + MEMORY, "2 memory groups"),
+    ("        dont_touch : true;\n", "", "must have dont_use and dont_touch true"),
+    ("        dont_use : true;", "        dont_use : false;", "must have dont_use and dont_touch true"),
+    ("        dont_use : true;", "        dont_use : true;\n        is_macro_cell : true;",
+     "cell attribute is_macro_cell cannot be carried over"),
+    (GROUND, GROUND + "        pg_pin (\"VPB\") {\n            voltage_name : \"VPB\";\n            pg_type : nwell;\n"
+     "        }\n", "pg_pin groups differ from the ones the writer gives a memory"),
+    ("            bus_type : bus_0_downto_0;\n            direction : input;",
+     "            bus_type : bus_0_downto_0;\n            direction : input;\n            fanout_load : 1.0;",
+     "bus DIN: bus attribute fanout_load cannot be carried over"),
+    ("            bus_type : bus_0_downto_0;\n            direction : input;\n",
+     "            bus_type : bus_0_downto_0;\n", "bus DIN: a bus needs bus_type and direction"),
+    (MEMORY_WRITE, MEMORY_WRITE + "\n            leakage_power () {\n                value : 1.0;\n            }",
+     "bus DIN: group leakage_power cannot be carried over"),
+    ("                clocked_on : \"CLK\";\n", "", "memory_write needs address and clocked_on"),
+    ("                clocked_on : \"CLK\";\n", "                clocked_on : \"CLK\";\n                enable : \"WE\";\n",
+     "memory_write: attribute enable cannot be carried over"),
+    (MEMORY_WRITE, MEMORY_WRITE + "\n            " + MEMORY_WRITE, "bus DIN: 2 memory_write groups"),
+    (MEMORY_WRITE, "", "a memory needs one bus with memory_read and one with memory_write"),
+    ("            memory_read () {\n                address : \"ADDR\";",
+     "            memory_read () {\n                address : \"DIN\";", "must both address one bus"),
+    ("            bus_type : bus_3_downto_0;", "            bus_type : bus_4_downto_0;",
+     "bus_type bus_4_downto_0 is not a type of the library"),
+    ("            bus_type : bus_3_downto_0;", "            bus_type : bus_0_downto_0;",
+     r"bus ADDR: pins ADDR\[0\], ADDR\[1\], ADDR\[2\], ADDR\[3\], not ADDR\[0\] as bus_type"),
+    ("            pin (\"ADDR[2]\") {", "            pin (\"ADDR[5]\") {", r"not ADDR\[0\], ADDR\[1\], ADDR\[2\]"),
+    ("        downto : true;", "        downto : false;", "type bus_0_downto_0: not a bus type counting down"),
+    ("        bit_width : 4;", "        bit_width : x;", "type bus_3_downto_0: bit_width is 'x'"),
+    ("    type (bus_0_downto_0) {", "    typo (bus_0_downto_0) {", "group typo cannot be carried over"),
+    ("    type (bus_0_downto_0) {", "    type (bus_0_to_0) {", "type bus_0_to_0: not a bus type counting down"),
+    ("                direction : output;\n                related_power_pin",
+     "                direction : input;\n                related_power_pin",
+     "bus DOUT: a bit's direction differs from the bus direction output"),
+    (MEMORY, "", "dont_use, dont_touch without a memory group"),
+])
+def test_macro_library_that_cannot_be_carried_over(tmp_path, macro_library, old, new, message):
+    with pytest.raises(SampleError, match=message):
+        sample.read_committed(edited(tmp_path, old, new, macro_library))
+
+
+def test_macro_bus_given_twice_fails(tmp_path, macro_library):
+    text = macro_library.read_text()
+    start = text.index("        bus (\"DIN\") {")
+    end = text.index("        pin (\"WE\") {")
+    path = tmp_path / "twice.lib"
+    path.write_text(text[:end] + text[start:end] + text[end:])
+    with pytest.raises(SampleError, match="bus DIN is given twice"):
+        sample.read_committed(path)
+
+
+def test_macro_accesses_without_memory_group_fail(tmp_path, macro_library):
+    text = macro_library.read_text()
+    for old in (MEMORY, "        dont_use : true;\n", "        dont_touch : true;\n"):
+        assert old in text
+        text = text.replace(old, "", 1)
+    text = text.replace(GROUND, GROUND + "".join(
+        f"        pg_pin (\"{name}\") {{\n            voltage_name : \"{name}\";\n            pg_type : {kind};\n        }}\n"
+        for name, kind in (("VPB", "nwell"), ("VNB", "pwell"))), 1)
+    path = tmp_path / "plain.lib"
+    path.write_text(text)
+    with pytest.raises(SampleError, match="memory_read or memory_write without a memory group"):
+        sample.read_committed(path)
+
+
 # substitution
 
 def scaled(timing: Timing, factor: float) -> Timing:
@@ -204,15 +380,14 @@ def scaled(timing: Timing, factor: float) -> Timing:
     return dataclasses.replace(timing, tables=tables)
 
 
-def rebuilt_group(committed, entry: Entry, found) -> Rebuilt:
-    holder, related, timing_type = sample.location(entry, arcs.CELLS[entry.cell])
-    return Rebuilt(entry, f"sky130_fd_sc_hd__{entry.cell}", found, holder, related, timing_type)
+def rebuilt(cell: str, group_name: str, pin: str, related: str | None, found, mode: str = "grid") -> Rebuilt:
+    full_name = cell if cell == MACRO else f"sky130_fd_sc_hd__{cell}"
+    return Rebuilt(Entry("hd", cell, group_name, pin, related, mode), full_name, found)
 
 
 def test_replaced_group_carries_the_new_values(committed, tmp_path):
-    entry = Entry("hd", "dfxtp_1", "setup_rising", "D")
     old = group(committed, FLOP, "D", "CLK", "setup_rising")
-    cells = sample.substitute(committed, [rebuilt_group(committed, entry, scaled(old, 1.02))])
+    cells = sample.substitute(committed, [rebuilt("dfxtp_1", "setup_rising", "D", "CLK", [scaled(old, 1.02)])])
     out = tmp_path / "built.lib"
     liberty.write_library(out, committed.name, committed.header, cells, command="make sample")
     built = sample.read_committed(out)
@@ -225,15 +400,68 @@ def test_replaced_group_carries_the_new_values(committed, tmp_path):
     assert old.tables["fall_constraint"].values[2][3] == pytest.approx(0.194209 * NS)
 
 
+def combinational_groups(committed, related: str) -> list[Timing]:
+    mux = sample.find_cell(committed.cells, MUX, "test")
+    return sample.committed_part(mux, Entry("hd", "mux2_1", "combinational", "X", related, "refined"))
+
+
+def test_replaced_combinational_groups_of_every_state(committed):
+    old = combinational_groups(committed, "A1")
+    assert [timing.when for timing in old] == ["!A0&S", "A0&S", None]
+    new = [scaled(timing, factor) for timing, factor in zip(old, (1.01, 1.02, 1.03))]
+    cells = sample.substitute(committed, [rebuilt("mux2_1", "combinational", "X", "A1", new, "refined")])
+    timings = sample.find_cell(cells, MUX, "test").pin("X").timing
+    assert timings[3:6] == new
+    assert timings[:3] == combinational_groups(committed, "A0")
+    assert timings[6:] == combinational_groups(committed, "S")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda groups: groups[:2], r"rebuilt groups with when \['!A0&S', 'A0&S'\], not \['!A0&S', 'A0&S', None\]"),
+    (lambda groups: groups[::-1], "rebuilt groups with when"),
+    (lambda groups: [groups[0], dataclasses.replace(groups[1], when="A0&!S"), groups[2]], "rebuilt groups with when"),
+    (lambda groups: [groups[0], groups[1], dataclasses.replace(groups[2], timing_sense="negative_unate")],
+     "X A1 refined: timing_sense is 'negative_unate', not 'positive_unate'"),
+])
+def test_rebuilt_combinational_groups_must_be_the_committed_ones(committed, change, message):
+    groups = change(copy.deepcopy(combinational_groups(committed, "A1")))
+    with pytest.raises(SampleError, match=message):
+        sample.substitute(committed, [rebuilt("mux2_1", "combinational", "X", "A1", groups, "refined")])
+
+
+def test_rebuilt_combinational_group_of_a_state_on_another_grid(committed):
+    groups = copy.deepcopy(combinational_groups(committed, "S"))
+    groups[1].tables["cell_fall"].index_1[3] *= 1.01
+    with pytest.raises(SampleError, match="X S refined when A0&!A1 cell_fall: index_1 .* differs"):
+        sample.substitute(committed, [rebuilt("mux2_1", "combinational", "X", "S", groups, "refined")])
+
+
 def test_replaced_capacitance(committed):
-    entry = Entry("hd", "dfxtp_1", "capacitance", "D")
     old = sample.find_cell(committed.cells, FLOP, "test").pin("D")
     new = dataclasses.replace(old, capacitance=2 * PF * 1e-3, rise_capacitance=2.1e-15, fall_capacitance=1.9e-15,
                               timing=[])
-    cells = sample.substitute(committed, [rebuilt_group(committed, entry, new)])
+    cells = sample.substitute(committed, [rebuilt("dfxtp_1", "capacitance", "D", None, new, "refined")])
     pin = sample.find_cell(cells, FLOP, "test").pin("D")
     assert (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) == (2e-15, 2.1e-15, 1.9e-15)
     assert pin.timing == old.timing
+
+
+def test_capacitance_of_another_pin_or_as_groups_fails(committed):
+    other = sample.find_cell(committed.cells, FLOP, "test").pin("CLK")
+    with pytest.raises(SampleError, match="must come as pin D"):
+        sample.substitute(committed, [rebuilt("dfxtp_1", "capacitance", "D", None, other, "refined")])
+    hold = group(committed, FLOP, "D", "CLK", "hold_rising")
+    with pytest.raises(SampleError, match="must come as pin D"):
+        sample.substitute(committed, [rebuilt("dfxtp_1", "capacitance", "D", None, [hold], "refined")])
+    pin = sample.find_cell(committed.cells, FLOP, "test").pin("D")
+    with pytest.raises(SampleError, match="must come as a list of groups"):
+        sample.substitute(committed, [rebuilt("dfxtp_1", "hold_rising", "D", "CLK", pin)])
+
+
+def test_pin_without_capacitance_fails(committed):
+    entry = Entry("hd", "dfxtp_1", "capacitance", "Q", None, "refined")
+    with pytest.raises(SampleError, match="pin Q of the committed cell sky130_fd_sc_hd__dfxtp_1 has no capacitance"):
+        sample.committed_part(sample.find_cell(committed.cells, FLOP, "test"), entry)
 
 
 def test_group_missing_from_the_library_fails(committed):
@@ -241,17 +469,24 @@ def test_group_missing_from_the_library_fails(committed):
     pin = sample.find_cell(library.cells, FLOP, "test").pin("D")
     hold = group(library, FLOP, "D", "CLK", "hold_rising")
     pin.timing = [timing for timing in pin.timing if timing is not hold]
-    entry = Entry("hd", "dfxtp_1", "hold_rising", "D")
-    with pytest.raises(SampleError, match="holds 0 hold_rising groups of pin D related to CLK"):
-        sample.substitute(library, [rebuilt_group(library, entry, hold)])
+    with pytest.raises(SampleError, match="holds no hold_rising group of pin D related to CLK"):
+        sample.substitute(library, [rebuilt("dfxtp_1", "hold_rising", "D", "CLK", [hold])])
 
 
-def test_cell_missing_from_the_library_fails(committed):
+def test_cell_or_pin_missing_from_the_library_fails(committed):
     library = fresh(committed)
     library.cells = [cell for cell in library.cells if cell.name != MUX]
-    found = sample.find_cell(committed.cells, MUX, "test")
+    found = combinational_groups(committed, "S")
     with pytest.raises(SampleError, match="holds 0 cells named sky130_fd_sc_hd__mux2_1"):
-        sample.substitute(library, [Rebuilt(Entry("hd", "mux2_1", "full"), MUX, found)])
+        sample.substitute(library, [rebuilt("mux2_1", "combinational", "X", "S", found, "refined")])
+    with pytest.raises(SampleError, match="holds 0 pins named Y"):
+        sample.substitute(committed, [rebuilt("mux2_1", "combinational", "Y", "S", found, "refined")])
+
+
+def test_grid_rebuild_of_several_committed_groups_fails(committed):
+    entry = Entry("hd", "mux2_1", "combinational", "X", "S", "grid")
+    with pytest.raises(SampleError, match="holds 3 such groups, and this rebuild takes one"):
+        sample.single(combinational_groups(committed, "S"), entry)
 
 
 @pytest.mark.parametrize("axis, shift, fails", [
@@ -261,12 +496,11 @@ def test_cell_missing_from_the_library_fails(committed):
     ("index_1", 1e-6 * 1e-7 * NS, False),  # below what the file can show
 ])
 def test_rebuilt_grid_must_be_the_committed_grid(committed, axis, shift, fails):
-    entry = Entry("hd", "dfxtp_1", "setup_rising", "D")
     old = group(committed, FLOP, "D", "CLK", "setup_rising")
     new = copy.deepcopy(old)
     index = getattr(new.tables["rise_constraint"], axis)
     index[4] += shift
-    item = rebuilt_group(committed, entry, new)
+    item = rebuilt("dfxtp_1", "setup_rising", "D", "CLK", [new])
     if fails:
         with pytest.raises(SampleError, match=f"rise_constraint: {axis} .* differs from the committed"):
             sample.substitute(committed, [item])
@@ -275,42 +509,26 @@ def test_rebuilt_grid_must_be_the_committed_grid(committed, axis, shift, fails):
 
 
 def test_rebuilt_grid_of_a_load_axis(committed):
-    entry = Entry("hd", "dfxtp_1", "rising_edge", "CLK")
     new = copy.deepcopy(group(committed, FLOP, "Q", "CLK", "rising_edge"))
     new.tables["cell_fall"].index_2[0] += 1e-7 * PF
     with pytest.raises(SampleError, match="cell_fall: index_2 .* differs from the committed"):
-        sample.substitute(committed, [rebuilt_group(committed, entry, new)])
+        sample.substitute(committed, [rebuilt("dfxtp_1", "rising_edge", "Q", "CLK", [new])])
 
 
 def test_rebuilt_group_with_other_tables_or_attributes_fails(committed):
-    entry = Entry("hd", "dfxtp_1", "rising_edge", "CLK")
     old = group(committed, FLOP, "Q", "CLK", "rising_edge")
     fewer = dataclasses.replace(old, tables={name: old.tables[name] for name in ("cell_rise", "rise_transition")})
     with pytest.raises(SampleError, match="tables .* not .* as committed"):
-        sample.substitute(committed, [rebuilt_group(committed, entry, fewer)])
+        sample.substitute(committed, [rebuilt("dfxtp_1", "rising_edge", "Q", "CLK", [fewer])])
     sense = dataclasses.replace(old, timing_sense="positive_unate")
     with pytest.raises(SampleError, match="timing_sense is 'positive_unate', not 'non_unate'"):
-        sample.substitute(committed, [rebuilt_group(committed, entry, sense)])
-
-
-def test_rebuilt_cell_must_hold_the_committed_groups(committed):
-    mux = copy.deepcopy(sample.find_cell(committed.cells, MUX, "test"))
-    same = sample.substitute(committed, [Rebuilt(Entry("hd", "mux2_1", "full"), MUX, mux)])
-    assert sample.find_cell(same, MUX, "test") is mux
-    mux.pin("X").timing.pop(1)
-    with pytest.raises(SampleError, match="pin X: timing groups differ"):
-        sample.substitute(committed, [Rebuilt(Entry("hd", "mux2_1", "full"), MUX, mux)])
-    wider = copy.deepcopy(sample.find_cell(committed.cells, MUX, "test"))
-    wider.pin("X").timing[4].tables["cell_fall"].index_1[3] *= 1.01
-    with pytest.raises(SampleError, match="cell_fall: index_1 .* differs"):
-        sample.substitute(committed, [Rebuilt(Entry("hd", "mux2_1", "full"), MUX, wider)])
+        sample.substitute(committed, [rebuilt("dfxtp_1", "rising_edge", "Q", "CLK", [sense])])
 
 
 def test_group_rebuilt_twice_fails(committed):
-    entry = Entry("hd", "dfxtp_1", "hold_rising", "D")
     hold = group(committed, FLOP, "D", "CLK", "hold_rising")
     with pytest.raises(SampleError, match="rebuilt twice"):
-        sample.substitute(committed, [rebuilt_group(committed, entry, hold)] * 2)
+        sample.substitute(committed, [rebuilt("dfxtp_1", "hold_rising", "D", "CLK", [hold])] * 2)
 
 
 def test_committed_grid_shared_by_every_table(committed):
@@ -319,6 +537,27 @@ def test_committed_grid_shared_by_every_table(committed):
     old.tables["fall_constraint"].index_2[1] *= 1.1
     with pytest.raises(SampleError, match="lie on 2 grids"):
         sample.committed_grid(old, "test")
+
+
+def test_replaced_macro_group_keeps_the_memory(committed_macro, tmp_path, macro_library):
+    old = group(committed_macro, MACRO, "DOUT[0]", "CLK", "rising_edge")
+    cells = sample.substitute(committed_macro, [rebuilt(MACRO, "rising_edge", "DOUT[0]", "CLK", [scaled(old, 1.01)])])
+    out = tmp_path / macro_library.name
+    liberty.write_library(out, committed_macro.name, committed_macro.header, cells, "make lib",
+                          memories=committed_macro.memories)
+    built = sample.read_committed(out)
+    assert built.memories == committed_macro.memories
+    new = group(built, MACRO, "DOUT[0]", "CLK", "rising_edge").tables["cell_rise"]
+    assert new.values[6][6] == pytest.approx(1.01 * old.tables["cell_rise"].values[6][6], rel=1e-6)
+
+    # only the values of the rising_edge group differ from the committed file
+    written, original = out.read_text().splitlines(), macro_library.read_text().splitlines()
+    assert len(written) == len(original)
+    changed = [number for number, (line, before) in enumerate(zip(written, original)) if line != before]
+    start = next(number for number, line in enumerate(written) if "timing_type : rising_edge;" in line)
+    end = next(number for number, line in enumerate(written) if "timing_type : three_state_enable;" in line)
+    assert changed and all(start < number < end and "\"" in written[number] for number in changed)
+    assert not any("index_" in written[number] for number in changed)
 
 
 # largest change
@@ -332,11 +571,27 @@ def one_table(values: list[float]) -> Timing:
 def test_largest_change_picks_the_largest_in_either_order(order):
     committed = [100 * PS, 200 * PS, 10 * PS][::order]
     rebuilt = [100.4 * PS, 201 * PS, 10.3 * PS][::order]
-    change = sample.largest_change(one_table(committed), one_table(rebuilt))
+    change = sample.largest_change([one_table(committed)], [one_table(rebuilt)])
     assert change.time == pytest.approx(1 * PS)
     assert change.relative == pytest.approx(0.03)
     assert change.capacitance is None
     assert change.text == "1.000 ps, 3.000%"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_change_over_several_groups_in_either_order(order):
+    committed = [one_table([100 * PS, 200 * PS]), one_table([50 * PS])][::order]
+    rebuilt = [one_table([100.5 * PS, 200 * PS]), one_table([52 * PS])][::order]
+    change = sample.largest_change(committed, rebuilt)
+    assert change.time == pytest.approx(2 * PS)
+    assert change.relative == pytest.approx(0.04)
+
+
+def test_largest_change_of_a_different_count_of_groups():
+    with pytest.raises(SampleError, match="1 rebuilt groups against 2 committed"):
+        sample.largest_change([one_table([1 * PS])] * 2, [one_table([1 * PS])])
+    with pytest.raises(SampleError, match="1 values against 2 committed"):
+        sample.largest_change([one_table([1 * PS, 2 * PS])], [one_table([1 * PS])])
 
 
 def test_largest_change_of_a_capacitance():
@@ -348,15 +603,23 @@ def test_largest_change_of_a_capacitance():
 
 
 def test_largest_change_from_zero():
-    assert sample.largest_change(one_table([0.0]), one_table([0.0])).relative == 0.0
-    assert math.isinf(sample.largest_change(one_table([0.0]), one_table([1 * PS])).relative)
+    assert sample.largest_change([one_table([0.0])], [one_table([0.0])]).relative == 0.0
+    assert math.isinf(sample.largest_change([one_table([0.0])], [one_table([1 * PS])]).relative)
 
 
 def test_largest_change_of_a_missing_table():
     old = one_table([1 * PS])
     new = dataclasses.replace(old, tables={})
     with pytest.raises(SampleError, match="no rebuilt rise_constraint"):
-        sample.largest_change(old, new)
+        sample.largest_change([old], [new])
+    with pytest.raises(SampleError, match="no figure to compare"):
+        sample.largest_change([], [])
+
+
+def test_largest_change_of_a_missing_capacitance():
+    old = Pin("D", "input", 1.0e-15, 1.1e-15, 0.9e-15)
+    with pytest.raises(SampleError, match="pin D: no rebuilt fall_capacitance"):
+        sample.largest_change(old, dataclasses.replace(old, fall_capacitance=None))
 
 
 # rebuilds without ngspice
@@ -417,7 +680,8 @@ def test_constraint_rebuild_starts_from_the_committed_value(boundaries):
         for i, c in enumerate(clock):
             for j, d in enumerate(data):
                 boundaries[("setup", name, c, d)] = values[i][j] - 0.2 * PS
-    rebuilt = sample.rebuild_constraint(bench(), Entry("hd", "dfxtp_1", "setup_rising", "D"), committed)
+    rebuilt = sample.rebuild_constraint(bench(), Entry("hd", "dfxtp_1", "setup_rising", "D", "CLK", "grid"),
+                                         [committed])[0]
     runs = boundaries["runs"]
     # a bracket of 2.5 ps on each side of the value, halved four times to below 0.5 ps
     assert len(runs) == 8 * 6
@@ -443,7 +707,8 @@ def test_constraint_rebuild_far_from_the_committed_value_still_brackets(boundari
             for j, d in enumerate(committed.tables[table_name].index_2):
                 boundaries[("hold", key_edge, c, d)] = committed.tables[table_name].values[i][j] + 20 * PS
     committed = dataclasses.replace(committed, timing_type="hold_rising")
-    rebuilt = sample.rebuild_constraint(bench(), Entry("hd", "dfxtp_1", "hold_rising", "D"), committed)
+    rebuilt = sample.rebuild_constraint(bench(), Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid"),
+                                         [committed])[0]
     assert rebuilt.tables["rise_constraint"].values[0][0] == pytest.approx(0.0, abs=0.5 * PS)
     assert rebuilt.tables["fall_constraint"].values[1][1] == pytest.approx(-260 * PS, abs=0.5 * PS)
     assert len(boundaries["runs"]) > 8 * 6
@@ -463,7 +728,8 @@ def test_pulse_rebuild_takes_the_larger_edge_in_either_order(boundaries):
         boundaries[("pulse_high", narrow, slew, setting)] = high[i] - 30 * PS
         boundaries[("pulse_low", wide, slew, setting)] = low[i] - 0.1 * PS
         boundaries[("pulse_low", narrow, slew, setting)] = low[i] - 30 * PS
-    rebuilt = sample.rebuild_pulse_width(bench(), Entry("hd", "dfxtp_1", "min_pulse_width", "CLK"), committed)
+    rebuilt = sample.rebuild_pulse_width(bench(), Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid"),
+                                          [committed])[0]
     for name, values in (("rise_constraint", high), ("fall_constraint", low)):
         table = rebuilt.tables[name]
         assert table.index_1 == slews and table.index_2 == []
@@ -494,13 +760,14 @@ def test_clock_to_output_rebuild_measures_the_committed_grid_only(committed, mon
 
     monkeypatch.setattr(Register, "clock_to_output", clock_to_output)
     old = group(committed, FLOP, "Q", "CLK", "rising_edge")
-    rebuilt = sample.rebuild_clock_to_output(bench(), Entry("hd", "dfxtp_1", "rising_edge", "CLK"), old)
+    entry = Entry("hd", "dfxtp_1", "rising_edge", "Q", "CLK", "grid")
+    (new,) = sample.rebuild_clock_to_output(bench(), entry, [old])
     grid = [(a, b) for a in old.tables["cell_rise"].index_1 for b in old.tables["cell_rise"].index_2]
     assert calls == [grid]
-    assert sorted(rebuilt.tables) == sorted(old.tables)
-    assert rebuilt.tables["cell_fall"].values[6][0] == pytest.approx(90 * PS + 1.5 * NS)
-    assert rebuilt.timing_sense == "non_unate"
-    sample.substitute(committed, [rebuilt_group(committed, Entry("hd", "dfxtp_1", "rising_edge", "CLK"), rebuilt)])
+    assert sorted(new.tables) == sorted(old.tables)
+    assert new.tables["cell_fall"].values[6][0] == pytest.approx(90 * PS + 1.5 * NS)
+    assert new.timing_sense == "non_unate"
+    sample.substitute(committed, [rebuilt("dfxtp_1", "rising_edge", "Q", "CLK", [new])])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -515,38 +782,124 @@ def test_capacitance_rebuild_takes_the_largest_state(monkeypatch, order):
 
     monkeypatch.setattr(arcs, "pin_capacitance", pin_capacitance)
     old = Pin("D", "input", 1.0e-15, 1.0e-15, 1.0e-15, max_transition=1.5 * NS)
-    new = sample.rebuild_capacitance(bench(), Entry("hd", "dfxtp_1", "capacitance", "D"), old)
+    new = sample.refine_capacitance(bench(), Entry("hd", "dfxtp_1", "capacitance", "D", None, "refined"), old)
     assert (new.rise_capacitance, new.fall_capacitance) == (1.2e-15, 1.1e-15)
     assert new.capacitance == pytest.approx(1.15e-15)
     assert new.max_transition == 1.5 * NS
     assert asked == [(FLOP, "D", ["CLK"], ["Q"], 0.0005 * PF, [0.5 * NS])]
 
 
+# rebuilds as make lib measures
+
+KIT_SLEWS = [0.01 * NS, 0.05 * NS, 0.15 * NS, 0.5 * NS]
+KIT_LOADS = [0.0005 * PF, 0.002 * PF, 0.005 * PF, 0.009 * PF, 0.02 * PF]
+
+
+def bench_of(cell: str) -> sample.Bench:
+    return dataclasses.replace(bench(), spec=arcs.CELLS[cell])
+
+
+@pytest.mark.parametrize("cell, related, inputs, fixed", [
+    ("mux2_1", "S", ["A0", "A1", "S"], None),
+    ("ebufn_2", "A", ["A"], {"TE_B": 0}),
+])
+def test_refined_combinational_is_the_arc_of_make_lib(monkeypatch, cell, related, inputs, fixed):
+    asked = []
+    groups = [Timing(related, "combinational", {}, "positive_unate", when) for when in ("A0", None)]
+
+    def combinational_arc(corner, full_name, pin, output, function, given, slews, loads, rounds=3, fixed=None):
+        asked.append((full_name, pin, output, function, given, slews, loads, rounds, fixed))
+        return arcs.ArcResult(groups, None, [])
+
+    monkeypatch.setattr(arcs, "combinational_arc", combinational_arc)
+    spec = arcs.CELLS[cell]
+    output = next(iter(spec.outputs))
+    entry = Entry("hd", cell, "combinational", output, related, "refined")
+    assert sample.refine_combinational(bench_of(cell), entry, []) is groups
+    assert asked == [(f"sky130_fd_sc_hd__{cell}", related, output, spec.outputs[output], inputs,
+                      pytest.approx(KIT_SLEWS), pytest.approx(KIT_LOADS), 3, fixed)]
+
+
+def test_refined_kinds_call_the_tables_of_make_lib(monkeypatch):
+    asked = {}
+    made = Timing("CLK", "made", {})
+
+    def recorder(name, result):
+        def record(*args, **kwargs):
+            asked[name] = args
+            return result
+        return record
+
+    monkeypatch.setattr(arcs, "clock_to_output_table", recorder("clock", (made, None)))
+    monkeypatch.setattr(arcs, "constraint_table", recorder("constraint", (made, None)))
+    monkeypatch.setattr(arcs, "pulse_width_table", recorder("pulse", (made, None)))
+    monkeypatch.setattr(arcs, "three_state_enable_table", recorder("enable", (made, None, 1.0)))
+    monkeypatch.setattr(arcs, "three_state_disable_table", recorder("disable", (made, None)))
+    flop, driver = bench_of("dfxtp_1"), bench_of("ebufn_2")
+    load = KIT_LOADS[arcs.CONSTRAINT_LOAD_INDEX]
+
+    assert sample.refine_clock_to_output(flop, Entry("hd", "dfxtp_1", "rising_edge", "Q", "CLK", "refined"), []) \
+        == [made]
+    assert asked["clock"][0] is flop.register()
+    assert asked["clock"][1:] == (pytest.approx(KIT_SLEWS), pytest.approx(KIT_LOADS))
+    assert sample.refine_constraint(flop, Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "refined"), []) == [made]
+    assert asked["constraint"][1:] == ("hold", arcs.CONSTRAINT_SLEWS, arcs.CONSTRAINT_SLEWS, pytest.approx(load))
+    assert sample.refine_pulse_width(flop, Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "refined"), []) \
+        == [made]
+    assert asked["pulse"][1:] == (arcs.CONSTRAINT_SLEWS, pytest.approx(load))
+    for name, rebuild in (("enable", sample.refine_three_state_enable),
+                          ("disable", sample.refine_three_state_disable)):
+        entry = Entry("hd", "ebufn_2", f"three_state_{name}", "Z", "TE_B", "refined")
+        assert rebuild(driver, entry, []) == [made]
+        three_state = asked[name][0]
+        assert (three_state.enable, three_state.data, three_state.output) == ("TE_B", "A", "Z")
+        assert asked[name][1:] == (pytest.approx(KIT_SLEWS), pytest.approx(KIT_LOADS))
+
+
+# the sample of one library
+
 def test_rebuild_runs_each_entry_and_saves_it(committed, tmp_path, monkeypatch):
     old = group(committed, FLOP, "D", "CLK", "hold_rising")
     monkeypatch.setitem(sample.KINDS, "hold_rising",
-                        sample.Kind("hold_rising", False, lambda bench, entry, group: scaled(group, 1.001)))
+                        sample.Kind(grid=lambda bench, entry, groups: [scaled(groups[0], 1.001)]))
+    monkeypatch.setitem(sample.KINDS, "capacitance", sample.Kind(
+        refined=lambda bench, entry, pin: dataclasses.replace(pin, rise_capacitance=1.02 * pin.rise_capacitance)))
     reported = []
-    cells, outcomes = sample.rebuild(bench().corner, [Entry("hd", "dfxtp_1", "hold_rising", "D")], committed,
-                                     tmp_path, reported.append)
-    assert reported == outcomes and len(outcomes) == 1
+    entries = [Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid"),
+               Entry("hd", "dfxtp_1", "capacitance", "D", None, "refined")]
+    cells, outcomes = sample.rebuild(bench().corner, entries, committed, tmp_path, reported.append)
+    assert reported == outcomes and len(outcomes) == 2
     assert outcomes[0].change.relative == pytest.approx(0.001)
-    new = sample.find_group(sample.find_cell(cells, FLOP, "test"), "D", "CLK", "hold_rising", "test")
+    assert outcomes[1].change.relative == pytest.approx(0.02)
+    new = group(sample.Committed("", {}, cells), FLOP, "D", "CLK", "hold_rising")
     assert new.tables["rise_constraint"].values[0][0] == pytest.approx(1.001 * old.tables["rise_constraint"].values[0][0])
-    saved = json.loads((tmp_path / "dfxtp_1.hold_rising.D.json").read_text())
-    assert saved["timing_type"] == "hold_rising"
+    saved = json.loads((tmp_path / "dfxtp_1.hold_rising.D.CLK.json").read_text())
+    assert [each["timing_type"] for each in saved] == ["hold_rising"]
+    saved = json.loads((tmp_path / "dfxtp_1.capacitance.D.json").read_text())
+    assert saved["rise_capacitance"] == pytest.approx(1.02 * 0.0010912 * PF)
 
 
 def test_rebuild_stops_on_a_grid_that_differs(committed, tmp_path, monkeypatch):
-    def shifted(bench, entry, group):
-        moved = copy.deepcopy(group)
-        for each in moved.tables.values():
+    def shifted(bench, entry, groups):
+        moved = copy.deepcopy(groups)
+        for each in moved[0].tables.values():
             each.index_1[0] += 1 * PS
         return moved
 
-    monkeypatch.setitem(sample.KINDS, "hold_rising", sample.Kind("hold_rising", False, shifted))
+    monkeypatch.setitem(sample.KINDS, "hold_rising", sample.Kind(grid=shifted))
     with pytest.raises(SampleError, match="index_1 .* differs from the committed"):
-        sample.rebuild(bench().corner, [Entry("hd", "dfxtp_1", "hold_rising", "D")], committed, tmp_path)
+        sample.rebuild(bench().corner, [Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid")], committed,
+                       tmp_path)
+
+
+def test_rebuild_of_an_unknown_cell_or_mode_stops_before_any_run(committed, tmp_path):
+    with pytest.raises(SampleError, match="ugram has no description of cell nocell"):
+        sample.rebuild(bench().corner, [Entry("hd", "nocell", "hold_rising", "D", "CLK", "grid")], committed,
+                       tmp_path)
+    with pytest.raises(SampleError, match="combinational of mux2_1 refined only"):
+        sample.rebuild(bench().corner, [Entry("hd", "mux2_1", "combinational", "X", "S", "grid")], committed,
+                       tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_scales_of_a_header_without_units(committed):
@@ -557,11 +910,6 @@ def test_scales_of_a_header_without_units(committed):
     header = {key: value for key, value in committed.header.items() if key != "capacitive_load_unit"}
     with pytest.raises(SampleError, match="usable units"):
         sample.scales(header)
-
-
-@pytest.mark.parametrize("kind", ["three_state_enable", "three_state_disable"])
-def test_location_of_three_state_kinds(kind):
-    assert sample.location(Entry("hd", "ebufn_2", kind, "TE_B"), arcs.CELLS["ebufn_2"]) == ("Z", "TE_B", kind)
 
 
 def test_three_state_bench_of_a_cell_without_enable():

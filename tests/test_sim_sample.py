@@ -62,14 +62,19 @@ def one_point(group: Timing, i: int, j: int | None) -> Timing:
     return Timing(group.related_pin, group.timing_type, tables, group.timing_sense, group.when)
 
 
+def entry(pin: str, timing_type: str) -> Entry:
+    return Entry("hd", "dfxtp_1", timing_type, pin, "CLK", "grid")
+
+
 def find(committed, pin: str, timing_type: str) -> Timing:
-    return sample.find_group(sample.find_cell(committed.cells, FLOP, "test"), pin, "CLK", timing_type, "test")
+    (group,) = sample.committed_part(sample.find_cell(committed.cells, FLOP, "test"), entry(pin, timing_type))
+    return group
 
 
 def test_setup_from_the_committed_value_agrees_within_the_resolution(corner, committed, counted):
     old = one_point(find(committed, "D", "setup_rising"), 1, 2)
     bench = sample.Bench(corner, arcs.CELLS["dfxtp_1"])
-    new = sample.rebuild_constraint(bench, Entry("hd", "dfxtp_1", "setup_rising", "D"), old)
+    (new,) = sample.rebuild_constraint(bench, entry("D", "setup_rising"), [old])
     for name in ("rise_constraint", "fall_constraint"):
         committed_value, value = old.tables[name].values[0][0], new.tables[name].values[0][0]
         passing, failing = new.tables[name].brackets[0][0]
@@ -81,7 +86,7 @@ def test_setup_from_the_committed_value_agrees_within_the_resolution(corner, com
 def test_pulse_widths_from_the_committed_widths_agree_within_the_resolution(corner, committed):
     old = one_point(find(committed, "CLK", "min_pulse_width"), 1, None)
     bench = sample.Bench(corner, arcs.CELLS["dfxtp_1"])
-    new = sample.rebuild_pulse_width(bench, Entry("hd", "dfxtp_1", "min_pulse_width", "CLK"), old)
+    (new,) = sample.rebuild_pulse_width(bench, entry("CLK", "min_pulse_width"), [old])
     for name in ("rise_constraint", "fall_constraint"):
         committed_value, value = old.tables[name].values[0], new.tables[name].values[0]
         assert abs(value - committed_value) < max(0.05 * committed_value, 2 * PS) / 10
@@ -90,7 +95,7 @@ def test_pulse_widths_from_the_committed_widths_agree_within_the_resolution(corn
 def test_clock_to_output_on_a_committed_point_agrees(corner, committed):
     old = one_point(find(committed, "Q", "rising_edge"), 2, 2)
     bench = sample.Bench(corner, arcs.CELLS["dfxtp_1"])
-    new = sample.rebuild_clock_to_output(bench, Entry("hd", "dfxtp_1", "rising_edge", "CLK"), old)
+    (new,) = sample.rebuild_clock_to_output(bench, Entry("hd", "dfxtp_1", "rising_edge", "Q", "CLK", "grid"), [old])
     for name, each in old.tables.items():
         committed_value, value = each.values[0][0], new.tables[name].values[0][0]
         assert abs(value - committed_value) <= max(REBUILT_PERCENT / 100 * committed_value, REBUILT_FLOOR)

@@ -82,66 +82,80 @@ def command_report(options: argparse.Namespace) -> int:
     return 0
 
 
+def sample_library(variant: str, cell: str) -> tuple[str, str]:
+    """The library that holds a cell of the sample list, and the cell's name in it."""
+    if variant not in LIBRARIES:
+        raise SampleError(f"unknown library variant {variant}; known: {', '.join(LIBRARIES)}")
+    if cell == macro.slice_name(variant):
+        return macro_liberty.library_name(variant, LIBERTY_CORNER), cell
+    if cell in arcs.CELLS:
+        return library_name(variant), f"{LIBRARIES[variant]}__{cell}"
+    raise SampleError(f"ugram has no description of cell {cell}; it knows {', '.join(sorted(arcs.CELLS))} "
+                      f"and the macro {macro.slice_name(variant)}")
+
+
 def read_sample(path: Path, committed: Path = Path("lib")) -> dict[str, list[sample.Entry]]:
-    """Entries of the CI sample list by library variant, each checked against its committed library."""
+    """Entries of the CI sample list by library, each checked against its committed library."""
     if not path.is_file():
         raise SampleError(f"no CI sample list at {path}")
     entries: dict[str, list[sample.Entry]] = {}
+    keys: dict[tuple, int] = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path}:{number}"
         try:
             entry = sample.parse_entry(line)
+            if entry is None:
+                continue
+            entry = dataclasses.replace(entry, line=number)
+            library, _ = sample_library(entry.variant, entry.cell)
+            sample.rebuild_of(entry, arcs.CELLS.get(entry.cell))
         except SampleError as error:
-            raise SampleError(f"{path}:{number}: {error}") from error
-        if entry is None:
-            continue
-        entry = dataclasses.replace(entry, line=number)
-        if entry.variant not in LIBRARIES:
-            raise SampleError(f"{path}:{number}: unknown library variant {entry.variant}")
-        if entry.cell not in arcs.CELLS:
-            raise SampleError(f"{path}:{number}: ugram has no description of cell {entry.cell}")
-        listed = entries.setdefault(entry.variant, [])
-        if entry in listed:
-            raise SampleError(f"{path}:{number}: {entry.label} is listed twice")
-        if any(other.cell == entry.cell and sample.FULL in (other.kind, entry.kind) for other in listed):
-            raise SampleError(f"{path}:{number}: {entry.cell} is rebuilt in full and by table at once")
-        listed.append(entry)
+            raise SampleError(f"{where}: {error}") from error
+        if entry.key in keys:
+            raise SampleError(f"{where}: {entry.label} is listed twice, first on line {keys[entry.key]}")
+        keys[entry.key] = number
+        entries.setdefault(library, []).append(entry)
     if not entries:
         raise SampleError(f"{path} lists nothing")
 
     # every named group must be in the committed library
-    for variant, listed in entries.items():
-        library = sample.read_committed(committed / f"{library_name(variant)}.lib")
+    for library, listed in entries.items():
+        found = sample.read_committed(committed / f"{library}.lib")
         for entry in listed:
-            where = f"{path}:{entry.line}"
-            full_name = f"{LIBRARIES[variant]}__{entry.cell}"
             try:
-                cell = sample.find_cell(library.cells, full_name, entry.label)
-                if entry.kind != sample.FULL:
-                    sample.find_group(cell, *sample.location(entry, arcs.CELLS[entry.cell]), entry.label)
+                _, cell = sample_library(entry.variant, entry.cell)
+                sample.committed_part(sample.find_cell(found.cells, cell, entry.label), entry)
             except SampleError as error:
-                raise SampleError(f"{where}: {error}") from error
+                raise SampleError(f"{path}:{entry.line}: {error}") from error
     return entries
 
 
 def command_sample(options: argparse.Namespace) -> int:
     listed = read_sample(Path(options.list), Path(options.committed))
     started = time.monotonic()
-    for variant, entries in listed.items():
-        corner = open_corner(variant)
-        name = library_name(variant)
-        committed = sample.read_committed(Path(options.committed) / f"{name}.lib")
+    corners: dict[str, arcs.Corner] = {}
+    for name, entries in listed.items():
+        variant = entries[0].variant
+        if variant not in corners:
+            corners[variant] = open_corner(variant)
+        corner = corners[variant]
+        path = Path(options.committed) / f"{name}.lib"
+        committed = sample.read_committed(path)
         if committed.name != name:
-            raise SampleError(f"{options.committed}/{name}.lib holds library {committed.name}, not {name}")
-        sample.check_header(committed.header, corner.liberty, f"{options.committed}/{name}.lib")
+            raise SampleError(f"{path} holds library {committed.name}, not {name}")
+        sample.check_header(committed.header, corner.liberty, str(path))
 
         def report(outcome: sample.Outcome) -> None:
             print(f"ugram: {outcome.entry.label}: {outcome.points} points in {outcome.seconds:.1f} s, largest "
                   f"change against the committed library {outcome.change.text}", flush=True)
 
-        cells, outcomes = sample.rebuild(corner, entries, committed, Path(options.results) / variant, report)
+        cells, outcomes = sample.rebuild(corner, entries, committed, Path(options.results) / variant,
+                                         report)
         out = Path(options.out) / f"{name}.lib"
-        liberty.write_library(out, name, committed.header, cells, command="make sample")
-        print(f"ugram: wrote {out} with {len(outcomes)} rebuilt entries in {sum(o.seconds for o in outcomes):.1f} s")
+        liberty.write_library(out, name, committed.header, cells, command="make sample",
+                              memories=committed.memories)
+        print(f"ugram: wrote {out} with {len(outcomes)} rebuilt entries in {sum(o.seconds for o in outcomes):.1f} s",
+              flush=True)
     print(f"ugram: sample done in {time.monotonic() - started:.1f} s")
     return 0
 

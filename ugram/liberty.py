@@ -342,15 +342,21 @@ class _Writer:
         return "\n".join(comment + [f'library ("{name}") {{', *_indent(lines + body), "}"]) + "\n"
 
 
-def write_library(path: Path, name: str, header: dict, cells: list[Cell], command: str,
-                  memories: dict[str, Memory] | None = None) -> None:
-    """Writes the cells as one library. A cell named in memories is written as a memory macro."""
-    path = Path(path)
+def library_text(name: str, header: dict, cells: list[Cell], command: str,
+                 memories: dict[str, Memory] | None = None) -> str:
+    """The text of the library that write_library writes."""
     if not command or "\n" in command or "*/" in command:
         raise LibertyError(f"command {command!r} cannot go in the file's comment")
     units = _Units(time_scale(_header(header, "time_unit", str)),
                    capacitance_scale(_header(header, "capacitive_load_unit", tuple)))
-    text = _Writer(header, units).library(name, cells, command, memories or {})
+    return _Writer(header, units).library(name, cells, command, memories or {})
+
+
+def write_library(path: Path, name: str, header: dict, cells: list[Cell], command: str,
+                  memories: dict[str, Memory] | None = None) -> None:
+    """Writes the cells as one library. A cell named in memories is written as a memory macro."""
+    path = Path(path)
+    text = library_text(name, header, cells, command, memories)
 
     # write beside the target and rename, so that a failed write leaves no partial library
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,4 +1,4 @@
-"""The CI sample: cells and groups rebuilt on the committed grid and put in place of the committed ones."""
+"""The CI sample: groups of the committed libraries rebuilt and put in place of the committed ones."""
 
 from __future__ import annotations
 
@@ -14,7 +14,7 @@ from time import monotonic
 
 from liberty.types import EscapedString, Group
 
-from ugram import arcs, bisect, liberty, ngspice, results, table
+from ugram import arcs, bisect, liberty, macro, macro_liberty, ngspice, table
 from ugram.results import Cell, Pin, Table, Timing
 
 
@@ -22,24 +22,42 @@ class SampleError(Exception):
     pass
 
 
-FULL = "full"
-
 Point = tuple[float, float | None]
+
+COLUMNS = ("variant", "cell", "group", "pin", "related", "mode")
+CAPACITANCE = "capacitance"
+GROUPS = ("combinational", "rising_edge", "setup_rising", "hold_rising", "min_pulse_width", "three_state_enable",
+          "three_state_disable", CAPACITANCE)
+REFINED = "refined"
+GRID = "grid"
+MODES = (REFINED, GRID)
+NO_PIN = "-"
 
 
 @dataclass(frozen=True)
 class Entry:
-    """One line of the sample list; pin is None for a cell rebuilt in full."""
+    """One line of the sample list: a group held by pin and related to related, which is None for a capacitance."""
 
     variant: str
     cell: str
-    kind: str
-    pin: str | None = None
+    group: str
+    pin: str
+    related: str | None
+    mode: str
     line: int = field(default=0, compare=False)
 
     @property
+    def key(self) -> tuple[str, str, str, str, str | None]:
+        """What a line rebuilds, whatever its mode."""
+        return self.variant, self.cell, self.group, self.pin, self.related
+
+    @property
+    def timing_type(self) -> str | None:
+        return None if self.group == CAPACITANCE else self.group
+
+    @property
     def label(self) -> str:
-        return " ".join(word for word in (self.variant, self.cell, self.kind, self.pin) if word)
+        return " ".join((self.variant, self.cell, self.group, self.pin, self.related or NO_PIN, self.mode))
 
 
 def parse_entry(text: str) -> Entry | None:
@@ -47,11 +65,19 @@ def parse_entry(text: str) -> Entry | None:
     words = text.split("#", 1)[0].split()
     if not words:
         return None
-    if len(words) == 3 and words[2] == FULL:
-        return Entry(words[0], words[1], FULL)
-    if len(words) == 4 and FULL not in words[2:]:
-        return Entry(*words)
-    raise SampleError(f"expected 'library cell full' or 'library cell table pin', got {text.strip()!r}")
+    if len(words) != len(COLUMNS):
+        raise SampleError(f"expected the {len(COLUMNS)} columns {' '.join(COLUMNS)}, got {text.strip()!r}")
+    variant, cell, group, pin, related, mode = words
+    if group not in GROUPS:
+        raise SampleError(f"unknown group {group}; known: {', '.join(GROUPS)}")
+    if mode not in MODES:
+        raise SampleError(f"unknown mode {mode}; known: {', '.join(MODES)}")
+    if pin == NO_PIN:
+        raise SampleError(f"{group} needs the pin that holds it")
+    if (group == CAPACITANCE) != (related == NO_PIN):
+        raise SampleError(f"a capacitance has no related pin ({NO_PIN}) and every timing group has one, "
+                          f"got {group} with {related}")
+    return Entry(variant, cell, group, pin, None if related == NO_PIN else related, mode)
 
 
 # committed library
@@ -61,6 +87,7 @@ class Committed:
     name: str
     header: dict
     cells: list[Cell]
+    memories: dict[str, liberty.Memory] = field(default_factory=dict)
 
 
 LIBRARY_FIXED = {"technology": "cmos", "delay_model": "table_lookup", "bus_naming_style": "%s[%d]"}
@@ -69,6 +96,9 @@ PIN_NUMBERS = {"capacitance": "capacitance", "rise_capacitance": "capacitance",
                "fall_capacitance": "capacitance", "max_capacitance": "capacitance", "max_transition": "time"}
 PIN_TEXTS = ("direction", "function", "three_state")
 TIMING_TEXTS = ("related_pin", "timing_type", "timing_sense", "when", "sdf_cond")
+MEMORY_FLAGS = ("dont_use", "dont_touch")
+MEMORY_ACCESS = {"memory_read": ("address",), "memory_write": ("address", "clocked_on")}
+MEMORY_ATTRIBUTES = ("type", "address_width", "word_width")
 
 
 def _text(value) -> str:
@@ -170,6 +200,7 @@ class _Reader:
     time: float
     capacitance: float
     templates: dict[str, Group]
+    bus_types: dict[str, int] = field(default_factory=dict)
 
     def index(self, values: list[float], variable: str, where: str) -> list[float]:
         if variable in liberty.SLEW_VARIABLES:
@@ -247,17 +278,84 @@ class _Reader:
         timings = [self.timing(timing, f"{where} timing") for timing in group.groups]
         return Pin(name=_text(group.args[0]), clock=clock == "true", timing=timings, **texts, **numbers)
 
-    def cell(self, group: Group) -> Cell:
+    def bus(self, group: Group, where: str) -> tuple[list[Pin], dict[str, dict[str, str]]]:
+        """The bit pins of a bus, and its memory_read and memory_write by name."""
+        name = _text(group.args[0])
+        where = f"{where} bus {name}"
+        attributes = _single(group, where)
+        _unknown(attributes, ("bus_type", "direction"), where, "bus attribute")
+        _unknown([child.group_name for child in group.groups], ("pin", *MEMORY_ACCESS), where, "group")
+        if "bus_type" not in attributes or "direction" not in attributes:
+            raise SampleError(f"{where}: a bus needs bus_type and direction")
+        bus_type, direction = _text(attributes["bus_type"]), _text(attributes["direction"])
+        if bus_type not in self.bus_types:
+            raise SampleError(f"{where}: bus_type {bus_type} is not a type of the library")
+        pins = [self.pin(child, f"{where} pin {_text(child.args[0])}") for child in group.get_groups("pin")]
+        bits = [f"{name}[{bit}]" for bit in range(self.bus_types[bus_type])]
+        if [pin.name for pin in pins] != bits:
+            raise SampleError(f"{where}: pins {', '.join(pin.name for pin in pins)}, not {', '.join(bits)} "
+                              f"as bus_type {bus_type} gives them")
+        if any(pin.direction != direction for pin in pins):
+            raise SampleError(f"{where}: a bit's direction differs from the bus direction {direction}")
+
+        accesses = {}
+        for access, keys in MEMORY_ACCESS.items():
+            found = group.get_groups(access)
+            if len(found) > 1:
+                raise SampleError(f"{where}: {len(found)} {access} groups")
+            if found:
+                values = _single(found[0], f"{where} {access}")
+                _unknown(values, keys, f"{where} {access}", "attribute")
+                if set(values) != set(keys):
+                    raise SampleError(f"{where}: {access} needs {' and '.join(keys)}")
+                accesses[access] = {key: _text(values[key]) for key in keys}
+        return pins, accesses
+
+    def memory(self, group: Group, buses: dict[str, list[Pin]], accesses: dict[str, dict[str, dict[str, str]]],
+               where: str) -> liberty.Memory:
+        """The memory description of a cell, from its memory group and the accesses of its buses."""
+        values = _single(group, f"{where} memory")
+        _unknown(values, MEMORY_ATTRIBUTES, f"{where} memory", "attribute")
+        if set(values) != set(MEMORY_ATTRIBUTES) or group.groups:
+            raise SampleError(f"{where}: memory needs {', '.join(MEMORY_ATTRIBUTES)} and holds no group")
+        reads = [(bus, given["memory_read"]) for bus, given in accesses.items() if "memory_read" in given]
+        writes = [(bus, given["memory_write"]) for bus, given in accesses.items() if "memory_write" in given]
+        if len(reads) != 1 or len(writes) != 1:
+            raise SampleError(f"{where}: a memory needs one bus with memory_read and one with memory_write")
+        (data_out, read), (data_in, write) = reads[0], writes[0]
+        if read["address"] != write["address"] or read["address"] not in buses:
+            raise SampleError(f"{where}: memory_read and memory_write must both address one bus of the cell")
+        memory = liberty.Memory(address=read["address"], clock=write["clocked_on"], data_in=data_in,
+                                data_out=data_out, kind=_text(values["type"]))
+        widths = {"address_width": len(buses[memory.address]), "word_width": len(buses[memory.data_out])}
+        for name, width in widths.items():
+            if _number(values[name], f"{where} memory {name}") != width:
+                raise SampleError(f"{where}: memory {name} is {values[name]!r}, but its bus has {width} bits")
+        return memory
+
+    def cell(self, group: Group) -> tuple[Cell, liberty.Memory | None]:
         name = _text(group.args[0])
         where = f"{self.where} cell {name}"
         attributes = _single(group, where)
-        _unknown(attributes, ("area",), where, "cell attribute")
-        _unknown([child.group_name for child in group.groups], ("pg_pin", "ff", "pin"), where, "group")
+        _unknown(attributes, ("area", *MEMORY_FLAGS), where, "cell attribute")
+        _unknown([child.group_name for child in group.groups], ("memory", "pg_pin", "ff", "pin", "bus"), where,
+                 "group")
+        memories = group.get_groups("memory")
+        if len(memories) > 1:
+            raise SampleError(f"{where}: {len(memories)} memory groups")
+        flags = {flag: _text(attributes[flag]) for flag in MEMORY_FLAGS if flag in attributes}
+        if memories and flags != {flag: "true" for flag in MEMORY_FLAGS}:
+            raise SampleError(f"{where}: a memory cell must have {' and '.join(MEMORY_FLAGS)} true")
+        if flags and not memories:
+            raise SampleError(f"{where}: {', '.join(flags)} without a memory group")
+
         supplies = [(_text(child.args[0]), _text(_single(child, where).get("pg_type", "")),
                      _text(_single(child, where).get("voltage_name", "")))
                     for child in group.get_groups("pg_pin")]
-        if supplies != [(pin, kind, pin) for pin, kind in liberty.PG_PINS]:
-            raise SampleError(f"{where}: pg_pin groups differ from the ones the writer gives every cell")
+        expected = liberty.MEMORY_SUPPLIES if memories else liberty.PG_PINS
+        if supplies != [(pin, kind, pin) for pin, kind in expected]:
+            raise SampleError(f"{where}: pg_pin groups differ from the ones the writer gives "
+                              f"{'a memory' if memories else 'every cell'}")
         ff = None
         flops = group.get_groups("ff")
         if len(flops) > 1:
@@ -269,12 +367,53 @@ class _Reader:
             _unknown(ff, liberty.FF_ATTRIBUTES, f"{where} ff", "attribute")
         if "area" not in attributes:
             raise SampleError(f"{where}: no area")
-        pins = [self.pin(child, f"{where} pin {_text(child.args[0])}") for child in group.get_groups("pin")]
-        return Cell(name=name, area=_number(attributes["area"], f"{where} area"), pins=pins, ff=ff)
+
+        # pins in file order, each bus by its bits
+        pins: list[Pin] = []
+        buses: dict[str, list[Pin]] = {}
+        accesses: dict[str, dict[str, dict[str, str]]] = {}
+        for child in group.groups:
+            if child.group_name == "pin":
+                pins.append(self.pin(child, f"{where} pin {_text(child.args[0])}"))
+            elif child.group_name == "bus":
+                bus_name = _text(child.args[0])
+                if bus_name in buses:
+                    raise SampleError(f"{where}: bus {bus_name} is given twice")
+                buses[bus_name], accesses[bus_name] = self.bus(child, where)
+                pins += buses[bus_name]
+        if any(accesses.values()) and not memories:
+            raise SampleError(f"{where}: memory_read or memory_write without a memory group")
+        memory = self.memory(memories[0], buses, accesses, where) if memories else None
+        return Cell(name=name, area=_number(attributes["area"], f"{where} area"), pins=pins, ff=ff), memory
+
+
+def bus_types(library: Group, where: str) -> dict[str, int]:
+    """Width of every bus type of a library, each of the form that the writer gives it."""
+    widths = {}
+    for group in library.get_groups("type"):
+        name = _text(group.args[0]) if len(group.args) == 1 else ""
+        here = f"{where} type {name}"
+        values = {key: _text(value) for key, value in _single(group, here).items()}
+        try:
+            width = int(values.get("bit_width", ""))
+        except ValueError as error:
+            raise SampleError(f"{here}: bit_width is {values.get('bit_width')!r}") from error
+        expected = {"base_type": "array", "data_type": "bit", "bit_width": str(width), "bit_from": str(width - 1),
+                    "bit_to": "0", "downto": "true"}
+        if values != expected or width < 1 or name != f"bus_{width - 1}_downto_0" or group.groups:
+            raise SampleError(f"{here}: not a bus type counting down to bit 0 as ugram writes it")
+        if name in widths:
+            raise SampleError(f"{here}: given twice")
+        widths[name] = width
+    return widths
 
 
 def read_committed(path: Path) -> Committed:
-    """Every cell of a library that ugram wrote, in seconds and farads, with its header."""
+    """Every cell of a library that ugram wrote, in seconds and farads, with its header and memories.
+
+    The library is written again from what was read, and every line after the first comment must come
+    out as committed, so that nothing that the reader passes over can be lost from the built library.
+    """
     path = Path(path)
     try:
         library = liberty.read_library(path)
@@ -282,13 +421,29 @@ def read_committed(path: Path) -> Committed:
     except liberty.LibertyError as error:
         raise SampleError(str(error)) from error
     where = str(path)
-    _unknown([group.group_name for group in library.groups], ("operating_conditions", "lu_table_template", "cell"),
-             where, "group")
+    _unknown([group.group_name for group in library.groups],
+             ("operating_conditions", "lu_table_template", "type", "cell"), where, "group")
     header = header_of(library, where)
     templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
-    reader = _Reader(where, time, capacitance, templates)
-    cells = [reader.cell(group) for group in library.get_groups("cell")]
-    return Committed(_text(library.args[0]) if library.args else "", header, cells)
+    reader = _Reader(where, time, capacitance, templates, bus_types(library, where))
+    cells, memories = [], {}
+    for group in library.get_groups("cell"):
+        cell, memory = reader.cell(group)
+        cells.append(cell)
+        if memory is not None:
+            memories[cell.name] = memory
+    committed = Committed(_text(library.args[0]) if library.args else "", header, cells, memories)
+
+    try:
+        again = liberty.library_text(committed.name, header, cells, "make sample", memories).splitlines()
+    except liberty.LibertyError as error:
+        raise SampleError(f"{where}: the library cannot be written again from what was read: {error}") from error
+    original = path.read_text().splitlines()
+    for number, (new, old) in enumerate(itertools.zip_longest(again, original), 1):
+        if number > 1 and new != old:
+            raise SampleError(f"{where}:{number}: written again from what was read, the line would be {new!r} "
+                              f"instead of {old!r}")
+    return committed
 
 
 def check_header(committed: dict, corner: dict, where: str) -> None:
@@ -313,28 +468,40 @@ def find_cell(cells: list[Cell], name: str, where: str) -> Cell:
     return found[0]
 
 
-def find_group(cell: Cell, pin: str, related: str | None, timing_type: str | None, where: str) -> Timing | Pin:
-    """The timing group of a pin, or the pin itself where timing_type is None (its capacitance)."""
-    holders = [candidate for candidate in cell.pins if candidate.name == pin]
-    if len(holders) != 1:
-        raise SampleError(f"{where}: the committed cell {cell.name} holds {len(holders)} pins named {pin}")
-    if timing_type is None:
-        if holders[0].capacitance is None:
-            raise SampleError(f"{where}: pin {pin} of the committed cell {cell.name} has no capacitance")
-        return holders[0]
-    groups = [timing for timing in holders[0].timing
-              if timing.timing_type == timing_type and timing.related_pin == related]
+def find_pin(cell: Cell, name: str, where: str) -> Pin:
+    found = [pin for pin in cell.pins if pin.name == name]
+    if len(found) != 1:
+        raise SampleError(f"{where}: the committed cell {cell.name} holds {len(found)} pins named {name}")
+    return found[0]
+
+
+def committed_part(cell: Cell, entry: Entry) -> list[Timing] | Pin:
+    """The committed groups that a line names, in file order, or the pin itself for a capacitance."""
+    pin = find_pin(cell, entry.pin, entry.label)
+    if entry.timing_type is None:
+        if pin.capacitance is None:
+            raise SampleError(f"{entry.label}: pin {pin.name} of the committed cell {cell.name} has no capacitance")
+        return pin
+    groups = [timing for timing in pin.timing
+              if timing.timing_type == entry.timing_type and timing.related_pin == entry.related]
+    if not groups:
+        raise SampleError(f"{entry.label}: the committed cell {cell.name} holds no {entry.timing_type} group "
+                          f"of pin {entry.pin} related to {entry.related}")
+    return groups
+
+
+def single(groups: list[Timing], entry: Entry) -> Timing:
     if len(groups) != 1:
-        raise SampleError(f"{where}: the committed cell {cell.name} holds {len(groups)} {timing_type} groups "
-                          f"of pin {pin} related to {related}")
+        raise SampleError(f"{entry.label}: the committed library holds {len(groups)} such groups, "
+                          f"and this rebuild takes one")
     return groups[0]
 
 
-# rebuilding
+# benches
 
 @dataclass
 class Bench:
-    """What the entries of one cell share: the corner, the cell's description and its register."""
+    """What the entries of one kit cell share: the corner, the cell's description and its register."""
 
     corner: arcs.Corner
     spec: arcs.CellSpec
@@ -375,6 +542,30 @@ class Bench:
         return self.kit_grid()[1][arcs.CONSTRAINT_LOAD_INDEX]
 
 
+@dataclass
+class MacroBench:
+    """What the entries of the macro share: the corner, the variant and the folder of its decks."""
+
+    corner: arcs.Corner
+    variant: str
+    folder: Path
+    spec: None = None
+
+    @property
+    def full_name(self) -> str:
+        return macro.slice_name(self.variant)
+
+
+def bench_of(corner: arcs.Corner, entry: Entry, folder: Path) -> Bench | MacroBench:
+    if entry.cell == macro.slice_name(entry.variant):
+        return MacroBench(corner, entry.variant, folder)
+    if entry.cell in arcs.CELLS:
+        return Bench(corner, arcs.CELLS[entry.cell])
+    raise SampleError(f"{entry.label}: ugram has no description of cell {entry.cell}")
+
+
+# rebuilds on the committed grid
+
 def committed_grid(group: Timing, where: str) -> tuple[list[float], list[float]]:
     """The grid that every table of a committed group shares."""
     grids = {(tuple(each.index_1), tuple(each.index_2)) for each in group.tables.values()}
@@ -411,32 +602,35 @@ def rebuilt_group(group: Timing, refined: table.Refined, where: str,
     return dataclasses.replace(group, tables=tables)
 
 
-def rebuild_clock_to_output(bench: Bench, entry: Entry, group: Timing) -> Timing:
+def rebuild_clock_to_output(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    group = single(groups, entry)
     slews, loads = committed_grid(group, entry.label)
     register = bench.register()
     counter = itertools.count()
 
     def measure(points: list[Point]) -> list[dict[str, float]]:
-        found = register.clock_to_output(f"sample.{bench.spec.name}.{entry.kind}.{next(counter)}", points)
+        found = register.clock_to_output(f"sample.{bench.spec.name}.{entry.group}.{next(counter)}", points)
         return [{key: values[key] for key in arcs.DELAY_TABLES} for values in found]
 
-    return rebuilt_group(group, table.measure_grid(measure, slews, loads), entry.label)
+    return [rebuilt_group(group, table.measure_grid(measure, slews, loads), entry.label)]
 
 
-def rebuild_three_state_enable(bench: Bench, entry: Entry, group: Timing) -> Timing:
+def rebuild_three_state_enable(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    group = single(groups, entry)
     slews, loads = committed_grid(group, entry.label)
     driver = bench.three_state()
     per_farad = arcs.enable_settle(driver, slews, loads)
     counter = itertools.count()
 
     def measure(points: list[Point]) -> list[dict[str, float]]:
-        return driver.enable_values(f"sample.{bench.spec.name}.{entry.kind}.{next(counter)}", points, per_farad)
+        return driver.enable_values(f"sample.{bench.spec.name}.{entry.group}.{next(counter)}", points, per_farad)
 
-    return rebuilt_group(group, table.measure_grid(measure, slews, loads), entry.label)
+    return [rebuilt_group(group, table.measure_grid(measure, slews, loads), entry.label)]
 
 
-def rebuild_three_state_disable(bench: Bench, entry: Entry, group: Timing) -> Timing:
+def rebuild_three_state_disable(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
     """Disable delays on the committed slews, spread across the committed loads; the transitions stay scalar."""
+    group = single(groups, entry)
     delays = {name: group.tables.get(name) for name in ("cell_rise", "cell_fall")}
     if None in delays.values():
         raise SampleError(f"{entry.label}: the committed group lacks cell_rise or cell_fall")
@@ -448,19 +642,20 @@ def rebuild_three_state_disable(bench: Bench, entry: Entry, group: Timing) -> Ti
     counter = itertools.count()
 
     def measure(points: list[Point]) -> list[dict[str, float]]:
-        return driver.disable_values(f"sample.{bench.spec.name}.{entry.kind}.{next(counter)}",
+        return driver.disable_values(f"sample.{bench.spec.name}.{entry.group}.{next(counter)}",
                                      [point[0] for point in points])
 
     refined = table.measure_grid(measure, slews, [])
     tables = dict(group.tables)
     for name in delays:
         tables[name] = arcs.flat_table(arcs._table(refined, name, "input_net_transition", ""), loads)
-    return dataclasses.replace(group, tables=tables)
+    return [dataclasses.replace(group, tables=tables)]
 
 
-def rebuild_constraint(bench: Bench, entry: Entry, group: Timing) -> Timing:
+def rebuild_constraint(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
     """Setup or hold, each search started from a bracket of the refinement bound on both sides of its value."""
-    test = entry.kind.removesuffix("_rising")
+    group = single(groups, entry)
+    test = entry.group.removesuffix("_rising")
     clock_slews, data_slews = committed_grid(group, entry.label)
     register = bench.register()
     load = bench.constraint_load()
@@ -476,7 +671,7 @@ def rebuild_constraint(bench: Bench, entry: Entry, group: Timing) -> Timing:
 
     refined = table.measure_grid(measure, clock_slews, data_slews,
                                  committed_values(group, clock_slews, data_slews))
-    return rebuilt_group(group, refined, entry.label, brackets)
+    return [rebuilt_group(group, refined, entry.label, brackets)]
 
 
 def pulse_spread(width: float) -> float:
@@ -484,8 +679,9 @@ def pulse_spread(width: float) -> float:
     return 10 * arcs.resolution("pulse_high")(width)
 
 
-def rebuild_pulse_width(bench: Bench, entry: Entry, group: Timing) -> Timing:
+def rebuild_pulse_width(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
     """High (rise_constraint) and low (fall_constraint) pulse widths, started from the committed widths."""
+    group = single(groups, entry)
     clock_slews, index_2 = committed_grid(group, entry.label)
     if index_2:
         raise SampleError(f"{entry.label}: a pulse-width table has one axis")
@@ -501,10 +697,44 @@ def rebuild_pulse_width(bench: Bench, entry: Entry, group: Timing) -> Timing:
         return values
 
     refined = table.measure_grid(measure, clock_slews, [], committed_values(group, clock_slews, []))
-    return rebuilt_group(group, refined, entry.label, brackets)
+    return [rebuilt_group(group, refined, entry.label, brackets)]
 
 
-def rebuild_capacitance(bench: Bench, entry: Entry, pin: Pin) -> Pin:
+# rebuilds as make lib measures
+
+def refine_combinational(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    """Every group of one input to the output, the one of each side state and the slowest, from the kit's grid."""
+    spec = bench.spec
+    slews, loads = bench.kit_grid()
+    inputs = [pin for pin in spec.inputs if pin != spec.enable]
+    fixed = {spec.enable: 0} if spec.enable else None
+    return arcs.combinational_arc(bench.corner, bench.full_name, entry.related, entry.pin, spec.outputs[entry.pin],
+                                  inputs, slews, loads, fixed=fixed).timings
+
+
+def refine_clock_to_output(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    return [arcs.clock_to_output_table(bench.register(), *bench.kit_grid())[0]]
+
+
+def refine_constraint(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    test = entry.group.removesuffix("_rising")
+    return [arcs.constraint_table(bench.register(), test, arcs.CONSTRAINT_SLEWS, arcs.CONSTRAINT_SLEWS,
+                                  bench.constraint_load())[0]]
+
+
+def refine_pulse_width(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    return [arcs.pulse_width_table(bench.register(), arcs.CONSTRAINT_SLEWS, bench.constraint_load())[0]]
+
+
+def refine_three_state_enable(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    return [arcs.three_state_enable_table(bench.three_state(), *bench.kit_grid())[0]]
+
+
+def refine_three_state_disable(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    return [arcs.three_state_disable_table(bench.three_state(), *bench.kit_grid())[0]]
+
+
+def refine_capacitance(bench: Bench, entry: Entry, pin: Pin) -> Pin:
     """Rise and fall capacitance of an input, the largest over the states of the other inputs."""
     slews, loads = bench.kit_grid()
     sides = [other for other in bench.spec.inputs if other != entry.pin]
@@ -519,45 +749,66 @@ def rebuild_capacitance(bench: Bench, entry: Entry, pin: Pin) -> Pin:
                                capacitance_states=states)
 
 
+# kinds
+
+Rebuild = Callable[[Bench | MacroBench, Entry, list[Timing] | Pin], list[Timing] | Pin]
+
+
 @dataclass(frozen=True)
 class Kind:
-    """Where the group of an entry lies and how it is rebuilt.
+    """The rebuild of a group in each mode, None where ugram does not rebuild it that way."""
 
-    A group to the output is held by the cell's output and related to the
-    named pin; any other group is held by the named pin and related to the
-    cell's clock. timing_type None names the pin's capacitance.
-    """
-
-    timing_type: str | None
-    to_output: bool
-    rebuild: Callable[[Bench, Entry, Timing | Pin], Timing | Pin]
+    refined: Rebuild | None = None
+    grid: Rebuild | None = None
 
 
 KINDS = {
-    "rising_edge": Kind("rising_edge", True, rebuild_clock_to_output),
-    "setup_rising": Kind("setup_rising", False, rebuild_constraint),
-    "hold_rising": Kind("hold_rising", False, rebuild_constraint),
-    "min_pulse_width": Kind("min_pulse_width", False, rebuild_pulse_width),
-    "three_state_enable": Kind("three_state_enable", True, rebuild_three_state_enable),
-    "three_state_disable": Kind("three_state_disable", True, rebuild_three_state_disable),
-    "capacitance": Kind(None, False, rebuild_capacitance),
+    "combinational": Kind(refined=refine_combinational),
+    "rising_edge": Kind(refined=refine_clock_to_output, grid=rebuild_clock_to_output),
+    "setup_rising": Kind(refined=refine_constraint, grid=rebuild_constraint),
+    "hold_rising": Kind(refined=refine_constraint, grid=rebuild_constraint),
+    "min_pulse_width": Kind(refined=refine_pulse_width, grid=rebuild_pulse_width),
+    "three_state_enable": Kind(refined=refine_three_state_enable, grid=rebuild_three_state_enable),
+    "three_state_disable": Kind(refined=refine_three_state_disable, grid=rebuild_three_state_disable),
+    CAPACITANCE: Kind(refined=refine_capacitance),
 }
 
+MACRO_KINDS: dict[str, Kind] = {}
+MACRO_PLACES: dict[str, list[tuple[str, str | None]]] = {}
 
-def location(entry: Entry, spec: arcs.CellSpec) -> tuple[str, str | None, str | None]:
-    """Pin that holds the group of a table entry, its related pin and its timing type."""
-    kind = KINDS.get(entry.kind)
-    if kind is None:
-        raise SampleError(f"unknown timing type {entry.kind}; known: {', '.join(KINDS)} or {FULL}")
-    if entry.pin not in spec.inputs:
-        raise SampleError(f"{spec.name} has no input pin {entry.pin}; its inputs are {', '.join(spec.inputs)}")
-    if kind.timing_type is None:
-        return entry.pin, None, None
-    if kind.to_output:
-        return next(iter(spec.outputs)), entry.pin, kind.timing_type
-    if spec.clock is None:
-        raise SampleError(f"{spec.name} has no clock, so it has no {kind.timing_type} group")
-    return entry.pin, spec.clock, kind.timing_type
+
+def places(group: str, spec: arcs.CellSpec) -> list[tuple[str, str | None]]:
+    """The pin and related pin of every group of a kind that ugram measures on a kit cell."""
+    output = next(iter(spec.outputs))
+    data = [pin for pin in spec.inputs if pin not in (spec.clock, spec.enable)]
+    if group == CAPACITANCE:
+        return [(pin, None) for pin in spec.inputs]
+    if spec.clock is not None:
+        return {"rising_edge": [(output, spec.clock)], "setup_rising": [(pin, spec.clock) for pin in data],
+                "hold_rising": [(pin, spec.clock) for pin in data],
+                "min_pulse_width": [(spec.clock, spec.clock)]}.get(group, [])
+    if group == "combinational":
+        return [(output, pin) for pin in data]
+    if spec.enable is not None and group in ("three_state_enable", "three_state_disable"):
+        return [(output, spec.enable)]
+    return []
+
+
+def rebuild_of(entry: Entry, spec: arcs.CellSpec | None) -> Rebuild:
+    """How a line is rebuilt, where spec None stands for the macro; a group or mode that ugram lacks is refused."""
+    what = spec.name if spec is not None else f"the macro {entry.cell}"
+    kinds = KINDS if spec is not None else MACRO_KINDS
+    allowed = places(entry.group, spec) if spec is not None else MACRO_PLACES.get(entry.group, [])
+    if entry.group not in kinds or not allowed:
+        raise SampleError(f"{entry.label}: ugram rebuilds no {entry.group} group of {what}")
+    if (entry.pin, entry.related) not in allowed:
+        known = ", ".join(f"{pin} related to {related}" if related else pin for pin, related in allowed)
+        raise SampleError(f"{entry.label}: ugram rebuilds the {entry.group} of {what} only on {known}")
+    rebuild = getattr(kinds[entry.group], entry.mode)
+    if rebuild is None:
+        modes = [mode for mode in MODES if getattr(kinds[entry.group], mode) is not None]
+        raise SampleError(f"{entry.label}: ugram rebuilds the {entry.group} of {what} {' or '.join(modes)} only")
+    return rebuild
 
 
 # substitution
@@ -585,33 +836,24 @@ def check_grid(committed: Timing, rebuilt: Timing, time: float, capacitance: flo
                                   f"{getattr(old, axis)}")
 
 
-def _timing_key(timing: Timing) -> tuple:
-    return timing.related_pin, timing.timing_type, timing.when
-
-
-def check_cell(committed: Cell, rebuilt: Cell, time: float, capacitance: float) -> None:
-    where = f"cell {committed.name}"
-    if [pin.name for pin in committed.pins] != [pin.name for pin in rebuilt.pins]:
-        raise SampleError(f"{where}: pins {[pin.name for pin in rebuilt.pins]}, "
-                          f"not {[pin.name for pin in committed.pins]} as committed")
-    for old, new in zip(committed.pins, rebuilt.pins):
-        if [_timing_key(timing) for timing in old.timing] != [_timing_key(timing) for timing in new.timing]:
-            raise SampleError(f"{where} pin {old.name}: timing groups differ from the committed ones")
-        for before, after in zip(old.timing, new.timing):
-            check_grid(before, after, time, capacitance,
-                       f"{where} pin {old.name} {before.related_pin} {before.timing_type}")
+def check_groups(committed: list[Timing], rebuilt: list[Timing], time: float, capacitance: float,
+                 where: str) -> None:
+    """Rebuilt groups must be the committed ones, one for one and in order, each on its committed grid."""
+    conditions = [timing.when for timing in committed]
+    if [timing.when for timing in rebuilt] != conditions:
+        raise SampleError(f"{where}: rebuilt groups with when {[timing.when for timing in rebuilt]}, "
+                          f"not {conditions} as committed")
+    for before, after in zip(committed, rebuilt):
+        check_grid(before, after, time, capacitance, f"{where} when {before.when}" if before.when else where)
 
 
 @dataclass
 class Rebuilt:
-    """What one entry measured: a whole cell, a timing group or a pin with its capacitance."""
+    """What one line measured: the groups that it names, or the pin with its capacitance."""
 
     entry: Entry
     full_name: str
-    found: Cell | Timing | Pin
-    holder: str | None = None
-    related: str | None = None
-    timing_type: str | None = None
+    found: list[Timing] | Pin
 
 
 def scales(header: dict) -> tuple[float, float]:
@@ -623,32 +865,32 @@ def scales(header: dict) -> tuple[float, float]:
 
 
 def place(cells: list[Cell], item: Rebuilt, time: float, capacitance: float) -> None:
-    """Puts one rebuilt cell, group or capacitance in place of the committed one, in place."""
-    where = item.entry.label
-    cell = find_cell(cells, item.full_name, where)
-    if isinstance(item.found, Cell):
-        check_cell(cell, item.found, time, capacitance)
-        cells[next(i for i, each in enumerate(cells) if each is cell)] = item.found
-        return
-    old = find_group(cell, item.holder, item.related, item.timing_type, where)
-    pin = next(candidate for candidate in cell.pins if candidate.name == item.holder)
-    if isinstance(item.found, Pin):
-        if item.timing_type is not None or item.found.name != pin.name:
-            raise SampleError(f"{where}: a rebuilt pin must replace the capacitance of pin {pin.name}")
+    """Puts the rebuilt groups or capacitance of one line in place of the committed ones, in place."""
+    entry = item.entry
+    cell = find_cell(cells, item.full_name, entry.label)
+    old = committed_part(cell, entry)
+    if isinstance(old, Pin):
+        if not isinstance(item.found, Pin) or item.found.name != old.name:
+            raise SampleError(f"{entry.label}: a rebuilt capacitance must come as pin {old.name}")
         for name in ("capacitance", "rise_capacitance", "fall_capacitance", "capacitance_states"):
-            setattr(pin, name, getattr(item.found, name))
+            setattr(old, name, getattr(item.found, name))
         return
-    check_grid(old, item.found, time, capacitance, where)
-    pin.timing[next(i for i, each in enumerate(pin.timing) if each is old)] = item.found
+    if not isinstance(item.found, list):
+        raise SampleError(f"{entry.label}: a rebuilt timing group must come as a list of groups")
+    check_groups(old, item.found, time, capacitance, entry.label)
+    pin = find_pin(cell, entry.pin, entry.label)
+    positions = [index for index, timing in enumerate(pin.timing) if any(timing is each for each in old)]
+    for position, timing in zip(positions, item.found):
+        pin.timing[position] = timing
 
 
 def substitute(committed: Committed, rebuilt: list[Rebuilt]) -> list[Cell]:
-    """The committed cells with every rebuilt cell, group and capacitance put in place of its own."""
+    """The committed cells with the rebuilt groups and capacitances put in place of their own."""
     time, capacitance = scales(committed.header)
     cells = copy.deepcopy(committed.cells)
     seen: set[tuple] = set()
     for item in rebuilt:
-        key = (item.full_name, item.holder, item.related, item.timing_type)
+        key = (item.full_name, item.entry.pin, item.entry.related, item.entry.group)
         if key in seen:
             raise SampleError(f"{item.entry.label}: rebuilt twice")
         seen.add(key)
@@ -674,41 +916,29 @@ class Change:
         return ", ".join(parts + [f"{100 * self.relative:.3f}%"])
 
 
-def largest_change(committed: Cell | Timing | Pin, rebuilt: Cell | Timing | Pin) -> Change:
-    """Largest change of any figure between a committed and a rebuilt cell, group or pin capacitance."""
+def largest_change(committed: list[Timing] | Pin, rebuilt: list[Timing] | Pin) -> Change:
+    """Largest change of any figure between committed and rebuilt groups, or a committed and a rebuilt capacitance."""
     times: list[tuple[float, float]] = []
     capacitances: list[tuple[float, float]] = []
 
-    def timing_pairs(old: Timing, new: Timing) -> None:
-        for name, before in old.tables.items():
-            if name not in new.tables:
-                raise SampleError(f"{old.related_pin} {old.timing_type}: no rebuilt {name}")
-            flat_old, flat_new = _flat(before.values), _flat(new.tables[name].values)
-            if len(flat_old) != len(flat_new):
-                raise SampleError(f"{old.related_pin} {old.timing_type} {name}: {len(flat_new)} values against "
-                                  f"{len(flat_old)} committed")
-            times.extend(zip(flat_old, flat_new))
-
-    def pin_pairs(old: Pin, new: Pin) -> None:
+    if isinstance(committed, Pin):
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            if getattr(old, name) is not None:
-                if getattr(new, name) is None:
-                    raise SampleError(f"pin {old.name}: no rebuilt {name}")
-                capacitances.append((getattr(old, name), getattr(new, name)))
-
-    if isinstance(committed, Cell):
-        if [pin.name for pin in committed.pins] != [pin.name for pin in rebuilt.pins]:
-            raise SampleError(f"cell {committed.name}: pins differ")
-        for old_pin, new_pin in zip(committed.pins, rebuilt.pins):
-            pin_pairs(old_pin, new_pin)
-            if len(old_pin.timing) != len(new_pin.timing):
-                raise SampleError(f"cell {committed.name} pin {old_pin.name}: timing groups differ")
-            for old, new in zip(old_pin.timing, new_pin.timing):
-                timing_pairs(old, new)
-    elif isinstance(committed, Pin):
-        pin_pairs(committed, rebuilt)
+            if getattr(committed, name) is not None:
+                if getattr(rebuilt, name, None) is None:
+                    raise SampleError(f"pin {committed.name}: no rebuilt {name}")
+                capacitances.append((getattr(committed, name), getattr(rebuilt, name)))
     else:
-        timing_pairs(committed, rebuilt)
+        if len(committed) != len(rebuilt):
+            raise SampleError(f"{len(rebuilt)} rebuilt groups against {len(committed)} committed")
+        for old, new in zip(committed, rebuilt):
+            for name, before in old.tables.items():
+                if name not in new.tables:
+                    raise SampleError(f"{old.related_pin} {old.timing_type}: no rebuilt {name}")
+                flat_old, flat_new = _flat(before.values), _flat(new.tables[name].values)
+                if len(flat_old) != len(flat_new):
+                    raise SampleError(f"{old.related_pin} {old.timing_type} {name}: {len(flat_new)} values "
+                                      f"against {len(flat_old)} committed")
+                times.extend(zip(flat_old, flat_new))
     pairs = times + capacitances
     if not pairs:
         raise SampleError("no figure to compare")
@@ -737,6 +967,10 @@ class Outcome:
     change: Change
 
 
+def result_name(entry: Entry) -> str:
+    return ".".join(word for word in (entry.cell, entry.group, entry.pin, entry.related) if word) + ".json"
+
+
 def rebuild(corner: arcs.Corner, entries: list[Entry], committed: Committed, folder: Path,
             report: Callable[[Outcome], None] | None = None) -> tuple[list[Cell], list[Outcome]]:
     """Runs every entry of one library and returns the committed cells with the rebuilt parts in place.
@@ -745,29 +979,21 @@ def rebuild(corner: arcs.Corner, entries: list[Entry], committed: Committed, fol
     """
     time_scale, capacitance_scale = scales(committed.header)
     cells = copy.deepcopy(committed.cells)
-    benches: dict[str, Bench] = {}
+    benches: dict[str, Bench | MacroBench] = {}
     outcomes = []
     for entry in entries:
-        if entry.cell not in arcs.CELLS:
-            raise SampleError(f"{entry.label}: ugram has no description of cell {entry.cell}")
-        bench = benches.setdefault(entry.cell, Bench(corner, arcs.CELLS[entry.cell]))
+        if entry.cell not in benches:
+            benches[entry.cell] = bench_of(corner, entry, folder)
+        bench = benches[entry.cell]
+        run = rebuild_of(entry, bench.spec)
         started = monotonic()
         before = ngspice.TOTALS["points"]
-        if entry.kind == FULL:
-            old = copy.deepcopy(find_cell(cells, bench.full_name, entry.label))
-            found = arcs.characterise(corner, entry.cell)
-            item = Rebuilt(entry, bench.full_name, found)
-            results.save(found, folder / f"{entry.cell}.json")
-        else:
-            holder, related, timing_type = location(entry, bench.spec)
-            old = copy.deepcopy(find_group(find_cell(cells, bench.full_name, entry.label), holder, related,
-                                           timing_type, entry.label))
-            found = KINDS[entry.kind].rebuild(bench, entry, old)
-            item = Rebuilt(entry, bench.full_name, found, holder, related, timing_type)
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / f"{entry.cell}.{entry.kind}.{entry.pin}.json").write_text(
-                json.dumps(dataclasses.asdict(found), indent=1) + "\n")
-        place(cells, item, time_scale, capacitance_scale)
+        old = copy.deepcopy(committed_part(find_cell(cells, bench.full_name, entry.label), entry))
+        found = run(bench, entry, old)
+        folder.mkdir(parents=True, exist_ok=True)
+        saved = dataclasses.asdict(found) if isinstance(found, Pin) else [dataclasses.asdict(each) for each in found]
+        (folder / result_name(entry)).write_text(json.dumps(saved, indent=1) + "\n")
+        place(cells, Rebuilt(entry, bench.full_name, found), time_scale, capacitance_scale)
         outcome = Outcome(entry, monotonic() - started, ngspice.TOTALS["points"] - before,
                           largest_change(old, found))
         outcomes.append(outcome)
