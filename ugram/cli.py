@@ -9,8 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ugram import (arcs, bisect, compare, liberty, macro, macro_liberty, mapping, measure, ngspice, report, results,
-                   sample, studies, table)
+from ugram import (arcs, bisect, compare, crosscheck, liberty, macro, macro_cell, macro_liberty, mapping, measure,
+                   ngspice, report, results, sample, studies, table)
 from ugram.kit import Kit, KitError
 from ugram.sample import SampleError
 
@@ -60,6 +60,40 @@ def command_macro_liberty(options: argparse.Namespace) -> int:
         print(f"ugram: {part.count} x {part.name}, {part.each:.4f} um2 each ({kind})")
     print(f"ugram: {macro_liberty.area_sentence(parts)}")
     print(f"ugram: wrote {options.out} with {name}")
+    return 0
+
+
+def command_macro_crosscheck(options: argparse.Namespace) -> int:
+    """The output deck against the whole slice, and CLK to DOUT against the sum of the cell tables."""
+    from ugram import crosscheck, output_deck
+
+    corner = open_corner(options.variant)
+    folder = Path(options.netlists)
+    netlist = macro.write_netlist(corner.kit, folder / f"{macro.slice_name(options.variant)}.sp", options.variant)
+    deck = output_deck.write_deck(corner.kit, folder / f"{output_deck.deck_name(options.variant)}.sp", options.variant)
+    started = time.monotonic()
+    check, slice_values = crosscheck.cross_check(
+        corner, netlist, lambda points: output_deck.clock_to_dout(corner, deck, points))
+    seconds = time.monotonic() - started
+    points = crosscheck.check_points(corner)
+    middle = len(points) // 2
+    summed = crosscheck.sum_check(liberty.read_library(Path(options.cells)), corner.kit, points[middle],
+                                  slice_values[middle])
+    text = "\n".join([
+        "## Output deck against the slice", "",
+        f"CLK to DOUT of the whole slice at a {crosscheck.SLICE_STEP * 1e12:g} ps step and of the output deck, "
+        f"at {len(points)} fixed points ({seconds:.0f} s). cell_rise and cell_fall must agree within "
+        f"{crosscheck.AGREEMENT * 1e12:g} ps; transitions are reported.", "",
+        check.markdown(),
+        "## CLK to DOUT against the cell tables", "",
+        summed.markdown()])
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    crosscheck.require_agreement(check)
+    crosscheck.require_sum(summed)
+    print(f"ugram: the output deck agrees with the slice, and CLK to DOUT with the cell tables; {out}")
     return 0
 
 
@@ -209,6 +243,19 @@ def command_march(options: argparse.Namespace) -> int:
     return 0
 
 
+def command_macro_output(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    folder = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
+    started = time.monotonic()
+    cell = macro_cell.characterise(corner, options.variant, folder, rounds=options.rounds)
+    path = Path(options.results) / f"{cell.name}.json"
+    results.save(cell, path)
+    print(f"ugram: {cell.name} characterised in {time.monotonic() - started:.0f} s, results in {path}")
+    for note in cell.notes:
+        print(f"ugram: {note}")
+    return 0
+
+
 def command_map(options: argparse.Namespace) -> int:
     out = Path(options.out)
     out.unlink(missing_ok=True)
@@ -253,6 +300,31 @@ def command_bitcell(options: argparse.Namespace) -> int:
                                   command=options.command)
     studies.write_bitcell_report(Path(options.out), text)
     print(f"ugram: wrote {options.out} and {len(plots)} plots in {options.plots}")
+    return 0
+
+
+def command_netlist(options: argparse.Namespace) -> int:
+    corner = open_corner(options.library)
+    path = macro.write_netlist(corner.kit, Path(options.out), options.library)
+    print(f"ugram: wrote {path}")
+    return 0
+
+
+def command_vectors(options: argparse.Namespace) -> int:
+    """Writes the march into the configuration as signoff's vector sequence, or checks that it is there."""
+    path = Path(options.config)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise macro.MacroError(f"cannot read {path}: {error}") from error
+    updated = macro.with_vectors(text, macro.signoff_vectors(macro.march()))
+    if options.check:
+        if updated != text:
+            raise macro.MacroError(f"the vectors in {path} are not those of the march; run ugram vectors")
+        print(f"ugram: the vectors in {path} are the march's")
+        return 0
+    path.write_text(updated)
+    print(f"ugram: wrote the march's vectors into {path}")
     return 0
 
 
@@ -313,6 +385,14 @@ def main(argv: list[str] | None = None) -> int:
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)
 
+    output = commands.add_parser("macro-output", help="measure the macro's output arcs and pin capacitances")
+    output.add_argument("--variant", default="hd")
+    output.add_argument("--results", required=True)
+    output.add_argument("--netlists", default=None, help="folder of the slice and output deck netlists, "
+                        "by default build/macro/VARIANT")
+    output.add_argument("--rounds", type=int, default=3)
+    output.set_defaults(run=command_macro_output)
+
     mapped = commands.add_parser("map", help="map the design in synth/ onto a library and time it in OpenSTA")
     mapped.add_argument("--lib", required=True)
     mapped.add_argument("--out", required=True)
@@ -342,13 +422,31 @@ def main(argv: list[str] | None = None) -> int:
     walk.add_argument("--command", default="make lib")
     walk.set_defaults(run=command_march)
 
+    crossed = commands.add_parser("macro-crosscheck",
+                                  help="check the output deck against the slice and the sum of the cell tables")
+    crossed.add_argument("--variant", default="hd")
+    crossed.add_argument("--netlists", default="build/macro/hd")
+    crossed.add_argument("--cells", default="lib/ugram_cells_hd__tt_025C_1v80.lib")
+    crossed.add_argument("--out", required=True)
+    crossed.set_defaults(run=command_macro_crosscheck)
+
+    netlist = commands.add_parser("netlist", help="write the slice netlist")
+    netlist.add_argument("--library", default="hd")
+    netlist.add_argument("--out", default="build/macro/hd/ugram_sram16x1_hd.sp")
+    netlist.set_defaults(run=command_netlist)
+
+    vectors = commands.add_parser("vectors", help="write the march into a signoff configuration as its vectors")
+    vectors.add_argument("--config", required=True)
+    vectors.add_argument("--check", action="store_true", help="only check that the configuration holds them")
+    vectors.set_defaults(run=command_vectors)
+
     options = parser.parse_args(argv)
     try:
         return options.run(options)
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
             report.ReportError, mapping.MappingError, macro.MacroError, macro_liberty.MacroLibertyError,
-            studies.StudyError) as error:
+            studies.StudyError, crosscheck.CrossCheckError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 
