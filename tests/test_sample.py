@@ -916,3 +916,78 @@ def test_three_state_bench_of_a_cell_without_enable():
     bench = sample.Bench(corner=None, spec=arcs.CELLS["mux2_1"])
     with pytest.raises(SampleError, match="not a three-state driver"):
         bench.three_state()
+
+
+# the macro
+
+def test_rebuild_of_the_macro():
+    entry = Entry("hd", MACRO, "rising_edge", "DOUT[0]", "CLK", "grid")
+    assert sample.rebuild_of(entry, None) is sample.rebuild_clock_to_dout
+    for other, message in ((dataclasses.replace(entry, mode="refined"), "rising_edge of the macro .* grid only"),
+                           (dataclasses.replace(entry, related="OE_B"), r"only on DOUT\[0\] related to CLK"),
+                           (dataclasses.replace(entry, group="three_state_enable", related="OE_B"),
+                            "rebuilds no three_state_enable group of the macro"),
+                           (Entry("hd", MACRO, "capacitance", "CLK", None, "refined"),
+                            "rebuilds no capacitance group of the macro")):
+        with pytest.raises(SampleError, match=message):
+            sample.rebuild_of(other, None)
+
+
+def test_macro_rebuild_measures_the_committed_grid_on_one_deck(committed_macro, macro_library, tmp_path,
+                                                              monkeypatch):
+    decks, calls = [], []
+
+    def write_deck(kit, path, variant="hd", loads=True):
+        decks.append((path, variant))
+        return path
+
+    def clock_to_dout(corner, deck, points, step_scale=1.0, variant="hd"):
+        calls.append((deck, list(points), step_scale, variant))
+        # test inputs, 1% above the committed test inputs
+        old = group(committed_macro, MACRO, "DOUT[0]", "CLK", "rising_edge").tables
+        rows = {slew: i for i, slew in enumerate(old["cell_rise"].index_1)}
+        columns = {load: j for j, load in enumerate(old["cell_rise"].index_2)}
+        return [{name: 1.01 * old[name].values[rows[slew]][columns[load]] for name in arcs.DELAY_TABLES}
+                for slew, load in points]
+
+    monkeypatch.setattr(sample.output_deck, "write_deck", write_deck)
+    monkeypatch.setattr(sample.output_deck, "clock_to_dout", clock_to_dout)
+    entry = Entry("hd", MACRO, "rising_edge", "DOUT[0]", "CLK", "grid")
+    reported = []
+    cells, outcomes = sample.rebuild(bench().corner, [entry], committed_macro, tmp_path, reported.append)
+
+    old = group(committed_macro, MACRO, "DOUT[0]", "CLK", "rising_edge")
+    grid = [(a, b) for a in old.tables["cell_rise"].index_1 for b in old.tables["cell_rise"].index_2]
+    assert decks == [(tmp_path / "ugram_output_hd.sp", "hd")]
+    assert calls == [(tmp_path / "ugram_output_hd.sp", grid, 1.0, "hd")]
+    assert reported == outcomes and outcomes[0].change.relative == pytest.approx(0.01)
+    assert outcomes[0].points == 0
+
+    new = group(sample.Committed("", {}, cells), MACRO, "DOUT[0]", "CLK", "rising_edge")
+    assert new.timing_sense == old.timing_sense
+    assert new.tables["fall_transition"].values[3][5] == pytest.approx(1.01 * old.tables["fall_transition"].values[3][5])
+    saved = json.loads((tmp_path / "ugram_sram16x1_hd.rising_edge.DOUT[0].CLK.json").read_text())
+    assert [each["timing_type"] for each in saved] == ["rising_edge"]
+
+    # the built library keeps the memory and every other group of the macro
+    out = tmp_path / macro_library.name
+    liberty.write_library(out, committed_macro.name, committed_macro.header, cells, "make sample",
+                          memories=committed_macro.memories)
+    built = sample.read_committed(out)
+    assert built.memories == committed_macro.memories
+    for pin, related, timing_type in (("DOUT[0]", "OE_B", "three_state_enable"), ("ADDR[2]", "CLK", "hold_rising"),
+                                      ("CLK", "CLK", "minimum_period")):
+        assert group(built, MACRO, pin, related, timing_type) == group(committed_macro, MACRO, pin, related,
+                                                                       timing_type)
+
+
+def test_macro_rebuild_of_a_failed_run_stops(committed_macro, tmp_path, monkeypatch):
+    def clock_to_dout(corner, deck, points, step_scale=1.0, variant="hd"):
+        raise ngspice.SimulationError("ugram_output_hd.clock_to_dout.0", 3, "timestep too small")
+
+    monkeypatch.setattr(sample.output_deck, "write_deck", lambda kit, path, variant="hd", loads=True: path)
+    monkeypatch.setattr(sample.output_deck, "clock_to_dout", clock_to_dout)
+    entry = Entry("hd", MACRO, "rising_edge", "DOUT[0]", "CLK", "grid")
+    with pytest.raises(ngspice.SimulationError, match="timestep too small"):
+        sample.rebuild(bench().corner, [entry], committed_macro, tmp_path)
+    assert not list(tmp_path.glob("*.json"))

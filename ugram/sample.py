@@ -14,7 +14,7 @@ from time import monotonic
 
 from liberty.types import EscapedString, Group
 
-from ugram import arcs, bisect, liberty, macro, macro_liberty, ngspice, table
+from ugram import arcs, bisect, liberty, macro, macro_liberty, ngspice, output_deck, table
 from ugram.results import Cell, Pin, Table, Timing
 
 
@@ -544,16 +544,23 @@ class Bench:
 
 @dataclass
 class MacroBench:
-    """What the entries of the macro share: the corner, the variant and the folder of its decks."""
+    """What the entries of the macro share: the corner, the variant and its output deck, written into folder."""
 
     corner: arcs.Corner
     variant: str
     folder: Path
     spec: None = None
+    deck: Path | None = None
 
     @property
     def full_name(self) -> str:
         return macro.slice_name(self.variant)
+
+    def output_deck(self) -> Path:
+        if self.deck is None:
+            path = self.folder / f"{output_deck.deck_name(self.variant)}.sp"
+            self.deck = output_deck.write_deck(self.corner.kit, path, self.variant)
+        return self.deck
 
 
 def bench_of(corner: arcs.Corner, entry: Entry, folder: Path) -> Bench | MacroBench:
@@ -700,6 +707,18 @@ def rebuild_pulse_width(bench: Bench, entry: Entry, groups: list[Timing]) -> lis
     return [rebuilt_group(group, refined, entry.label, brackets)]
 
 
+def rebuild_clock_to_dout(bench: MacroBench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    """CLK to DOUT of the macro on its output deck, at the points of the committed grid."""
+    group = single(groups, entry)
+    slews, loads = committed_grid(group, entry.label)
+    deck = bench.output_deck()
+
+    def measure(points: list[Point]) -> list[dict[str, float]]:
+        return output_deck.clock_to_dout(bench.corner, deck, points, variant=bench.variant)
+
+    return [rebuilt_group(group, table.measure_grid(measure, slews, loads), entry.label)]
+
+
 # rebuilds as make lib measures
 
 def refine_combinational(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
@@ -773,8 +792,8 @@ KINDS = {
     CAPACITANCE: Kind(refined=refine_capacitance),
 }
 
-MACRO_KINDS: dict[str, Kind] = {}
-MACRO_PLACES: dict[str, list[tuple[str, str | None]]] = {}
+MACRO_KINDS = {"rising_edge": Kind(grid=rebuild_clock_to_dout)}
+MACRO_PLACES = {"rising_edge": [(macro_liberty.OUTPUT, macro_liberty.CLOCK)]}
 
 
 def places(group: str, spec: arcs.CellSpec) -> list[tuple[str, str | None]]:
