@@ -81,7 +81,7 @@ def command_macro_crosscheck(options: argparse.Namespace) -> int:
                                   slice_values[middle])
     text = "\n".join([
         "## Output deck against the slice", "",
-        f"CLK to DOUT of the whole slice at a {crosscheck.SLICE_STEP * 1e12:g} ps step and of the output deck, "
+        f"CLK to DOUT of the whole slice at a step of {crosscheck.SLICE_STEP * 1e12:g} ps and of the output deck, "
         f"at {len(points)} fixed points ({seconds:.0f} s). cell_rise and cell_fall must agree within "
         f"{crosscheck.AGREEMENT * 1e12:g} ps; transitions are reported.", "",
         check.markdown(),
@@ -94,6 +94,21 @@ def command_macro_crosscheck(options: argparse.Namespace) -> int:
     crosscheck.require_agreement(check)
     crosscheck.require_sum(summed)
     print(f"ugram: the output deck agrees with the slice, and CLK to DOUT with the cell tables; {out}")
+    return 0
+
+
+def command_macro_report(options: argparse.Namespace) -> int:
+    corner = open_corner(options.variant)
+    parts = macro_liberty.slice_area(corner.kit)
+    rows = ["| part | count | area each (um2) | source |", "| --- | --- | --- | --- |"]
+    rows += [f"| {part.name} | {part.count} | {part.each:.4f} | {'estimate' if part.estimated else 'LEF SIZE'} |"
+             for part in parts]
+    area = [macro_liberty.area_sentence(parts), "", *rows]
+    name = macro.slice_name(options.variant)
+    report.write_macro_report(corner, Path(options.results) / f"{name}.json", Path(options.crosscheck),
+                              Path(options.out), area, Path(options.gate) if options.gate else None,
+                              options.command)
+    print(f"ugram: wrote {options.out}")
     return 0
 
 
@@ -195,15 +210,31 @@ def command_sample(options: argparse.Namespace) -> int:
 
 
 def command_gate(options: argparse.Namespace) -> int:
+    if options.lib is None and options.macro is None:
+        raise SystemExit("ugram: the gate needs --lib, --macro or both")
     corner = open_corner(options.library)
-    comparisons, text = compare.run_gate(corner, Path(options.lib), options.cells)
+
+    # a gate that stops leaves no report behind, so that an older one is never read as this run's
+    out = Path(options.out)
+    out.unlink(missing_ok=True)
+    comparisons = []
+    text = []
+    if options.lib is not None:
+        found, section = compare.run_gate(corner, Path(options.lib), options.cells)
+        comparisons += found
+        text.append(section)
+    if options.macro is not None:
+        found, section = compare.run_macro_gate(corner, Path(options.macro), out.parent / "macro" / options.library,
+                                                options.library)
+        comparisons += found
+        text.append(section)
     misses = [item for item in comparisons if not item.passed]
     summary = (f"{len(comparisons)} points compared, {len(misses)} missed. Bounds: setup and hold 5 ps; "
                f"pulse width and three_state_disable 5% or 2 ps; capacitance 5%.\n")
-    out = Path(options.out)
+    libraries = " and ".join(path for path in (options.lib, options.macro) if path is not None)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"# Unseen-point gate of {options.lib}\n\n{summary}\n{text}")
-    print(text)
+    out.write_text(f"# Unseen-point gate of {libraries}\n\n{summary}\n" + "\n".join(text))
+    print("\n".join(text))
     print(summary)
     return 1 if misses else 0
 
@@ -380,7 +411,8 @@ def main(argv: list[str] | None = None) -> int:
 
     gate = commands.add_parser("gate", help="compare a written library with fresh runs at unseen points")
     gate.add_argument("--library", default="hd")
-    gate.add_argument("--lib", required=True)
+    gate.add_argument("--lib", default=None, help="the cell library")
+    gate.add_argument("--macro", default=None, help="the macro library of the same variant")
     gate.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)
@@ -429,6 +461,15 @@ def main(argv: list[str] | None = None) -> int:
     crossed.add_argument("--cells", default="lib/ugram_cells_hd__tt_025C_1v80.lib")
     crossed.add_argument("--out", required=True)
     crossed.set_defaults(run=command_macro_crosscheck)
+
+    reported = commands.add_parser("macro-report", help="write the short report of the macro's characterisation")
+    reported.add_argument("--variant", default="hd")
+    reported.add_argument("--results", required=True)
+    reported.add_argument("--crosscheck", required=True)
+    reported.add_argument("--gate", default=None)
+    reported.add_argument("--out", required=True)
+    reported.add_argument("--command", default="make lib")
+    reported.set_defaults(run=command_macro_report)
 
     netlist = commands.add_parser("netlist", help="write the slice netlist")
     netlist.add_argument("--library", default="hd")
