@@ -61,7 +61,6 @@ def test_committed_sample_lists_one_table_of_each_arc_kind(committed):
     assert cli.read_sample(ROOT / "signoff" / "ci_sample", committed) == COMMITTED_LIST
 
 
-@pytest.mark.xfail(strict=True, reason="lib/ugram_sram16x1_hd__tt_025C_1v80.lib is not committed yet")
 def test_committed_sample_against_the_committed_libraries():
     assert cli.read_sample(ROOT / "signoff" / "ci_sample", ROOT / "lib") == COMMITTED_LIST
 
