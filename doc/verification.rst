@@ -398,58 +398,72 @@ library writer to ``build/lib``. The ``rebuilt`` check of ``signoff`` then
 compares the whole built library with the committed one, so that a group
 outside the sample is compared with itself.
 
-A line of the list holds the library variant, the cell, and either ``full``
-or a table kind and a pin. A ``#`` starts a comment.
+A line of the list names one table group of a committed library: the
+library variant, the cell (a kit cell by its short name, or the macro), the
+group (its ``timing_type``, or ``capacitance``), the pin that holds it, the
+related pin (``-`` for a capacitance) and the mode. A ``#`` starts a comment.
 
 .. code-block:: text
 
-   hd  mux2_1   full
-   hd  dfxtp_1  setup_rising  D
+   hd  mux2_1   combinational  X  S    refined
+   hd  dfxtp_1  setup_rising   D  CLK  grid
 
-A cell marked ``full`` is characterised as ``make lib`` does it, refinement
-included. Any other line names one group of the committed library. It is
-measured at exactly the points of the committed grid, with no probes and no
-refinement, and searches start from the committed value.
+A ``refined`` line is measured from the kit's grid with refinement, as
+``make lib`` measures it. A ``grid`` line is measured at exactly the points of
+the committed grid, with no probes and no refinement, and searches start from
+the committed value. A combinational line rebuilds every group of that arc
+together, the one for each state of the other inputs (``when``) and the one
+without, because one run measures them all. Combinational groups and
+capacitances are rebuilt refined only.
 
-.. list-table:: Table kinds of the sample list
+.. list-table:: Groups of the sample list
    :header-rows: 1
-   :widths: 20 28 20 32
+   :widths: 22 30 16 32
 
-   * - Kind
-     - Group
-     - Pin of the line
+   * - Group
+     - Held by, related to
+     - Mode
      - First bracket of each search
+   * - ``combinational``
+     - the output, the input
+     - refined
+     - no search
+   * - ``capacitance``
+     - the input
+     - refined
+     - no search
    * - ``rising_edge``
-     - clock to output, held by the output
-     - related pin (CLK)
+     - the output, the clock
+     - grid
      - no search
    * - ``setup_rising``, ``hold_rising``
-     - check held by the data pin, related to the clock
-     - data pin (D)
+     - the data pin, the clock
+     - grid
      - committed value plus and minus 2.5 ps
    * - ``min_pulse_width``
-     - check held by the clock
-     - clock (CLK)
+     - the clock, itself
+     - grid
      - committed width plus and minus 5% of it or 2 ps, whichever is larger
-   * - ``capacitance``
-     - capacitance of an input
-     - the input
-     - no search
    * - ``three_state_enable``
-     - enable of a three-state driver, held by the output
-     - related pin (TE_B)
+     - the output, the enable
+     - grid
      - no search
    * - ``three_state_disable``
-     - disable of a three-state driver, held by the output; measured by
-       slew and spread across the committed loads, the scalar transitions
-       kept
-     - related pin (TE_B)
+     - the output, the enable; measured by slew and spread across the
+       committed loads, the scalar transitions kept
+     - grid
      - no search
 
-The committed list rebuilds mux2_1 in full, and CLK to Q, setup, hold and
-the pulse widths of dfxtp_1 and the enable and disable of ebufn_2 on their
-committed grids. It holds no period, because no cell of the library has one
-yet.
+Every arc kind keeps one rebuilt table. The committed list rebuilds the
+combinational arcs and the pin capacitances of mux2_1 refined, and CLK to Q,
+setup, hold and the pulse widths of dfxtp_1 and the enable and disable of
+ebufn_2 on their committed grids. It holds no period, because no cell of the
+library has one yet. The reader accepts the macro's CLK to DOUT (a ``grid``
+line of ugram_sram16x1_hd), but the list does not hold it: the rebuild of its
+49 points on the output deck took 928 s on 2 cores, and with ``signoff``'s
+runs of the slice CI would pass its 60 minutes. The table is rebuilt by
+``make lib`` and held to the slice by ``ugram macro-crosscheck``, and the item
+stands on ``signoff/pending``.
 
 A search from such a bracket costs about 6 register transients, against
 about 19 from the fixed ends, and halves the bracket to the same resolution
@@ -473,9 +487,13 @@ A kind is added to ``KINDS`` in ``ugram/sample.py`` with its timing type,
 whether its group is held by the output, and the function that rebuilds the
 committed group on its grid.
 
-``make check`` runs the steps below in turn. It stops at the first failed
-step, prints the pending list in any case, and exits non-zero if a step
-failed.
+``make check`` runs its steps in two lanes that share the cores. The first
+rebuilds the sample, writes the slice netlist and runs ``signoff`` on
+``signoff/ugram_hd.toml``, which keeps a core busy for long stretches of its
+slice runs. The second runs the tests, the gate, the mapping, the array and
+``signoff`` on ``signoff/bitcell.toml``. Each lane stops at its first failed
+step. ``make check`` prints the second lane's output after the first's and
+the pending list in any case, and exits non-zero if a step failed.
 
 .. list-table::
    :header-rows: 1
@@ -484,24 +502,33 @@ failed.
    * - Step
      - Command
      - Fails when
-   * - ``test``
-     - ``.venv/bin/python -m pytest``
-     - a test fails
    * - ``sample``
      - ``ugram sample --list signoff/ci_sample --committed lib``, which
        writes ``build/lib/ugram_cells_hd__tt_025C_1v80.lib``
      - a run or a search fails, or a rebuilt group does not fit the
        committed library
+   * - ``netlist``
+     - ``ugram netlist``, which writes ``build/macro/hd/ugram_sram16x1_hd.sp``
+     - the kit or the project's subcircuits cannot be read
+   * - ``signoff``
+     - ``signoff run signoff/ugram_hd.toml``, then in the other lane
+       ``signoff run signoff/bitcell.toml``
+     - the verdict is not PASS or OPEN
+   * - ``test``
+     - ``.venv/bin/python -m pytest``
+     - a test fails
    * - ``gate``
-     - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib``
+     - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib
+       --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib``
      - a point misses its bound
    * - ``mapping``
      - ``ugram map --lib lib/ugram_cells_hd__tt_025C_1v80.lib``, which
        writes ``build/mapping/hd.md``
      - a cell stays unmapped, or Yosys or OpenSTA warns or fails
-   * - ``signoff``
-     - ``signoff run signoff/ugram_hd.toml``
-     - the verdict is not PASS or OPEN
+   * - ``array``
+     - ``ugram array --lib lib/ugram_sram16x1_hd__tt_025C_1v80.lib``, which
+       writes ``build/array/hd.md``
+     - Yosys or OpenSTA warns or fails, or an instance does not link
    * - ``pending``
      - prints ``signoff/pending``
      -

@@ -47,13 +47,13 @@ COMMITTED_LIST = {
         Entry("hd", "mux2_1", "capacitance", "A0", None, "refined"),
         Entry("hd", "mux2_1", "capacitance", "A1", None, "refined"),
         Entry("hd", "mux2_1", "capacitance", "S", None, "refined"),
+        Entry("hd", "dfxtp_1", "rising_edge", "Q", "CLK", "grid"),
         Entry("hd", "dfxtp_1", "setup_rising", "D", "CLK", "grid"),
         Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid"),
         Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid"),
         Entry("hd", "ebufn_2", "three_state_enable", "Z", "TE_B", "grid"),
         Entry("hd", "ebufn_2", "three_state_disable", "Z", "TE_B", "grid"),
     ],
-    MACRO_LIBRARY: [Entry("hd", "ugram_sram16x1_hd", "rising_edge", "DOUT[0]", "CLK", "grid")],
 }
 
 
