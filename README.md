@@ -43,7 +43,7 @@ A job that runs longer than 10 s prints its progress on stderr as its workers fi
 | `check` | `sample`, `netlist` and `signoff` on ugram_hd in one lane, `test`, `gate`, `mapping`, `array` and `signoff` on bitcell in the other, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
-| `sample` | rebuilds the CI sample into `build/lib`, one library for each committed library that `signoff/ci_sample` names (`ugram_cells_hd__tt_025C_1v80.lib`, `ugram_sram16x1_hd__tt_025C_1v80.lib`) |
+| `sample` | rebuilds the CI sample into `build/lib`, one library for each committed library that `signoff/ci_sample` names (at present `ugram_cells_hd__tt_025C_1v80.lib`) |
 | `gate` | checks the committed library at unseen points, writes `build/gate/hd.md`, and fails on a miss |
 | `mapping` | maps `synth/counter.v` onto the committed library with Yosys, times the netlist with OpenSTA, writes `build/mapping/hd.md`, and fails on an unmapped cell, a warning or an error |
 | `array` | reads `lib/ugram_sram16x1_hd__tt_025C_1v80.lib` and `synth/ugram_sram16x4.v` in Yosys, times the array in OpenSTA, writes `build/array/hd.md`, and fails on a warning, an error or a link failure |
