@@ -79,7 +79,12 @@ First review
      - ``signoff`` on a four-column netlist is too slow (91.7 s to read).
      - high
      - The Liberty cell is the bit slice.
-     - Not built yet (macro).
+     - ``signoff run signoff/ugram_hd.toml`` with the hd slice as a
+       ``[[cell]]``: in ``.ci/run`` on a clean clone at a03f5d5, on 2 cores,
+       the configuration took 30.4 minutes, of which logic 647 s (the march
+       as vectors), arcs 1724 s (214 items, the slice's trials and the kit
+       cells') and faults 97 s. A later run of logic and arcs with write
+       cycles of one low vector gave logic 503 s.
    * - 8
      - Slice runs of 12 to 33 s and a 50 ps step that moved dfxtp_1 CLK to Q
        by 8.5%.
@@ -206,7 +211,14 @@ Review of the changes after the first landing
      - medium
      - The budget counts them, and the wall time of every stage on 2 cores
        is measured when each macro lands.
-     - Not built yet (macro): ``ugram:design_review:15``.
+     - The stage times of ``.ci/run`` on 2 cores, given in the closing note of
+       the hd macro's Liberty cell. In the run at a03f5d5 the whole run took
+       48.0 minutes: the CI sample 677.8 s, ``signoff`` on ``ugram_hd``
+       30.4 minutes, and the tests 20 minutes beside them. The vector
+       sequence moves DOUT four times each way and every input both ways in
+       its first 10 cycles, and write cycles are one vector low, so that
+       ``signoff``'s replays stay short. ``make check`` still passes the
+       plan's 45 minutes, which ``ugram:budget:make_check`` lists.
 
 Cases found while building
 --------------------------
