@@ -212,13 +212,16 @@ Review of the changes after the first landing
      - The budget counts them, and the wall time of every stage on 2 cores
        is measured when each macro lands.
      - The stage times of ``.ci/run`` on 2 cores, given in the closing note of
-       the hd macro's Liberty cell. In the run at a03f5d5 the whole run took
-       48.0 minutes: the CI sample 677.8 s, ``signoff`` on ``ugram_hd``
-       30.4 minutes, and the tests 20 minutes beside them. The vector
-       sequence moves DOUT four times each way and every input both ways in
-       its first 10 cycles, and write cycles are one vector low, so that
-       ``signoff``'s replays stay short. ``make check`` still passes the
-       plan's 45 minutes, which ``ugram:budget:make_check`` lists.
+       the hd macro's Liberty cell. On a clean clone at 8f7647f the whole run
+       took 42.3 minutes. In the first lane the CI sample took 641 s and
+       ``signoff`` on ``ugram_hd`` 30.6 minutes (logic 572 s, arcs 1692 s,
+       faults 148 s); in the second the tests took 982 s, and the gate, the
+       mapping, the array and ``signoff`` on ``bitcell`` ended 5.5 minutes
+       later. An earlier run at a03f5d5, with the steps in one lane beside
+       the tests and two low vectors in every cycle, took 48.0 minutes. The
+       vector sequence moves DOUT four times each way and every input both
+       ways in its first 10 cycles, and write cycles are one vector low, so
+       that ``signoff``'s replays stay short.
 
 Cases found while building
 --------------------------

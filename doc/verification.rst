@@ -460,8 +460,10 @@ setup, hold and the pulse widths of dfxtp_1 and the enable and disable of
 ebufn_2 on their committed grids. It holds no period, because no cell of the
 library has one yet. The reader accepts the macro's CLK to DOUT (a ``grid``
 line of ugram_sram16x1_hd), but the list does not hold it: the rebuild of its
-49 points on the output deck took 928 s on 2 cores, and with ``signoff``'s
-runs of the slice CI would pass its 60 minutes. The table is rebuilt by
+49 points on the output deck took 928 s on 2 cores, and it would add that
+to the lane of ``signoff``'s runs of the slice, which took 40.8 of the 42.3
+minutes of ``.ci/run`` at 8f7647f, past the 45 minutes that ``make check`` is
+planned to. The table is rebuilt by
 ``make lib`` and held to the slice by ``ugram macro-crosscheck``, and the item
 stands on ``signoff/pending``.
 
