@@ -216,7 +216,7 @@ Review of the changes after the first landing
        took 42.3 minutes. In the first lane the CI sample took 641 s and
        ``signoff`` on ``ugram_hd`` 30.6 minutes (logic 572 s, arcs 1692 s,
        faults 148 s); in the second the tests took 982 s, and the gate, the
-       mapping, the array and ``signoff`` on ``bitcell`` ended 5.5 minutes
+       mapping, the array and ``signoff`` on ``bitcell`` ended 5.6 minutes
        later. An earlier run at a03f5d5, with the steps in one lane beside
        the tests and two low vectors in every cycle, took 48.0 minutes. The
        vector sequence moves DOUT four times each way and every input both

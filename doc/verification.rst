@@ -461,7 +461,7 @@ ebufn_2 on their committed grids. It holds no period, because no cell of the
 library has one yet. The reader accepts the macro's CLK to DOUT (a ``grid``
 line of ugram_sram16x1_hd), but the list does not hold it: the rebuild of its
 49 points on the output deck took 928 s on 2 cores, and it would add that
-to the lane of ``signoff``'s runs of the slice, which took 40.8 of the 42.3
+to the lane of ``signoff``'s runs of the slice, which took 40.6 of the 42.3
 minutes of ``.ci/run`` at 8f7647f, past the 45 minutes that ``make check`` is
 planned to. The table is rebuilt by
 ``make lib`` and held to the slice by ``ugram macro-crosscheck``, and the item
