@@ -12,6 +12,7 @@ from pathlib import Path
 from ugram import (arcs, bisect, compare, crosscheck, liberty, macro, macro_cell, macro_liberty, mapping, measure,
                    ngspice, report, results, sample, studies, table)
 from ugram.kit import Kit, KitError
+from ugram.macro_constraints import ConstraintError
 from ugram.sample import SampleError
 
 LIBRARIES = {"hd": "sky130_fd_sc_hd"}
@@ -94,6 +95,25 @@ def command_macro_crosscheck(options: argparse.Namespace) -> int:
     crosscheck.require_agreement(check)
     crosscheck.require_sum(summed)
     print(f"ugram: the output deck agrees with the slice, and CLK to DOUT with the cell tables; {out}")
+    return 0
+
+
+def command_macro_constraints(options: argparse.Namespace) -> int:
+    """Setup and hold of the macro's registered inputs, with the slice cross-check and the pin check."""
+    import json
+
+    from ugram import macro_constraints
+
+    corner = open_corner(options.variant)
+    folder = Path(options.results)
+    netlists = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
+    cell, checks = macro_constraints.characterise(corner, netlists, options.variant, options.rounds,
+                                                  Path(options.reference) if options.reference else None)
+    results.save(cell, folder / macro_constraints.RESULTS)
+    checks_path = folder / macro_constraints.CHECKS
+    checks_path.write_text(json.dumps(checks, indent=1) + "\n")
+    print(f"ugram: {cell.name} setup and hold in {folder / macro_constraints.RESULTS}, the slice cross-check and "
+          f"the pin check in {checks_path}")
     return 0
 
 
@@ -462,6 +482,17 @@ def main(argv: list[str] | None = None) -> int:
     crossed.add_argument("--out", required=True)
     crossed.set_defaults(run=command_macro_crosscheck)
 
+    constrained = commands.add_parser("macro-constraints",
+                                      help="measure setup and hold of the macro's registered inputs")
+    constrained.add_argument("--variant", default="hd")
+    constrained.add_argument("--results", required=True)
+    constrained.add_argument("--netlists", default=None, help="folder of the slice and input deck netlists, "
+                             "by default build/macro/VARIANT")
+    constrained.add_argument("--reference", default=None,
+                             help="saved tables of ADDR[0] to take instead of measuring them again")
+    constrained.add_argument("--rounds", type=int, default=3)
+    constrained.set_defaults(run=command_macro_constraints)
+
     reported = commands.add_parser("macro-report", help="write the short report of the macro's characterisation")
     reported.add_argument("--variant", default="hd")
     reported.add_argument("--results", required=True)
@@ -487,7 +518,7 @@ def main(argv: list[str] | None = None) -> int:
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
             report.ReportError, mapping.MappingError, macro.MacroError, macro_liberty.MacroLibertyError,
-            studies.StudyError, crosscheck.CrossCheckError) as error:
+            studies.StudyError, crosscheck.CrossCheckError, ConstraintError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 

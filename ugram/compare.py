@@ -361,3 +361,138 @@ def run_macro_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, v
             f"transients in {spent['runs']} ngspice runs, {seconds:.0f} s on {workers} "
             f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step.\n")
     return found, format_gate(found, cell) + "\n" + note
+
+
+# the macro's setup and hold
+
+@dataclass
+class ConstraintCheck:
+    """A written setup or hold value, simulated at its bound on the safe side and on the other side."""
+
+    figure: str
+    where: str
+    pins: str
+    table: float
+    bound: float
+    safe_captured: bool
+    unsafe_captured: bool
+
+    @property
+    def passed(self) -> bool:
+        return self.safe_captured and not self.unsafe_captured
+
+
+def constraint_sides(test: str, value: float, bound: float = CONSTRAINT_GATE) -> tuple[float, float]:
+    """The safe and the unsafe value of a setup or hold time at its bound."""
+    if test not in ("setup", "hold"):
+        raise GateError(f"a constraint is a setup or a hold, not {test!r}")
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise GateError(f"{test} value {value!r} is not a finite time")
+    if not (isinstance(bound, (int, float)) and math.isfinite(bound) and bound > 0):
+        raise GateError(f"{test} bound {bound!r} is not a positive time")
+    passing, failing = arcs.SEARCH[test]
+    toward_pass = 1.0 if passing > failing else -1.0
+    return value + toward_pass * bound, value - toward_pass * bound
+
+
+def constraint_checks(entries: list[tuple[str, str, str, float]], outcomes: list[bool],
+                      bound: float = CONSTRAINT_GATE) -> list[ConstraintCheck]:
+    """Checks from (figure, point, pins, table value) entries and two capture outcomes each, safe side first."""
+    if len(outcomes) != 2 * len(entries):
+        raise GateError(f"{len(outcomes)} capture outcomes for {len(entries)} constraint checks")
+    for outcome in outcomes:
+        if not isinstance(outcome, bool):
+            raise GateError(f"a capture outcome is {outcome!r}, not a pass or fail")
+    return [ConstraintCheck(figure, where, pins, value, bound, outcomes[2 * k], outcomes[2 * k + 1])
+            for k, (figure, where, pins, value) in enumerate(entries)]
+
+
+def macro_constraint_tables(library, cell: str, pins: tuple[str, ...]
+                            ) -> dict[str, dict[tuple[str, str], tuple[list[float], list[float], list[list[float]]]]]:
+    """setup_rising and hold_rising of each constrained input, by (test, edge), in seconds."""
+    seconds, _ = liberty.library_scales(library)
+    found = {}
+    for pin in pins:
+        tables = {}
+        for test in ("setup", "hold"):
+            for edge in arcs.EDGES:
+                index_1, index_2, values = liberty.read_table(library, cell, pin, macro_cell.CLOCK,
+                                                              f"{test}_rising", f"{edge}_constraint")
+                if index_1.size < 2 or index_2.size < 2:
+                    raise GateError(f"{cell} {pin} {test}_rising {edge}_constraint is not a table by clock and "
+                                    f"data slew")
+                tables[(test, edge)] = ([x * seconds for x in index_1], [x * seconds for x in index_2],
+                                        [[v * seconds for v in row] for row in values])
+        found[pin] = tables
+    return found
+
+
+def format_constraint_gate(checks: list[ConstraintCheck], title: str) -> str:
+    lines = [f"## {title}", "",
+             "| figure | pins | point | table | safe side | captured | other side | captured | result |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for item in checks:
+        test = item.figure.split("_", 1)[0]
+        safe, unsafe = constraint_sides(test, item.table, item.bound)
+        lines.append(f"| {item.figure} | {item.pins} | {item.where} | {item.table * 1e12:.2f} ps | "
+                     f"{safe * 1e12:.2f} ps | {'yes' if item.safe_captured else 'no'} | {unsafe * 1e12:.2f} ps | "
+                     f"{'yes' if item.unsafe_captured else 'no'} | {'pass' if item.passed else 'MISS'} |")
+    return "\n".join(lines) + "\n"
+
+
+def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, variant: str = "hd"
+                          ) -> tuple[list[ConstraintCheck], str]:
+    """Every written setup and hold table of the macro at its unseen points, on a freshly written input deck.
+
+    Pins whose four tables are equal share one set of runs, on the deck of the first of them.
+    """
+    from ugram import input_deck
+
+    library = liberty.read_library(library_path)
+    cell = macro.slice_name(variant)
+    tables = macro_constraint_tables(library, cell, input_deck.PINS)
+    points = [(third(arcs.CONSTRAINT_SLEWS, i), third(arcs.CONSTRAINT_SLEWS, j)) for i, j in CONSTRAINT_CELLS]
+    groups: list[list[str]] = []
+    for pin in input_deck.PINS:
+        for group in groups:
+            if tables[group[0]] == tables[pin]:
+                group.append(pin)
+                break
+        else:
+            groups.append([pin])
+    for pin_tables in tables.values():
+        for index_1, index_2, _ in pin_tables.values():
+            for clock_slew, data_slew in points:
+                unseen(clock_slew, index_1)
+                unseen(data_slew, index_2)
+
+    before = dict(ngspice.TOTALS)
+    started = time.monotonic()
+    checks: list[ConstraintCheck] = []
+    for group in groups:
+        pin = group[0]
+        deck = input_deck.write_deck(corner.kit, input_deck.deck_path(Path(deck_folder), pin, variant), pin, variant)
+        bench = input_deck.register(corner, deck, variant)
+        bench.references_for([clock_slew for clock_slew, _ in points], input_deck.LOAD)
+        entries = []
+        specs = []
+        for (test, edge), (index_1, index_2, values) in tables[pin].items():
+            for clock_slew, data_slew in points:
+                value = table.interpolate(index_1, index_2, values, clock_slew, data_slew)
+                entries.append((f"{test}_rising {edge}_constraint",
+                                f"clock {clock_slew * 1e9:.4f} ns, data {data_slew * 1e9:.4f} ns",
+                                ", ".join(group), value))
+                for side in constraint_sides(test, value):
+                    specs.append(bench.capture_point(test, edge, clock_slew, data_slew, side, input_deck.LOAD))
+        outcomes = bench.capture(f"{cell}.gate.constraints.{arcs.node(pin)}", specs)
+        checks += constraint_checks(entries, outcomes)
+    seconds = time.monotonic() - started
+    spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
+    workers = ngspice.workers()
+    note = (f"The setup and hold rows of {cell} ran on the input deck {input_deck.deck_name(variant)} of "
+            f"{', '.join(group[0] for group in groups)}: {spent['points']} transients in {spent['runs']} ngspice "
+            f"runs, {seconds:.0f} s on {workers} {'worker' if workers == 1 else 'workers'}, {spent['retries']} "
+            f"points again at half the step. Each written value is run {CONSTRAINT_GATE * 1e12:g} ps on its safe "
+            f"side, where the register must capture, and {CONSTRAINT_GATE * 1e12:g} ps on the other, where it must "
+            f"not.\n")
+    return checks, format_constraint_gate(checks, f"{cell} setup and hold") + "\n" + note

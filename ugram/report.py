@@ -6,6 +6,7 @@ kit's own. It holds no date, so the same results give the same text.
 
 from __future__ import annotations
 
+import json
 import math
 import re
 import statistics
@@ -622,8 +623,99 @@ def _macro_capacitance_section(cell: Cell, extra: list[str]) -> list[str]:
             "named beside it. dout_q is the DOUT register's output, which drives ebufn_2 A.", ""]
 
 
+def _agreement_rows(rows: list, where: str, with_pin: bool) -> list[list]:
+    found = []
+    for row in rows:
+        if not isinstance(row, dict) or {"point", "reference", "value", "bound", "passed", "bracket"} - set(row):
+            raise ReportError(f"{where}: garbled row {row!r}")
+        test, edge, clock_slew, data_slew = row["point"]
+        bracket = row["bracket"]
+        difference = row["value"] - row["reference"]
+        if (abs(difference) <= row["bound"]) != row["passed"]:
+            raise ReportError(f"{where}: a row whose result does not follow from its values: {row!r}")
+        found.append(([row["pin"]] if with_pin else []) + [
+            test, edge, f"{clock_slew * 1e9:.4g}", f"{data_slew * 1e9:.4g}", f"{row['reference'] * 1e12:.2f}",
+            f"{row['value'] * 1e12:.2f}", f"{bracket[0] * 1e12:.2f} / {bracket[1] * 1e12:.2f}",
+            f"{difference * 1e12:+.2f}", "pass" if row["passed"] else "MISS"])
+    return found
+
+
+def constraint_section(results: Path, checks: Path) -> list[str]:
+    """Setup and hold of the macro's inputs: tables, brackets, added points, the pin check and the slice cross-check."""
+    from ugram import input_deck
+
+    cell = load(results)
+    checks = Path(checks)
+    if not checks.is_file():
+        raise ReportError(f"no constraint checks at {checks}; run ugram macro-constraints first")
+    try:
+        data = json.loads(checks.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{checks} is not valid JSON: {error}") from error
+    for key in ("slice", "pins", "wall"):
+        if key not in data:
+            raise ReportError(f"{checks} has no {key}")
+    pins = {pin.name: pin for pin in cell.pins}
+    missing = [pin for pin in input_deck.PINS if pin not in pins]
+    if missing:
+        raise ReportError(f"{results} lacks the pins {', '.join(missing)}")
+    own = [input_deck.REFERENCE_PIN] + [pin for pin, entry in data["pins"].items() if not entry["agrees"]]
+    shared = [pin for pin in input_deck.PINS if pin not in own]
+    tables = Cell(name=cell.name, area=cell.area, pins=[pins[name] for name in own])
+    wall = data["wall"]
+
+    lines = ["## Setup and hold", "",
+             f"setup_rising and hold_rising of {', '.join(input_deck.PINS)} were run on the input deck of each "
+             f"pin, which holds the pin's register, the clock path from CLK through clkbuf_4 with every cell on "
+             f"CLKI and PRE_B, and the cells on the register's Q. The other inputs are tied at a read of address 0. "
+             f"{input_deck.REFERENCE_PIN} was characterised in full. "
+             + (f"{', '.join(shared)} agree with it at every check point and carry its tables. " if shared else "")
+             + (f"{', '.join(own[1:])} differ from it and were characterised in full. " if own[1:] else "")
+             + "Each entry is the passing end of a bisection on capture at 10% push-out of CLK to Q.", ""]
+    if "reference" in data:
+        lines += [f"The tables of {input_deck.REFERENCE_PIN} were read from {data['reference']}.", ""]
+    lines += [*(line[1:] if line.startswith("### ") else line for line in _timing_section(tables))]
+    lines += [*(line[1:] if line.startswith("### ") or line.startswith("#### ") else line
+                for line in _bracket_section(tables))]
+
+    where = f"{checks} pins"
+    rows = []
+    for pin in input_deck.PINS:
+        if pin == input_deck.REFERENCE_PIN:
+            continue
+        if pin not in data["pins"]:
+            raise ReportError(f"{where}: no check of {pin}")
+        rows += _agreement_rows(data["pins"][pin]["rows"], where, True)
+    lines += ["## Pins against " + input_deck.REFERENCE_PIN, "",
+              f"Every other pin was searched on its own deck at 3 fixed points, from a bracket of 2 ps on each "
+              f"side of {input_deck.REFERENCE_PIN}'s value, and must agree within 1 ps ({wall['pins']:.0f} s).", "",
+              *_table(["pin", "test", "data edge", "clock slew (ns)", "data slew (ns)",
+                       f"{input_deck.REFERENCE_PIN} (ps)", "pin (ps)", "pin passing / failing (ps)",
+                       "difference (ps)", "result"], rows), ""]
+
+    where = f"{checks} slice"
+    entry = data["slice"]
+    references = entry.get("references", {})
+    lines += [f"## Input deck against the slice", "",
+              f"The {input_deck.REFERENCE_PIN} register was searched in place in the whole slice netlist, at the "
+              f"deck's step for each point, with CLK high at time zero and the stored data set by .ic. Each search "
+              f"started from a bracket of 2 ps on each side of the deck's value, and every search of a round ran in "
+              f"one ngspice job ({wall['slice']:.0f} s). Each value must agree within 1 ps.", "",
+              *_table(["test", "data edge", "clock slew (ns)", "data slew (ns)", "deck (ps)", "slice (ps)",
+                       "slice passing / failing (ps)", "difference (ps)", "result"],
+                      _agreement_rows(entry["rows"], where, False)), ""]
+    if {"deck", "slice"} <= set(references):
+        lines += [f"CLK to 90% of Q with data settled, which sets the push-out deadline, was "
+                  f"{references['deck']['rise'] * 1e12:.2f} ps rising and {references['deck']['fall'] * 1e12:.2f} ps "
+                  f"falling on the deck, and {references['slice']['rise'] * 1e12:.2f} ps and "
+                  f"{references['slice']['fall'] * 1e12:.2f} ps in the slice, at a clock slew of "
+                  f"{entry['point'][0] * 1e9:.4g} ns.", ""]
+    return lines
+
+
 def write_macro_report(corner: arcs.Corner, results: Path, crosscheck: Path, out: Path, area: list[str],
-                       gate: Path | None = None, command: str = "make lib") -> None:
+                       gate: Path | None = None, command: str = "make lib",
+                       constraints: tuple[Path, Path] | None = None) -> None:
     """The short report of the macro's characterisation, with its cross-checks and the derivation of its area."""
     results = Path(results)
     cell = load(results)
@@ -644,6 +736,7 @@ def write_macro_report(corner: arcs.Corner, results: Path, crosscheck: Path, out
         *[line[1:] if line.startswith("### ") else line for line in _timing_section(cell)],
         *_macro_capacitance_section(cell, ["dout_q", "D"]),
         *checked, "",
+        *(constraint_section(*constraints) if constraints is not None else []),
         "## Area", "", *area, "",
     ]
     if gate is not None:
