@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -261,3 +262,25 @@ def test_gate_points_are_unseen_by_the_start_grid():
 def test_gate_without_library(tmp_path):
     with pytest.raises(Exception, match="missing.lib"):
         compare.macro_constraint_gate(Corner(kit=None, liberty=header()), tmp_path / "missing.lib", tmp_path)
+
+
+def test_gate_refuses_a_library_without_the_tables(tmp_path):
+    # the library of the first macro landing has no setup or hold, so the gate stops before any run
+    from ugram import liberty
+    from ugram.kit import Kit
+
+    library = Path(__file__).resolve().parent.parent / "lib" / "ugram_sram16x1_hd__tt_025C_1v80.lib"
+    corner = arcs.Corner.open(Kit.from_environment())
+    with pytest.raises(liberty.LibertyError, match="pin ADDR\\[0\\] timing CLK setup_rising: 0 matching"):
+        compare.macro_constraint_gate(corner, library, tmp_path)
+    assert not (tmp_path / "input_hd_addr0.sp").exists()
+
+
+def test_command_with_a_missing_reference(tmp_path, capsys):
+    from ugram import cli
+
+    code = cli.main(["macro-constraints", "--results", str(tmp_path / "out"), "--netlists", str(tmp_path / "decks"),
+                     "--reference", str(tmp_path / "missing.json")])
+    assert code == 1
+    assert "no characterisation result at" in capsys.readouterr().err
+    assert not (tmp_path / "out" / constraints.RESULTS).exists()

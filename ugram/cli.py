@@ -125,9 +125,15 @@ def command_macro_report(options: argparse.Namespace) -> int:
              for part in parts]
     area = [macro_liberty.area_sentence(parts), "", *rows]
     name = macro.slice_name(options.variant)
+    constraints = None
+    if options.constraints:
+        from ugram import macro_constraints
+
+        folder = Path(options.constraints)
+        constraints = (folder / macro_constraints.RESULTS, folder / macro_constraints.CHECKS)
     report.write_macro_report(corner, Path(options.results) / f"{name}.json", Path(options.crosscheck),
                               Path(options.out), area, Path(options.gate) if options.gate else None,
-                              options.command)
+                              options.command, constraints)
     print(f"ugram: wrote {options.out}")
     return 0
 
@@ -246,6 +252,13 @@ def command_gate(options: argparse.Namespace) -> int:
     if options.macro is not None:
         found, section = compare.run_macro_gate(corner, Path(options.macro), out.parent / "macro" / options.library,
                                                 options.library)
+        comparisons += found
+        text.append(section)
+    if options.constraints:
+        if options.macro is None:
+            raise SystemExit("ugram: the setup and hold gate needs --macro")
+        found, section = compare.macro_constraint_gate(corner, Path(options.macro),
+                                                       out.parent / "macro" / options.library, options.library)
         comparisons += found
         text.append(section)
     misses = [item for item in comparisons if not item.passed]
@@ -433,6 +446,8 @@ def main(argv: list[str] | None = None) -> int:
     gate.add_argument("--library", default="hd")
     gate.add_argument("--lib", default=None, help="the cell library")
     gate.add_argument("--macro", default=None, help="the macro library of the same variant")
+    gate.add_argument("--constraints", action="store_true",
+                      help="also run the macro's setup and hold at their unseen points on the input deck")
     gate.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)
@@ -498,6 +513,8 @@ def main(argv: list[str] | None = None) -> int:
     reported.add_argument("--results", required=True)
     reported.add_argument("--crosscheck", required=True)
     reported.add_argument("--gate", default=None)
+    reported.add_argument("--constraints", default=None,
+                          help="folder of the setup and hold results and their checks, from macro-constraints")
     reported.add_argument("--out", required=True)
     reported.add_argument("--command", default="make lib")
     reported.set_defaults(run=command_macro_report)
