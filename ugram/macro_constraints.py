@@ -122,8 +122,9 @@ def _values(values, name: str) -> dict[Key, float]:
 PIN_POINTS = ((0.05e-9, 0.05e-9), (0.15e-9, 0.5e-9), (1.5e-9, 0.01e-9))
 PIN_AGREEMENT = 1e-12
 
-# each search on another pin starts this far on each side of the reference pin's value
-PIN_SPREAD = 2e-12
+# Each search on another pin starts this far on each side of the reference pin's value, so that an agreeing
+# pin needs three midpoint rounds; a pin further off widens its bracket.
+PIN_SPREAD = 1.5e-12
 
 
 @dataclass
@@ -164,20 +165,7 @@ def agrees(rows: list[Agreement]) -> bool:
 def pin_values(corner: arcs.Corner, deck: Path, reference: dict[Key, float], variant: str = "hd",
                name: str = "pin") -> tuple[dict[Key, float], dict[Key, bisect.Bracket]]:
     """Setup and hold on one pin's deck at the points of reference, each search started around its value."""
-    bench = input_deck.register(corner, deck, variant)
-    points = sorted({(key[2], key[3]) for key in reference})
-    values: dict[Key, float] = {}
-    brackets: dict[Key, bisect.Bracket] = {}
-    for test in TESTS:
-        expected = [{f"{edge}_constraint": reference[(test, edge, *point)] for edge in arcs.EDGES}
-                    for point in points]
-        found, pairs = arcs.constraint_values(bench, f"{name}.{test}", test, points, input_deck.LOAD, expected,
-                                              PIN_SPREAD)
-        for point, entry in zip(points, found):
-            for edge in arcs.EDGES:
-                values[(test, edge, *point)] = entry[f"{edge}_constraint"]
-                brackets[(test, edge, *point)] = pairs[(edge, *point)]
-    return values, brackets
+    return search_values(input_deck.register(corner, deck, variant), reference, name, PIN_SPREAD)
 
 
 # the slice
@@ -296,7 +284,7 @@ CROSS_POINT = (0.15e-9, 0.15e-9)
 CROSS_AGREEMENT = 1e-12
 
 # each slice search starts this far on each side of the deck's value
-CROSS_SPREAD = 2e-12
+CROSS_SPREAD = 1.5e-12
 
 
 def compare_slice(deck: dict[Key, float], slice_values: dict[Key, float],
@@ -323,10 +311,11 @@ def require_slice(rows: list[Agreement]) -> None:
                               f"setup or hold table is written: {shown}")
 
 
-def slice_values(register: SliceRegister, deck: dict[Key, float], name: str = "slice.constraints"
-                 ) -> tuple[dict[Key, float], dict[Key, bisect.Bracket]]:
-    """Setup and hold in the slice at the points of deck, all searches of a round in one ngspice job."""
-    keys = sorted(_values(deck, "input deck"))
+def search_values(register: arcs.Register, around: dict[Key, float], name: str, spread: float
+                  ) -> tuple[dict[Key, float], dict[Key, bisect.Bracket]]:
+    """Setup and hold at the points of around, each search started from a bracket of spread on each side of its
+    value there, with every search of a round in one ngspice job."""
+    keys = sorted(_values(around, "starting values"))
     resolutions = {arcs.resolution(test)(0.0) for test in TESTS}
     if len(resolutions) != 1:
         raise ConstraintError("setup and hold are searched to different resolutions, so they cannot share a run")
@@ -339,7 +328,7 @@ def slice_values(register: SliceRegister, deck: dict[Key, float], name: str = "s
         return register.capture(f"{name}.{next(counter)}", specs)
 
     found = bisect.bisect(evaluate, [arcs.SEARCH[key[0]] for key in keys], arcs.resolution(keys[0][0]),
-                          guesses=[deck[key] for key in keys], spread=CROSS_SPREAD)
+                          guesses=[around[key] for key in keys], spread=spread)
     return ({key: bracket.passing for key, bracket in zip(keys, found)},
             {key: bracket for key, bracket in zip(keys, found)})
 
@@ -396,7 +385,8 @@ def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds:
     netlist = macro.write_netlist(corner.kit, folder / f"{macro.slice_name(variant)}.sp", variant)
     register = slice_register(corner, netlist, input_deck.REFERENCE_PIN, variant)
     deck_values = table_values(timings, [CROSS_POINT])
-    found, brackets = slice_values(register, deck_values, f"{macro.slice_name(variant)}.constraints")
+    found, brackets = search_values(register, deck_values, f"{macro.slice_name(variant)}.constraints",
+                                    CROSS_SPREAD)
     rows = compare_slice(deck_values, found)
     deck_references = input_deck.register(corner, decks[input_deck.REFERENCE_PIN], variant)
     deck_references.references_for([CROSS_POINT[0]], input_deck.LOAD)

@@ -642,7 +642,7 @@ def _agreement_rows(rows: list, where: str, with_pin: bool) -> list[list]:
 
 def constraint_section(results: Path, checks: Path) -> list[str]:
     """Setup and hold of the macro's inputs: tables, brackets, added points, the pin check and the slice cross-check."""
-    from ugram import input_deck
+    from ugram import input_deck, macro_constraints
 
     cell = load(results)
     checks = Path(checks)
@@ -687,8 +687,10 @@ def constraint_section(results: Path, checks: Path) -> list[str]:
             raise ReportError(f"{where}: no check of {pin}")
         rows += _agreement_rows(data["pins"][pin]["rows"], where, True)
     lines += ["## Pins against " + input_deck.REFERENCE_PIN, "",
-              f"Every other pin was searched on its own deck at 3 fixed points, from a bracket of 2 ps on each "
-              f"side of {input_deck.REFERENCE_PIN}'s value, and must agree within 1 ps ({wall['pins']:.0f} s).", "",
+              f"Every other pin was searched on its own deck at {len(macro_constraints.PIN_POINTS)} fixed points, "
+              f"from a bracket of {macro_constraints.PIN_SPREAD * 1e12:g} ps on each side of "
+              f"{input_deck.REFERENCE_PIN}'s value, and must agree within "
+              f"{macro_constraints.PIN_AGREEMENT * 1e12:g} ps ({wall['pins']:.0f} s).", "",
               *_table(["pin", "test", "data edge", "clock slew (ns)", "data slew (ns)",
                        f"{input_deck.REFERENCE_PIN} (ps)", "pin (ps)", "pin passing / failing (ps)",
                        "difference (ps)", "result"], rows), ""]
@@ -696,11 +698,12 @@ def constraint_section(results: Path, checks: Path) -> list[str]:
     where = f"{checks} slice"
     entry = data["slice"]
     references = entry.get("references", {})
-    lines += [f"## Input deck against the slice", "",
+    lines += ["## Input deck against the slice", "",
               f"The {input_deck.REFERENCE_PIN} register was searched in place in the whole slice netlist, at the "
               f"deck's step for each point, with CLK high at time zero and the stored data set by .ic. Each search "
-              f"started from a bracket of 2 ps on each side of the deck's value, and every search of a round ran in "
-              f"one ngspice job ({wall['slice']:.0f} s). Each value must agree within 1 ps.", "",
+              f"started from a bracket of {macro_constraints.CROSS_SPREAD * 1e12:g} ps on each side of the deck's "
+              f"value, and every search of a round ran in one ngspice job ({wall['slice']:.0f} s). Each value must "
+              f"agree within {macro_constraints.CROSS_AGREEMENT * 1e12:g} ps.", "",
               *_table(["test", "data edge", "clock slew (ns)", "data slew (ns)", "deck (ps)", "slice (ps)",
                        "slice passing / failing (ps)", "difference (ps)", "result"],
                       _agreement_rows(entry["rows"], where, False)), ""]
