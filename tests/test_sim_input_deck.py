@@ -16,8 +16,8 @@ DATA_SLEW = 0.15e-9
 
 # Both searches start around the setup of a data rise at this point in the first characterisation of the
 # deck, so that each needs few rounds; a bracket that misses it grows until it holds the value.
-GUESS = SETUP_GUESS
-SPREAD = 2e-12
+GUESS = -132.7e-12
+SPREAD = 1.5e-12
 
 
 @pytest.fixture(scope="module")
@@ -46,8 +46,6 @@ def test_setup_bracket_half_step(corner, deck):
     found = []
     for scale in (1.0, 0.5):
         bench = input_deck.register(dataclasses.replace(corner, step_scale=scale), deck)
-        _, brackets = arcs.constraint_values(bench, f"half.setup.{scale}", "setup", [(CLOCK_SLEW, DATA_SLEW)],
-                                             input_deck.LOAD, [{"rise_constraint": GUESS, "fall_constraint": GUESS}],
-                                             SPREAD)
-        found.append(brackets[("rise", CLOCK_SLEW, DATA_SLEW)])
+        found += arcs.run_searches(bench, f"half.setup.{scale}", [arcs.Search("setup", "rise", CLOCK_SLEW, DATA_SLEW)],
+                                   input_deck.LOAD, [GUESS], SPREAD)
     assert gap(*found) <= HALF_STEP, found
