@@ -75,11 +75,12 @@ def _position(index: list[float], value: float, where: str) -> int:
                           f"{', '.join(f'{x * 1e9:.4g}' for x in index)} ns")
 
 
-def table_values(timings: list[Timing], points: Sequence[tuple[float, float]]) -> dict[Key, float]:
+def table_values(timings: list[Timing], points: Sequence[tuple[float, float]],
+                 tests: Sequence[str] = TESTS) -> dict[Key, float]:
     """Grid values of setup and hold, by (test, edge, clock slew, data slew), at points on both indices."""
     found: dict[Key, float] = {}
     by_test = {timing.timing_type: timing for timing in timings}
-    for test in TESTS:
+    for test in tests:
         timing = by_test.get(f"{test}_rising")
         if timing is None:
             raise ConstraintError(f"no {test}_rising among {sorted(by_test)}")
