@@ -407,14 +407,14 @@ def constraint_checks(entries: list[tuple[str, str, str, float]], outcomes: list
             for k, (figure, where, pins, value) in enumerate(entries)]
 
 
-def macro_constraint_tables(library, cell: str, pins: tuple[str, ...]
+def macro_constraint_tables(library, cell: str, pins: tuple[str, ...], tests: tuple[str, ...] = ("setup", "hold")
                             ) -> dict[str, dict[tuple[str, str], tuple[list[float], list[float], list[list[float]]]]]:
     """setup_rising and hold_rising of each constrained input, by (test, edge), in seconds."""
     seconds, _ = liberty.library_scales(library)
     found = {}
     for pin in pins:
         tables = {}
-        for test in ("setup", "hold"):
+        for test in tests:
             for edge in arcs.EDGES:
                 index_1, index_2, values = liberty.read_table(library, cell, pin, macro_cell.CLOCK,
                                                               f"{test}_rising", f"{edge}_constraint")
@@ -440,17 +440,18 @@ def format_constraint_gate(checks: list[ConstraintCheck], title: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, variant: str = "hd"
-                          ) -> tuple[list[ConstraintCheck], str]:
+def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, variant: str = "hd",
+                          tests: tuple[str, ...] = ("setup", "hold")) -> tuple[list[ConstraintCheck], str]:
     """Every written setup and hold table of the macro at its unseen points, on a freshly written input deck.
 
-    Pins whose four tables are equal share one set of runs, on the deck of the first of them.
+    Pins whose tables are equal share one set of runs, on the deck of the first of them. tests narrows the
+    gate to setup or hold alone.
     """
     from ugram import input_deck
 
     library = liberty.read_library(library_path)
     cell = macro.slice_name(variant)
-    tables = macro_constraint_tables(library, cell, input_deck.PINS)
+    tables = macro_constraint_tables(library, cell, input_deck.PINS, tests)
     points = [(third(arcs.CONSTRAINT_SLEWS, i), third(arcs.CONSTRAINT_SLEWS, j)) for i, j in CONSTRAINT_CELLS]
     groups: list[list[str]] = []
     for pin in input_deck.PINS:
