@@ -490,7 +490,7 @@ def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: 
     seconds = time.monotonic() - started
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
     workers = ngspice.workers()
-    note = (f"The setup and hold rows of {cell} ran on the input deck {input_deck.deck_name(variant)} of "
+    note = (f"The {' and '.join(tests)} rows of {cell} ran on the input deck {input_deck.deck_name(variant)} of "
             f"{', '.join(group[0] for group in groups)}: {spent['points']} transients in {spent['runs']} ngspice "
             f"runs, {seconds:.0f} s on {workers} {'worker' if workers == 1 else 'workers'}, {spent['retries']} "
             f"points again at half the step. Each written value is run {CONSTRAINT_GATE * 1e12:g} ps on its safe "
