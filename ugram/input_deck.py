@@ -18,8 +18,10 @@ PORTS = ("CLK", "D", "Q", "VPWR", "VGND")
 # OE_B is low in the read that the deck stands for, so the ebufn_2 that loads the DOUT register is on
 OUTPUT_ENABLE = 0
 
-# clkbuf_4 lies ahead of the register, so its runs settle this much longer
-SETTLE_EXTRA = 0.5e-9
+# Clock-to-output runs settle this much longer, for clkbuf_4 ahead of the register and for the slice's own
+# load on Q, which the bench's load does not count (DIN[0] drives four write drivers, and at 0.5 ns its Q had
+# not finished falling).
+SETTLE_EXTRA = 1.5e-9
 
 # Q carries only the slice's own cells; the bench's capacitor is set to this least value
 LOAD = 0.0
