@@ -713,3 +713,68 @@ def test_committed_model_carries_the_committed_specify_block(kit: Kit, monkeypat
     slew, load = macro_liberty.specify_point(kit, kit.liberty_header(CORNER))
     block = macro_liberty.specify_block(COMMITTED.relative_to(ROOT), NAME, slew, load, "make lib")
     assert macro_liberty.with_specify(model.MODEL.read_text(), block) == model.MODEL.read_text()
+
+
+# results measured apart, merged into the cell
+
+def parts_of(grid) -> list[Cell]:
+    """The constraint and clock results of the test cell, each as a part that holds only its pins' groups."""
+    whole = macro_cell(grid, True)
+    constraints = Cell(NAME, 0.0, [Pin(pin.name, "input", timing=pin.timing) for pin in whole.pins
+                                   if pin.name in macro_liberty.CONSTRAINED], notes=["constraints"])
+    clock = Cell(NAME, 0.0, [Pin("CLK", "input", clock=True, timing=whole.pin("CLK").timing)], notes=["clock"])
+    return [constraints, clock]
+
+
+def test_merge_adds_the_groups_of_each_part(grid):
+    merged = macro_liberty.merge(macro_cell(grid), parts_of(grid))
+    whole = macro_cell(grid, True)
+    for pin in whole.pins:
+        assert [(t.timing_type, t.related_pin) for t in merged.pin(pin.name).timing] == [
+            (t.timing_type, t.related_pin) for t in pin.timing]
+    assert merged.pin("ADDR[1]").capacitance == pytest.approx(1.7 * FF)
+    assert merged.notes[-2:] == ["constraints", "clock"]
+    macro_liberty.check_cell(merged)
+
+
+def test_merge_leaves_the_cell_alone(grid):
+    cell = macro_cell(grid)
+    macro_liberty.merge(cell, parts_of(grid))
+    assert cell.pin("CLK").timing == []
+
+
+def renamed(part: Cell) -> None:
+    part.name = "nokit_sram"
+
+
+def stray_pin(part: Cell) -> None:
+    part.pins[0].name = "DIN[1]"
+
+
+def with_capacitance(part: Cell) -> None:
+    part.pins[0].capacitance = 1e-15
+
+
+def no_timing(part: Cell) -> None:
+    part.pins[0].timing = []
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (renamed, "must carry its name"),
+    (stray_pin, "has no such pin"),
+    (with_capacitance, "timing groups only"),
+    (no_timing, "no timing group"),
+])
+def test_merge_refuses_a_bad_part(grid, spoil, message: str):
+    parts = parts_of(grid)
+    spoil(parts[0])
+    with pytest.raises(MacroLibertyError, match=message):
+        macro_liberty.merge(macro_cell(grid), parts)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_merge_refuses_a_group_twice(grid, order: int):
+    parts = parts_of(grid)
+    parts = [parts[1], parts[1]] if order else [parts[0], parts[0]]
+    with pytest.raises(MacroLibertyError, match="is there already"):
+        macro_liberty.merge(macro_cell(grid), parts)

@@ -53,6 +53,7 @@ def command_macro_liberty(options: argparse.Namespace) -> int:
     corner = open_corner(options.variant)
     name = macro.slice_name(options.variant)
     cell = results.load(Path(options.results) / f"{name}.json")
+    cell = macro_liberty.merge(cell, [results.load(Path(path)) for path in options.parts])
     parts = macro_liberty.write(corner.kit, corner.liberty, cell, Path(options.out), options.command,
                                 options.variant, LIBERTY_CORNER)
     for part in parts:
@@ -382,6 +383,8 @@ def main(argv: list[str] | None = None) -> int:
     memory.add_argument("--variant", default="hd")
     memory.add_argument("--results", required=True)
     memory.add_argument("--out", required=True)
+    memory.add_argument("--parts", nargs="*", default=[],
+                        help="results measured apart (constraints, clock checks) whose groups join the cell")
     memory.add_argument("--command", default="make lib")
     memory.set_defaults(run=command_macro_liberty)
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 import re
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ugram import liberty, macro
@@ -202,6 +202,37 @@ def area_sentence(parts: list[AreaPart]) -> str:
 
 
 # writing
+
+def merge(cell: Cell, parts: list[Cell]) -> Cell:
+    """The measured cell with the timing groups of results measured apart (constraints, clock checks).
+
+    A part names the same cell, holds only pins of it, and carries timing groups and nothing else;
+    a group that the cell already has is an error, so that no result is silently replaced.
+    """
+    pins = {pin.name: replace(pin, timing=list(pin.timing)) for pin in cell.pins}
+    notes = list(cell.notes)
+    for part in parts:
+        where = f"results of {part.name}"
+        if part.name != cell.name:
+            raise MacroLibertyError(f"{where}: a part of {cell.name} must carry its name")
+        for pin in part.pins:
+            here = f"{where} pin {pin.name}"
+            if pin.name not in pins:
+                raise MacroLibertyError(f"{here}: {cell.name} has no such pin")
+            if any(value is not None for value in (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance)):
+                raise MacroLibertyError(f"{here}: a part carries timing groups only, not a capacitance")
+            if not pin.timing:
+                raise MacroLibertyError(f"{here}: no timing group")
+            held = {(timing.timing_type, timing.related_pin) for timing in pins[pin.name].timing}
+            for timing in pin.timing:
+                key = (timing.timing_type, timing.related_pin)
+                if key in held:
+                    raise MacroLibertyError(f"{here}: {key[0]} to {key[1]} is there already")
+                held.add(key)
+                pins[pin.name].timing.append(timing)
+        notes += part.notes
+    return replace(cell, pins=[pins[pin.name] for pin in cell.pins], notes=notes)
+
 
 def write(kit: Kit, header: dict, cell: Cell, path: Path, command: str, variant: str = "hd",
           corner: str = "tt_025C_1v80") -> list[AreaPart]:
