@@ -151,3 +151,35 @@ def test_capacitance_intervals_inside_kit_slews(kit_slews):
     for interval in compare.CAPACITANCE_INTERVALS:
         compare.unseen(compare.third(kit_slews, interval), kit_slews)
     assert len(kit_slews) - 2 in compare.CAPACITANCE_INTERVALS
+
+
+# the constraint gate's searches
+
+def test_constraint_gate_starts_each_search_at_the_table(tmp_path, monkeypatch):
+    from test_liberty import cells, header
+
+    from ugram import bisect, liberty, table
+
+    path = tmp_path / "test_lib.lib"
+    liberty.write_library(path, "test_lib", header(), cells(), "make lib")
+    library = liberty.read_library(path)
+    calls = []
+
+    def searches(register, name, found, load, guesses=None, spread=None):
+        calls.append((found, guesses, spread))
+        # a fresh value 3 ps above the table, inside the gate
+        return [bisect.Bracket(guess + 3 * PS, guess + 2.6 * PS, 6) for guess in guesses]
+
+    monkeypatch.setattr(arcs, "run_searches", searches)
+    register = arcs.Register(None, "test_dff")
+    comparisons = compare.constraint_gate(register, library, "test_dff", "D", 5e-15)
+    assert len(calls) == 2
+    assert all(spread == compare.CONSTRAINT_GATE for _, _, spread in calls)
+    found, guesses, _ = calls[0]
+    assert found[0].test == "setup" and found[0].edge == "rise"
+    index = [10 * PS, 900 * PS]
+    values = [[60 * PS, 80 * PS], [30 * PS, 60 * PS]]
+    assert guesses[0] == pytest.approx(table.interpolate(index, index, values, found[0].clock_slew,
+                                                         found[0].data_slew))
+    assert all(comparison.passed for comparison in comparisons)
+    assert comparisons[0].error == pytest.approx(3 * PS)

@@ -87,9 +87,12 @@ def constraint_gate(register: arcs.Register, library, cell: str, data_pin: str, 
                 unseen(data_slew, index_2)
                 searches.append(arcs.Search(test, edge, clock_slew, data_slew))
                 expected.append(table.interpolate(index_1, index_2, values, clock_slew, data_slew))
+    # Each search starts from a bracket of the gate's bound around the interpolated value; it steps
+    # out where the fresh value lies further away, so the result does not depend on the start.
     for test in ("setup", "hold"):
         chosen = [k for k, search in enumerate(searches) if search.test == test]
-        found = arcs.run_searches(register, f"{cell}.gate.{test}", [searches[k] for k in chosen], load)
+        found = arcs.run_searches(register, f"{cell}.gate.{test}", [searches[k] for k in chosen], load,
+                                  [expected[k] for k in chosen], CONSTRAINT_GATE)
         for k, bracket in zip(chosen, found):
             search = searches[k]
             comparisons.append(Comparison(
