@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ugram.liberty import LibertyError, library_scales, read_library, read_table, write_library
+from ugram import results
+from ugram.liberty import LibertyError, library_scales, read_library, read_period, read_table, write_library
 from ugram.results import Cell, Pin, Table, Timing
 
 PS = 1e-12
@@ -42,6 +43,10 @@ def constraint(base: float) -> Table:
                  *CONSTRAINT)
 
 
+def period_table() -> Table:
+    return Table([10 * PS, 900 * PS], [], [430 * PS, 575 * PS], "related_pin_transition", "")
+
+
 def rise(base: float) -> dict[str, Table]:
     return {"cell_rise": delay(base), "rise_transition": delay(base / 2)}
 
@@ -67,6 +72,7 @@ def cells(slew: float = 500 * PS) -> list[Cell]:
     dff = Cell("test_dff", 20.0, [
         Pin("CLK", "input", 1.8 * FF, clock=True, max_transition=1.5e-9, timing=[
             Timing("CLK", "min_pulse_width", {"rise_constraint": pulse, "fall_constraint": pulse}),
+            Timing("CLK", "minimum_period", {"rise_constraint": period_table(), "fall_constraint": period_table()}),
         ]),
         Pin("D", "input", 1.7 * FF, timing=[
             Timing("CLK", "setup_rising", {"rise_constraint": constraint(60 * PS),
@@ -122,6 +128,76 @@ def test_constraint_and_pulse_tables(written: Path):
     assert values.tolist() == [[-0.04, -0.02], [-0.07, -0.04]]
     index_1, index_2, values = read_table(library, "test_dff", "CLK", "CLK", "min_pulse_width", "rise_constraint")
     assert list(index_1) == [0.01, 0.9] and index_2.size == 0 and values.tolist() == [0.2, 0.26]
+
+
+def test_minimum_period_round_trip(tmp_path: Path, written: Path):
+    text = written.read_text()
+    assert text.count("timing_type : minimum_period;") == 1
+    index, values = read_period(read_library(written), "test_dff", "CLK")
+    assert index.tolist() == [0.01, 0.9] and values.tolist() == [0.43, 0.575]
+
+    dff = cells()[1]
+    results.save(dff, tmp_path / "test_dff.json")
+    assert results.load(tmp_path / "test_dff.json") == dff
+
+
+def period_of(library_cells) -> Timing:
+    return library_cells[1].pins[0].timing[1]
+
+
+def scalar_period(library_cells, library_header):
+    for name in ("rise_constraint", "fall_constraint"):
+        period_of(library_cells).tables[name] = Table([10 * PS], [], [430 * PS], "related_pin_transition", "")
+
+
+def unequal_period(library_cells, library_header):
+    period_of(library_cells).tables["fall_constraint"] = Table([10 * PS, 900 * PS], [], [430 * PS, 576 * PS],
+                                                               "related_pin_transition", "")
+
+
+def lone_period(library_cells, library_header):
+    del period_of(library_cells).tables["fall_constraint"]
+
+
+def period_by_two_slews(library_cells, library_header):
+    for name in ("rise_constraint", "fall_constraint"):
+        period_of(library_cells).tables[name] = constraint(430 * PS)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (scalar_period, "written as a scalar, which OpenSTA ignores"),
+    (unequal_period, "rise_constraint and fall_constraint hold different periods"),
+    (lone_period, "holds exactly rise_constraint and fall_constraint, not rise_constraint"),
+    (period_by_two_slews, "by related_pin_transition alone"),
+])
+def test_bad_period_writes_nothing(tmp_path: Path, spoil, message: str):
+    library_cells = cells()
+    spoil(library_cells, None)
+    with pytest.raises(LibertyError, match=f"cell test_dff pin CLK timing CLK minimum_period.*{message}"):
+        write_library(tmp_path / "test_lib.lib", "test_lib", header(), library_cells, "make lib")
+    assert list(tmp_path.iterdir()) == []
+
+
+PERIOD_VALUES = 'values ("0.43, 0.575");'
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("timing_type : minimum_period;", "timing_type : min_period;"),
+     "minimum_period.*0 matching timing groups"),
+    (lambda text: text.replace(PERIOD_VALUES, 'values ("0.43, 0.5x75");', 1), "garbled number list"),
+    (lambda text: text.replace(PERIOD_VALUES, 'values ("0.43, 0.58");', 1), "hold different periods"),
+    (lambda text: text.replace("fall_constraint (pulse_template_2) {\n" + " " * 20 + 'index_1 ("0.01, 0.9");\n'
+                               + " " * 20 + PERIOD_VALUES, "fall_constraint (scalar) {\n" + " " * 20
+                               + 'values ("0.43");'), "fall_constraint: not a table by the clock's slew alone"),
+])
+def test_bad_period_group_fails_to_read(tmp_path: Path, written: Path, edit, message: str):
+    text = written.read_text()
+    spoiled = edit(text)
+    assert spoiled != text
+    path = tmp_path / "spoiled.lib"
+    path.write_text(spoiled)
+    with pytest.raises(LibertyError, match=message):
+        read_period(read_library(path), "test_dff", "CLK")
 
 
 def test_scalar_table(written: Path):

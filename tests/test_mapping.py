@@ -311,3 +311,144 @@ def test_complete_library_maps_and_times(tmp_path):
     assert f"| {mapping.THREE_STATE_CELL} | 4 |" in text and "| test_dff | 4 |" in text
     assert "| worst hold, every endpoint |" in text
     assert "$" not in text
+
+
+# clock checks of one clocked cell
+
+CLOCKED = """module clocked (CLK, D, Q);
+    input CLK;
+    input D;
+    output Q;
+
+    test_dff register (.CLK(CLK), .D(D), .Q(Q));
+endmodule
+"""
+
+
+def period_library(path: Path, period: bool = True) -> Path:
+    cells = made_up_cells(three_state=False)
+    if period:
+        table = Table([10 * PS, 900 * PS], [], [430 * PS, 575 * PS], "related_pin_transition", "")
+        cells[-1].pins[0].timing.append(Timing("CLK", "minimum_period", {"rise_constraint": table,
+                                                                         "fall_constraint": table}))
+    write_library(path, "clock_test", header(), cells, "pytest")
+    return path
+
+
+def clock_checks(tmp_path: Path, period: float, high: float, slew: float = 0.01, library: bool = True):
+    netlist = tmp_path / "clocked.v"
+    netlist.write_text(CLOCKED)
+    return mapping.run_clock_checks(period_library(tmp_path / "clock_test.lib", library), tmp_path / "sta",
+                                    period, high, slew, cell="test_dff", netlist=netlist, top="clocked")
+
+
+def test_clock_checks_log_with_every_check_violated():
+    instances, period, width, violators = mapping.parse_clock_checks(case("clock_checks_violated.txt"),
+                                                                     "test_dff", "CLK")
+    assert instances == {"register": "clock_test/test_dff"}
+    assert period == mapping.ClockCheck("register/CLK", "period", 0.43, 0.3, -0.13, True)
+    assert width == mapping.ClockCheck("register/CLK", "high", 0.2, 0.15, -0.05, True)
+    assert [(row.check, row.slack) for row in violators] == [("high", -0.05), ("low", -0.05), ("period", -0.13)]
+
+
+def test_clock_checks_log_with_the_period_alone_violated():
+    _, period, width, violators = mapping.parse_clock_checks(case("clock_checks_period.txt"), "test_dff", "CLK")
+    assert (period.required, period.actual, period.violated) == (0.43, 0.429, True)
+    assert not width.violated and [row.check for row in violators] == ["period"]
+
+
+def test_clock_checks_log_with_every_check_met():
+    _, period, width, violators = mapping.parse_clock_checks(case("clock_checks_met.txt"), "test_dff", "CLK")
+    assert (period.required, period.actual, period.slack) == (0.43, 0.4515, 0.0215)
+    assert not period.violated and not width.violated and violators == []
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("met", "ugram: section end\n", "Warning: clock_test.lib line 3, unknown attribute.\nugram: section end\n",
+     "printed a warning or error"),
+    ("met", "ugram: section violators\n", "", "section violators is missing"),
+    ("met", "0.4515    0.4300    0.0215 (MET)", "0.4515    0.4300    0.0230 (MET)", "gives slack 0.023"),
+    ("met", "0.4515    0.4300    0.0215 (MET)", "0.4515    0.4300    0.0215 (VIOLATED)", "gives slack 0.0215"),
+    ("met", "register/CLK                  ", "other/CLK                     ", "checks other/CLK, which is not"),
+    ("met", "register/CLK (high)", "register/D (high)", "checks register/D, which is not"),
+    ("met", "0.4515    0.4300    0.0215 (MET)", "0.4515    0.4300    n/a", "unparsed line in section checks"),
+    ("met", "ugram instance register test_dff clock_test/test_dff", "ugram instance register test_dff none",
+     "linked to none"),
+    ("met", "ugram instance register test_dff clock_test/test_dff",
+     "ugram instance register test_dff2 clock_test/test_dff2", "holds no instance of test_dff"),
+    ("period", "ugram: section end\n",
+     "register/CLK (high)                     0.2000    0.2145    0.0145 (MET)\nugram: section end\n",
+     "unparsed line in section violators"),
+    ("period", "-0.0010 (VIOLATED)\n\nugram: section end", "-0.0010 (VIOLATED)\n\nugram: section end\nmore\n",
+     "unparsed line after section end"),
+])
+def test_damaged_clock_checks_log_fails(name: str, old: str, new: str, message: str):
+    text = case(f"clock_checks_{name}.txt")
+    assert old in text
+    with pytest.raises(mapping.MappingError, match=message):
+        mapping.parse_clock_checks(text.replace(old, new, 1), "test_dff", "CLK")
+
+
+def test_clock_checks_log_without_a_period_check_fails():
+    with pytest.raises(mapping.MappingError, match="0 min period checks, expected one"):
+        mapping.parse_clock_checks(case("clock_checks_no_period.txt"), "test_dff", "CLK")
+
+
+def test_violation_missing_from_the_violators_fails():
+    text = case("clock_checks_period.txt")
+    start = text.index("ugram: section violators\n") + len("ugram: section violators\n")
+    end = text.index("ugram: section end")
+    with pytest.raises(mapping.MappingError, match="worst min period check is violated, but section violators "
+                                                   "lists 0"):
+        mapping.parse_clock_checks(text[:start] + text[end:], "test_dff", "CLK")
+
+
+@pytest.mark.parametrize("period, high, message", [
+    (0.5, 0.5, "leaves no low phase"),
+    (0.0, 0.2, "period is 0.0, not a positive time"),
+    (float("nan"), 0.2, "period is nan"),
+])
+def test_clock_checks_refuse_a_bad_clock(tmp_path, period: float, high: float, message: str):
+    with pytest.raises(mapping.MappingError, match=message):
+        clock_checks(tmp_path, period, high)
+
+
+def test_clock_checks_missing_library_fails(tmp_path):
+    with pytest.raises(mapping.MappingError, match="no file at .*absent.lib"):
+        mapping.run_clock_checks(tmp_path / "absent.lib", tmp_path / "sta", 1.0, 0.5, 0.01)
+
+
+@pytest.mark.tools
+def test_clock_just_under_the_period_violates(tmp_path):
+    checks = clock_checks(tmp_path, 0.429, 0.2145)
+    assert checks.period_violated and not checks.width_violated
+    assert checks.worst_period.required == 0.43
+
+
+@pytest.mark.tools
+def test_clock_at_the_period_and_its_bound_passes(tmp_path):
+    checks = clock_checks(tmp_path, 0.4515, 0.22575)
+    assert not checks.violators and checks.worst_period.required == 0.43
+
+
+@pytest.mark.tools
+def test_period_looked_up_at_the_clock_slew(tmp_path):
+    checks = clock_checks(tmp_path, 1.0, 0.5, slew=0.455)
+    assert checks.worst_period.required == pytest.approx(0.5025, abs=1e-4)
+
+
+@pytest.mark.tools
+def test_library_without_a_period_fails(tmp_path):
+    with pytest.raises(mapping.MappingError, match="0 min period checks"):
+        clock_checks(tmp_path, 1.0, 0.5, library=False)
+
+
+@pytest.mark.parametrize("slack, fails", [("0.0216", False), ("0.0213", True)])
+def test_clock_check_slack_rounding(slack: str, fails: bool):
+    row = "0.4515    0.4300    {} (MET)"
+    text = case("clock_checks_met.txt").replace(row.format("0.0215"), row.format(slack))
+    if fails:
+        with pytest.raises(mapping.MappingError, match=f"gives slack {slack}"):
+            mapping.parse_clock_checks(text, "test_dff", "CLK")
+    else:
+        assert mapping.parse_clock_checks(text, "test_dff", "CLK")[1].slack == float(slack)

@@ -30,6 +30,7 @@ CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 TABLE_NAMES = (
     "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint",
 )
+PERIOD_TABLES = ("rise_constraint", "fall_constraint")
 SLEW_VARIABLES = {"input_net_transition", "related_pin_transition", "constrained_pin_transition"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
 TEMPLATE_PREFIXES = {
@@ -206,6 +207,8 @@ class _Writer:
         unknown = sorted(set(timing.tables) - set(TABLE_NAMES))
         if unknown:
             raise LibertyError(f"{where} table {unknown[0]}: not a Liberty table name")
+        if timing.timing_type == "minimum_period":
+            _check_period(timing.tables, where)
 
         # require each delay table with its transition, because OpenSTA warns of one alone
         for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
@@ -370,6 +373,26 @@ def write_library(path: Path, name: str, header: dict, cells: list[Cell], comman
         raise
 
 
+def _check_period(tables: dict[str, Table], where: str) -> None:
+    """A minimum_period group holds the period in both constraint tables, by the clock's slew alone.
+
+    OpenSTA 3.1.0 ignores a scalar period without a warning, so a table of one slew, which the
+    writer would print as a scalar, is refused.
+    """
+    if sorted(tables) != sorted(PERIOD_TABLES):
+        raise LibertyError(f"{where}: a minimum_period group holds exactly {' and '.join(PERIOD_TABLES)}, "
+                           f"not {', '.join(sorted(tables)) or 'no table'}")
+    rise, fall = (tables[name] for name in PERIOD_TABLES)
+    for name, table in zip(PERIOD_TABLES, (rise, fall)):
+        if table.variable_1 != "related_pin_transition" or table.index_2:
+            raise LibertyError(f"{where} table {name}: the period is a table by related_pin_transition alone")
+        if len(table.index_1) < 2:
+            raise LibertyError(f"{where} table {name}: a period at {len(table.index_1)} slew would be written "
+                               "as a scalar, which OpenSTA ignores")
+    if rise.index_1 != fall.index_1 or rise.values != fall.values:
+        raise LibertyError(f"{where}: rise_constraint and fall_constraint hold different periods")
+
+
 def _layout(pins: list[Pin], where: str) -> list[Pin | _Bus]:
     """The pins in their order, with the bits of each bus gathered where its first bit stands."""
     layout: list[Pin | _Bus] = []
@@ -523,6 +546,25 @@ def read_table(library: Group, cell: str, pin: str, related_pin: str, timing_typ
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise LibertyError(f"{where}: values do not match index_1 and index_2")
     return np.array(index_1), np.array(index_2), np.array(values)
+
+
+def read_period(library: Group, cell: str, pin: str) -> tuple[np.ndarray, np.ndarray]:
+    """Clock slews and periods of the minimum_period group of a clock pin, in the library's units.
+
+    The group must hold the same one-axis table in rise_constraint and fall_constraint.
+    """
+    where = f"library {_name(library)} cell {cell} pin {pin} minimum_period"
+    found = {}
+    for name in PERIOD_TABLES:
+        index_1, index_2, values = read_table(library, cell, pin, pin, "minimum_period", name)
+        if index_1.size < 2 or index_2.size:
+            raise LibertyError(f"{where} table {name}: not a table by the clock's slew alone "
+                               f"({index_1.size} by {index_2.size} points)")
+        found[name] = (index_1, values)
+    (rise_index, rise), (fall_index, fall) = found.values()
+    if rise_index.tolist() != fall_index.tolist() or rise.tolist() != fall.tolist():
+        raise LibertyError(f"{where}: rise_constraint and fall_constraint hold different periods")
+    return rise_index, rise
 
 
 def timing_types(library: Group, cell: str) -> dict[str, list[str]]:

@@ -466,3 +466,185 @@ def array_summary(array: Array) -> str:
     if not any(name in array.timing.slacks for name in CONSTRAINT_REPORTS):
         lines += ["The library has no setup or hold yet, so the slices' inputs are not timed.", ""]
     return "\n".join(lines)
+
+
+# min period and pulse-width checks of one clocked cell
+
+CLOCK_DESIGN = ROOT / "synth" / "dfxtp_1_clock.v"
+CLOCK_TOP = "dfxtp_1_clock"
+CLOCK_CELL = "sky130_fd_sc_hd__dfxtp_1"
+CLOCK_STA_SCRIPT = ROOT / "sta" / "clock_checks.tcl"
+CLOCK_SECTIONS = ["instances", "checks", "violators", "end"]
+
+NUMBER = r"(-?\d+(?:\.\d+)?)"
+WIDTH_ROW = re.compile(rf"^(\S+) \((high|low)\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
+PERIOD_ROW = re.compile(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
+WIDTH_HEADER = re.compile(r"^Pin\s+Width\s+Width\s+Slack$")
+PERIOD_HEADER = re.compile(r"^Pin\s+Period\s+Period\s+Slack$")
+# the first line of each two-line column heading, and the rule under it
+HEADING_LINES = re.compile(r"^(Required\s+Actual|Min|-+)$")
+# the report prints 4 digits, so a slack may differ from its own difference by one in the last
+ROUNDING = 1.5e-4
+
+
+@dataclass(frozen=True)
+class ClockCheck:
+    """One row of OpenSTA's clock checks in ns: a min period (check "period") or a pulse width ("high", "low").
+
+    required is the least period or width that the library allows at the clock's slew, and actual is
+    that of the clock.
+    """
+
+    pin: str
+    check: str
+    required: float
+    actual: float
+    slack: float
+    violated: bool
+
+
+@dataclass
+class ClockChecks:
+    liberty: Path
+    period: float
+    high: float
+    slew: float
+    instances: dict[str, str]
+    worst_period: ClockCheck
+    worst_width: ClockCheck
+    violators: list[ClockCheck]
+
+    @property
+    def period_violated(self) -> bool:
+        return any(check.check == "period" for check in self.violators)
+
+    @property
+    def width_violated(self) -> bool:
+        return any(check.check != "period" for check in self.violators)
+
+
+def _clock_rows(lines: list[str], section: str, where: str) -> list[ClockCheck]:
+    rows: list[ClockCheck] = []
+    kind = None
+    for line in lines:
+        text = line.strip()
+        if not text or HEADING_LINES.match(text):
+            continue
+        if WIDTH_HEADER.match(text):
+            kind = "width"
+            continue
+        if PERIOD_HEADER.match(text):
+            kind = "period"
+            continue
+        width, period = WIDTH_ROW.match(text), PERIOD_ROW.match(text)
+        if kind == "width" and width:
+            pin, check, required, actual, slack, verdict = width.groups()
+            row = ClockCheck(pin, check, float(required), float(actual), float(slack), verdict == "VIOLATED")
+        elif kind == "period" and period:
+            pin, actual, required, slack, verdict = period.groups()
+            row = ClockCheck(pin, "period", float(required), float(actual), float(slack), verdict == "VIOLATED")
+        else:
+            raise MappingError(f"{where}: unparsed line in section {section}: {text!r}")
+        if abs(row.actual - row.required - row.slack) > ROUNDING or row.violated != (row.slack < 0):
+            raise MappingError(f"{where}: the {row.check} check of {row.pin} in section {section} gives slack "
+                               f"{row.slack:g} ns for {row.actual:g} ns against {row.required:g} ns")
+        rows.append(row)
+    return rows
+
+
+def parse_clock_checks(text: str, cell: str, clock_pin: str, where: str = "sta log"
+                       ) -> tuple[dict[str, str], ClockCheck, ClockCheck, list[ClockCheck]]:
+    """Instances, the worst period and pulse-width checks, and the violations, from sta/clock_checks.tcl.
+
+    A warning, an error, a missing section, an unparsed line, an instance of the cell that is not
+    linked to its Liberty cell, or a check on any pin but the cell's clock pin fails. So does a
+    design where OpenSTA made no min period or no pulse-width check, because OpenSTA skips a
+    library's period without a word when it cannot use it.
+    """
+    lines = text.splitlines()
+    problems = [line.strip() for line in lines if re.search(r"warning|error", line, re.IGNORECASE)]
+    if problems:
+        raise MappingError(f"{where}: OpenSTA printed a warning or error:\n  " + "\n  ".join(problems))
+    sections = _sections(text, CLOCK_SECTIONS, where)
+    if [line for line in sections["end"] if line.strip()]:
+        raise MappingError(f"{where}: unparsed line after section end")
+
+    # instances of the cell
+    instances: dict[str, str] = {}
+    for line in sections["instances"]:
+        if not line.strip():
+            continue
+        match = INSTANCE.match(line.strip())
+        if not match:
+            raise MappingError(f"{where}: unparsed line in section instances: {line.strip()!r}")
+        name, reference, linked = match.groups()
+        if reference != cell:
+            continue
+        if linked == "none" or linked.rsplit("/", 1)[-1] != cell:
+            raise MappingError(f"{where}: instance {name} of {cell} is linked to {linked}, not to its Liberty cell")
+        instances[name] = linked
+    if not instances:
+        raise MappingError(f"{where}: the design holds no instance of {cell}")
+    pins = {f"{name}/{clock_pin}" for name in instances}
+
+    # checks
+    found = {}
+    for section in ("checks", "violators"):
+        rows = _clock_rows(sections[section], section, where)
+        strays = sorted({row.pin for row in rows} - pins)
+        if strays:
+            raise MappingError(f"{where}: section {section} checks {', '.join(strays)}, which is not the clock pin "
+                               f"{clock_pin} of an instance of {cell}")
+        found[section] = rows
+    worst = {"period": [row for row in found["checks"] if row.check == "period"],
+             "width": [row for row in found["checks"] if row.check != "period"]}
+    for kind, rows in worst.items():
+        if len(rows) != 1:
+            raise MappingError(f"{where}: section checks holds {len(rows)} min {kind} checks, expected one; "
+                               f"OpenSTA made none if the library's group is missing or of a form it ignores")
+    violators = found["violators"]
+    if any(not row.violated for row in violators):
+        raise MappingError(f"{where}: section violators lists a check that is met")
+    for kind, rows in worst.items():
+        listed = [row for row in violators if (row.check == "period") == (kind == "period")]
+        if rows[0].violated != bool(listed):
+            raise MappingError(f"{where}: the worst min {kind} check is {'' if rows[0].violated else 'not '}"
+                               f"violated, but section violators lists {len(listed)} such checks")
+    return instances, worst["period"][0], worst["width"][0], violators
+
+
+def run_clock_checks(liberty: Path, work: Path, period: float, high: float, slew: float,
+                     cell: str = CLOCK_CELL, clock_pin: str = "CLK", netlist: Path = CLOCK_DESIGN,
+                     top: str = CLOCK_TOP, clock_port: str = "CLK", timeout: float = TIMEOUT,
+                     sta: str = "sta") -> ClockChecks:
+    """OpenSTA's min period and pulse-width checks of a clock on every instance of a cell in a netlist.
+
+    The clock, of period and high phase in ns, enters at clock_port and has a transition of slew ns
+    (set_clock_transition), so OpenSTA looks the library's tables up at that slew.
+    """
+    sta_path = _tool(sta)
+    liberty, netlist = Path(liberty).resolve(), Path(netlist).resolve()
+    for path in (liberty, netlist):
+        if not path.is_file():
+            raise MappingError(f"no file at {path}")
+    for name, value in (("period", period), ("high", high), ("slew", slew)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < float("inf"):
+            raise MappingError(f"the clock's {name} is {value!r}, not a positive time in ns")
+    if high >= period:
+        raise MappingError(f"a high phase of {high:g} ns leaves no low phase in a period of {period:g} ns")
+
+    work = Path(work).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    driver = work / "sta.tcl"
+    settings = {"liberty": liberty, "netlist": netlist, "top": top, "clock_port": clock_port}
+    driver.write_text("".join(f"set {name} {{{value}}}\n" for name, value in settings.items())
+                      + f"set period {period!r}\nset high {high!r}\nset slew {slew!r}\n"
+                      + f"source {{{CLOCK_STA_SCRIPT}}}\n")
+    log = work / "sta.out"
+    status, output = _run([sta_path, "-no_init", "-no_splash", "-exit", str(driver)], log, timeout)
+    if status != 0:
+        raise MappingError(f"sta exited with {status}, log in {log}:\n  " + _error_lines(output))
+    instances, worst_period, worst_width, violators = parse_clock_checks(output, cell, clock_pin, where=str(log))
+    return ClockChecks(liberty, period, high, slew, instances, worst_period, worst_width, violators)

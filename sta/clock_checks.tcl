@@ -1,0 +1,34 @@
+foreach name {liberty netlist top clock_port period high slew} {
+    if {![info exists $name]} {
+        error "set $name before sourcing clock_checks.tcl"
+    }
+}
+
+# library and design
+read_liberty $liberty
+read_verilog $netlist
+link_design $top
+set_cmd_units -time ns -capacitance pF
+
+# the clock under test
+create_clock -name clock -period $period -waveform [list 0 $high] [get_ports $clock_port]
+set_clock_transition $slew [get_clocks clock]
+
+# every instance with the Liberty cell it is linked to
+puts "ugram: section instances"
+foreach instance [get_cells *] {
+    set cell [get_property $instance liberty_cell]
+    if {$cell eq "" || $cell eq "NULL"} {
+        set linked none
+    } else {
+        set linked [get_name [get_property $cell library]]/[get_name $cell]
+    }
+    puts "ugram instance [get_full_name $instance] [get_property $instance ref_name] $linked"
+}
+
+# the worst check of each kind, then every violation
+puts "ugram: section checks"
+report_check_types -min_period -min_pulse_width -digits 4 -no_line_splits
+puts "ugram: section violators"
+report_check_types -min_period -min_pulse_width -violators -digits 4 -no_line_splits
+puts "ugram: section end"
