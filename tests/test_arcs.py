@@ -470,3 +470,154 @@ def test_pwl_ramps_that_touch_share_one_point():
     times = [time for time, _ in pairs(text)]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert [direction for _, direction in crossings(text)] == ["fall", "rise"]
+
+
+# period
+
+@pytest.mark.parametrize("clock_slew", [0.01e-9, 1.5e-9])
+@pytest.mark.parametrize("edge", arcs.EDGES)
+def test_period_waveform_sets_both_phases_before_the_capturing_edge(edge, clock_slew):
+    spec = register().capture_point("period", edge, clock_slew, arcs.SETTING_SLEW, 0.23e-9, LOAD, 0.098e-9)
+    clock = crossings(spec["clock_pwl"])
+    (data_time, data_edge), = crossings(spec["data_pwl"])
+    assert [direction for _, direction in clock] == ["rise", "fall", "rise", "fall", "rise", "fall"]
+    assert spec["new"] == (1 if edge == "rise" else 0) and data_edge == edge
+
+    # the set-up edge, one high and one low phase, the capturing edge and one high phase
+    assert clock[4][0] - clock[2][0] == pytest.approx(0.23e-9, abs=1e-15)
+    assert clock[3][0] - clock[2][0] == pytest.approx(0.098e-9, abs=1e-15)
+    assert clock[4][0] - clock[3][0] == pytest.approx(0.132e-9, abs=1e-15)
+    assert clock[5][0] - clock[4][0] == pytest.approx(0.098e-9, abs=1e-15)
+    assert clock[4][0] == pytest.approx(spec["t_edge"] + corner().ramp(clock_slew) / 2, abs=1e-15)
+
+    # the setting pulse ends before the set-up edge, and data moves half way through the first high phase
+    assert clock[2][0] - clock[1][0] >= arcs.LOW_EXTRA + corner().ramp(clock_slew) / 2
+    assert data_time == pytest.approx((clock[2][0] + clock[3][0]) / 2, abs=1e-15)
+    assert spec["tstop"] > max(spec["t_deadline"], clock[5][0])
+    assert spec["tmax"] <= arcs.SHARP_SLEW / 10
+
+
+@pytest.mark.parametrize("high", [0.0, 0.23e-9, None])
+def test_period_needs_a_high_phase_inside_it(high):
+    with pytest.raises(ArcError, match="needs a high phase inside it"):
+        register().capture_point("period", "rise", 0.05e-9, arcs.SETTING_SLEW, 0.23e-9, LOAD, high)
+
+
+def test_period_high_phase_too_short_for_its_data_edge():
+    ramp = corner().ramp(arcs.SHARP_SLEW)
+    register().capture_point("period", "rise", 0.05e-9, arcs.SETTING_SLEW, 0.23e-9, LOAD, ramp * 1.01)
+    with pytest.raises(ArcError, match="no room"):
+        register().capture_point("period", "rise", 0.05e-9, arcs.SETTING_SLEW, 0.23e-9, LOAD, ramp)
+
+
+def period_capture(monkeypatch, works, calls: list | None = None):
+    """A fake capture where works(edge, clock slew, high, low) says whether a period run captures."""
+    def capture(self, name, specs):
+        if calls is not None:
+            calls.append((name, len(specs)))
+        return [works(spec["edge"], spec["clock_slew"], *phases(spec)) for spec in specs]
+
+    def phases(spec):
+        clock = crossings(spec["clock_pwl"])
+        return clock[3][0] - clock[2][0], clock[4][0] - clock[3][0]
+
+    monkeypatch.setattr(Register, "capture", capture)
+    monkeypatch.setattr(Register, "references_for", lambda self, slews, load: None)
+    monkeypatch.setattr(Register, "reference", lambda self, slew, load: REFERENCE)
+
+
+WIDTHS = (100e-12, 130e-12)
+
+
+def test_period_at_the_sum_of_the_widths(monkeypatch):
+    calls = []
+    period_capture(monkeypatch, lambda edge, slew, high, low: high >= 99.9e-12 and low >= 129.9e-12, calls)
+    period, = arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
+    # each phase is held at its written width plus its bound
+    assert period.widths == pytest.approx((105e-12, 136.5e-12))
+    assert period.values == {split: pytest.approx(241.5e-12) for split in arcs.pulse.SPLITS}
+    assert period.set_by_widths and period.split == "high_at_minimum"
+    assert calls == [("dfxtp_stub.period.sum", 2)]
+
+
+def linear(a: float, b: float, c: float):
+    """A register that needs a * high + b * low >= c, beside the written widths."""
+    return lambda high, low: high >= WIDTHS[0] - 1e-15 and low >= WIDTHS[1] - 1e-15 and a * high + b * low >= c
+
+
+@pytest.mark.parametrize("needs, winner", [((2, 1, 360e-12), "high_at_minimum"), ((1, 2, 400e-12), "low_at_minimum")])
+def test_period_takes_the_split_that_needs_the_longest(monkeypatch, needs, winner):
+    # a short phase after a short phase needs more, so the splits differ, in both orders
+    a, b, c = needs
+    high, low = arcs.held_widths(*WIDTHS)
+    periods = {"high_at_minimum": high + (c - a * high) / b, "low_at_minimum": low + (c - b * low) / a,
+               "duty_of_minima": c * (high + low) / (a * high + b * low)}
+    works = linear(*needs)
+    period_capture(monkeypatch, lambda edge, slew, high, low: works(high, low))
+    period, = arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
+    assert period.split == winner and not period.set_by_widths
+    for split, value in periods.items():
+        bracket = period.brackets[split]
+        limit = max(0.05 * bracket.passing, 2e-12) / 10
+        assert bracket.failing < value + 0.1e-12 and value - 0.1e-12 <= bracket.passing, split
+        assert bracket.width < limit, split
+    assert period.value == period.values[winner] == max(period.values.values())
+
+
+def test_period_of_one_edge_alone(monkeypatch):
+    # the edge that works at the sum is not searched, and the other sets every split
+    calls = []
+    works = linear(1, 2, 400e-12)
+    period_capture(monkeypatch, lambda edge, slew, high, low: edge == "rise" or works(high, low), calls)
+    period, = arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
+    high, low = arcs.held_widths(*WIDTHS)
+    assert period.values["high_at_minimum"] == pytest.approx(high + (400e-12 - high) / 2, abs=1.3e-12)
+    assert period.split == "low_at_minimum"
+    assert calls[0] == ("dfxtp_stub.period.sum", 2)
+    # three searches of the falling capture alone: both ends, then one midpoint each a round
+    assert calls[1][1] == 6 and all(count == 3 for _, count in calls[2:])
+
+
+def test_period_that_never_works_fails(monkeypatch):
+    period_capture(monkeypatch, lambda edge, slew, high, low: False)
+    with pytest.raises(arcs.bisect.BracketError, match="passing end .* fails"):
+        arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
+
+
+def test_period_needs_widths_for_every_slew(monkeypatch):
+    period_capture(monkeypatch, lambda edge, slew, high, low: True)
+    with pytest.raises(ArcError, match="1 pairs of widths for 2 clock slews"):
+        arcs.period_values(register(), "dfxtp_stub.period", [0.01e-9, 0.05e-9], [WIDTHS], LOAD)
+
+
+def test_period_works_only_at_every_split(monkeypatch):
+    period_capture(monkeypatch, lambda edge, slew, high, low: high + low >= 250.5e-12)
+    assert arcs.period_works(register(), "dfxtp_stub.check", [(0.05e-9, 250e-12, WIDTHS), (0.05e-9, 251e-12, WIDTHS)],
+                             LOAD) == [False, True]
+
+
+def test_period_table_by_slew(monkeypatch):
+    from ugram.results import Table, Timing
+
+    slews = arcs.CONSTRAINT_SLEWS
+    high = [100e-12 + 200e-3 * slew for slew in slews]
+    low = [130e-12 + 300e-3 * slew for slew in slews]
+    widths = Timing("CLK", "min_pulse_width", {
+        "rise_constraint": Table(list(slews), [], high, "related_pin_transition", ""),
+        "fall_constraint": Table(list(slews), [], low, "related_pin_transition", "")})
+
+    # after a low phase less than 30% above its width the high phase needs 20% more than its own, at the
+    # fastest slews, so the splits are searched there
+    def works(edge, slew, high_phase, low_phase):
+        high_width, low_width = 100e-12 + 200e-3 * slew, 130e-12 + 300e-3 * slew
+        needed = 1.2 if slew < 0.1e-9 and low_phase < 1.3 * low_width else 1.0
+        return high_phase >= needed * high_width and low_phase >= low_width
+
+    period_capture(monkeypatch, works)
+    timing, found, periods = arcs.period_table(register(), widths, LOAD, rounds=1)
+    assert timing.timing_type == "minimum_period" and sorted(timing.tables) == ["fall_constraint", "rise_constraint"]
+    rise, fall = timing.tables["rise_constraint"], timing.tables["fall_constraint"]
+    assert rise.values == fall.values and rise.index_1[:2] == slews[:2]
+    assert rise.splits[0] == "duty_of_minima" and not rise.ramp_set[0]
+    assert rise.ramp_set[-1] and rise.values[-1] == pytest.approx(sum(arcs.held_widths(high[-1], low[-1])))
+    assert rise.brackets[0][0] == rise.values[0] and rise.brackets[-1][1] is None

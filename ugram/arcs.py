@@ -8,7 +8,7 @@ from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ugram import bisect, liberty, ngspice, table
+from ugram import bisect, liberty, ngspice, pulse, table
 from ugram.kit import Kit, netlist_ports
 from ugram.results import Table, Timing
 
@@ -557,11 +557,12 @@ class Register:
 
     def capture_point(self, test: str, edge: str, clock_slew: float, data_slew: float, value: float,
                       load: float, other: float | None = None) -> dict:
-        """One run of a capture test at a setup or hold time, or a pulse width, of value seconds.
+        """One run of a capture test at a setup or hold time, a pulse width or a period, of value seconds.
 
         The test edge of the clock has its 50% point at time zero before the
         waveforms are shifted to start after START. The output must move to
-        its new value at the test edge in every test.
+        its new value at the test edge in every test. other is the phase that
+        a pulse test sets before its pulse, and the high phase of a period.
         """
         corner = self.corner
         clock_ramp = corner.ramp(clock_slew)
@@ -625,9 +626,24 @@ class Register:
             first = min(-value - clock_ramp / 2 - settle - fast / 2, change - fast - MARGIN)
             clock = [(first, "rise", SETTING_SLEW), (-value, "fall"), (0.0, "rise")]
             last_event = clock_ramp / 2
+        elif test == "period":
+            # one whole period before the test edge and the high phase after it, with the data moving
+            # half way through the first high phase as in the low pulse after a set high phase
+            new = 1 if edge == "rise" else 0
+            if other is None or not 0 < other < value:
+                raise ArcError(f"a period of {value:.4g} s needs a high phase inside it, not {other!r}")
+            if other <= corner.ramp(SHARP_SLEW):
+                raise ArcError(f"a high phase of {other:.4g} s leaves no room for a data edge inside it")
+            before = -value
+            change = before + other / 2
+            data = [(change, edge, SHARP_SLEW)]
+            first = before - clock_ramp / 2 - LOW_EXTRA - fast / 2 - high
+            clock = [(first, "rise", SETTING_SLEW), (first + high, "fall", SETTING_SLEW), (before, "rise"),
+                     (before + other, "fall"), (0.0, "rise"), (other, "fall")]
+            last_event = other + clock_ramp / 2
         else:
             raise ArcError(f"unknown capture test {test}")
-        if other is not None and test not in ("pulse_high", "pulse_low"):
+        if other is not None and test not in ("pulse_high", "pulse_low", "period"):
             raise ArcError(f"a {test} test has no other phase to set")
 
         reference = self.reference(clock_slew, load)
@@ -636,7 +652,7 @@ class Register:
         tstop = max(deadline, last_event) + settle
         shift = START + fast / 2 - first
         slews = [clock_slew, SETTING_SLEW, output_edge] + ([data_slew] if test in ("setup", "hold") else [])
-        if test == "pulse_low" and other is not None:
+        if (test == "pulse_low" and other is not None) or test == "period":
             slews.append(SHARP_SLEW)
         return {
             "test": test,
@@ -1009,6 +1025,11 @@ SEARCH = {
 }
 
 
+# the passing end of a period search, as a multiple of the sum of the written widths; after a low
+# phase at its minimum the high pulse of dfxtp_1 was seen to need about 1.5 times its own
+PERIOD_REACH = 3.0
+
+
 def resolution(test: str):
     if test in ("setup", "hold"):
         return bisect.fixed_resolution(5e-12)
@@ -1017,11 +1038,27 @@ def resolution(test: str):
 
 @dataclass
 class Search:
+    """One bisection of a capture test.
+
+    A period search gives its split and the written high and low widths at its clock slew, from
+    which each period tried gets its phases, and its own passing and failing ends.
+    """
+
     test: str
     edge: str
     clock_slew: float
     data_slew: float
     other: float | None = None
+    split: str | None = None
+    widths: tuple[float, float] | None = None
+    ends: tuple[float, float] | None = None
+
+    def other_at(self, value: float) -> float | None:
+        if self.test != "period":
+            return self.other
+        if self.split is None or self.widths is None:
+            raise ArcError(f"a period search at {self.clock_slew:.4g} s needs a split and the written widths")
+        return pulse.split_phases(self.split, value, *self.widths)[0]
 
 
 def run_searches(register: Register, name: str, searches: list[Search], load: float,
@@ -1032,11 +1069,18 @@ def run_searches(register: Register, name: str, searches: list[Search], load: fl
 
     def evaluate(items: list[tuple[int, float]]) -> list[bool]:
         specs = [register.capture_point(searches[i].test, searches[i].edge, searches[i].clock_slew,
-                                        searches[i].data_slew, value, load, searches[i].other)
+                                        searches[i].data_slew, value, load, searches[i].other_at(value))
                  for i, value in items]
         return register.capture(f"{name}.{next(counter)}", specs)
 
-    ends = [SEARCH[search.test] for search in searches]
+    ends = []
+    for search in searches:
+        if search.ends is not None:
+            ends.append(search.ends)
+        elif search.test in SEARCH:
+            ends.append(SEARCH[search.test])
+        else:
+            raise ArcError(f"{name}: a {search.test} search needs its own ends")
     tests = {search.test for search in searches}
     if len(tests) != 1:
         raise ArcError(f"{name}: one search run holds one kind of test, not {sorted(tests)}")
@@ -1191,23 +1235,186 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
     return values, brackets
 
 
-def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3) -> tuple[Timing, object]:
-    """min_pulse_width of the clock: rise_constraint is the high pulse and fall_constraint the low."""
+def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3
+                      ) -> tuple[Timing, pulse.Widths]:
+    """min_pulse_width of the clock: rise_constraint is the high pulse and fall_constraint the low.
+
+    Each entry is the larger of the functional minimum and the clock's full ramp at its slew, and
+    the slews where the two meet join the index. Probes are measured in full.
+    """
     counter = itertools.count()
     brackets: dict[tuple[str, float], bisect.Bracket] = {}
 
-    def measure(points: list[tuple[float, float]]) -> list[dict[str, float]]:
-        values, found = pulse_width_values(register, f"{register.cell}.pulse.{next(counter)}",
-                                           [point[0] for point in points], load)
+    def measure(slews: list[float], expected: list[dict[str, float]] | None = None) -> list[dict[str, float]]:
+        values, found = pulse_width_values(register, f"{register.cell}.pulse.{next(counter)}", slews, load)
         brackets.update(found)
         return values
 
-    refined = table.refine(measure, list(clock_slews), [], table.within_delay(), rounds=rounds)
+    found = pulse.refine_widths(measure, list(clock_slews), lambda slew: pulse.full_ramp(register.corner, slew),
+                                rounds)
+    refined = found.refined
     tables = {}
     for quantity in ("rise_constraint", "fall_constraint"):
         pairs = [[brackets[(quantity, c)].passing, brackets[(quantity, c)].failing] for c in refined.index_1]
         tables[quantity] = _table(refined, quantity, "related_pin_transition", "", brackets=pairs)
-    return Timing(related_pin=register.clock, timing_type="min_pulse_width", tables=tables), refined
+        tables[quantity].ramp_set = [found.ramp_set(quantity, c) for c in refined.index_1]
+        tables[quantity].meets = list(found.meets)
+    return Timing(related_pin=register.clock, timing_type="min_pulse_width", tables=tables), found
+
+
+@dataclass
+class Period:
+    """The period at one clock slew: the phases held for the written widths, the value of each split,
+    and the bracket of each.
+
+    A split whose period equals the sum of the held widths has no bracket, because a clock at that
+    sum works and the pulse-width checks refuse any clock much shorter.
+    """
+
+    widths: tuple[float, float]
+    values: dict[str, float]
+    brackets: dict[str, bisect.Bracket | None]
+
+    @property
+    def split(self) -> str:
+        return pulse.largest_split(self.values)[0]
+
+    @property
+    def value(self) -> float:
+        return pulse.largest_split(self.values)[1]
+
+    @property
+    def set_by_widths(self) -> bool:
+        return self.brackets[self.split] is None
+
+
+def held_widths(high: float, low: float) -> tuple[float, float]:
+    """The phases that a period search holds for the written high and low widths.
+
+    Each is lengthened by its bound (5% or 2 ps), the safe side to which the gate holds every written
+    width. A pulse-width search ends where the capture sits on its threshold, and in trials of
+    dfxtp_1 at a 0.01 ns clock slew the low phase after a high phase with data moving in it needed
+    0.8 ps more than its written width, so a split held at the written width itself found no
+    passing period.
+    """
+    return high + pulse.bound(high), low + pulse.bound(low)
+
+
+def period_values(register: Register, name: str, clock_slews: list[float], widths: list[tuple[float, float]],
+                  load: float, expected: list[float] | None = None,
+                  spread: Callable[[float], float] | None = None) -> list[Period]:
+    """The least period of the clock at each clock slew, searched at the three splits of the written widths.
+
+    widths holds the written high and low pulse widths at each slew, which the splits hold as
+    held_widths gives them. A clock at the sum of the held widths has the same phases at every
+    split, so it is run once, and where it captures a 1 and a 0 it is the period at every split.
+    Elsewhere each split that fails there is bisected between that sum and PERIOD_REACH times it,
+    unless an expected period is given, from which each search then starts with a bracket of
+    spread(period) on each side.
+    """
+    if len(widths) != len(clock_slews):
+        raise ArcError(f"{name}: {len(widths)} pairs of widths for {len(clock_slews)} clock slews")
+    if expected is not None and (spread is None or len(expected) != len(clock_slews)):
+        raise ArcError(f"{name}: periods started from expected values need one per slew and a spread")
+    register.references_for(clock_slews, load)
+    widths = [held_widths(*pair) for pair in widths]
+
+    # a clock at the sum of the widths
+    sums = [high + low for high, low in widths]
+    runs = [register.capture_point("period", edge, slew, SETTING_SLEW, total, load, high)
+            for slew, (high, _), total in zip(clock_slews, widths, sums) for edge in EDGES]
+    outcomes = register.capture(f"{name}.sum", runs)
+    at_sum = {(slew, edge): outcomes[2 * i + j] for i, slew in enumerate(clock_slews) for j, edge in enumerate(EDGES)}
+
+    # every split and edge that fails at the sum
+    searches, guesses = [], []
+    for i, (slew, pair, total) in enumerate(zip(clock_slews, widths, sums)):
+        for split in pulse.SPLITS:
+            for edge in EDGES:
+                if not at_sum[(slew, edge)]:
+                    searches.append(Search("period", edge, slew, SETTING_SLEW, split=split, widths=pair,
+                                           ends=(PERIOD_REACH * total, total)))
+                    guesses.append(None if expected is None else expected[i])
+    found = []
+    if searches:
+        if expected is None:
+            found = run_searches(register, f"{name}.split", searches, load)
+        else:
+            found = run_searches(register, f"{name}.split", searches, load, guesses,
+                                 [spread(guess) for guess in guesses])
+    by_search = {(search.clock_slew, search.split, search.edge): bracket for search, bracket in zip(searches, found)}
+
+    periods = []
+    for slew, pair, total in zip(clock_slews, widths, sums):
+        values, brackets = {}, {}
+        for split in pulse.SPLITS:
+            own = [by_search[(slew, split, edge)] for edge in EDGES if (slew, split, edge) in by_search]
+            worst = max(own, key=lambda bracket: bracket.passing, default=None)
+            values[split] = total if worst is None else worst.passing
+            brackets[split] = worst
+        periods.append(Period(pair, values, brackets))
+    return periods
+
+
+def period_works(register: Register, name: str, runs: list[tuple[float, float, tuple[float, float]]],
+                 load: float) -> list[bool]:
+    """Whether a clock of each (slew, period, written widths) captures a 1 and a 0 at all three splits."""
+    register.references_for([slew for slew, _, _ in runs], load)
+    specs = [register.capture_point("period", edge, slew, SETTING_SLEW, period, load,
+                                    pulse.split_phases(split, period, *held_widths(*pair))[0])
+             for slew, period, pair in runs for split in pulse.SPLITS for edge in EDGES]
+    outcomes = register.capture(name, specs) if specs else []
+    size = len(pulse.SPLITS) * len(EDGES)
+    return [all(outcomes[i * size:(i + 1) * size]) for i in range(len(runs))]
+
+
+def period_table(register: Register, widths: Timing, load: float, rounds: int = 3
+                 ) -> tuple[Timing, pulse.Widths, dict[float, Period]]:
+    """minimum_period of the clock, searched at each slew of its min_pulse_width group and refined by slew.
+
+    The written widths at a slew off the pulse-width index are interpolated, as STA looks them up.
+    A probe passes where its interpolation plus the bound works at every split and its
+    interpolation minus the bound fails at one or more, and one whose shorter side lies at or
+    below the sum of the widths needs only the first.
+    """
+    high_table, low_table = widths.tables["rise_constraint"], widths.tables["fall_constraint"]
+    counter = itertools.count()
+    periods: dict[float, Period] = {}
+
+    def written(slew: float) -> tuple[float, float]:
+        return (table.interpolate(high_table.index_1, [], high_table.values, slew),
+                table.interpolate(low_table.index_1, [], low_table.values, slew))
+
+    def measure(slews: list[float], expected: list[dict[str, float]] | None = None) -> list[dict[str, float]]:
+        guesses = None if expected is None else [entry["rise_constraint"] for entry in expected]
+        found = period_values(register, f"{register.cell}.period.{next(counter)}", slews,
+                              [written(slew) for slew in slews], load, guesses,
+                              None if expected is None else pulse.bound)
+        periods.update(zip(slews, found))
+        return [{"rise_constraint": period.value, "fall_constraint": period.value} for period in found]
+
+    def check(runs: list[tuple[float, str, float]]) -> list[bool]:
+        # both tables hold the period, so each (slew, period) is run once
+        unique = list(dict.fromkeys((slew, value) for slew, _, value in runs))
+        outcomes = period_works(register, f"{register.cell}.period.check.{next(counter)}",
+                                [(slew, value, written(slew)) for slew, value in unique], load)
+        verdict = dict(zip(unique, outcomes))
+        return [verdict[(slew, value)] for slew, _, value in runs]
+
+    found = pulse.refine_widths(measure, list(high_table.index_1), lambda slew: sum(held_widths(*written(slew))),
+                                rounds, check)
+    refined = found.refined
+    tables = {}
+    for quantity in ("rise_constraint", "fall_constraint"):
+        entries = [periods[slew] for slew in refined.index_1]
+        pairs = [[entry.value, None if entry.set_by_widths else entry.brackets[entry.split].failing]
+                 for entry in entries]
+        tables[quantity] = _table(refined, quantity, "related_pin_transition", "", brackets=pairs)
+        tables[quantity].ramp_set = [entry.set_by_widths for entry in entries]
+        tables[quantity].splits = [entry.split for entry in entries]
+    # rise_constraint and fall_constraint both hold the period, which OpenSTA looks up at the clock's slew
+    timing = Timing(related_pin=register.clock, timing_type="minimum_period", tables=tables)
+    return timing, found, periods
 
 
 # cells
@@ -1301,8 +1508,9 @@ def characterise(corner: Corner, name: str, rounds: int = 3) -> "Cell":
             timing, _ = constraint_table(register, test, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, load, rounds)
             data_pin.timing.append(timing)
         clock_pin = Pin(name=spec.clock, direction="input", clock=True, max_transition=max(slews))
-        timing, _ = pulse_width_table(register, CONSTRAINT_SLEWS, load, rounds)
-        clock_pin.timing.append(timing)
+        widths, _ = pulse_width_table(register, CONSTRAINT_SLEWS, load, rounds)
+        period, _, _ = period_table(register, widths, load, rounds)
+        clock_pin.timing += [widths, period]
         pins += [clock_pin, data_pin]
         others = spec.inputs
 

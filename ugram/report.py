@@ -27,7 +27,7 @@ class ReportError(Exception):
 CLASSES = ("delay", "slew", "disable", "setup", "hold", "pulse width", "capacitance")
 BRACKETED = ("setup", "hold", "pulse width")
 # figures compared in picoseconds: those found by bisection, and disable delays, which pass through zero
-ABSOLUTE = (*BRACKETED, "disable")
+ABSOLUTE = (*BRACKETED, "period", "disable")
 PERCENT_EDGES = (-30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0)
 PS_EDGES = (-100.0, -50.0, -20.0, -5.0, 5.0, 20.0, 50.0, 100.0)
 
@@ -57,6 +57,8 @@ def figure_class(timing_type: str, table_name: str) -> str:
         return "hold"
     if timing_type == "min_pulse_width":
         return "pulse width"
+    if timing_type == "minimum_period":
+        return "period"
     if timing_type == "three_state_disable" and table_name in ("cell_rise", "cell_fall"):
         return "disable"
     if table_name in ("cell_rise", "cell_fall"):
@@ -368,13 +370,57 @@ def bracket_pairs(table: Table, where: str) -> np.ndarray:
         raise ReportError(f"{where}: bracketing pairs of shape {pairs.shape}, expected {shape}")
     if not np.all(np.isfinite(pairs)):
         raise ReportError(f"{where}: a bracketing pair holds a value that is not finite")
-    if not np.array_equal(pairs[..., 0], np.asarray(table.values, dtype=float)):
-        raise ReportError(f"{where}: table values are not the passing ends of their brackets")
+    values = np.asarray(table.values, dtype=float)
+    ramp_set = _ramp_set(table, where)
+    # an entry that the clock's full ramp sets lies above the passing end of its functional search
+    if not np.all(np.where(ramp_set, values > pairs[..., 0], values == pairs[..., 0])):
+        raise ReportError(f"{where}: table values are not the passing ends of their brackets, nor above them "
+                          "where the ramp sets them")
     return pairs
+
+
+def _ramp_set(table: Table, where: str) -> np.ndarray:
+    if not table.ramp_set:
+        return np.zeros(np.shape(table.values), dtype=bool)
+    if table.index_2 or len(table.ramp_set) != len(table.index_1):
+        raise ReportError(f"{where}: {len(table.ramp_set)} ramp marks for a table of {len(table.index_1)} slews")
+    return np.asarray(table.ramp_set, dtype=bool)
 
 
 def widest_bracket(pairs: np.ndarray) -> float:
     return float(np.max(np.abs(pairs[..., 0] - pairs[..., 1])))
+
+
+def _period_section(cell: Cell) -> list[str]:
+    lines = []
+    for pin in cell.pins:
+        for timing in pin.timing:
+            if timing.timing_type != "minimum_period":
+                continue
+            table = timing.tables.get("rise_constraint")
+            where = f"{cell.name} pin {pin.name} minimum_period"
+            if table is None or table.brackets is None or len(table.splits) != len(table.index_1):
+                raise ReportError(f"{where}: no splits or bracketing pairs recorded")
+            ramp_set = _ramp_set(table, where)
+            rows = []
+            for x1, value, split, pair, by_widths in zip(table.index_1, table.values, table.splits, table.brackets,
+                                                         ramp_set):
+                if by_widths:
+                    ends = "works at the sum"
+                elif pair[0] != value or pair[1] is None:
+                    raise ReportError(f"{where}: the period at {x1 * 1e9:.4g} ns is not the passing end of its "
+                                      "bracket")
+                else:
+                    ends = f"{pair[0] * 1e12:.1f} / {pair[1] * 1e12:.1f}"
+                rows.append([f"{x1 * 1e9:.4g}", f"{value * 1e12:.1f}", split.replace("_", " "), ends])
+            lines += [f"#### {pin.name} from {timing.related_pin}, minimum_period", "",
+                      *_table(["index_1 (ns)", "period (ps)", "largest split", "passing / failing (ps)"], rows), "",
+                      "The period is searched at three splits: the high phase held at its written pulse width, "
+                      "the low phase held at its own, and the duty cycle of the two. Each held phase is the written "
+                      "width plus its bound, and the largest split is written. Where a clock at the sum of the "
+                      "held widths works, that sum is the period and no search is made. rise_constraint and "
+                      "fall_constraint hold the same period.", ""]
+    return lines
 
 
 def _timing_section(cell: Cell) -> list[str]:
@@ -426,10 +472,18 @@ def _bracket_section(cell: Cell) -> list[str]:
                     rows = [[f"{x1 * 1e9:.4g}", *[pair(entry) for entry in row]]
                             for x1, row in zip(table.index_1, pairs)]
                     header = ["index_1 (ns)", *[f"{x2 * 1e9:.4g}" for x2 in table.index_2]]
+                    lines += _table(header, rows) + [""]
                 else:
-                    rows = [[f"{x1 * 1e9:.4g}", pair(entry)] for x1, entry in zip(table.index_1, pairs)]
-                    header = ["index_1 (ns)", "passing / failing (ps)"]
-                lines += _table(header, rows) + [""]
+                    ramp_set = _ramp_set(table, where)
+                    rows = [[f"{x1 * 1e9:.4g}", pair(entry), f"{value * 1e12:.1f}" + (" (ramp)" if ramp else "")]
+                            for x1, entry, value, ramp in zip(table.index_1, pairs, table.values, ramp_set)]
+                    header = ["index_1 (ns)", "passing / failing (ps)", "written (ps)"]
+                    lines += _table(header, rows) + [""]
+                    if any(ramp_set) or table.meets:
+                        lines += [f"Entries marked (ramp) hold the clock's full ramp at that slew, which is longer "
+                                  f"than the functional minimum. The slews where the two meet "
+                                  f"({_ns(table.meets)} ns) were added to the index.", ""]
+    lines += _period_section(cell)
     if not lines:
         return []
     intro = ("Each entry gives the passing and the failing end of its bisection in ps. Rows are index_1 "

@@ -31,6 +31,11 @@ class Table:
     misses: list[dict] = field(default_factory=list)
     added_by_round: list[list[list[float]]] = field(default_factory=list)
     probes: dict = field(default_factory=dict)
+    # pulse widths and periods: entries set by the clock's full ramp (for a period, by the sum of the
+    # written widths), the slews where that takes over, and the split that sets each period
+    ramp_set: list[bool] = field(default_factory=list)
+    meets: list[float] = field(default_factory=list)
+    splits: list[str] = field(default_factory=list)
 
     def check(self) -> None:
         if not self.index_1:
