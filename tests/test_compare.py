@@ -151,3 +151,79 @@ def test_capacitance_intervals_inside_kit_slews(kit_slews):
     for interval in compare.CAPACITANCE_INTERVALS:
         compare.unseen(compare.third(kit_slews, interval), kit_slews)
     assert len(kit_slews) - 2 in compare.CAPACITANCE_INTERVALS
+
+
+# pulse widths and period
+
+def clocked_library(tmp_path, period: bool = True):
+    from ugram import liberty
+    from ugram.results import Table, Timing
+
+    from test_liberty import cells, header
+
+    library_cells = cells()
+    clock = library_cells[1].pins[0]
+    clock.timing[0].tables = {name: Table([10 * PS, 150 * PS, 1500 * PS], [], values, "related_pin_transition", "")
+                              for name, values in (("rise_constraint", [100 * PS, 250 * PS, 2500 * PS]),
+                                                   ("fall_constraint", [130 * PS, 250 * PS, 2500 * PS]))}
+    clock.timing[1].tables = {name: Table([10 * PS, 150 * PS, 1500 * PS], [], [240 * PS, 525 * PS, 5250 * PS],
+                                          "related_pin_transition", "")
+                              for name in ("rise_constraint", "fall_constraint")}
+    if not period:
+        del clock.timing[1]
+    path = tmp_path / "clocked.lib"
+    liberty.write_library(path, "clocked", header(), library_cells, "pytest")
+    return liberty.read_library(path)
+
+
+def stub_register():
+    from test_arcs import corner
+
+    return arcs.Register(corner(), "test_dff")
+
+
+def test_period_slews_first_and_last_interval():
+    assert compare.period_slews([0.01, 0.05, 0.15, 1.5]) == pytest.approx([0.07 / 3, 0.6], rel=1e-9)
+    with pytest.raises(GateError, match="2 slews has no interval besides its last"):
+        compare.period_slews([0.01, 1.5])
+
+
+def test_period_gate_against_fresh_searches(tmp_path, monkeypatch):
+    library = clocked_library(tmp_path)
+    asked = []
+
+    def fresh(register, name, slews, widths, load, expected=None, spread=None):
+        asked.extend(zip(slews, widths))
+        # the first point 5.5% long, just past its bound, the second 4% short
+        values = [1.055 * 335 * PS, 0.96 * 2100 * PS]
+        return [arcs.Period(pair, {split: value for split in arcs.pulse.SPLITS}, {split: None for split in
+                                                                                  arcs.pulse.SPLITS})
+                for pair, value in zip(widths, values)]
+
+    monkeypatch.setattr(arcs, "period_values", fresh)
+    first, last = compare.period_gate(stub_register(), library, "test_dff", 9e-15)
+    assert [slew for slew, _ in asked] == pytest.approx([(10 + 140 / 3) * PS, (150 + 1350 / 3) * PS])
+    assert asked[0][1] == pytest.approx((150 * PS, (130 + 120 / 3) * PS))
+    assert first.figure == "minimum_period" and not first.passed
+    assert first.table == pytest.approx(335 * PS) and last.table == pytest.approx(2100 * PS)
+    assert last.passed
+
+
+def test_period_gate_without_a_period_fails(tmp_path):
+    with pytest.raises(GateError, match="test_dff: .*minimum_period.*0 matching timing groups"):
+        compare.period_gate(stub_register(), clocked_library(tmp_path, period=False), "test_dff", 9e-15)
+
+
+def test_pulse_gate_compares_with_the_ramp(tmp_path, monkeypatch):
+    library = clocked_library(tmp_path)
+
+    def fresh(register, name, slews, load, expected=None, spread=None):
+        return [{"rise_constraint": 90 * PS, "fall_constraint": 120 * PS} for _ in slews], {}
+
+    monkeypatch.setattr(arcs, "pulse_width_values", fresh)
+    rows = compare.pulse_gate(stub_register(), library, "test_dff", 9e-15)
+    ramps = {row.where: row.fresh for row in rows if row.where.endswith("(ramp)")}
+    # the ramp of a 0.0833 ns clock is 139 ps, above both functional widths, and that of 0.0233 ns is 39 ps
+    slow = [compare.third(arcs.CONSTRAINT_SLEWS, i) for i in (1, 2, 3)]
+    assert ramps == {f"clock {slew * 1e9:.4f} ns (ramp)": pytest.approx(slew / 0.6) for slew in slow}
+    assert [row.fresh for row in rows if row.where == "clock 0.0233 ns"] == [90 * PS, 120 * PS]

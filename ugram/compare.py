@@ -8,11 +8,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugram import arcs, liberty, macro, macro_cell, ngspice, output_deck, table
+from ugram import arcs, liberty, macro, macro_cell, ngspice, output_deck, pulse, table
 
 # grid cells, by interval of each axis, whose one-third points are judged
 CONSTRAINT_CELLS = [(0, 0), (1, 2), (2, 1), (0, 3), (3, 0), (3, 3)]
 PULSE_INTERVALS = [0, 1, 2, 3]
+# the interval of the written period index whose one-third point is judged, besides the last
+PERIOD_INTERVAL = 0
 CAPACITANCE_INTERVALS = [0, 2, 4, 5]
 
 # slew and load intervals of the disable points, each pair one point; the loads only show that the table is flat
@@ -100,6 +102,7 @@ def constraint_gate(register: arcs.Register, library, cell: str, data_pin: str, 
 
 
 def pulse_gate(register: arcs.Register, library, cell: str, load: float) -> list[Comparison]:
+    """min_pulse_width at unseen slews against fresh searches, each the larger of the functional width and the ramp."""
     seconds, _ = liberty.library_scales(library)
     slews = [third(arcs.CONSTRAINT_SLEWS, i) for i in PULSE_INTERVALS]
     fresh, _ = arcs.pulse_width_values(register, f"{cell}.gate.pulse", slews, load)
@@ -112,8 +115,48 @@ def pulse_gate(register: arcs.Register, library, cell: str, load: float) -> list
         for slew, measured in zip(slews, fresh):
             unseen(slew, index_1)
             expected = table.interpolate(index_1, [], flat, slew)
-            comparisons.append(Comparison(f"min_pulse_width {quantity}", f"clock {slew * 1e9:.4f} ns",
-                                          expected, measured[quantity], time_bound(measured[quantity]), "s"))
+            width = pulse.Width(measured[quantity], pulse.full_ramp(register.corner, slew))
+            where = f"clock {slew * 1e9:.4f} ns" + (" (ramp)" if width.ramp_set else "")
+            comparisons.append(Comparison(f"min_pulse_width {quantity}", where, expected, width.written,
+                                          time_bound(width.written), "s"))
+    return comparisons
+
+
+def period_slews(index: list[float]) -> list[float]:
+    """Unseen clock slews of a period table: one third across PERIOD_INTERVAL and one in the last interval."""
+    if len(index) < 3:
+        raise GateError(f"a period table of {len(index)} slews has no interval besides its last")
+    return [third(index, PERIOD_INTERVAL), third(index, len(index) - 2)]
+
+
+def period_gate(register: arcs.Register, library, cell: str, load: float) -> list[Comparison]:
+    """minimum_period at unseen slews against fresh searches, held to 5% or 2 ps.
+
+    Each fresh search holds the written pulse widths as the library gives them at its slew.
+    """
+    seconds, _ = liberty.library_scales(library)
+    try:
+        index, values = liberty.read_period(library, cell, register.clock)
+    except liberty.LibertyError as error:
+        raise GateError(f"{cell}: {error}") from error
+    index = [x * seconds for x in index]
+    periods = [v * seconds for v in values]
+    widths = {}
+    for quantity in ("rise_constraint", "fall_constraint"):
+        width_index, _, width_values = liberty.read_table(library, cell, register.clock, register.clock,
+                                                          "min_pulse_width", quantity)
+        widths[quantity] = ([x * seconds for x in width_index], [v * seconds for v in width_values])
+    slews = period_slews(index)
+    for slew in slews:
+        unseen(slew, index, widths["rise_constraint"][0], widths["fall_constraint"][0])
+    written = [tuple(table.interpolate(widths[quantity][0], [], widths[quantity][1], slew)
+                     for quantity in ("rise_constraint", "fall_constraint")) for slew in slews]
+    fresh = arcs.period_values(register, f"{cell}.gate.period", slews, written, load)
+    comparisons = []
+    for slew, found in zip(slews, fresh):
+        expected = table.interpolate(index, [], periods, slew)
+        where = f"clock {slew * 1e9:.4f} ns, {found.split.replace('_', ' ')}"
+        comparisons.append(Comparison("minimum_period", where, expected, found.value, time_bound(found.value), "s"))
     return comparisons
 
 
@@ -334,6 +377,7 @@ def run_gate(corner: arcs.Corner, library_path: Path, cells: list[str]) -> tuple
             load = loads[arcs.CONSTRAINT_LOAD_INDEX] * farads
             found += constraint_gate(register, library, full, spec.next_state, load)
             found += pulse_gate(register, library, full, load)
+            found += period_gate(register, library, full, load)
         comparisons += found
         text.append(format_gate(found, full))
     return comparisons, "\n".join(text)
