@@ -51,6 +51,7 @@ COMMITTED_LIST = {
         Entry("hd", "dfxtp_1", "setup_rising", "D", "CLK", "grid"),
         Entry("hd", "dfxtp_1", "hold_rising", "D", "CLK", "grid"),
         Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid"),
+        Entry("hd", "dfxtp_1", "minimum_period", "CLK", "CLK", "grid"),
         Entry("hd", "ebufn_2", "three_state_enable", "Z", "TE_B", "grid"),
         Entry("hd", "ebufn_2", "three_state_disable", "Z", "TE_B", "grid"),
     ],

@@ -9,7 +9,7 @@ import pytest
 from ugram import arcs, liberty, macro_liberty, ngspice, sample
 from ugram.arcs import Corner, Reference, Register
 from ugram.kit import Kit
-from ugram.results import Pin, Table, Timing
+from ugram.results import Cell, Pin, Table, Timing
 from ugram.sample import Entry, Rebuilt, SampleError
 
 from test_macro_liberty import macro_cell
@@ -75,7 +75,7 @@ def test_parse_entry(line, entry):
     ("hd dfxtp_1 setup_rising D CLK", "expected the 6 columns"),
     ("hd dfxtp_1 setup_rising D CLK grid refined", "expected the 6 columns"),
     ("hd dfxtp_1 falling_edge Q CLK grid", "unknown group falling_edge"),
-    ("hd dfxtp_1 minimum_period CLK CLK grid", "unknown group minimum_period"),
+    ("hd dfxtp_1 recovery_rising CLK CLK grid", "unknown group recovery_rising"),
     ("hd dfxtp_1 setup_rising D CLK full", "unknown mode full"),
     ("hd dfxtp_1 setup_rising D CLK Grid", "unknown mode Grid"),
     ("hd dfxtp_1 setup_rising - CLK grid", "setup_rising needs the pin that holds it"),
@@ -109,6 +109,8 @@ def test_entry_label_key_and_line():
     ("dfxtp_1", "hold_rising", "D", "CLK", "refined", sample.refine_constraint),
     ("dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid", sample.rebuild_pulse_width),
     ("dfxtp_1", "min_pulse_width", "CLK", "CLK", "refined", sample.refine_pulse_width),
+    ("dfxtp_1", "minimum_period", "CLK", "CLK", "grid", sample.rebuild_period),
+    ("dfxtp_1", "minimum_period", "CLK", "CLK", "refined", sample.refine_period),
     ("ebufn_2", "three_state_enable", "Z", "TE_B", "grid", sample.rebuild_three_state_enable),
     ("ebufn_2", "three_state_disable", "Z", "TE_B", "refined", sample.refine_three_state_disable),
 ])
@@ -129,6 +131,8 @@ def test_rebuild_of_each_kind(cell, group, pin, related, mode, rebuild):
     (Entry("hd", "mux2_1", "capacitance", "X", None, "refined"), "only on A0, A1, S"),
     (Entry("hd", "mux2_1", "combinational", "X", "A0", "grid"), "combinational of mux2_1 refined only"),
     (Entry("hd", "mux2_1", "capacitance", "S", None, "grid"), "capacitance of mux2_1 refined only"),
+    (Entry("hd", "dfxtp_1", "minimum_period", "D", "CLK", "grid"), "minimum_period of dfxtp_1 only on CLK related"),
+    (Entry("hd", "mux2_1", "minimum_period", "X", "S", "grid"), "rebuilds no minimum_period group of mux2_1"),
 ])
 def test_rebuild_of_refuses(entry, message):
     with pytest.raises(SampleError, match=message):
@@ -683,10 +687,11 @@ def test_constraint_rebuild_starts_from_the_committed_value(boundaries):
     rebuilt = sample.rebuild_constraint(bench(), Entry("hd", "dfxtp_1", "setup_rising", "D", "CLK", "grid"),
                                          [committed])[0]
     runs = boundaries["runs"]
-    # a bracket of 2.5 ps on each side of the value, halved four times to below 0.5 ps
-    assert len(runs) == 8 * 6
+    # the lever: the committed value and 1 ps below it, twice the resolution, then one or two halvings, as the
+    # first halving leaves a bracket of the resolution itself, which rounding puts on either side of it
+    assert 8 * 3 <= len(runs) <= 8 * 4
     first = [run for run in runs if (run["edge"], run["clock_slew"], run["data_slew"]) == ("rise", c, d)][:2]
-    assert sorted(run["value"] for run in first) == pytest.approx([rise[1][1] - 2.5 * PS, rise[1][1] + 2.5 * PS])
+    assert sorted(run["value"] for run in first) == pytest.approx([rise[1][1] - 1.0 * PS, rise[1][1]])
     for name, values in (("rise", rise), ("fall", fall)):
         table = rebuilt.tables[f"{name}_constraint"]
         assert table.index_1 == clock and table.index_2 == data
@@ -694,7 +699,7 @@ def test_constraint_rebuild_starts_from_the_committed_value(boundaries):
             for j in range(2):
                 passing, failing = table.brackets[i][j]
                 assert passing == table.values[i][j]
-                assert failing < values[i][j] - 0.2 * PS <= passing < failing + 0.5 * PS
+                assert failing < values[i][j] - 0.2 * PS <= passing <= failing + 0.5 * PS * (1 + 1e-9)
                 assert abs(passing - values[i][j]) < 0.5 * PS
     assert table.added_1 == [] and table.added_2 == [] and table.probes["probes"] == 0
     assert (rebuilt.related_pin, rebuilt.timing_type) == ("CLK", "setup_rising")
@@ -715,32 +720,134 @@ def test_constraint_rebuild_far_from_the_committed_value_still_brackets(boundari
 
 
 def test_pulse_rebuild_takes_the_larger_edge_in_either_order(boundaries):
-    slews = [0.01 * NS, 0.5 * NS]
+    slews = [0.01 * NS, 0.05 * NS, 0.5 * NS]
     names = ("related_pin_transition", "")
-    high, low = [97.2 * PS, 175.8 * PS], [125.5 * PS, 348.6 * PS]
+    # at 0.5 ns the clock's full ramp (833.3 ps) is written, above either functional width
+    ramp = 0.5 * NS / 0.6
+    high, low = [97.2 * PS, 98.1 * PS, ramp], [125.5 * PS, 130.9 * PS, ramp]
+    functional_high, functional_low = [97.2 * PS, 98.1 * PS, 175.8 * PS], [125.5 * PS, 130.9 * PS, 348.6 * PS]
     committed = Timing("CLK", "min_pulse_width", {"rise_constraint": Table(slews, [], high, *names),
                                                   "fall_constraint": Table(slews, [], low, *names)})
     setting = arcs.SETTING_SLEW
     for i, slew in enumerate(slews):
-        # the edge that sets the width is the rising one at the first slew and the falling one at the second
+        # the edge that sets the width is the rising one at the first slew and the falling one at the others
         wide, narrow = ("rise", "fall") if i == 0 else ("fall", "rise")
-        boundaries[("pulse_high", wide, slew, setting)] = high[i] - 0.1 * PS
-        boundaries[("pulse_high", narrow, slew, setting)] = high[i] - 30 * PS
-        boundaries[("pulse_low", wide, slew, setting)] = low[i] - 0.1 * PS
-        boundaries[("pulse_low", narrow, slew, setting)] = low[i] - 30 * PS
+        boundaries[("pulse_high", wide, slew, setting)] = functional_high[i] - 0.1 * PS
+        boundaries[("pulse_high", narrow, slew, setting)] = functional_high[i] - 30 * PS
+        boundaries[("pulse_low", wide, slew, setting)] = functional_low[i] - 0.1 * PS
+        boundaries[("pulse_low", narrow, slew, setting)] = functional_low[i] - 30 * PS
     rebuilt = sample.rebuild_pulse_width(bench(), Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid"),
                                           [committed])[0]
-    for name, values in (("rise_constraint", high), ("fall_constraint", low)):
+    for name, values, functional in (("rise_constraint", high, functional_high),
+                                     ("fall_constraint", low, functional_low)):
         table = rebuilt.tables[name]
-        assert table.index_1 == slews and table.index_2 == []
-        for value, written, (passing, failing) in zip(values, table.values, table.brackets):
-            bound = max(0.05 * value, 2 * PS)
-            assert failing < value - 0.1 * PS <= passing == written
-            assert abs(written - value) < bound / 10
-    first = boundaries["runs"][:8]
-    spreads = sorted({round(abs(run["value"] - low[0]) / PS, 6) for run in first
-                      if run["clock_slew"] == slews[0] and run["test"] == "pulse_low"})
-    assert spreads == [round(max(0.05 * low[0], 2 * PS) / PS, 6)]
+        assert table.index_1 == slews and table.index_2 == [] and table.ramp_set == [False, False, True]
+        for value, found, written, (passing, failing) in zip(values, functional, table.values, table.brackets):
+            bound = max(0.05 * found, 2 * PS)
+            assert failing < found - 0.1 * PS <= passing
+            assert abs(passing - found) < bound / 10
+        assert table.values[:2] == [pair[0] for pair in table.brackets[:2]]
+        assert table.values[2] == pytest.approx(ramp)
+
+    # the lever: each search starts at the committed width and twice its resolution below it
+    first = [run for run in boundaries["runs"] if run["clock_slew"] == slews[0] and run["test"] == "pulse_low"][:4]
+    assert sorted(round(run["value"] / PS, 6) for run in first) == [round(low[0] / PS - 2 * 0.6275, 6)] * 2 + [
+        round(low[0] / PS, 6)] * 2
+
+
+def period_group(values: list[float], slews: list[float]) -> Timing:
+    names = ("related_pin_transition", "")
+    return Timing("CLK", "minimum_period", {name: Table(slews, [], list(values), *names)
+                                             for name in ("rise_constraint", "fall_constraint")})
+
+
+def clocked_bench(high: list[float], low: list[float], slews: list[float]) -> sample.Bench:
+    names = ("related_pin_transition", "")
+    widths = Timing("CLK", "min_pulse_width", {"rise_constraint": Table(slews, [], high, *names),
+                                                "fall_constraint": Table(slews, [], low, *names)})
+    each = bench()
+    each.cell = Cell("sky130_fd_sc_hd__dfxtp_1", 20.0, [Pin("CLK", "input", 1.8e-15, clock=True, timing=[widths])])
+    return each
+
+
+@pytest.fixture
+def period_runs(monkeypatch):
+    """A fake capture of period runs: a clock works where its high phase, low phase and period reach
+    needs[clock slew]."""
+    runs = []
+    needs = {}
+
+    def capture(self, name, specs):
+        runs.extend(specs)
+        outcomes = []
+        for spec in specs:
+            times = [float(word) for word in spec["clock_pwl"].split()[::2]]
+            levels = [float(word) for word in spec["clock_pwl"].split()[1::2]]
+            # 50% points of the clock's edges, from the PWL corners
+            edges = [t0 + (0.9 - v0) / (v1 - v0) * (t1 - t0) for (t0, v0), (t1, v1)
+                     in zip(zip(times, levels), zip(times[1:], levels[1:])) if (v0 - 0.9) * (v1 - 0.9) < 0]
+            high, low = edges[3] - edges[2], edges[4] - edges[3]
+            need_high, need_low, need_period = needs[spec["clock_slew"]]
+            outcomes.append(high >= need_high - 1e-15 and low >= need_low - 1e-15 and high + low >= need_period - 1e-15)
+        return outcomes
+
+    def references_for(self, slews, load):
+        for slew in slews:
+            self.references[(slew, load)] = Reference(150 * PS, 140 * PS, 30 * PS, 20 * PS)
+
+    monkeypatch.setattr(Register, "capture", capture)
+    monkeypatch.setattr(Register, "references_for", references_for)
+    needs["runs"] = runs
+    return needs
+
+
+def test_period_rebuild_on_the_committed_slews(period_runs):
+    slews = [0.01 * NS, 0.05 * NS]
+    high, low = [97.2 * PS, 98.1 * PS], [125.5 * PS, 130.9 * PS]
+    held = [arcs.held_widths(h, l) for h, l in zip(high, low)]
+    # the first slew works at the sum of the held widths, and the second needs 30 ps more
+    period_runs[slews[0]] = (*held[0], sum(held[0]))
+    period_runs[slews[1]] = (*held[1], sum(held[1]) + 30 * PS)
+    committed = period_group([sum(held[0]), sum(held[1]) + 30 * PS], slews)
+    rebuilt, = sample.rebuild_period(clocked_bench(high, low, slews),
+                                     Entry("hd", "dfxtp_1", "minimum_period", "CLK", "CLK", "grid"), [committed])
+    rise, fall = rebuilt.tables["rise_constraint"], rebuilt.tables["fall_constraint"]
+    assert rise.values == fall.values and rise.index_1 == slews
+    assert rise.values[0] == pytest.approx(sum(held[0])) and rise.ramp_set == [True, False]
+    assert rise.brackets[0] == [rise.values[0], None]
+    assert rise.splits == ["high_at_minimum"] * 2
+    passing, failing = rise.brackets[1]
+    assert failing < sum(held[1]) + 30 * PS <= passing == rise.values[1]
+
+    # the lever: the searches at the second slew start at the committed period and twice its resolution below
+    searched = [run["value"] for run in period_runs["runs"] if run["clock_slew"] == slews[1]][2:8]
+    resolution = arcs.resolution("period")(committed.tables["rise_constraint"].values[1])
+    assert sorted(set(round(value / PS, 6) for value in searched)) == [
+        round((committed.tables["rise_constraint"].values[1] - 2 * resolution) / PS, 6),
+        round(committed.tables["rise_constraint"].values[1] / PS, 6)]
+
+
+def test_period_rebuild_needs_the_cell_widths(period_runs):
+    committed = period_group([240 * PS, 250 * PS], [0.01 * NS, 0.05 * NS])
+    entry = Entry("hd", "dfxtp_1", "minimum_period", "CLK", "CLK", "grid")
+    with pytest.raises(SampleError, match="the period needs the cell's pulse widths"):
+        sample.rebuild_period(bench(), entry, [committed])
+    lone = clocked_bench([97.2 * PS], [125.5 * PS], [0.01 * NS])
+    with pytest.raises(SampleError, match="not a high and a low table by slew"):
+        sample.rebuild_period(lone, entry, [committed])
+
+
+def test_lever_moves_toward_failing_by_twice_the_resolution():
+    guess, spread = sample.lever(31.7 * PS, 0.5 * PS)
+    assert (guess - spread, guess + spread) == pytest.approx((30.7 * PS, 31.7 * PS))
+    guesses, spreads = sample.levered([{"rise_constraint": 125.5 * PS, "fall_constraint": 30 * PS}], "pulse_low")
+    assert guesses[0] == pytest.approx({"rise_constraint": 124.8725 * PS, "fall_constraint": 29.8 * PS})
+    assert sorted(spreads.values()) == pytest.approx([0.2 * PS, 0.6275 * PS])
+    for bad in (math.nan, math.inf):
+        with pytest.raises(SampleError, match="needs a positive resolution"):
+            sample.lever(bad, 0.5 * PS)
+    with pytest.raises(SampleError, match="needs a positive resolution"):
+        sample.lever(31.7 * PS, 0.0)
 
 
 def test_pulse_spread_is_the_pulse_bound():

@@ -80,7 +80,8 @@ def test_setup_from_the_committed_value_agrees_within_the_resolution(corner, com
         passing, failing = new.tables[name].brackets[0][0]
         assert failing < passing == value
         assert abs(value - committed_value) < 0.5 * PS
-    assert sorted(counted.values()) == [6, 6]
+    # the lever: the committed value and twice the resolution below it, then one or two halvings
+    assert len(counted) == 2 and all(count in (3, 4) for count in counted.values()), counted
 
 
 def test_pulse_widths_from_the_committed_widths_agree_within_the_resolution(corner, committed):

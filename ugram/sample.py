@@ -14,7 +14,7 @@ from time import monotonic
 
 from liberty.types import EscapedString, Group
 
-from ugram import arcs, bisect, liberty, macro, macro_liberty, ngspice, output_deck, table
+from ugram import arcs, bisect, liberty, macro, macro_liberty, ngspice, output_deck, pulse, table
 from ugram.results import Cell, Pin, Table, Timing
 
 
@@ -26,8 +26,8 @@ Point = tuple[float, float | None]
 
 COLUMNS = ("variant", "cell", "group", "pin", "related", "mode")
 CAPACITANCE = "capacitance"
-GROUPS = ("combinational", "rising_edge", "setup_rising", "hold_rising", "min_pulse_width", "three_state_enable",
-          "three_state_disable", CAPACITANCE)
+GROUPS = ("combinational", "rising_edge", "setup_rising", "hold_rising", "min_pulse_width", "minimum_period",
+          "three_state_enable", "three_state_disable", CAPACITANCE)
 REFINED = "refined"
 GRID = "grid"
 MODES = (REFINED, GRID)
@@ -506,6 +506,8 @@ class Bench:
     corner: arcs.Corner
     spec: arcs.CellSpec
     cached_register: arcs.Register | None = None
+    # the cell of the library being rebuilt, with every part rebuilt so far in place
+    cell: Cell | None = None
 
     @property
     def full_name(self) -> str:
@@ -659,8 +661,37 @@ def rebuild_three_state_disable(bench: Bench, entry: Entry, groups: list[Timing]
     return [dataclasses.replace(group, tables=tables)]
 
 
+def lever(committed: float, resolution: float) -> tuple[float, float]:
+    """The guess and the spread of a search on the committed grid.
+
+    A search starts from the committed value with a bracket of twice its resolution, so that its
+    first two runs are the committed value and that value moved by twice the resolution toward
+    failing, which is toward shorter times for every constraint, pulse width and period that ugram
+    searches. Where the committed value still passes and the other fails, at most two halvings
+    finish the search, about four runs in all. Elsewhere the bracket steps out as every guessed
+    search does.
+    """
+    if not (math.isfinite(committed) and math.isfinite(resolution) and resolution > 0):
+        raise SampleError(f"a search from {committed!r} needs a positive resolution, not {resolution!r}")
+    return committed - resolution, resolution
+
+
+def levered(expected: list[dict[str, float]], test: str) -> tuple[list[dict[str, float]], dict[float, float]]:
+    """Guesses by lever for every committed value, and the spread of each guess."""
+    resolution = arcs.resolution(test)
+    guesses, spreads = [], {}
+    for entry in expected:
+        shifted = {}
+        for name, value in entry.items():
+            guess, spread = lever(value, resolution(value))
+            shifted[name] = guess
+            spreads[guess] = spread
+        guesses.append(shifted)
+    return guesses, spreads
+
+
 def rebuild_constraint(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
-    """Setup or hold, each search started from a bracket of the refinement bound on both sides of its value."""
+    """Setup or hold, each search started from the committed value by lever."""
     group = single(groups, entry)
     test = entry.group.removesuffix("_rising")
     clock_slews, data_slews = committed_grid(group, entry.label)
@@ -670,8 +701,13 @@ def rebuild_constraint(bench: Bench, entry: Entry, groups: list[Timing]) -> list
     counter = itertools.count()
 
     def measure(points: list[Point], expected: list[dict[str, float]]) -> list[dict[str, float]]:
+        guesses, spreads = levered(expected, test)
+        # the resolution of setup and hold is one width for every value
+        spread = set(spreads.values())
+        if len(spread) != 1:
+            raise SampleError(f"{entry.label}: {test} searches at {len(spread)} resolutions")
         values, found = arcs.constraint_values(register, f"sample.{bench.spec.name}.{test}.{next(counter)}", test,
-                                               points, load, expected, spread=arcs.CONSTRAINT_BOUND)
+                                               points, load, guesses, spread=spread.pop())
         brackets.update({(f"{edge}_constraint", (clock, data)): bracket
                          for (edge, clock, data), bracket in found.items()})
         return values
@@ -687,7 +723,10 @@ def pulse_spread(width: float) -> float:
 
 
 def rebuild_pulse_width(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
-    """High (rise_constraint) and low (fall_constraint) pulse widths, started from the committed widths."""
+    """High (rise_constraint) and low (fall_constraint) pulse widths, started from the committed widths by lever.
+
+    Each written width is the larger of the functional width and the clock's full ramp, as make lib writes it.
+    """
     group = single(groups, entry)
     clock_slews, index_2 = committed_grid(group, entry.label)
     if index_2:
@@ -695,16 +734,76 @@ def rebuild_pulse_width(bench: Bench, entry: Entry, groups: list[Timing]) -> lis
     register = bench.register()
     load = bench.constraint_load()
     brackets: dict[tuple[str, Point], bisect.Bracket] = {}
+    ramp_set: dict[tuple[str, float], bool] = {}
     counter = itertools.count()
 
     def measure(points: list[Point], expected: list[dict[str, float]]) -> list[dict[str, float]]:
+        guesses, spreads = levered(expected, "pulse_high")
+        slews = [point[0] for point in points]
         values, found = arcs.pulse_width_values(register, f"sample.{bench.spec.name}.pulse.{next(counter)}",
-                                                [point[0] for point in points], load, expected, pulse_spread)
+                                                slews, load, guesses, lambda guess: spreads[guess])
         brackets.update({(quantity, (slew, None)): bracket for (quantity, slew), bracket in found.items()})
-        return values
+        written = []
+        for slew, entry_values in zip(slews, values):
+            widths = {name: pulse.Width(value, pulse.full_ramp(bench.corner, slew))
+                      for name, value in entry_values.items()}
+            ramp_set.update({(name, slew): width.ramp_set for name, width in widths.items()})
+            written.append({name: width.written for name, width in widths.items()})
+        return written
 
     refined = table.measure_grid(measure, clock_slews, [], committed_values(group, clock_slews, []))
-    return [rebuilt_group(group, refined, entry.label, brackets)]
+    rebuilt = rebuilt_group(group, refined, entry.label, brackets)
+    for name, each in rebuilt.tables.items():
+        each.ramp_set = [ramp_set[(name, slew)] for slew in each.index_1]
+    return [rebuilt]
+
+
+def cell_widths(bench: Bench, entry: Entry) -> Timing:
+    """The min_pulse_width group of the clock in the library as rebuilt so far, which the period holds to."""
+    if bench.cell is None:
+        raise SampleError(f"{entry.label}: the period needs the cell's pulse widths")
+    widths = single([timing for timing in find_pin(bench.cell, entry.pin, entry.label).timing
+                     if timing.timing_type == "min_pulse_width" and timing.related_pin == entry.related],
+                    dataclasses.replace(entry, group="min_pulse_width"))
+    tables = [widths.tables.get(name) for name in ("rise_constraint", "fall_constraint")]
+    if None in tables or any(each.index_2 or len(each.index_1) < 2 for each in tables):
+        raise SampleError(f"{entry.label}: the cell's min_pulse_width is not a high and a low table by slew")
+    return widths
+
+
+def rebuild_period(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    """minimum_period on its committed slews, from the pulse widths of the library as rebuilt so far, by lever."""
+    group = single(groups, entry)
+    clock_slews, index_2 = committed_grid(group, entry.label)
+    if index_2 or sorted(group.tables) != sorted(liberty.PERIOD_TABLES):
+        raise SampleError(f"{entry.label}: a period group holds rise_constraint and fall_constraint by one axis")
+    widths = cell_widths(bench, entry)
+    tables = [widths.tables[name] for name in ("rise_constraint", "fall_constraint")]
+    register = bench.register()
+    load = bench.constraint_load()
+    periods: dict[float, arcs.Period] = {}
+    counter = itertools.count()
+
+    def measure(points: list[Point], expected: list[dict[str, float]]) -> list[dict[str, float]]:
+        guesses, spreads = levered([{"period": each["rise_constraint"]} for each in expected], "period")
+        slews = [point[0] for point in points]
+        written = [tuple(table.interpolate(each.index_1, [], each.values, slew) for each in tables) for slew in slews]
+        found = arcs.period_values(register, f"sample.{bench.spec.name}.period.{next(counter)}", slews, written,
+                                   load, [guess["period"] for guess in guesses], lambda guess: spreads[guess])
+        periods.update(zip(slews, found))
+        return [{name: period.value for name in liberty.PERIOD_TABLES} for period in found]
+
+    refined = table.measure_grid(measure, clock_slews, [], committed_values(group, clock_slews, []))
+    brackets = {}
+    for slew, period in periods.items():
+        winner = period.brackets[period.split]
+        for name in liberty.PERIOD_TABLES:
+            brackets[(name, (slew, None))] = winner if winner is not None else bisect.Bracket(period.value, None, 0)
+    rebuilt = rebuilt_group(group, refined, entry.label, brackets)
+    for each in rebuilt.tables.values():
+        each.ramp_set = [periods[slew].set_by_widths for slew in each.index_1]
+        each.splits = [periods[slew].split for slew in each.index_1]
+    return [rebuilt]
 
 
 def rebuild_clock_to_dout(bench: MacroBench, entry: Entry, groups: list[Timing]) -> list[Timing]:
@@ -743,6 +842,10 @@ def refine_constraint(bench: Bench, entry: Entry, groups: list[Timing]) -> list[
 
 def refine_pulse_width(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
     return [arcs.pulse_width_table(bench.register(), arcs.CONSTRAINT_SLEWS, bench.constraint_load())[0]]
+
+
+def refine_period(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
+    return [arcs.period_table(bench.register(), cell_widths(bench, entry), bench.constraint_load())[0]]
 
 
 def refine_three_state_enable(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Timing]:
@@ -787,6 +890,7 @@ KINDS = {
     "setup_rising": Kind(refined=refine_constraint, grid=rebuild_constraint),
     "hold_rising": Kind(refined=refine_constraint, grid=rebuild_constraint),
     "min_pulse_width": Kind(refined=refine_pulse_width, grid=rebuild_pulse_width),
+    "minimum_period": Kind(refined=refine_period, grid=rebuild_period),
     "three_state_enable": Kind(refined=refine_three_state_enable, grid=rebuild_three_state_enable),
     "three_state_disable": Kind(refined=refine_three_state_disable, grid=rebuild_three_state_disable),
     CAPACITANCE: Kind(refined=refine_capacitance),
@@ -805,7 +909,8 @@ def places(group: str, spec: arcs.CellSpec) -> list[tuple[str, str | None]]:
     if spec.clock is not None:
         return {"rising_edge": [(output, spec.clock)], "setup_rising": [(pin, spec.clock) for pin in data],
                 "hold_rising": [(pin, spec.clock) for pin in data],
-                "min_pulse_width": [(spec.clock, spec.clock)]}.get(group, [])
+                "min_pulse_width": [(spec.clock, spec.clock)],
+                "minimum_period": [(spec.clock, spec.clock)]}.get(group, [])
     if group == "combinational":
         return [(output, pin) for pin in data]
     if spec.enable is not None and group in ("three_state_enable", "three_state_disable"):
@@ -1005,6 +1110,8 @@ def rebuild(corner: arcs.Corner, entries: list[Entry], committed: Committed, fol
             benches[entry.cell] = bench_of(corner, entry, folder)
         bench = benches[entry.cell]
         run = rebuild_of(entry, bench.spec)
+        if isinstance(bench, Bench):
+            bench.cell = find_cell(cells, bench.full_name, entry.label)
         started = monotonic()
         before = ngspice.TOTALS["points"]
         old = copy.deepcopy(committed_part(find_cell(cells, bench.full_name, entry.label), entry))
