@@ -1,6 +1,7 @@
 import stat
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ugram import cli, mapping
@@ -452,3 +453,51 @@ def test_clock_check_slack_rounding(slack: str, fails: bool):
             mapping.parse_clock_checks(text, "test_dff", "CLK")
     else:
         assert mapping.parse_clock_checks(text, "test_dff", "CLK")[1].slack == float(slack)
+
+
+# the committed cell library
+
+COMMITTED = Path(__file__).resolve().parent.parent / "lib" / "ugram_cells_hd__tt_025C_1v80.lib"
+
+
+def committed_clocks() -> list[tuple[float, float, float, float]]:
+    """Clock slew, written period and written high and low widths of dfxtp_1 at every slew of its period, in ns."""
+    from ugram.liberty import read_library, read_period, read_table
+
+    library = read_library(COMMITTED)
+    index, periods = read_period(library, mapping.CLOCK_CELL, "CLK")
+    widths = [read_table(library, mapping.CLOCK_CELL, "CLK", "CLK", "min_pulse_width", name)
+              for name in ("rise_constraint", "fall_constraint")]
+    found = []
+    for slew, period in zip(index, periods):
+        high, low = (float(np.interp(slew, table_index, values)) for table_index, _, values in widths)
+        found.append((float(slew), float(period), high, low))
+    return found
+
+
+@pytest.mark.tools
+def test_dfxtp_1_clock_just_under_its_written_period_violates(tmp_path):
+    for slew, period, high, low in committed_clocks():
+        # 1 ps short of the period, with the spare time split evenly so that both pulse widths are met
+        short = period - 0.001
+        assert short > high + low, (slew, period, high, low)
+        checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", short, high + (short - high - low) / 2, slew)
+        assert checks.period_violated and not checks.width_violated, (slew, checks)
+        assert checks.worst_period.required == pytest.approx(period, abs=1e-4)
+
+
+@pytest.mark.tools
+def test_dfxtp_1_clock_at_its_written_period_and_bound_passes(tmp_path):
+    for slew, period, high, low in committed_clocks():
+        relaxed = period + max(0.05 * period, 0.002)
+        checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", relaxed, high + (relaxed - high - low) / 2,
+                                          slew)
+        assert not checks.violators, (slew, checks)
+
+
+@pytest.mark.tools
+def test_dfxtp_1_clock_at_both_written_pulse_widths_is_a_period_violation(tmp_path):
+    # the case of test_clock_at_both_written_minima_works, which fails in simulation
+    for slew, _, high, low in committed_clocks():
+        checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", high + low, high, slew)
+        assert checks.period_violated and not checks.width_violated, (slew, checks)

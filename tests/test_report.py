@@ -317,3 +317,54 @@ def test_disable_transitions_are_not_compared(corner):
     disable = [item for item in compared if item.timing_type == "three_state_disable"]
     assert {item.table for item in disable} == {"cell_rise", "cell_fall"}
     assert all(item.figure == "disable" for item in disable)
+
+
+# pulse widths set by the ramp, and the period
+
+def ramp_and_period(cell: Cell) -> None:
+    """The slowest high width set by the clock's ramp, and a period of two slews beside the widths."""
+    widths = group(cell, "CLK", "CLK", "min_pulse_width")
+    high = widths.tables["rise_constraint"]
+    high.values[-1] = high.brackets[-1][0] + 1e-9
+    high.ramp_set = [False] * (len(high.index_1) - 1) + [True]
+    high.meets = [0.0612e-9]
+    slews = high.index_1[:2]
+    period = {name: Table(list(slews), [], [240e-12, 262.5e-12], "related_pin_transition", "",
+                          brackets=[[240e-12, None], [262.5e-12, 261.3e-12]], ramp_set=[True, False],
+                          splits=["high_at_minimum", "low_at_minimum"])
+              for name in ("rise_constraint", "fall_constraint")}
+    cell.pin("CLK").timing.append(Timing("CLK", "minimum_period", period))
+
+
+def test_ramp_set_widths_and_the_period_are_shown(corner, folder):
+    edit(folder, "dfxtp_1", ramp_and_period)
+    text = written(corner, folder)
+    cell = results.load(folder / "dfxtp_1.json")
+    high = group(cell, "CLK", "CLK", "min_pulse_width").tables["rise_constraint"]
+    assert f"| {high.values[-1] * 1e12:.1f} (ramp) |" in text
+    assert "(0.0612 ns) were added to the index" in text
+    assert "#### CLK from CLK, minimum_period" in text
+    assert "| 0.01 | 240.0 | high at minimum | works at the sum |" in text
+    assert "| 0.05 | 262.5 | low at minimum | 262.5 / 261.3 |" in text
+    assert "| CLK | CLK | minimum_period | - | rise_constraint | 2 |" in text
+
+
+def test_ramp_mark_on_a_width_below_its_bracket_fails(corner, folder):
+    def change(cell: Cell) -> None:
+        ramp_and_period(cell)
+        high = group(cell, "CLK", "CLK", "min_pulse_width").tables["rise_constraint"]
+        high.values[-1] = high.brackets[-1][0] - 1e-12
+
+    edit(folder, "dfxtp_1", change)
+    with pytest.raises(report.ReportError, match="nor above them where the ramp sets them"):
+        written(corner, folder)
+
+
+def test_period_without_splits_fails(corner, folder):
+    def change(cell: Cell) -> None:
+        ramp_and_period(cell)
+        group(cell, "CLK", "CLK", "minimum_period").tables["rise_constraint"].splits = []
+
+    edit(folder, "dfxtp_1", change)
+    with pytest.raises(report.ReportError, match="minimum_period: no splits or bracketing pairs"):
+        written(corner, folder)

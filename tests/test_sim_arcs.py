@@ -1,13 +1,15 @@
 import dataclasses
 import re
+from pathlib import Path
 
 import pytest
 
-from ugram import arcs, ngspice
+from ugram import arcs, mapping, ngspice
 from ugram.kit import Kit
 
 pytestmark = pytest.mark.sim
 
+ROOT = Path(__file__).resolve().parent.parent
 MUX = "sky130_fd_sc_hd__mux2_1"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LOAD = 9e-15
@@ -173,15 +175,33 @@ def test_pulses_thirty_percent_short_fail(corner, widths):
     assert not all(outcomes[2:]), "the low pulse still captures both values 30% short of its written width"
 
 
+@pytest.mark.tools
 @pytest.mark.xfail(strict=True, reason="listed miss ugram:cells_hd:dfxtp_1_min_period: after a low phase at its "
                    "written width the high pulse needs about 50% more than its written width")
-def test_clock_at_both_written_minima_works(corner, widths):
+def test_clock_at_both_written_minima_works(corner, widths, tmp_path):
     low, high = widths
+    # OpenSTA, reading the written library, refuses this clock by its min period
+    checks = mapping.run_clock_checks(ROOT / "lib" / "ugram_cells_hd__tt_025C_1v80.lib", tmp_path / "sta",
+                                      (high + low) * 1e9, high * 1e9, CLOCK_SLEW * 1e9)
+    assert checks.period_violated, checks
+
     register = arcs.Register(corner, FLOP)
     outcomes = register.capture("minima", [
         register.capture_point("pulse_high", edge, CLOCK_SLEW, arcs.SETTING_SLEW, high, LOAD, low)
         for edge in arcs.EDGES])
     assert all(outcomes), f"a clock {high * 1e12:.1f} ps high after {low * 1e12:.1f} ps low fails"
+
+
+def test_period_bracket_half_step(corner, half, widths):
+    """One period search at the duty-cycle split, between the sum of the held widths and 80% of it."""
+    low, high = widths
+    held = arcs.held_widths(high, low)
+    found = []
+    for each in (corner, half):
+        search = arcs.Search("period", "rise", CLOCK_SLEW, arcs.SETTING_SLEW, split="duty_of_minima", widths=held,
+                             ends=(sum(held), 0.8 * sum(held)))
+        found += arcs.run_searches(arcs.Register(each, FLOP), f"half.period.{each.step_scale}", [search], LOAD)
+    assert gap(*found) <= HALF_STEP, found
 
 
 def test_low_pulse_against_a_second_pattern(corner, widths):
