@@ -621,3 +621,25 @@ def test_period_table_by_slew(monkeypatch):
     assert rise.splits[0] == "duty_of_minima" and not rise.ramp_set[0]
     assert rise.ramp_set[-1] and rise.values[-1] == pytest.approx(sum(arcs.held_widths(high[-1], low[-1])))
     assert rise.brackets[0][0] == rise.values[0] and rise.brackets[-1][1] is None
+
+
+@pytest.mark.parametrize("split, high, low", [("high_at_minimum", 100e-12, 200e-12),
+                                              ("low_at_minimum", 170e-12, 130e-12),
+                                              ("duty_of_minima", 300e-12 * 100 / 230, 300e-12 * 130 / 230)])
+def test_period_waveform_at_each_split(split, high, low):
+    search = Search("period", "fall", 0.05e-9, arcs.SETTING_SLEW, split=split, widths=WIDTHS,
+                    ends=(900e-12, 230e-12))
+    spec = register().capture_point("period", "fall", 0.05e-9, arcs.SETTING_SLEW, 300e-12, LOAD,
+                                    search.other_at(300e-12))
+    clock = crossings(spec["clock_pwl"])
+    assert clock[3][0] - clock[2][0] == pytest.approx(high, abs=1e-15)
+    assert clock[4][0] - clock[3][0] == pytest.approx(low, abs=1e-15)
+    assert clock[5][0] - clock[4][0] == pytest.approx(high, abs=1e-15)
+
+
+def test_period_search_needs_its_split_and_ends(searched):
+    with pytest.raises(ArcError, match="needs a split and the written widths"):
+        Search("period", "rise", 0.05e-9, arcs.SETTING_SLEW).other_at(300e-12)
+    with pytest.raises(ArcError, match="a period search needs its own ends"):
+        searched([Search("period", "rise", 0.05e-9, arcs.SETTING_SLEW, split="duty_of_minima", widths=WIDTHS)],
+                 [250e-12])
