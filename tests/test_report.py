@@ -344,7 +344,7 @@ def test_ramp_set_widths_and_the_period_are_shown(corner, folder):
     assert f"| {high.values[-1] * 1e12:.1f} (ramp) |" in text
     assert "(0.0612 ns) were added to the index" in text
     assert "#### CLK from CLK, minimum_period" in text
-    assert "| 0.01 | 240.0 | high at minimum | works at the sum |" in text
+    assert "| 0.01 | 240.0 | every split | works at the sum |" in text
     assert "| 0.05 | 262.5 | low at minimum | 262.5 / 261.3 |" in text
     assert "| CLK | CLK | minimum_period | - | rise_constraint | 2 |" in text
 

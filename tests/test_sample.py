@@ -167,7 +167,9 @@ def test_committed_figures_read_back_in_seconds_and_farads(committed):
     assert setup.index_1[2] == pytest.approx(0.1 * NS)
     assert setup.values[0][0] == pytest.approx(0.0317383 * NS)
     pulse = group(committed, FLOP, "CLK", "CLK", "min_pulse_width").tables["fall_constraint"]
-    assert pulse.index_2 == [] and pulse.values[-1] == pytest.approx(0.6570859 * NS)
+    assert pulse.index_2 == [] and pulse.values[-1] == pytest.approx(2.5 * NS)
+    period = group(committed, FLOP, "CLK", "CLK", "minimum_period").tables["rise_constraint"]
+    assert period.index_1 == pulse.index_1 and period.values[0] == pytest.approx(0.2337803 * NS)
     clock = group(committed, FLOP, "Q", "CLK", "rising_edge").tables["cell_rise"]
     assert clock.index_2[1] == pytest.approx(0.0013104 * PF)
     mux = sample.find_cell(committed.cells, MUX, "test")
@@ -195,8 +197,8 @@ def test_committed_figures_read_back_in_seconds_and_farads(committed):
      "            timing_type : setup_rising;", "needs related_pin and timing_type"),
     ("values (\"0.0971674, 0.0981437,", "values (\"0.0971674, x0.0981437,", "not valid Liberty|not a number"),
     ("values (\"0.0971674, 0.0981437,", "values (\"0.0981437,", "values do not match index_1"),
-    ("rise_constraint (pulse_template_6) {", "rise_constraint (pulse_template_7) {",
-     "template 'pulse_template_7' is not in the library"),
+    ("rise_constraint (pulse_template_7) {", "rise_constraint (pulse_template_8) {",
+     "template 'pulse_template_8' is not in the library"),
 ])
 def test_committed_library_that_cannot_be_carried_over(tmp_path, old, new, message):
     with pytest.raises(SampleError, match=message):
@@ -212,10 +214,10 @@ def test_missing_or_garbled_committed_library(tmp_path):
 
 
 def test_scalar_table_is_carried_over(tmp_path):
-    path = edited(tmp_path, "rise_constraint (pulse_template_6) {\n"
-                            "                    index_1 (\"0.01, 0.05, 0.15, 0.5, 1.0, 1.5\");\n"
-                            "                    values (\"0.0971674, 0.0981437, 0.1215753, 0.175761, 0.1982163, "
-                            "0.1923584\");",
+    path = edited(tmp_path, "rise_constraint (pulse_template_7) {\n"
+                            "                    index_1 (\"0.01, 0.05, 0.0603399, 0.0929908, 0.15, 0.5, 1.5\");\n"
+                            "                    values (\"0.0971674, 0.0981437, 0.1005665, 0.1549846, 0.25, "
+                            "0.8333333, 2.5\");",
                   "rise_constraint (scalar) {\n                    values (\"0.0971674\");")
     library = sample.read_committed(path)
     pulse = group(library, FLOP, "CLK", "CLK", "min_pulse_width").tables["rise_constraint"]

@@ -406,7 +406,7 @@ def _period_section(cell: Cell) -> list[str]:
             for x1, value, split, pair, by_widths in zip(table.index_1, table.values, table.splits, table.brackets,
                                                          ramp_set):
                 if by_widths:
-                    ends = "works at the sum"
+                    split, ends = "every split", "works at the sum"
                 elif pair[0] != value or pair[1] is None:
                     raise ReportError(f"{where}: the period at {x1 * 1e9:.4g} ns is not the passing end of its "
                                       "bracket")
