@@ -230,7 +230,7 @@ def command_gate(options: argparse.Namespace) -> int:
         text.append(section)
     misses = [item for item in comparisons if not item.passed]
     summary = (f"{len(comparisons)} points compared, {len(misses)} missed. Bounds: setup and hold 5 ps; "
-               f"pulse width and three_state_disable 5% or 2 ps; capacitance 5%.\n")
+               f"pulse width, period and three_state_disable 5% or 2 ps; capacitance 5%.\n")
     libraries = " and ".join(path for path in (options.lib, options.macro) if path is not None)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"# Unseen-point gate of {libraries}\n\n{summary}\n" + "\n".join(text))

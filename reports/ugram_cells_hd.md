@@ -7,7 +7,7 @@ This report covers the characterisation of sky130_fd_sc_hd__mux2_1, sky130_fd_sc
 Simulation: A0 to X: runs settle 60.2 ps per fF of load, from a run at 173.0 fF.
 Simulation: A1 to X: runs settle 60.2 ps per fF of load, from a run at 173.0 fF.
 Simulation: S to X: runs settle 62.6 ps per fF of load, from a run at 173.0 fF.
-Simulation: 1549 points in 45 jobs and 146 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 1549 points in 45 jobs and 82 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -116,14 +116,16 @@ Not compared:
 
 ## sky130_fd_sc_hd__dfxtp_1
 
-Simulation: 6181 points in 188 jobs and 670 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 6374 points in 197 jobs and 369 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
 | pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 6 | 1: 1 | 9 / 0 | 7.08 ps | none |
-| CLK | CLK | min_pulse_width | - | fall_constraint | 6 | 1: 1 | 9 / 0 | 7.57 ps | none |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 7 | none | 6 / 0 | 0.72 ps | none |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 7 | none | 6 / 0 | 2.55 ps | none |
+| CLK | CLK | minimum_period | - | rise_constraint | 7 | none | 0 / 6 | none measured | none |
+| CLK | CLK | minimum_period | - | fall_constraint | 7 | none | 0 / 6 | none measured | none |
 | D | CLK | setup_rising | - | rise_constraint | 9 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.1, 0.75 / 0.75; 3: none / 0.625 | 0 / 567 | none measured | none |
 | D | CLK | setup_rising | - | fall_constraint | 9 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.1, 0.75 / 0.75; 3: none / 0.625 | 0 / 567 | none measured | none |
 | D | CLK | hold_rising | - | rise_constraint | 8 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.75 / 0.2375, 0.75 | 0 / 359 | none measured | none |
@@ -143,29 +145,35 @@ Each entry gives the passing and the failing end of its bisection in ps. Rows ar
 
 #### CLK from CLK, min_pulse_width, rise_constraint
 
-The widest bracket is 0.98 ps.
+The widest bracket is 0.49 ps.
 
-| index_1 (ns) | passing / failing (ps) |
-| --- | --- |
-| 0.01 | 97.2 / 96.9 |
-| 0.05 | 98.1 / 97.7 |
-| 0.15 | 121.6 / 121.1 |
-| 0.5 | 175.8 / 175.3 |
-| 1 | 198.2 / 197.2 |
-| 1.5 | 192.4 / 191.9 |
+| index_1 (ns) | passing / failing (ps) | written (ps) |
+| --- | --- | --- |
+| 0.01 | 97.2 / 96.9 | 97.2 |
+| 0.05 | 98.1 / 97.7 | 98.1 |
+| 0.06034 | 99.1 / 98.6 | 100.6 (ramp) |
+| 0.09299 | 106.4 / 106.0 | 155.0 (ramp) |
+| 0.15 | 121.6 / 121.1 | 250.0 (ramp) |
+| 0.5 | 175.8 / 175.3 | 833.3 (ramp) |
+| 1.5 | 192.4 / 191.9 | 2500.0 (ramp) |
+
+Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (0.06034, 0.09299 ns) were added to the index.
 
 #### CLK from CLK, min_pulse_width, fall_constraint
 
 The widest bracket is 1.95 ps.
 
-| index_1 (ns) | passing / failing (ps) |
-| --- | --- |
-| 0.01 | 125.5 / 125.0 |
-| 0.05 | 130.9 / 130.4 |
-| 0.15 | 187.0 / 186.5 |
-| 0.5 | 348.6 / 347.6 |
-| 1 | 516.5 / 514.5 |
-| 1.5 | 657.1 / 655.1 |
+| index_1 (ns) | passing / failing (ps) | written (ps) |
+| --- | --- | --- |
+| 0.01 | 125.5 / 125.0 | 125.5 |
+| 0.05 | 130.9 / 130.4 | 130.9 |
+| 0.06034 | 134.3 / 133.8 | 134.3 |
+| 0.09299 | 152.3 / 151.8 | 155.0 (ramp) |
+| 0.15 | 187.0 / 186.5 | 250.0 (ramp) |
+| 0.5 | 348.6 / 347.6 | 833.3 (ramp) |
+| 1.5 | 657.1 / 655.1 | 2500.0 (ramp) |
+
+Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (0.06034, 0.09299 ns) were added to the index.
 
 #### D from CLK, setup_rising, rise_constraint
 
@@ -229,6 +237,20 @@ The widest bracket is 0.37 ps.
 | 1 | 32.1 / 31.7 | 13.6 / 13.3 | -33.3 / -33.6 | -70.3 / -70.6 | -103.6 / -103.9 | -161.8 / -162.1 | -234.2 / -234.5 | -298.5 / -298.8 | -412.4 / -412.7 |
 | 1.5 | 28.7 / 28.3 | 10.7 / 10.4 | -35.8 / -36.1 | -72.0 / -72.3 | -105.1 / -105.4 | -163.2 / -163.6 | -235.7 / -236.0 | -300.1 / -300.4 | -414.4 / -414.8 |
 
+#### CLK from CLK, minimum_period
+
+| index_1 (ns) | period (ps) | largest split | passing / failing (ps) |
+| --- | --- | --- | --- |
+| 0.01 | 233.8 | every split | works at the sum |
+| 0.05 | 240.4 | every split | works at the sum |
+| 0.06034 | 246.6 | every split | works at the sum |
+| 0.09299 | 325.5 | every split | works at the sum |
+| 0.15 | 525.0 | every split | works at the sum |
+| 0.5 | 1750.0 | every split | works at the sum |
+| 1.5 | 5250.0 | every split | works at the sum |
+
+The period is searched at three splits: the high phase held at its written pulse width, the low phase held at its own, and the duty cycle of the two. Each held phase is the written width plus its bound, and the largest split is written. Where a clock at the sum of the held widths works, that sum is the period and no search is made. rise_constraint and fall_constraint hold the same period.
+
 ### Pin capacitance
 
 | pin | rise (fF) | rise state | fall (fF) | fall state |
@@ -242,8 +264,8 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 
 | pin | related pin | timing type | when | sense | table | class | points | median | largest |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | CLK | min_pulse_width | - | - | rise_constraint | pulse width | 3 | -657.6 ps | -2307.6 ps |
-| CLK | CLK | min_pulse_width | - | - | fall_constraint | pulse width | 3 | -484.8 ps | -1842.9 ps |
+| CLK | CLK | min_pulse_width | - | - | rise_constraint | pulse width | 3 | +0.0 ps | -71.5 ps |
+| CLK | CLK | min_pulse_width | - | - | fall_constraint | pulse width | 3 | +0.0 ps | -82.8 ps |
 | D | CLK | setup_rising | - | - | rise_constraint | setup | 9 | -9.2 ps | -108.8 ps |
 | D | CLK | setup_rising | - | - | fall_constraint | setup | 9 | +14.7 ps | +99.5 ps |
 | D | CLK | hold_rising | - | - | rise_constraint | hold | 9 | -4.1 ps | -101.0 ps |
@@ -257,10 +279,15 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 | D | - | - | - | - | rise_capacitance | capacitance | 1 | -34.8% | -34.8% |
 | D | - | - | - | - | fall_capacitance | capacitance | 1 | -35.2% | -35.2% |
 
+Not compared:
+
+- CLK from CLK minimum_period - rise_constraint (the kit has no timing group of that arc and sense)
+- CLK from CLK minimum_period - fall_constraint (the kit has no timing group of that arc and sense)
+
 ## sky130_fd_sc_hd__ebufn_2
 
 Simulation: TE_B to Z enable: runs settle 68.6 ps per fF.
-Simulation: 772 points in 24 jobs and 77 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 772 points in 24 jobs and 44 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -323,7 +350,7 @@ Not compared:
 Simulation: A to Y: runs settle 196.1 ps per fF of load, from a run at 52.2 fF.
 Simulation: B to Y: runs settle 198.1 ps per fF of load, from a run at 52.2 fF.
 Simulation: C to Y: runs settle 198.3 ps per fF of load, from a run at 52.2 fF.
-Simulation: 1197 points in 26 jobs and 95 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 1197 points in 26 jobs and 49 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -383,7 +410,7 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 
 Simulation: A to Y: runs settle 65.0 ps per fF of load, from a run at 166.6 fF.
 Simulation: B to Y: runs settle 65.3 ps per fF of load, from a run at 166.6 fF.
-Simulation: 954 points in 18 jobs and 62 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 954 points in 18 jobs and 34 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -431,7 +458,7 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 ## sky130_fd_sc_hd__inv_1
 
 Simulation: A to Y: runs settle 64.3 ps per fF of load, from a run at 181.3 fF.
-Simulation: 689 points in 10 jobs and 34 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 689 points in 10 jobs and 18 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -468,7 +495,7 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 ## sky130_fd_sc_hd__clkbuf_4
 
 Simulation: A to X: runs settle 30.0 ps per fF of load, from a run at 517.3 fF.
-Simulation: 270 points in 8 jobs and 22 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 270 points in 8 jobs and 13 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -505,7 +532,7 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 ## sky130_fd_sc_hd__clkbuf_8
 
 Simulation: A to X: runs settle 30.0 ps per fF of load, from a run at 909.1 fF.
-Simulation: 275 points in 8 jobs and 22 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 275 points in 8 jobs and 14 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -542,7 +569,7 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 ## sky130_fd_sc_hd__clkinv_8
 
 Simulation: A to Y: runs settle 30.0 ps per fF of load, from a run at 1381.5 fF.
-Simulation: 508 points in 8 jobs and 26 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 508 points in 8 jobs and 14 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
@@ -587,7 +614,7 @@ ugram's tables are interpolated at every index point of the kit's tables in /opt
 | disable | 2 | 98 | -19.2 ps | 19.2 ps |
 | setup | 2 | 18 | -3.2 ps | 44.0 ps |
 | hold | 2 | 18 | -12.5 ps | 40.3 ps |
-| pulse width | 2 | 6 | -571.2 ps | 571.2 ps |
+| pulse width | 2 | 6 | +0.0 ps | 0.0 ps |
 | capacitance | 32 | 32 | -18.7% | 18.7% |
 
 Each histogram bin holds the errors from its lower edge up to, but not including, its upper edge.
@@ -666,11 +693,11 @@ PNG plots of the histograms are written to build/report.
 
 | error | points |  |
 | --- | --- | --- |
-| below -100 ps | 4 | ############################## |
+| below -100 ps | 0 |  |
 | -100 to -50 ps | 2 | ############### |
 | -50 to -20 ps | 0 |  |
 | -20 to -5 ps | 0 |  |
-| -5 to 5 ps | 0 |  |
+| -5 to 5 ps | 4 | ############################## |
 | 5 to 20 ps | 0 |  |
 | 20 to 50 ps | 0 |  |
 | 50 to 100 ps | 0 |  |
@@ -694,7 +721,7 @@ PNG plots of the histograms are written to build/report.
 The gate's report (build/gate/hd.md) follows.
 
 
-176 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width and three_state_disable 5% or 2 ps; capacitance 5%.
+178 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width, period and three_state_disable 5% or 2 ps; capacitance 5%.
 
 ### sky130_fd_sc_hd__clkbuf_4
 
@@ -780,13 +807,15 @@ The gate's report (build/gate/hd.md) follows.
 | hold fall_constraint | clock 0.8333 ns, data 0.0233 ns | 23.50 ps | 24.29 ps | 0.79 ps | 5.00 ps | pass |
 | hold fall_constraint | clock 0.8333 ns, data 0.8333 ns | -258.28 ps | -258.42 ps | 0.14 ps | 5.00 ps | pass |
 | min_pulse_width rise_constraint | clock 0.0233 ns | 97.49 ps | 97.17 ps | 0.33 ps | 4.86 ps | pass |
-| min_pulse_width rise_constraint | clock 0.0833 ns | 105.95 ps | 104.00 ps | 1.95 ps | 5.20 ps | pass |
-| min_pulse_width rise_constraint | clock 0.2667 ns | 139.64 ps | 146.47 ps | 6.83 ps | 7.32 ps | pass |
-| min_pulse_width rise_constraint | clock 0.8333 ns | 190.73 ps | 195.29 ps | 4.56 ps | 9.76 ps | pass |
+| min_pulse_width rise_constraint | clock 0.0833 ns (ramp) | 138.89 ps | 138.89 ps | 0.00 ps | 6.94 ps | pass |
+| min_pulse_width rise_constraint | clock 0.2667 ns (ramp) | 444.44 ps | 444.44 ps | 0.00 ps | 22.22 ps | pass |
+| min_pulse_width rise_constraint | clock 0.8333 ns (ramp) | 1388.89 ps | 1388.89 ps | 0.00 ps | 69.44 ps | pass |
 | min_pulse_width fall_constraint | clock 0.0233 ns | 127.27 ps | 125.97 ps | 1.30 ps | 6.30 ps | pass |
-| min_pulse_width fall_constraint | clock 0.0833 ns | 149.56 ps | 145.98 ps | 3.58 ps | 7.30 ps | pass |
-| min_pulse_width fall_constraint | clock 0.2667 ns | 240.85 ps | 248.01 ps | 7.16 ps | 12.40 ps | pass |
-| min_pulse_width fall_constraint | clock 0.8333 ns | 460.52 ps | 463.77 ps | 3.25 ps | 23.19 ps | pass |
+| min_pulse_width fall_constraint | clock 0.0833 ns | 148.86 ps | 145.98 ps | 2.87 ps | 7.30 ps | pass |
+| min_pulse_width fall_constraint | clock 0.2667 ns (ramp) | 444.44 ps | 444.44 ps | 0.00 ps | 22.22 ps | pass |
+| min_pulse_width fall_constraint | clock 0.8333 ns (ramp) | 1388.89 ps | 1388.89 ps | 0.00 ps | 69.44 ps | pass |
+| minimum_period | clock 0.0233 ns, works at the sum of the held widths | 236.00 ps | 236.00 ps | 0.00 ps | 11.80 ps | pass |
+| minimum_period | clock 0.8333 ns, works at the sum of the held widths | 2916.67 ps | 2916.67 ps | 0.00 ps | 145.83 ps | pass |
 
 ### sky130_fd_sc_hd__ebufn_2
 
