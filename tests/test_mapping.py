@@ -444,6 +444,24 @@ def test_library_without_a_period_fails(tmp_path):
         clock_checks(tmp_path, 1.0, 0.5, library=False)
 
 
+HIGH_ROW = "register/CLK (high)                     {}    0.2145   {:>7} ({})"
+WIDTH_HEADING = ("                                      Required    Actual\n"
+                 "Pin                                      Width     Width     Slack\n")
+
+
+@pytest.mark.parametrize("verdict, listed", [("MET", False), ("VIOLATED", False), ("VIOLATED", True)])
+def test_clock_check_slack_that_rounds_to_zero(verdict: str, listed: bool):
+    # OpenSTA prints a slack of a hair below zero as -0.0000, violated, and may leave it off the violators
+    zero = HIGH_ROW.format("0.2145", "-0.0000", verdict)
+    text = case("clock_checks_period.txt").replace(HIGH_ROW.format("0.2000", "0.0145", "MET"), zero)
+    assert zero in text
+    if listed:
+        text = text.replace("ugram: section end", f"{WIDTH_HEADING}{zero}\n\nugram: section end")
+    _, _, width, violators = mapping.parse_clock_checks(text, "test_dff", "CLK")
+    assert width.slack == 0.0 and width.violated == (verdict == "VIOLATED")
+    assert [row.check for row in violators] == ["period"] + (["high"] if listed else [])
+
+
 @pytest.mark.parametrize("slack, fails", [("0.0216", False), ("0.0213", True)])
 def test_clock_check_slack_rounding(slack: str, fails: bool):
     row = "0.4515    0.4300    {} (MET)"

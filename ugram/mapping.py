@@ -545,7 +545,9 @@ def _clock_rows(lines: list[str], section: str, where: str) -> list[ClockCheck]:
             row = ClockCheck(pin, "period", float(required), float(actual), float(slack), verdict == "VIOLATED")
         else:
             raise MappingError(f"{where}: unparsed line in section {section}: {text!r}")
-        if abs(row.actual - row.required - row.slack) > ROUNDING or row.violated != (row.slack < 0):
+        # a slack that rounds to zero may carry either verdict
+        signed = row.violated != (row.slack < 0) and abs(row.slack) >= 1e-4
+        if abs(row.actual - row.required - row.slack) > ROUNDING or signed:
             raise MappingError(f"{where}: the {row.check} check of {row.pin} in section {section} gives slack "
                                f"{row.slack:g} ns for {row.actual:g} ns against {row.required:g} ns")
         rows.append(row)
@@ -607,7 +609,7 @@ def parse_clock_checks(text: str, cell: str, clock_pin: str, where: str = "sta l
         raise MappingError(f"{where}: section violators lists a check that is met")
     for kind, rows in worst.items():
         listed = [row for row in violators if (row.check == "period") == (kind == "period")]
-        if rows[0].violated != bool(listed):
+        if rows[0].violated != bool(listed) and abs(rows[0].slack) >= 1e-4:
             raise MappingError(f"{where}: the worst min {kind} check is {'' if rows[0].violated else 'not '}"
                                f"violated, but section violators lists {len(listed)} such checks")
     return instances, worst["period"][0], worst["width"][0], violators
