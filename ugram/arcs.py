@@ -1040,8 +1040,9 @@ def resolution(test: str):
 class Search:
     """One bisection of a capture test.
 
-    A period search gives its split and the written high and low widths at its clock slew, from
-    which each period tried gets its phases, and its own passing and failing ends.
+    A period search gives its split and the high and low phases held for the written widths at its
+    clock slew (held_widths), from which each period tried gets its phases, and its own passing and
+    failing ends.
     """
 
     test: str
@@ -1319,7 +1320,7 @@ def period_values(register: Register, name: str, clock_slews: list[float], width
     register.references_for(clock_slews, load)
     widths = [held_widths(*pair) for pair in widths]
 
-    # a clock at the sum of the widths
+    # a clock at the sum of the held widths
     sums = [high + low for high, low in widths]
     runs = [register.capture_point("period", edge, slew, SETTING_SLEW, total, load, high)
             for slew, (high, _), total in zip(clock_slews, widths, sums) for edge in EDGES]
