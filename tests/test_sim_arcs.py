@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ugram import arcs, mapping, ngspice
+from ugram import arcs, mapping, ngspice, pulse
 from ugram.kit import Kit
 
 pytestmark = pytest.mark.sim
@@ -176,8 +176,8 @@ def test_pulses_thirty_percent_short_fail(corner, widths):
 
 
 @pytest.mark.tools
-@pytest.mark.xfail(strict=True, reason="listed miss ugram:cells_hd:dfxtp_1_min_period: after a low phase at its "
-                   "written width the high pulse needs about 50% more than its written width")
+@pytest.mark.xfail(strict=True, reason="case B2: a clock at both written pulse widths at 0.05 ns does not capture a "
+                   "0; OpenSTA refuses that clock by the written minimum_period")
 def test_clock_at_both_written_minima_works(corner, widths, tmp_path):
     low, high = widths
     # OpenSTA, reading the written library, refuses this clock by its min period
@@ -214,3 +214,38 @@ def test_low_pulse_against_a_second_pattern(corner, widths):
     assert abs(second - low) <= max(0.05 * low, 2e-12), (
         f"low pulse {low * 1e12:.1f} ps with the high phase held long, {second * 1e12:.1f} ps after a high "
         f"phase of {high * 1e12:.1f} ps")
+
+
+def written(timing_type: str, table_name: str, slew: float) -> float:
+    from ugram import liberty, table
+
+    library = liberty.read_library(ROOT / "lib" / "ugram_cells_hd__tt_025C_1v80.lib")
+    seconds, _ = liberty.library_scales(library)
+    index, _, values = liberty.read_table(library, FLOP, "CLK", "CLK", timing_type, table_name)
+    return table.interpolate([x * seconds for x in index], [], [v * seconds for v in values], slew)
+
+
+# the fastest slews, a slew where the ramp sets the low width and the high width is functional, and one
+# where the ramp sets both
+WRITTEN_PERIOD_SLEWS = [
+    pytest.param(0.01e-9, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss ugram:cells_hd:dfxtp_1_min_period: at 0.01 ns a clock at the written period with the high "
+        "phase at its written width does not capture a 1, and with the low phase at its written width does not "
+        "capture a 0; each written width is the passing end of a search whose waveform differs from a period's"))),
+    0.05e-9, 0.08e-9, 0.15e-9]
+
+
+@pytest.mark.parametrize("slew", WRITTEN_PERIOD_SLEWS)
+def test_clock_at_the_written_period_works_at_each_split(corner, slew):
+    """A clock at the written minimum_period, split from the written pulse widths as the plan states."""
+    high = written("min_pulse_width", "rise_constraint", slew)
+    low = written("min_pulse_width", "fall_constraint", slew)
+    period = written("minimum_period", "rise_constraint", slew)
+    register = arcs.Register(corner, FLOP)
+    phases = {split: pulse.split_phases(split, period, high, low)[0] for split in pulse.SPLITS}
+    outcomes = register.capture(f"period.{slew}", [
+        register.capture_point("period", edge, slew, arcs.SETTING_SLEW, period, LOAD, phases[split])
+        for split in pulse.SPLITS for edge in arcs.EDGES])
+    failed = [(split, edge) for (split, edge), passed in
+              zip([(split, edge) for split in pulse.SPLITS for edge in arcs.EDGES], outcomes) if not passed]
+    assert not failed, f"a clock of {period * 1e12:.2f} ps at {slew * 1e9:g} ns fails at {failed}"
