@@ -239,6 +239,12 @@ held at least 0.2 ns clear of the edges that it must not disturb.
        and its rising edge capturing the old value. Data changes with a
        0.01 ns edge half way through that high phase.
      - low time between the 50% points of the clock
+   * - period
+     - One whole clock period before the test edge and a high phase after
+       it, both at the index slew, with the high phases at a given width.
+       Data changes with a 0.01 ns edge half way through the first high
+       phase.
+     - time between the 50% points of the two rising edges
 
 The early data edge of a hold run comes in the low phase before the test
 edge, at least 0.2 ns after the setting edge has fallen. If it came earlier,
@@ -267,6 +273,44 @@ the data pin, with ``rise_constraint`` for rising data and
 ``min_pulse_width`` group on the clock, with the high pulse in
 ``rise_constraint`` and the low pulse in ``fall_constraint``. Each pulse width
 is the larger of the searches that capture a 1 and a 0.
+
+Pulse widths and period
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A written pulse width is never shorter than the clock's full ramp at its
+slew, the index value times the derate over the share of the swing between
+the slew thresholds (0.1667 ns per 0.1 ns of hd slew), so that the pulse
+reaches both rails. Where the functional minimum is shorter, the ramp is
+written and the report marks the entry with "(ramp)". The slew at which the
+functional width meets the ramp is found by linear interpolation of their
+difference between the two grid slews around it, and is added to the index,
+because the table bends there. Probes and unseen points compare with the
+larger of the two, as the table does. For dfxtp_1 the widths meet at
+0.0603 ns (high) and 0.0930 ns (low).
+
+The period is searched at each slew of the pulse-width table, at three
+splits of the period between its phases: the high phase at its written
+width, the low phase at its written width, and the duty cycle of the two
+widths. Each written width is held lengthened by its bound (5% or 2 ps),
+because a width found by bisection lies on its capture threshold. At
+0.01 ns the written high width of dfxtp_1 lies about 0.01 ps above that
+threshold, where the output moves by 0.1 mV with the low phase before it,
+and a split held at the written width itself found no passing period. A
+clock at the sum of the two held widths is run first. Where it captures a
+1 and a 0, it is the period at every split, because the pulse-width checks
+refuse any shorter clock. Elsewhere each split that fails there is bisected
+between that sum and three times it. The largest of the three splits is
+written as a timing group on the clock with ``timing_type :
+minimum_period``, whose ``rise_constraint`` and ``fall_constraint`` tables
+by ``related_pin_transition`` hold the same period. OpenSTA 3.1.0 ignores a
+``minimum_period`` group with a scalar ``constraint`` without a warning, so
+the writer refuses a period table of one slew, and
+``tests/test_mapping.py`` reads the written library in OpenSTA with a clock
+1 ps under the written period at each slew, which must be reported as a
+violation. The period table is refined by clock slew like the pulse widths.
+A probe passes where a clock at its interpolation plus the bound works at
+every split and one at its interpolation minus the bound fails at one or
+more.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -376,7 +420,12 @@ scalar tables take no part.
      - data slew, the same 5 values
      - fourth kit load of the output
    * - pulse widths
-     - clock slew, the same 5 values
+     - clock slew, the same 5 values and the slews where a width meets the
+       clock's ramp
+     -
+     - fourth kit load of the output
+   * - period
+     - the index of the pulse widths
      -
      - fourth kit load of the output
    * - pin capacitance
@@ -407,7 +456,11 @@ bilinear interpolation of the table.
      - a run at the probe
    * - pulse widths
      - 5% of the probe value or 2 ps, whichever is larger
-     - a bisection at the probe
+     - a bisection at the probe, compared with the larger of the result and
+       the ramp
+   * - period
+     - 5% of the probe value or 2 ps, whichever is larger
+     - runs at the interpolation plus and minus the bound at each split
    * - setup and hold
      - 2.5 ps
      - two runs per data edge
@@ -465,6 +518,10 @@ half that still brackets the boundary.
      - 4 ns
      - 1 ps
      - max(5% of the passing end, 2 ps) / 10
+   * - period
+     - three times the sum of the held widths
+     - the sum of the held widths
+     - max(5% of the passing end, 2 ps) / 10
 
 The stop is a tenth of each quantity's bound. The passing end is written to
 the library, and the report gives both ends of each entry.
@@ -478,7 +535,10 @@ Unseen-point gate
 neither the grid nor the refinement used. Each point lies one third of the
 way across a chosen interval of each axis, and the chosen intervals always
 include the last one. A point that lies on a written index is an error.
-Fresh constraints and pulse widths are bisected from the search's ends.
+Fresh setup and hold searches start from a bracket of 5 ps either side of
+the interpolated table value and step out where the fresh value lies
+further away. Fresh pulse widths and periods are bisected from the search's
+ends.
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +553,12 @@ Fresh constraints and pulse widths are bisected from the search's ends.
        (0.8333, 0.8333) ns
      - 5 ps from the interpolated table value
    * - high and low pulse width
-     - clock slews 0.0233, 0.0833, 0.2667 and 0.8333 ns
+     - clock slews 0.0233, 0.0833, 0.2667 and 0.8333 ns, against the larger
+       of the fresh functional width and the ramp
+     - 5% of the fresh value or 2 ps, whichever is larger
+   * - period
+     - one third into the first and into the last interval of the written
+       index
      - 5% of the fresh value or 2 ps, whichever is larger
    * - rise and fall capacitance of each input, and of a three-state
        output with the driver off
