@@ -54,6 +54,7 @@ def command_macro_liberty(options: argparse.Namespace) -> int:
     corner = open_corner(options.variant)
     name = macro.slice_name(options.variant)
     cell = results.load(Path(options.results) / f"{name}.json")
+    cell = macro_liberty.merge(cell, [results.load(Path(path)) for path in options.parts])
     parts = macro_liberty.write(corner.kit, corner.liberty, cell, Path(options.out), options.command,
                                 options.variant, LIBERTY_CORNER)
     for part in parts:
@@ -263,7 +264,7 @@ def command_gate(options: argparse.Namespace) -> int:
         text.append(section)
     misses = [item for item in comparisons if not item.passed]
     summary = (f"{len(comparisons)} points compared, {len(misses)} missed. Bounds: setup and hold 5 ps; "
-               f"pulse width and three_state_disable 5% or 2 ps; capacitance 5%.\n")
+               f"pulse width, period and three_state_disable 5% or 2 ps; capacitance 5%.\n")
     libraries = " and ".join(path for path in (options.lib, options.macro) if path is not None)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"# Unseen-point gate of {libraries}\n\n{summary}\n" + "\n".join(text))
@@ -415,6 +416,8 @@ def main(argv: list[str] | None = None) -> int:
     memory.add_argument("--variant", default="hd")
     memory.add_argument("--results", required=True)
     memory.add_argument("--out", required=True)
+    memory.add_argument("--parts", nargs="*", default=[],
+                        help="results measured apart (constraints, clock checks) whose groups join the cell")
     memory.add_argument("--command", default="make lib")
     memory.set_defaults(run=command_macro_liberty)
 
