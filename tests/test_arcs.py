@@ -643,3 +643,16 @@ def test_period_search_needs_its_split_and_ends(searched):
     with pytest.raises(ArcError, match="a period search needs its own ends"):
         searched([Search("period", "rise", 0.05e-9, arcs.SETTING_SLEW, split="duty_of_minima", widths=WIDTHS)],
                  [250e-12])
+
+
+@pytest.mark.parametrize("test, value", [("setup", 50e-12), ("hold", 20e-12)])
+def test_capture_setting_phase_grows_by_the_settle_extra(test, value):
+    plain = register().capture_point(test, "rise", 0.05e-9, 0.15e-9, value, LOAD)
+    slow = register()
+    slow.settle_extra = 1e-9
+    longer = slow.capture_point(test, "rise", 0.05e-9, 0.15e-9, value, LOAD)
+    setting = [time for time, _ in crossings(plain["clock_pwl"])]
+    setting_slow = [time for time, _ in crossings(longer["clock_pwl"])]
+    # the setting pulse is 1 ns longer, and the test edge and the run's end move with it
+    assert setting_slow[1] - setting_slow[0] == pytest.approx(setting[1] - setting[0] + 1e-9)
+    assert longer["tstop"] - longer["t_edge"] == pytest.approx(plain["tstop"] - plain["t_edge"] + 1e-9)

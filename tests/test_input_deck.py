@@ -160,3 +160,15 @@ def test_kit_cell_missing(tmp_path, cell):
 def test_bench_without_deck(tmp_path):
     with pytest.raises(MacroError, match="no input deck at"):
         input_deck.register(None, tmp_path / "missing.sp")
+
+
+def test_bench_of_an_unknown_pin(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* placeholder\n")
+    with pytest.raises(MacroError, match="OE_B has no input register"):
+        input_deck.register(None, deck, "hd", "OE_B")
+
+
+def test_din_settles_longer_than_the_address_pins():
+    assert input_deck.SETTLE_EXTRA_BY_PIN["DIN[0]"] > input_deck.SETTLE_EXTRA
+    assert set(input_deck.SETTLE_EXTRA_BY_PIN) <= set(input_deck.PINS)

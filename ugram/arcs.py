@@ -568,7 +568,8 @@ class Register:
         clock_ramp = corner.ramp(clock_slew)
         data_ramp = corner.ramp(data_slew)
         fast = corner.ramp(SETTING_SLEW)
-        settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load
+        # the output's own cells in a deck slow its settling as a capacitor would
+        settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load + self.settle_extra
         high = fast + settle
         latest_first = -clock_ramp / 2 - LOW_EXTRA - fast / 2 - high
 

@@ -521,7 +521,7 @@ def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: 
     for group in groups:
         pin = group[0]
         deck = input_deck.write_deck(corner.kit, input_deck.deck_path(Path(deck_folder), pin, variant), pin, variant)
-        bench = input_deck.register(corner, deck, variant)
+        bench = input_deck.register(corner, deck, variant, pin)
         bench.references_for([clock_slew for clock_slew, _ in points], input_deck.LOAD)
         entries = []
         specs = []

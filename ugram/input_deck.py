@@ -18,10 +18,11 @@ PORTS = ("CLK", "D", "Q", "VPWR", "VGND")
 # OE_B is low in the read that the deck stands for, so the ebufn_2 that loads the DOUT register is on
 OUTPUT_ENABLE = 0
 
-# Clock-to-output runs settle this much longer, for clkbuf_4 ahead of the register and for the slice's own
-# load on Q, which the bench's load does not count (DIN[0] drives four write drivers, and at 0.5 ns its Q had
-# not finished falling).
-SETTLE_EXTRA = 1.5e-9
+# Runs settle this much longer after each edge, for clkbuf_4 ahead of the register and for the slice's own
+# load on Q, which the bench's load does not count. DIN[0] drives the four write drivers, and with 0.5 ns
+# its Q had not finished falling.
+SETTLE_EXTRA = 0.5e-9
+SETTLE_EXTRA_BY_PIN = {"DIN[0]": 1.5e-9}
 
 # Q carries only the slice's own cells; the bench's capacitor is set to this least value
 LOAD = 0.0
@@ -112,11 +113,13 @@ def deck_path(folder: Path, pin: str, variant: str = "hd") -> Path:
 
 # benches on the deck
 
-def register(corner: arcs.Corner, deck: Path, variant: str = "hd") -> arcs.Register:
-    """The deck's register as a register bench, CLK to Q."""
+def register(corner: arcs.Corner, deck: Path, variant: str = "hd", pin: str = REFERENCE_PIN) -> arcs.Register:
+    """The register of pin on its deck as a register bench, CLK to Q."""
+    if pin not in PINS:
+        raise MacroError(f"{pin} has no input register; the registered inputs are {', '.join(PINS)}")
     path = Path(deck)
     if not path.is_file():
         raise MacroError(f"no input deck at {path}")
     bench = dataclasses.replace(corner, netlists={**corner.netlists, deck_name(variant): path})
     return arcs.Register(bench, deck_name(variant), clock="CLK", data="D", output="Q",
-                         settle_extra=SETTLE_EXTRA)
+                         settle_extra=SETTLE_EXTRA_BY_PIN.get(pin, SETTLE_EXTRA))

@@ -24,9 +24,10 @@ class ConstraintError(Exception):
 
 
 def reference_tables(corner: arcs.Corner, deck: Path, variant: str = "hd", rounds: int = 3,
-                     tests: tuple[str, ...] = TESTS) -> tuple[list[Timing], list[str]]:
-    """setup_rising and hold_rising of the reference pin on its deck, on the start grid with refinement."""
-    bench = input_deck.register(corner, deck, variant)
+                     tests: tuple[str, ...] = TESTS, pin: str = input_deck.REFERENCE_PIN
+                     ) -> tuple[list[Timing], list[str]]:
+    """setup_rising and hold_rising of a pin on its deck, on the start grid with refinement."""
+    bench = input_deck.register(corner, deck, variant, pin)
     timings = []
     notes = []
     for test in tests:
@@ -164,9 +165,10 @@ def agrees(rows: list[Agreement]) -> bool:
 
 
 def pin_values(corner: arcs.Corner, deck: Path, reference: dict[Key, float], variant: str = "hd",
-               name: str = "pin") -> tuple[dict[Key, float], dict[Key, bisect.Bracket]]:
+               name: str = "pin", pin: str = input_deck.REFERENCE_PIN
+               ) -> tuple[dict[Key, float], dict[Key, bisect.Bracket]]:
     """Setup and hold on one pin's deck at the points of reference, each search started around its value."""
-    return search_values(input_deck.register(corner, deck, variant), reference, name, PIN_SPREAD)
+    return search_values(input_deck.register(corner, deck, variant, pin), reference, name, PIN_SPREAD)
 
 
 # the slice
@@ -408,14 +410,14 @@ def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds:
         if pin == input_deck.REFERENCE_PIN:
             continue
         values, pin_brackets = pin_values(corner, decks[pin], reference_values, variant,
-                                          f"{input_deck.deck_name(variant)}.{arcs.node(pin)}")
+                                          f"{input_deck.deck_name(variant)}.{arcs.node(pin)}", pin)
         pin_rows = compare_pin(pin, reference_values, values)
         same = agrees(pin_rows)
         checks["pins"][pin] = {"rows": _rows(pin_rows, pin_brackets), "agrees": same}
         if same:
             by_pin[pin] = timings
         else:
-            own, more = reference_tables(corner, decks[pin], variant, rounds)
+            own, more = reference_tables(corner, decks[pin], variant, rounds, pin=pin)
             by_pin[pin] = own
             notes += [f"{pin} differs from {input_deck.REFERENCE_PIN} and was characterised in full"] + more
     checks["wall"]["pins"] = time.monotonic() - stage
