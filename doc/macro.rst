@@ -299,6 +299,56 @@ and times the array in OpenSTA (``sta/ugram_sram16x4.tcl``), and fails on any
 warning or error of either tool, an instance that does not link, a missing
 report section or a negative slack.
 
+Input-register deck, setup and hold
+-----------------------------------
+
+Setup and hold of the registered inputs are measured on the input-register
+deck. ``ugram.input_deck.write_deck`` writes one deck per pin, with the
+subcircuit ``ugram_input_hd`` (ports CLK, D, Q, VPWR and VGND) built from the
+slice's instance list as the output deck is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Content
+   * - register
+     - the dfxtp_1 whose D is the pin's net; each of ADDR[3:0], DIN[0] and WE
+       drives exactly one dfxtp_1 D, which is the pin's whole load
+   * - clock path
+     - clkbuf_4 and every cell with an input on CLKI or PRE_B, as in the
+       output deck
+   * - Q load
+     - every cell and array device on the register's output net; Q is a port
+       so that the bench can judge the capture, and carries no capacitor of
+       its own
+   * - ties
+     - every other input at its level in a read of address 0
+
+The loads on the outputs of the clock path's other registers are left out.
+With them a capture run took 2.5 times as long, and CLK to Q moved by less
+than 0.5 ps. The register bench of the deck runs each setting phase 0.5 ns
+longer than a kit cell's, for clkbuf_4 ahead of the register, and 1.5 ns
+longer for DIN[0], whose register drives the gates of the four write
+drivers.
+
+``ugram macro-constraints`` measures ``setup_rising`` and ``hold_rising`` of
+ADDR[0] on the 5 by 5 start grid, refined as for dfxtp_1, by bisection on
+capture at 10% push-out. It then checks the deck against the whole slice:
+one setup and one hold point per data edge, at a clock slew and a data slew
+of 0.15 ns, is searched on the slice netlist with the same criterion on the
+slice's own register output, starting from stored data set by ``.ic`` with
+CLK high, and must agree with the deck within 1 ps, or no table is written.
+ADDR[1], ADDR[2], ADDR[3], DIN[0] and WE are then each searched on their own
+deck at (0.05, 0.05), (0.15, 0.5) and (1.5, 0.01) ns, and a pin that differs
+from ADDR[0] by more than 1 ps at any of them is characterised in full.
+Every search of those checks starts 1.5 ps either side of the known value.
+The command writes ``constraints.json`` and ``constraint_checks.json`` to
+the results folder, and ``ugram macro-liberty --parts`` adds the groups to
+the cell. The report gives every entry with its bracketing pair, the pin
+check and the slice cross-check.
+
 Pulse-width and period pattern
 ------------------------------
 
@@ -373,10 +423,16 @@ values, with a row and a column change between consecutive cycles.
 Committed constraints in CI
 ---------------------------
 
-``make check`` simulates every committed setup, hold, pulse width and period
-of the macro at its unseen points, at the table value plus and minus its
-bound. The run on the safe side must pass and the other must fail, so that a
-change of the circuit after the library was written fails CI.
+``make check`` is to simulate every committed setup, hold, pulse width and
+period of the macro at its unseen points, at the table value plus and minus
+its bound, and the run on the safe side must pass and the other must fail,
+so that a change of the circuit after the library was written fails CI.
+``compare.macro_constraint_gate`` does this for setup and hold on the input
+decks (``ugram gate --macro LIB --constraints``), with one set of runs for
+pins whose tables are equal. The committed library holds no setup, hold,
+pulse width or period of the macro yet, so the gate has nothing to run, and
+the rows ``ugram:macro_hd:constraints``, ``ugram:macro_hd:pulse_width`` and
+``ugram:review_2:3`` stand on the pending list.
 
 Cost
 ----
