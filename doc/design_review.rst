@@ -182,29 +182,50 @@ Review of the changes after the first landing
      - Covered by
    * - 12
      - OpenSTA 3.1.0 ignores a ``minimum_period`` group with a scalar
-       ``constraint``, so a clock at both written pulse widths of dfxtp_1
-       passes STA and fails in simulation.
+       ``constraint`` and gives no warning. With dfxtp_1's written widths
+       (98.1 ps high and 130.9 ps low at a 0.05 ns clock slew), a clock
+       100 ps high and 131 ps low passes both pulse-width checks and fails in
+       simulation, and no period check is ever made.
      - high
-     - The period is a ``minimum_period`` timing group with tables by clock
-       slew, searched at each pulse-width slew.
-     - Not built yet: ``ugram:design_review:12`` and
-       ``ugram:cells_hd:dfxtp_1_min_period``.
+     - The period is a timing group with ``timing_type : minimum_period``
+       and tables by clock slew, searched at each pulse-width slew.
+     - For dfxtp_1: ``tests/test_mapping.py`` reads the committed cell
+       library in OpenSTA with a clock 1 ps under the written period at
+       every slew, which must be a min period violation, and at the period
+       plus its bound, which must not be, and a library without a period
+       check fails. ``test_clock_at_both_written_minima_works`` in
+       ``tests/test_sim_arcs.py`` asserts that OpenSTA refuses the clock of
+       case B2. The macro's period is not built yet
+       (``ugram:design_review:12``).
    * - 13
-     - The macro's pulse-width pattern never read a stored 0, so the low
-       pulse and min_period would come out near 2 ns instead of about 9.
+     - The pulse-width pattern never read a stored 0. Its only 0 on DOUT came
+       from a write-through, where the W 8 write drivers pull BL below 0.9 V
+       in 0.93 ns, against 7.64 ns for one access device on a read of 0. The
+       low pulse and min_period would come out near 2 ns instead of about 9,
+       and a clock 3 ns high and 3 ns low would read a stored 0 as 1.
      - high
-     - The pattern reads a stored 0 after a write of 1, and the low phase is
-       judged on that read.
+     - The pattern reads a stored 0 after a write of 1, reads the cell
+       written with 1 over a 0, and reads the first 0 again; the low phase
+       is judged on the read of 0.
      - Not built yet (macro): ``ugram:design_review:13``.
    * - 14
-     - The full-ramp rule puts a bend in the pulse-width table, which a
-       midpoint probe misses.
+     - The full-ramp rule puts a bend in the pulse-width table where the
+       ramp overtakes the functional width (near 0.06 ns for dfxtp_1). A
+       probe at the midpoint of the interval passes by 0.9 ps while the
+       unseen point at one third misses by 2.9 ps, and at slow slews the
+       "shorter side must fail" test cannot fail, because the circuit works
+       far below the ramp.
      - high
-     - The slew where the functional width meets the ramp is added to the
-       index, and probes and unseen points compare with the larger of the
-       two.
-     - Not built yet: the pulse widths of dfxtp_1 are written as the
-       functional minimum, without the ramp rule
+     - The slew where the two meet is added to the index; probes and unseen
+       points compare with the larger of the functional width and the ramp;
+       where the ramp sets the value, the written width is simulated and the
+       shorter side is not expected to fail.
+     - For dfxtp_1: the committed library holds the meet slews 0.0603 ns
+       (high) and 0.0930 ns (low), and ``ugram gate`` compares its pulse
+       widths at four unseen slews with the larger of a fresh search and the
+       ramp (``make lib`` run of the period work: 178 points, none missed).
+       ``tests/test_pulse.py`` tests the meet slew and the probe verdicts.
+       The macro's pulse widths are not built yet
        (``ugram:design_review:14``).
    * - 15
      - The CI budget left out ``signoff``'s slice trials on the macro.
@@ -245,9 +266,16 @@ Cases found while building
        low phase at its written width, the high pulse needs about 50% more
        than its written width, which is found with the low phase held long,
        so a clock at both written widths fails in simulation.
-     - Still open and listed as ``ugram:cells_hd:dfxtp_1_min_period``.
-       Searching the high width with the low phase at its written width was
-       tried: the result moved by 30 to 40 ps between neighbouring clock
-       slews and missed the unseen-point gate, so it was left out. The case
-       is ``test_clock_at_both_written_minima_works`` in
-       ``tests/test_sim_arcs.py``, a strict expected failure.
+     - Answered by dfxtp_1's ``minimum_period``, and still open as
+       ``ugram:cells_hd:dfxtp_1_min_period``. OpenSTA refuses a clock at both
+       written widths by the written period, while the simulation of that
+       clock stays a strict expected failure
+       (``test_clock_at_both_written_minima_works``). A clock at the written
+       period works at every split at 0.05, 0.08 and 0.15 ns and fails at
+       0.01 ns at two splits
+       (``test_clock_at_the_written_period_works_at_each_split``, a strict
+       expected failure at 0.01 ns). There the written high width lies about
+       0.01 ps above its capture threshold, where the output moves by 0.1 mV
+       with the low phase before it, and the low width found without a clock
+       cycle before the pulse is about 1 ps short of the width that a period
+       run needs (126.46 ps against 125.48 ps written).
