@@ -336,6 +336,19 @@ class Array:
     timing: ArrayTiming
 
 
+def _instance_rows(lines: list[str], where: str) -> list[tuple[str, str, str]]:
+    """Name, reference and linked cell of each instance line that the Tcl prints."""
+    rows = []
+    for line in lines:
+        if not line.strip():
+            continue
+        match = INSTANCE.match(line.strip())
+        if not match:
+            raise MappingError(f"{where}: unparsed line in section instances: {line.strip()!r}")
+        rows.append(match.groups())
+    return rows
+
+
 def parse_array_sta(text: str, constraints: bool, slice_cell: str = ARRAY_SLICE, count: int = ARRAY_SLICES,
                     where: str = "sta log") -> ArrayTiming:
     """Slack of every section of sta/ugram_sram16x4.tcl.
@@ -356,13 +369,7 @@ def parse_array_sta(text: str, constraints: bool, slice_cell: str = ARRAY_SLICE,
 
     # instances and their Liberty cells
     instances: dict[str, str] = {}
-    for line in sections["instances"]:
-        if not line.strip():
-            continue
-        match = INSTANCE.match(line.strip())
-        if not match:
-            raise MappingError(f"{where}: unparsed line in section instances: {line.strip()!r}")
-        name, reference, linked = match.groups()
+    for name, reference, linked in _instance_rows(sections["instances"], where):
         if name in instances:
             raise MappingError(f"{where}: instance {name} is listed twice")
         if linked == "none" or linked.rsplit("/", 1)[-1] != slice_cell or reference != slice_cell:
@@ -573,13 +580,7 @@ def parse_clock_checks(text: str, cell: str, clock_pin: str, where: str = "sta l
 
     # instances of the cell
     instances: dict[str, str] = {}
-    for line in sections["instances"]:
-        if not line.strip():
-            continue
-        match = INSTANCE.match(line.strip())
-        if not match:
-            raise MappingError(f"{where}: unparsed line in section instances: {line.strip()!r}")
-        name, reference, linked = match.groups()
+    for name, reference, linked in _instance_rows(sections["instances"], where):
         if reference != cell:
             continue
         if linked == "none" or linked.rsplit("/", 1)[-1] != cell:
