@@ -14,17 +14,8 @@ set_cmd_units -time ns -capacitance pF
 create_clock -name clock -period $period -waveform [list 0 $high] [get_ports $clock_port]
 set_clock_transition $slew [get_clocks clock]
 
-# every instance with the Liberty cell it is linked to
-puts "ugram: section instances"
-foreach instance [get_cells *] {
-    set cell [get_property $instance liberty_cell]
-    if {$cell eq "" || $cell eq "NULL"} {
-        set linked none
-    } else {
-        set linked [get_name [get_property $cell library]]/[get_name $cell]
-    }
-    puts "ugram instance [get_full_name $instance] [get_property $instance ref_name] $linked"
-}
+source [file join [file dirname [info script]] instances.tcl]
+print_instances
 
 # the worst check of each kind, then every violation
 puts "ugram: section checks"

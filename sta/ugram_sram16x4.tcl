@@ -21,17 +21,8 @@ set_load 0.01 [get_ports DOUT*]
 puts "ugram: section check_setup"
 check_setup -verbose
 
-# every instance with the Liberty cell it is linked to
-puts "ugram: section instances"
-foreach instance [get_cells *] {
-    set cell [get_property $instance liberty_cell]
-    if {$cell eq "" || $cell eq "NULL"} {
-        set linked none
-    } else {
-        set linked [get_name [get_property $cell library]]/[get_name $cell]
-    }
-    puts "ugram instance [get_full_name $instance] [get_property $instance ref_name] $linked"
-}
+source [file join [file dirname [info script]] instances.tcl]
+print_instances
 
 # clock to DOUT
 puts "ugram: section clock_max"
