@@ -2,7 +2,7 @@
 
 ugram characterises a small synchronous SRAM macro on sky130A and the kit cells that it uses, and writes Liberty files that OpenSTA and Yosys read. The macro is one bit slice (ugram_sram16x1) of a 16-word by 4-bit array. Four slices placed side by side form the array, and each slice contains its own address and data registers, row decode, word-line drivers, precharge, write drivers, column select and three-state output driver. The periphery exists in a sky130_fd_sc_hd and a sky130_fd_sc_hdll variant. The numbers in a written library come from ngspice runs of the project on the device models of the PDK, and none is copied from a shipped library.
 
-At present ugram writes the library of the sky130_fd_sc_hd kit cells, runs the bit-cell bench, builds the hd slice's netlist, which passes a functional march over all 16 addresses, and writes the hd slice's Liberty cell with CLK to DOUT, the three-state arcs of OE_B and its pin capacitances, and its Verilog model with a `specify` block. The slice's setup, hold, pulse widths and min_period, and the hdll variant, are not built yet.
+At present ugram writes the library of the sky130_fd_sc_hd kit cells, with dfxtp_1's pulse widths under the full-ramp rule and its minimum period, runs the bit-cell bench, builds the hd slice's netlist, which passes a functional march over all 16 addresses, and writes the hd slice's Liberty cell with CLK to DOUT, the three-state arcs of OE_B and its pin capacitances, and its Verilog model with a `specify` block. The input-register deck for the slice's setup and hold is built, but the slice's setup, hold, pulse widths and min_period are not in its Liberty cell yet, and the hdll variant is not built.
 
 ## Tools
 
