@@ -466,6 +466,9 @@ class Register:
     fixed: dict[str, int] = field(default_factory=dict)
     # run length added after each edge, for a register whose output follows the clock through other cells
     settle_extra: float = 0.0
+    # least time from the end of the setting pulse's fall to the start of the test edge; a register behind a
+    # clock path needs that path settled from the setting pulse before the edge that is measured
+    clock_gap: float = LOW_EXTRA
 
     def context(self, mode: str) -> dict:
         corner = self.corner
@@ -571,7 +574,7 @@ class Register:
         # the output's own cells in a deck slow its settling as a capacitor would
         settle = SETTLE_FLOOR + SETTLE_PER_FARAD * load + self.settle_extra
         high = fast + settle
-        latest_first = -clock_ramp / 2 - LOW_EXTRA - fast / 2 - high
+        latest_first = -clock_ramp / 2 - self.clock_gap - fast / 2 - high
 
         if test == "setup":
             new = 1 if edge == "rise" else 0

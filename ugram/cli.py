@@ -109,7 +109,8 @@ def command_macro_constraints(options: argparse.Namespace) -> int:
     folder = Path(options.results)
     netlists = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
     cell, checks = macro_constraints.characterise(corner, netlists, options.variant, options.rounds,
-                                                  Path(options.reference) if options.reference else None)
+                                                  Path(options.reference) if options.reference else None,
+                                                  folder / macro_constraints.REFERENCE)
     results.save(cell, folder / macro_constraints.RESULTS)
     checks_path = folder / macro_constraints.CHECKS
     checks_path.write_text(json.dumps(checks, indent=1) + "\n")

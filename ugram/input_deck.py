@@ -24,6 +24,10 @@ OUTPUT_ENABLE = 0
 SETTLE_EXTRA = 0.5e-9
 SETTLE_EXTRA_BY_PIN = {"DIN[0]": 1.5e-9}
 
+# The setting pulse ends its fall this long before the measured edge starts, because clkbuf_4 and its load
+# take that long to settle: with 0.38 ns CLKI's edge came 5 ps early, the whole setup bound.
+CLOCK_GAP = 2e-9
+
 # Q carries only the slice's own cells; the bench's capacitor is set to this least value
 LOAD = 0.0
 
@@ -122,4 +126,4 @@ def register(corner: arcs.Corner, deck: Path, variant: str = "hd", pin: str = RE
         raise MacroError(f"no input deck at {path}")
     bench = dataclasses.replace(corner, netlists={**corner.netlists, deck_name(variant): path})
     return arcs.Register(bench, deck_name(variant), clock="CLK", data="D", output="Q",
-                         settle_extra=SETTLE_EXTRA_BY_PIN.get(pin, SETTLE_EXTRA))
+                         settle_extra=SETTLE_EXTRA_BY_PIN.get(pin, SETTLE_EXTRA), clock_gap=CLOCK_GAP)

@@ -17,6 +17,8 @@ TESTS = ("setup", "hold")
 
 RESULTS = "constraints.json"
 CHECKS = "constraint_checks.json"
+# the reference pin's tables, saved as soon as they are measured
+REFERENCE = "reference.json"
 
 
 class ConstraintError(Exception):
@@ -277,7 +279,7 @@ def slice_register(corner: arcs.Corner, netlist_path: Path, pin: str = input_dec
     bench = dataclasses.replace(corner, netlists={**corner.netlists, cell: path})
     q_net = input_deck.register_of(pin).pins["Q"]
     return SliceRegister(bench, cell, clock="CLK", data=pin, output=q_net, settle_extra=input_deck.SETTLE_EXTRA,
-                         pin=pin, variant=variant)
+                         clock_gap=input_deck.CLOCK_GAP, pin=pin, variant=variant)
 
 
 # the slice cross-check
@@ -355,11 +357,12 @@ def _rows(rows: list[Agreement], brackets: dict[Key, bisect.Bracket] | None = No
 
 
 def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds: int = 3,
-                 reference: Path | None = None) -> tuple[Cell, dict]:
+                 reference: Path | None = None, keep: Path | None = None) -> tuple[Cell, dict]:
     """Setup and hold of every constrained input, with the slice cross-check and the pin check.
 
     The reference pin's tables come from a saved result where reference is given, and are measured
-    otherwise. The slice cross-check runs before any other pin, and a miss stops the run.
+    otherwise; where keep is given, measured tables are saved there at once, so that a later stop
+    does not lose them. The slice cross-check runs before any other pin, and a miss stops the run.
     """
     from ugram import results
 
@@ -381,6 +384,8 @@ def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds:
     else:
         timings, more = reference_tables(corner, decks[input_deck.REFERENCE_PIN], variant, rounds)
         notes += more
+        if keep is not None:
+            results.save(constraint_cell(variant, {pin: timings for pin in input_deck.PINS}, notes), keep)
     checks["wall"]["reference"] = time.monotonic() - started
 
     # the slice
