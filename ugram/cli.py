@@ -10,8 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ugram import (arcs, bisect, compare, crosscheck, liberty, macro, macro_cell, macro_liberty, mapping, measure,
-                   ngspice, report, results, sample, studies, table)
+                   ngspice, pulse, report, results, sample, studies, table)
 from ugram.kit import Kit, KitError
+from ugram.macro_clock import ClockError
 from ugram.macro_constraints import ConstraintError
 from ugram.sample import SampleError
 
@@ -116,6 +117,25 @@ def command_macro_constraints(options: argparse.Namespace) -> int:
     checks_path.write_text(json.dumps(checks, indent=1) + "\n")
     print(f"ugram: {cell.name} setup and hold in {folder / macro_constraints.RESULTS}, the slice cross-check and "
           f"the pin check in {checks_path}")
+    return 0
+
+
+def command_macro_clock(options: argparse.Namespace) -> int:
+    """min_pulse_width and minimum_period of the macro's CLK, on the whole slice."""
+    import json
+
+    from ugram import macro_clock
+
+    corner = open_corner(options.variant)
+    folder = Path(options.results)
+    netlists = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
+    netlist = macro.write_netlist(corner.kit, netlists / f"{macro.slice_name(options.variant)}.sp", options.variant)
+    bench = macro_clock.slice_clock(corner, netlist, Path(options.macro), options.variant)
+    cell, checks = macro_clock.characterise(bench, options.rounds, folder / macro_clock.WIDTHS)
+    results.save(cell, folder / macro_clock.RESULTS)
+    checks_path = folder / macro_clock.CHECKS
+    checks_path.write_text(json.dumps(checks, indent=1) + "\n")
+    print(f"ugram: {cell.name} pulse widths and period in {folder / macro_clock.RESULTS}, their splits in {checks_path}")
     return 0
 
 
@@ -512,6 +532,14 @@ def main(argv: list[str] | None = None) -> int:
     constrained.add_argument("--rounds", type=int, default=3)
     constrained.set_defaults(run=command_macro_constraints)
 
+    clocked = commands.add_parser("macro-clock", help="measure the macro's pulse widths and period on the slice")
+    clocked.add_argument("--variant", default="hd")
+    clocked.add_argument("--results", required=True)
+    clocked.add_argument("--macro", required=True, help="the macro library whose CLK to DOUT the runs are held to")
+    clocked.add_argument("--netlists", default=None, help="folder of the slice netlist, by default build/macro/VARIANT")
+    clocked.add_argument("--rounds", type=int, default=3)
+    clocked.set_defaults(run=command_macro_clock)
+
     reported = commands.add_parser("macro-report", help="write the short report of the macro's characterisation")
     reported.add_argument("--variant", default="hd")
     reported.add_argument("--results", required=True)
@@ -539,7 +567,7 @@ def main(argv: list[str] | None = None) -> int:
     except (arcs.ArcError, liberty.LibertyError, results.ResultError, KitError, ngspice.SimulationError,
             measure.MeasureError, bisect.BisectError, table.TableError, SampleError, compare.GateError,
             report.ReportError, mapping.MappingError, macro.MacroError, macro_liberty.MacroLibertyError,
-            studies.StudyError, crosscheck.CrossCheckError, ConstraintError) as error:
+            studies.StudyError, crosscheck.CrossCheckError, ConstraintError, ClockError, pulse.PulseError) as error:
         print(f"ugram: {error}", file=sys.stderr)
         return 1
 
