@@ -23,6 +23,8 @@ REPORT_HD := reports/ugram_cells_hd.md
 RESULTS_MACRO_HD := build/char/macro_hd
 LIBERTY_MACRO_HD := lib/ugram_sram16x1_hd__tt_025C_1v80.lib
 MODEL_HD := verilog/ugram_sram16x1_hd.v
+# the macro's output arcs alone, whose CLK to DOUT the pulse-width and period runs are held to
+OUTPUT_MACRO_HD := build/macro/hd/ugram_sram16x1_hd_output.lib
 
 # bit-cell study
 BITCELL := --out reports/ugram_bitcell.md --plots build/bitcell/plots --runs build/bitcell
@@ -40,11 +42,16 @@ lib: $(INSTALLED)
 	$(UGRAM) march --out reports/ugram_slice_hd.md
 	$(UGRAM) macro-output --variant hd --results $(RESULTS_MACRO_HD)
 	$(UGRAM) macro-crosscheck --variant hd --out build/macro/hd/crosscheck.md
-	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(LIBERTY_MACRO_HD) --command "make lib"
+	$(UGRAM) macro-constraints --variant hd --results $(RESULTS_MACRO_HD)
+	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(OUTPUT_MACRO_HD) --command "make lib"
+	$(UGRAM) macro-clock --variant hd --results $(RESULTS_MACRO_HD) --macro $(OUTPUT_MACRO_HD)
+	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(LIBERTY_MACRO_HD) --command "make lib" \
+		--parts $(RESULTS_MACRO_HD)/constraints.json $(RESULTS_MACRO_HD)/clock.json
 	$(UGRAM) specify --variant hd --lib $(LIBERTY_MACRO_HD) --model $(MODEL_HD) --command "make lib"
-	$(UGRAM) gate --library hd --macro $(LIBERTY_MACRO_HD) --out build/gate/macro_hd.md
+	$(UGRAM) gate --library hd --macro $(LIBERTY_MACRO_HD) --constraints --clock --out build/gate/macro_hd.md
 	$(UGRAM) macro-report --variant hd --results $(RESULTS_MACRO_HD) --crosscheck build/macro/hd/crosscheck.md \
-		--gate build/gate/macro_hd.md --out reports/ugram_sram16x1_hd.md
+		--constraints $(RESULTS_MACRO_HD) --clock $(RESULTS_MACRO_HD) --gate build/gate/macro_hd.md \
+		--out reports/ugram_sram16x1_hd.md
 
 # Two lanes share the cores. signoff on ugram_hd keeps one core busy for long stretches of its
 # slice runs and needs only the CI sample and the slice netlist, so it runs first in its lane;
@@ -79,7 +86,8 @@ sample: $(INSTALLED)
 	$(UGRAM) sample --list signoff/ci_sample --committed lib --results build/char/sample --out build/lib
 
 gate: $(INSTALLED)
-	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --macro $(LIBERTY_MACRO_HD) --out build/gate/hd.md
+	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --macro $(LIBERTY_MACRO_HD) --constraints --clock \
+		--out build/gate/hd.md
 
 mapping: $(INSTALLED)
 	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md

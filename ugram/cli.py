@@ -153,9 +153,15 @@ def command_macro_report(options: argparse.Namespace) -> int:
 
         folder = Path(options.constraints)
         constraints = (folder / macro_constraints.RESULTS, folder / macro_constraints.CHECKS)
+    clock = None
+    if options.clock:
+        from ugram import macro_clock
+
+        folder = Path(options.clock)
+        clock = (folder / macro_clock.RESULTS, folder / macro_clock.CHECKS)
     report.write_macro_report(corner, Path(options.results) / f"{name}.json", Path(options.crosscheck),
                               Path(options.out), area, Path(options.gate) if options.gate else None,
-                              options.command, constraints)
+                              options.command, constraints, clock)
     print(f"ugram: wrote {options.out}")
     return 0
 
@@ -281,6 +287,13 @@ def command_gate(options: argparse.Namespace) -> int:
             raise SystemExit("ugram: the setup and hold gate needs --macro")
         found, section = compare.macro_constraint_gate(corner, Path(options.macro),
                                                        out.parent / "macro" / options.library, options.library)
+        comparisons += found
+        text.append(section)
+    if options.clock:
+        if options.macro is None:
+            raise SystemExit("ugram: the pulse-width and period gate needs --macro")
+        found, section = compare.macro_clock_gate(corner, Path(options.macro), out.parent / "macro" / options.library,
+                                                  options.library)
         comparisons += found
         text.append(section)
     misses = [item for item in comparisons if not item.passed]
@@ -472,6 +485,8 @@ def main(argv: list[str] | None = None) -> int:
     gate.add_argument("--macro", default=None, help="the macro library of the same variant")
     gate.add_argument("--constraints", action="store_true",
                       help="also run the macro's setup and hold at their unseen points on the input deck")
+    gate.add_argument("--clock", action="store_true",
+                      help="also run the macro's pulse widths and period at unseen slews on the whole slice")
     gate.add_argument("--cells", nargs="+", default=sorted(arcs.CELLS))
     gate.add_argument("--out", required=True)
     gate.set_defaults(run=command_gate)
@@ -544,6 +559,8 @@ def main(argv: list[str] | None = None) -> int:
     reported.add_argument("--variant", default="hd")
     reported.add_argument("--results", required=True)
     reported.add_argument("--crosscheck", required=True)
+    reported.add_argument("--clock", default=None,
+                          help="folder of the pulse-width and period results and their checks, from macro-clock")
     reported.add_argument("--gate", default=None)
     reported.add_argument("--constraints", default=None,
                           help="folder of the setup and hold results and their checks, from macro-constraints")

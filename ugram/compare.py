@@ -545,3 +545,131 @@ def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: 
             f"side, where the register must capture, and {CONSTRAINT_GATE * 1e12:g} ps on the other, where it must "
             f"not.\n")
     return checks, format_constraint_gate(checks, f"{cell} setup and hold") + "\n" + note
+
+
+# the macro's pulse widths and period
+
+@dataclass
+class ClockCheck:
+    """A written pulse width or period at an unseen slew, run at its bound on the safe side and on the other.
+
+    floor is what the value may never go below: the clock's full ramp for a width, the sum of the written
+    widths for the period. Where the floor lies within the bound, the other side is not run.
+    """
+
+    figure: str
+    slew: float
+    table: float
+    floor: float
+    safe: list | None
+    unsafe: list | None
+
+    @staticmethod
+    def works(verdicts: list | None) -> bool | None:
+        return None if verdicts is None else all(verdict.passed for verdict in verdicts)
+
+    @property
+    def passed(self) -> bool:
+        return pulse.probe_verdict(self.table, self.floor, self.works(self.safe), self.works(self.unsafe))
+
+
+def clock_slews(index: list[float]) -> list[float]:
+    """Unseen clock slews of a width or period table: one third across its first interval and its last."""
+    if len(index) < 3:
+        raise GateError(f"a clock table of {len(index)} slews has no interval besides its last")
+    return [third(index, 0), third(index, len(index) - 2)]
+
+
+def _side_text(verdicts: list | None) -> str:
+    if verdicts is None:
+        return "not run"
+    failing = [verdict.text() for verdict in verdicts if not verdict.passed]
+    return "works" if not failing else "fails: " + "; ".join(failing)
+
+
+def format_clock_gate(checks: list[ClockCheck], title: str) -> str:
+    lines = [f"## {title}", "",
+             "| figure | clock slew | table | floor | safe side | run | other side | run | result |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for item in checks:
+        limit = pulse.bound(item.table)
+        lines.append(f"| {item.figure} | {item.slew * 1e9:.4f} ns | {item.table * 1e9:.4f} ns | "
+                     f"{item.floor * 1e9:.4f} ns | {(item.table + limit) * 1e9:.4f} ns | {_side_text(item.safe)} | "
+                     f"{(item.table - limit) * 1e9:.4f} ns | {_side_text(item.unsafe)} | "
+                     f"{'pass' if item.passed else 'MISS'} |")
+    return "\n".join(lines) + "\n"
+
+
+def macro_clock_gate(corner: arcs.Corner, library_path: Path, netlist_folder: Path, variant: str = "hd"
+                     ) -> tuple[list[ClockCheck], str]:
+    """Every written pulse width and period of the macro at its unseen slews, on the whole slice.
+
+    Each value is run at its bound on the safe side, where the pattern must work, and on the other side,
+    where it must not; a period works only where all three splits of the written widths work.
+    """
+    from ugram import macro_clock
+
+    library = liberty.read_library(library_path)
+    seconds, _ = liberty.library_scales(library)
+    cell = macro.slice_name(variant)
+    widths = {}
+    for quantity in macro_clock.QUANTITIES:
+        index_1, _, values = liberty.read_table(library, cell, macro_cell.CLOCK, macro_cell.CLOCK, "min_pulse_width",
+                                                quantity)
+        widths[quantity] = ([x * seconds for x in index_1], [v * seconds for v in values])
+    try:
+        period_index, period_values = liberty.read_period(library, cell, macro_cell.CLOCK)
+    except liberty.LibertyError as error:
+        raise GateError(f"{cell}: {error}") from error
+    period_index = [x * seconds for x in period_index]
+    period_values = [v * seconds for v in period_values]
+    indices = [period_index] + [index for index, _ in widths.values()]
+
+    def written(slew: float) -> tuple[float, float]:
+        return tuple(table.interpolate(widths[quantity][0], [], widths[quantity][1], slew)
+                     for quantity in macro_clock.QUANTITIES)
+
+    netlist = macro.write_netlist(corner.kit, Path(netlist_folder) / f"{cell}.sp", variant)
+    bench = macro_clock.slice_clock(corner, netlist, library_path, variant)
+
+    # every run of the gate
+    entries = []
+    runs: list[tuple[float, macro.Clock]] = []
+    for quantity, (index, values) in widths.items():
+        for slew in clock_slews(index):
+            unseen(slew, *indices)
+            value = table.interpolate(index, [], values, slew)
+            floor = pulse.full_ramp(corner, slew)
+            sides = []
+            for width in pulse.probe_runs(value, floor):
+                sides.append(list(range(len(runs), len(runs) + 1)))
+                runs.append((slew, macro_clock.width_clock(quantity, width)))
+            entries.append((f"min_pulse_width {quantity}", slew, value, floor, sides))
+    for slew in clock_slews(period_index):
+        unseen(slew, *indices)
+        value = table.interpolate(period_index, [], period_values, slew)
+        pair = written(slew)
+        sides = []
+        for period in pulse.probe_runs(value, sum(pair)):
+            sides.append(list(range(len(runs), len(runs) + len(pulse.SPLITS))))
+            runs += [(slew, macro_clock.period_clock(split, period, pair)) for split in pulse.SPLITS]
+        entries.append(("minimum_period", slew, value, sum(pair), sides))
+
+    before = dict(ngspice.TOTALS)
+    started = time.monotonic()
+    verdicts = bench.run(f"{cell}.gate.clock", runs)
+    seconds_spent = time.monotonic() - started
+    spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
+    checks = []
+    for figure, slew, value, floor, sides in entries:
+        found = [[verdicts[k] for k in side] for side in sides] + [None, None]
+        checks.append(ClockCheck(figure, slew, value, floor, found[0], found[1]))
+    workers = ngspice.workers()
+    note = (f"The pulse-width and period rows of {cell} ran on the whole slice at a {bench.step * 1e12:g} ps step "
+            f"over the pattern {macro.describe(list(bench.operations))}: {spent['points']} transients in "
+            f"{spent['runs']} ngspice runs, {seconds_spent:.0f} s on {workers} "
+            f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step. Each "
+            f"value is run 5% or 2 ps on its safe side, where the pattern must work, and as far on the other "
+            f"side, where it must not; where the floor (the clock's full ramp, or for the period the sum of the "
+            f"written widths) lies within the bound, only the safe side is run.\n")
+    return checks, format_clock_gate(checks, f"{cell} pulse widths and period") + "\n" + note

@@ -585,7 +585,8 @@ def characterise(bench: SliceClock, rounds: int = 3, keep: Path | None = None
     widths, found_widths, width_brackets = width_table(bench, arcs.CONSTRAINT_SLEWS, rounds)
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
     notes.append(f"min_pulse_width: {spent['points']} slice transients in {spent['runs']} ngspice runs, "
-                 f"{time.monotonic() - started:.0f} s on {ngspice.workers()} workers")
+                 f"{time.monotonic() - started:.0f} s on {ngspice.workers()} workers, {spent['retries']} points "
+                 f"again at half the step")
     if keep is not None:
         results.save(clock_cell(bench.variant, [widths], notes), keep)
 
@@ -594,10 +595,12 @@ def characterise(bench: SliceClock, rounds: int = 3, keep: Path | None = None
     period, found_period, periods = period_table(bench, widths, rounds)
     spent = {key: ngspice.TOTALS[key] - middle[key] for key in middle}
     notes.append(f"minimum_period: {spent['points']} slice transients in {spent['runs']} ngspice runs, "
-                 f"{time.monotonic() - stage:.0f} s on {ngspice.workers()} workers")
+                 f"{time.monotonic() - stage:.0f} s on {ngspice.workers()} workers, {spent['retries']} points "
+                 f"again at half the step")
     checks = {
         "load": bench.load,
         "step": bench.step,
+        "long": [LONG.high, LONG.low],
         "meets": list(found_widths.meets),
         "periods": {f"{slew:.6e}": {"widths": list(entry.widths), "values": entry.values,
                                     "brackets": {split: None if bracket is None else

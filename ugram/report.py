@@ -770,9 +770,60 @@ def constraint_section(results: Path, checks: Path) -> list[str]:
     return lines
 
 
+def clock_section(results: Path, checks: Path) -> list[str]:
+    """min_pulse_width and minimum_period of the macro's CLK: tables, brackets and the period at each split."""
+    from ugram import pulse
+
+    cell = load(results)
+    checks = Path(checks)
+    if not checks.is_file():
+        raise ReportError(f"no pulse-width and period checks at {checks}; run ugram macro-clock first")
+    try:
+        data = json.loads(checks.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{checks} is not valid JSON: {error}") from error
+    for key in ("load", "step", "long", "periods", "wall"):
+        if key not in data:
+            raise ReportError(f"{checks} has no {key}")
+    if [pin.name for pin in cell.pins] != ["CLK"]:
+        raise ReportError(f"{results} must hold the clock pin alone")
+
+    rows = []
+    for slew, entry in sorted(data["periods"].items(), key=lambda item: float(item[0])):
+        if set(entry.get("values", {})) != set(pulse.SPLITS) or len(entry.get("widths", [])) != 2:
+            raise ReportError(f"{checks}: garbled period at {slew}: {entry!r}")
+        cells = []
+        for split in pulse.SPLITS:
+            bracket = entry["brackets"].get(split)
+            value = entry["values"][split]
+            cells.append(f"{value * 1e9:.4f}" + ("" if bracket is None else
+                                                   f" ({bracket[0] * 1e9:.4f} / {bracket[1] * 1e9:.4f})"))
+        high, low = entry["widths"]
+        rows.append([f"{float(slew) * 1e9:.4g}", f"{high * 1e9:.4f}", f"{low * 1e9:.4f}", *cells])
+    lines = ["## Pulse widths and period", "",
+             f"min_pulse_width and minimum_period of CLK were run on the whole slice at a {data['step'] * 1e12:g} ps "
+             f"step with DOUT[0] on {data['load'] * 1e15:.4g} fF. Each run starts with CLK high and every cell at 0, "
+             f"and plays the pattern W1@a, R0@b, W0@c, R1@a, W1@c, R1@c, R0@b in rows 0 to 2 of column 0. A run "
+             f"works only where DOUT holds every value read just before the edge after the one that shows it, and "
+             f"CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the "
+             f"same clock slew and load. The high pulse was searched with the low phase held at "
+             f"{data['long'][1] * 1e9:g} ns and the low pulse with the high phase held at "
+             f"{data['long'][0] * 1e9:g} ns ({data['wall']:.0f} s in all).", "",
+             *(line[1:] if line.startswith("### ") else line for line in _timing_section(cell)),
+             *(line[1:] if line.startswith("### ") or line.startswith("#### ") else line
+               for line in _bracket_section(cell)),
+             "### Period at each split", "",
+             "Each column gives the least period in ns at that split of the written widths, with the passing and "
+             "failing end of its bisection where one was made. Where a clock at the sum of the written widths "
+             "works, the sum stands for every split.", "",
+             *_table(["clock slew (ns)", "high (ns)", "low (ns)", *[split.replace("_", " ") for split in pulse.SPLITS]],
+                     rows), ""]
+    return lines
+
+
 def write_macro_report(corner: arcs.Corner, results: Path, crosscheck: Path, out: Path, area: list[str],
                        gate: Path | None = None, command: str = "make lib",
-                       constraints: tuple[Path, Path] | None = None) -> None:
+                       constraints: tuple[Path, Path] | None = None, clock: tuple[Path, Path] | None = None) -> None:
     """The short report of the macro's characterisation, with its cross-checks and the derivation of its area."""
     results = Path(results)
     cell = load(results)
@@ -794,6 +845,7 @@ def write_macro_report(corner: arcs.Corner, results: Path, crosscheck: Path, out
         *_macro_capacitance_section(cell, ["dout_q", "D"]),
         *checked, "",
         *(constraint_section(*constraints) if constraints is not None else []),
+        *(clock_section(*clock) if clock is not None else []),
         "## Area", "", *area, "",
     ]
     if gate is not None:
