@@ -160,7 +160,7 @@ def test_correct_reads_with_a_late_dout_fail():
     late = verdict({"clock_to_dout_2": 540 * PS, "clock_to_dout_4": 481 * PS},
                    {"clock_to_dout_2": 500 * PS, "clock_to_dout_4": 480 * PS})
     assert late.reads_correct
-    assert not late.passed
+    assert not late.passed, "a run with every read correct and CLK to DOUT 8% long passed"
     assert "clock_to_dout_2 540.0 ps" in late.text()
 
 

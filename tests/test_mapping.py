@@ -478,13 +478,13 @@ def test_clock_check_slack_rounding(slack: str, fails: bool):
 COMMITTED = Path(__file__).resolve().parent.parent / "lib" / "ugram_cells_hd__tt_025C_1v80.lib"
 
 
-def committed_clocks() -> list[tuple[float, float, float, float]]:
-    """Clock slew, written period and written high and low widths of dfxtp_1 at every slew of its period, in ns."""
+def committed_clocks(path: Path = COMMITTED, cell: str = mapping.CLOCK_CELL) -> list[tuple[float, float, float, float]]:
+    """Clock slew, written period and written high and low widths of a cell at every slew of its period, in ns."""
     from ugram.liberty import read_library, read_period, read_table
 
-    library = read_library(COMMITTED)
-    index, periods = read_period(library, mapping.CLOCK_CELL, "CLK")
-    widths = [read_table(library, mapping.CLOCK_CELL, "CLK", "CLK", "min_pulse_width", name)
+    library = read_library(path)
+    index, periods = read_period(library, cell, "CLK")
+    widths = [read_table(library, cell, "CLK", "CLK", "min_pulse_width", name)
               for name in ("rise_constraint", "fall_constraint")]
     found = []
     for slew, period in zip(index, periods):
@@ -519,3 +519,36 @@ def test_dfxtp_1_clock_at_both_written_pulse_widths_is_a_period_violation(tmp_pa
     for slew, _, high, low in committed_clocks():
         checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", high + low, high, slew)
         assert checks.period_violated and not checks.width_violated, (slew, checks)
+
+
+# the committed macro library, on the 16 by 4 array of four slices
+
+MACRO = Path(__file__).resolve().parent.parent / "lib" / "ugram_sram16x1_hd__tt_025C_1v80.lib"
+ARRAY = Path(__file__).resolve().parent.parent / "synth" / "ugram_sram16x4.v"
+
+
+def macro_clock_checks(tmp_path: Path, period: float, high: float, slew: float) -> mapping.ClockChecks:
+    return mapping.run_clock_checks(MACRO, tmp_path / "sta", period, high, slew, cell="ugram_sram16x1_hd",
+                                    netlist=ARRAY, top="ugram_sram16x4")
+
+
+@pytest.mark.tools
+def test_macro_clock_just_under_its_written_period_violates(tmp_path):
+    clocks = committed_clocks(MACRO, "ugram_sram16x1_hd")
+    assert len(clocks) >= 5
+    for slew, period, high, low in clocks:
+        # 1 ps short of the period, with the spare time split evenly so that both pulse widths are met
+        short = period - 0.001
+        assert short > high + low, (slew, period, high, low)
+        checks = macro_clock_checks(tmp_path, short, high + (short - high - low) / 2, slew)
+        assert len(checks.instances) == 4
+        assert checks.period_violated and not checks.width_violated, (slew, checks)
+        assert checks.worst_period.required == pytest.approx(period, abs=1e-4)
+
+
+@pytest.mark.tools
+def test_macro_clock_at_its_written_period_and_bound_passes(tmp_path):
+    for slew, period, high, low in committed_clocks(MACRO, "ugram_sram16x1_hd"):
+        relaxed = period + max(0.05 * period, 0.002)
+        checks = macro_clock_checks(tmp_path, relaxed, high + (relaxed - high - low) / 2, slew)
+        assert not checks.violators, (slew, checks)
