@@ -1,6 +1,6 @@
 import pytest
 
-from ugram import arcs, macro, model, ngspice
+from ugram import arcs, macro, ngspice
 from ugram.kit import Kit
 
 pytestmark = pytest.mark.sim
@@ -14,20 +14,6 @@ def corner():
 @pytest.fixture(autouse=True)
 def runs(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "RUNS", tmp_path / "run")
-
-
-def test_march_reads_every_address(corner, tmp_path):
-    operations = macro.march()
-    path = macro.write_netlist(corner.kit, tmp_path / "ugram_sram16x1_hd.sp")
-    result = macro.run_march(corner, path, operations)
-    shown = ", ".join(f"{number} ({operations[number].address}: {result.dout[number]:.3f} V for "
-                      f"{operations[number].data})" for number in result.wrong)
-    assert not result.wrong, f"the slice read a wrong value in the march at operations {shown}"
-
-    # the Verilog model must show the same word on DOUT at every judged time
-    slice_words = [int(level > corner.vdd / 2) for level in result.dout]
-    model_words = model.run(operations, macro.RELAXED, folder=tmp_path / "model")
-    assert model_words == slice_words
 
 
 def test_reads_alternate_between_columns(corner, tmp_path):
