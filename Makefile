@@ -53,18 +53,22 @@ lib: $(INSTALLED)
 		--constraints $(RESULTS_MACRO_HD) --clock $(RESULTS_MACRO_HD) --gate build/gate/macro_hd.md \
 		--out reports/ugram_sram16x1_hd.md
 
-# Two lanes share the cores. signoff on ugram_hd keeps one core busy for long stretches of its
-# slice runs and needs only the CI sample and the slice netlist, so it runs first in its lane;
-# the tests, the gate, the mapping, the array and signoff on the bit cell run in the other.
-# Each lane stops at its first failed step, and the second lane's output follows the first's.
+# Three lanes share the cores. signoff on ugram_hd keeps one core busy for long stretches of its
+# slice runs and needs only the CI sample and the slice netlist, so it runs first in its lane; the
+# tests run in the second, and the gate, the mapping, the array and signoff on the bit cell in the
+# third. Each lane stops at its first failed step, and the other lanes' output follows the first's.
 check: $(INSTALLED)
 	@mkdir -p build; status=0; \
-	( $(MAKE) --no-print-directory test gate mapping array > build/check.side.out 2>&1 && \
+	( $(MAKE) --no-print-directory test > build/check.tests.out 2>&1; echo $$? > build/check.tests.status ) & \
+	( $(MAKE) --no-print-directory gate mapping array > build/check.side.out 2>&1 && \
 	  $(MAKE) --no-print-directory signoff SIGNOFF_CONFIGS=bitcell >> build/check.side.out 2>&1; \
 	  echo $$? > build/check.side.status ) & \
 	$(MAKE) --no-print-directory sample netlist signoff SIGNOFF_CONFIGS=ugram_hd || status=1; \
 	wait; \
-	echo; echo "Tests, gate, mapping, array and signoff on the bit cell (run beside the steps above)"; \
+	echo; echo "Tests (run beside the steps above)"; \
+	cat build/check.tests.out; \
+	[ "$$(cat build/check.tests.status)" = 0 ] || status=1; \
+	echo; echo "Gate, mapping, array and signoff on the bit cell (run beside the steps above)"; \
 	cat build/check.side.out; \
 	[ "$$(cat build/check.side.status)" = 0 ] || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
