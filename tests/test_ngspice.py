@@ -185,6 +185,31 @@ def test_points_are_dealt_to_workers_in_order(tmp_path, fake):
     assert job.runs == 3 and job.retries == 0
 
 
+def test_long_points_are_spread_over_the_workers():
+    # two long runs and two short ones, in an order that dealing by index would give one worker both long ones
+    points = [{"tstop": 100e-9, "tmax": 1e-11}, {"tstop": 10e-9, "tmax": 1e-11},
+              {"tstop": 100e-9, "tmax": 1e-11}, {"tstop": 10e-9, "tmax": 1e-11}]
+    chunks = ngspice.deal(points, 2)
+    assert sorted(map(sorted, chunks)) == [[0, 1], [2, 3]] or sorted(map(sorted, chunks)) == [[0, 3], [1, 2]]
+    assert all(len(chunk) == 2 for chunk in chunks)
+
+
+def test_dealing_keeps_each_workers_points_in_order():
+    points = [{"tstop": t * 1e-9, "tmax": 1e-11} for t in (5, 50, 20, 40, 10, 30)]
+    chunks = ngspice.deal(points, 3)
+    assert sorted(sum(chunks, [])) == list(range(6))
+    assert all(chunk == sorted(chunk) for chunk in chunks)
+    lengths = [sum(points[i]["tstop"] for i in chunk) for chunk in chunks]
+    assert max(lengths) - min(lengths) <= 20e-9
+
+
+def test_a_point_without_a_step_is_refused(tmp_path):
+    job = rc_job("broken", [100, 200])
+    job.points[1]["tmax"] = 0.0
+    with pytest.raises(ngspice.SimulationError, match="point 1.*tmax"):
+        ngspice.run(job, 2, runs=tmp_path / "run")
+
+
 def test_empty_job_runs_nothing(tmp_path):
     assert ngspice.run(rc_job("empty", []), 3, runs=tmp_path / "run") == []
     assert not (tmp_path / "run").exists()

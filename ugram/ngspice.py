@@ -210,13 +210,34 @@ def _report_progress(job: Job, futures: list, chunks: list[list[int]]) -> None:
             shown = now
 
 
+def deal(points: list[dict], count: int) -> list[list[int]]:
+    """The point indices of each worker, longest run first to the worker with the fewest steps so far.
+
+    A run's length is taken as its stop time over its step. Each worker keeps its points in job order.
+    """
+    lengths = [point["tstop"] / point["tmax"] for point in points]
+    loads = [0.0] * count
+    chunks: list[list[int]] = [[] for _ in range(count)]
+    for index in sorted(range(len(points)), key=lambda i: (-lengths[i], i)):
+        worker = min(range(count), key=lambda w: (loads[w], w))
+        chunks[worker].append(index)
+        loads[worker] += lengths[index]
+    return [sorted(chunk) for chunk in chunks]
+
+
 def run(job: Job, worker_count: int | None = None, runs: Path | None = None) -> list[dict[str, float]]:
     """Runs every point of a job and returns the measures of each, in order."""
     if not job.points:
         return []
     count = min(worker_count or workers(), len(job.points))
     base = (runs or RUNS) / job.name
-    chunks = [list(range(worker, len(job.points), count)) for worker in range(count)]
+    for index, point in enumerate(job.points):
+        for key in ("tmax", "tstop"):
+            value = point.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
+                    or value <= 0:
+                raise SimulationError(job.name, index, f"every point needs a finite positive {key}, not {value!r}")
+    chunks = deal(job.points, count)
     folders = [base / f"w{worker}" for worker in range(count)]
     job.folders = folders
     results: list[dict[str, float] | None] = [None] * len(job.points)
