@@ -537,12 +537,16 @@ def test_macro_clock_just_under_its_written_period_violates(tmp_path):
     clocks = committed_clocks(MACRO, "ugram_sram16x1_hd")
     assert len(clocks) >= 5
     for slew, period, high, low in clocks:
-        # 1 ps short of the period, with the spare time split evenly so that both pulse widths are met
+        # 1 ps short of the period, with the spare time split evenly where both pulse widths can be met; a
+        # period set by the sum of the widths leaves the low phase 1 ps short as well
         short = period - 0.001
-        assert short > high + low, (slew, period, high, low)
-        checks = macro_clock_checks(tmp_path, short, high + (short - high - low) / 2, slew)
+        if short > high + low:
+            checks = macro_clock_checks(tmp_path, short, high + (short - high - low) / 2, slew)
+            assert not checks.width_violated, (slew, checks)
+        else:
+            checks = macro_clock_checks(tmp_path, short, high, slew)
         assert len(checks.instances) == 4
-        assert checks.period_violated and not checks.width_violated, (slew, checks)
+        assert checks.period_violated, (slew, checks)
         assert checks.worst_period.required == pytest.approx(period, abs=1e-4)
 
 

@@ -614,8 +614,11 @@ def macro_clock_gate(corner: arcs.Corner, library_path: Path, netlist_folder: Pa
     cell = macro.slice_name(variant)
     widths = {}
     for quantity in macro_clock.QUANTITIES:
-        index_1, _, values = liberty.read_table(library, cell, macro_cell.CLOCK, macro_cell.CLOCK, "min_pulse_width",
-                                                quantity)
+        try:
+            index_1, _, values = liberty.read_table(library, cell, macro_cell.CLOCK, macro_cell.CLOCK,
+                                                    "min_pulse_width", quantity)
+        except liberty.LibertyError as error:
+            raise GateError(f"{cell}: {error}") from error
         widths[quantity] = ([x * seconds for x in index_1], [v * seconds for v in values])
     try:
         period_index, period_values = liberty.read_period(library, cell, macro_cell.CLOCK)

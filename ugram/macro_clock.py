@@ -25,8 +25,8 @@ WIDTHS = "clock_widths.json"
 A, B, C = 0, 1, 2
 
 # Every cell starts at 0. The pattern writes 1 to a, reads the stored 0 from b, writes 0 to c, reads the 1 from
-# a, writes 1 over the stored 0 in c, reads c and reads b again. Each read follows a write that left one bit
-# line of the column at 0 V, and the read of a stored 0 discharges BL through one access device.
+# a, writes 1 over the stored 0 in c, reads c and reads b again. The first three reads follow a write that left
+# one bit line of the column at 0 V, and a read of a stored 0 discharges BL through one access device.
 PATTERN = (Operation(A, True, 1), Operation(B, False, 0), Operation(C, True, 0), Operation(A, False, 1),
            Operation(C, True, 1), Operation(C, False, 1), Operation(B, False, 0))
 
