@@ -7,7 +7,10 @@ and the specification, added three cases. A review of the plan's changes
 after the first landing added findings 12 to 15. These tables record each
 finding, how the design answers it and which test or run covers it. A finding
 whose part is not built yet stands on ``signoff/pending`` under
-``ugram:design_review:N`` or ``ugram:review_2:N``.
+``ugram:design_review:N`` or ``ugram:review_2:N``. Findings 5 and 12 to 14
+are built for the macro, and their rows stay until the committed library
+holds the macro's pulse-width and period groups and the runs named here pass
+on them.
 
 First review
 ------------
@@ -64,7 +67,17 @@ First review
      - high
      - A period or pulse width passes only if CLK to DOUT stays within 5% or
        2 ps of its table.
-     - Not built yet (macro).
+     - A run of ``ugram macro-clock`` or of ``ugram gate --clock`` works
+       only where every value reads right and CLK to DOUT at each of the
+       three edges of DOUT lies within 5% or 2 ps of the written
+       rising_edge table. ``tests/test_macro_clock.py`` holds that verdict
+       just inside and just past 5% and 2 ps, and fails a run in which every
+       value reads right and CLK to DOUT is 8% long. The fault
+       ``macro_pulse_reads_alone``, which drops the CLK to DOUT condition,
+       must make that test fail.
+       ``test_clock_at_the_written_period_keeps_clock_to_dout`` in
+       ``tests/test_sim_macro_clock.py`` runs the slice at the written
+       period at each split and measures CLK to DOUT at every edge of DOUT.
    * - 6
      - A pull resistor cannot measure disable across the load range.
      - medium
@@ -132,41 +145,62 @@ Second review
 
 The three cases of the second review concern the macro. Read against the
 plan, each held, and each is now a rule on the macro page. Case 2 runs on the
-hd slice's march. Cases 1 and 3 stand on the pending list until the macro's
-pulse-width search and its gate run them.
+hd slice's march, and cases 1 and 3 on the macro's pulse-width and period
+search and its gate. Cases 1 and 3 stand on the pending list
+(``ugram:review_2:1`` and ``ugram:review_2:3``) until the committed library
+holds the macro's setup, hold, pulse-width and period groups and these runs
+pass on them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 56
+   :widths: 4 28 36 32
 
    * - #
      - Case
      - Rule for the macro
+     - Covered by
    * - 1
      - The pulse-width and period pattern never writes 1 over a stored 0, or
        reads 1, right after a write of 0 in the same column, so a clock at
        the published minimum widths can capture a partly precharged bit
        line.
-     - The pattern writes 0 then reads 1, and writes 0 then writes 1 over a
-       stored 0, in one column, and checks DOUT after each. The high pulse
-       width is also searched with the low phase at its published minimum.
+     - The pattern W1@a, R0@b, W0@c, R1@a, W1@c, R1@c, R0@b in rows 0 to 2
+       of column 0 reads 1 right after a write of 0, writes 1 over a stored
+       0 and reads it back, and DOUT is judged after every operation. Each
+       pulse width is searched with the other phase held long, and a high
+       phase after a low phase at its written minimum is run by the
+       period's ``low_at_minimum`` split.
+     - The pattern and its edges of DOUT are checked by
+       ``tests/test_macro_clock.py``, and every run of ``ugram macro-clock``
+       in ``make lib`` plays it. ``ugram gate --clock`` in ``make check``
+       runs the period at every split at two unseen slews, and
+       ``test_clock_at_the_written_period_keeps_clock_to_dout`` in
+       ``tests/test_sim_macro_clock.py`` runs a clock at the written period
+       at each split at 0.15 ns.
    * - 2
      - No run exercises all 16 addresses or a change of column, and column
        muxes built from the pins switch before the edge.
      - The column muxes take the registered ADDR[3:2]. The ``signoff``
        vector sequence of each variant marches over all 16 addresses with a
-       row and a column change between consecutive cycles. For the hd slice
-       the march runs in ``tests/test_sim_march.py``, and the fault
+       row and a column change between consecutive cycles.
+     - For the hd slice the march runs in ``tests/test_sim_march.py`` and
+       as the vectors of ``signoff/ugram_hd.toml``, and the fault
        ``column_select_unregistered``, which moves the first two column
        muxes onto the ADDR[2] pin, must make the six-operation read across
-       two columns in the same file fail. The vector sequence of
-       ``signoff`` waits for the macro's Liberty cell.
+       two columns in the same file fail.
    * - 3
      - CI never simulates most committed macro constraints, pulse widths and
        periods.
      - ``make check`` runs every committed macro constraint, pulse width and
        period at its unseen points at the table value plus and minus its
-       bound; the safe side must pass and the other must fail.
+       bound. The safe side must pass and the other must fail.
+     - ``make gate`` in ``make check`` runs ``ugram gate --macro LIB
+       --constraints --clock``: setup and hold on the input decks at six
+       unseen points per table, and the pulse widths and period on the
+       whole slice at two unseen slews each. ``tests/test_macro_constraints.py``
+       holds the setup and hold verdicts just inside and just past 5 ps, and
+       ``tests/test_macro_clock_gate.py`` the pulse-width and period verdicts
+       on a model of the slice.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -181,57 +215,83 @@ Review of the changes after the first landing
      - Fix
      - Covered by
    * - 12
-     - OpenSTA 3.1.0 ignores a ``minimum_period`` group with a scalar
-       ``constraint`` and gives no warning. With dfxtp_1's written widths
-       (98.1 ps high and 130.9 ps low at a 0.05 ns clock slew), a clock
-       100 ps high and 131 ps low passes both pulse-width checks and fails in
-       simulation, and no period check is ever made.
+     - OpenSTA 3.1.0 skips a ``minimum_period`` group whose ``constraint``
+       is a scalar, without a warning. At dfxtp_1's written widths for a
+       0.05 ns clock slew (98.1 ps high, 130.9 ps low), a clock of 100 ps
+       high and 131 ps low meets both pulse-width checks and fails in
+       simulation, and OpenSTA makes no period check at all.
      - high
-     - The period is a timing group with ``timing_type : minimum_period``
-       and tables by clock slew, searched at each pulse-width slew.
+     - The period is written as a timing group with ``timing_type :
+       minimum_period`` and tables by clock slew, and is searched at every
+       slew of the pulse widths.
      - For dfxtp_1: ``tests/test_mapping.py`` reads the committed cell
        library in OpenSTA with a clock 1 ps under the written period at
        every slew, which must be a min period violation, and at the period
        plus its bound, which must not be, and a library without a period
        check fails. ``test_clock_at_both_written_minima_works`` in
        ``tests/test_sim_arcs.py`` asserts that OpenSTA refuses the clock of
-       case B2. The macro's period is not built yet
-       (``ugram:design_review:12``).
+       case B2. For the macro:
+       ``test_macro_clock_just_under_its_written_period_violates`` and
+       ``test_macro_clock_at_its_written_period_and_bound_passes`` in
+       ``tests/test_mapping.py`` time the 16 by 4 array of four slices with
+       the same two clocks at every slew of the macro's period table.
    * - 13
-     - The pulse-width pattern never read a stored 0. Its only 0 on DOUT came
-       from a write-through, where the W 8 write drivers pull BL below 0.9 V
-       in 0.93 ns, against 7.64 ns for one access device on a read of 0. The
-       low pulse and min_period would come out near 2 ns instead of about 9,
-       and a clock 3 ns high and 3 ns low would read a stored 0 as 1.
+     - The pulse-width pattern never read a stored 0. DOUT showed 0 only by
+       a write-through, in which the W 8 write drivers take BL below 0.9 V
+       in 0.93 ns, where a read of 0 through one access device takes
+       7.64 ns. The low pulse and min_period would have come out near 2 ns
+       instead of about 9 ns, and a clock of 3 ns high and 3 ns low would
+       read a stored 0 as 1.
      - high
-     - The pattern reads a stored 0 after a write of 1, reads the cell
-       written with 1 over a 0, and reads the first 0 again; the low phase
-       is judged on the read of 0.
-     - Not built yet (macro): ``ugram:design_review:13``.
+     - The pattern reads a stored 0 after a write of 1, reads back the cell
+       written with 1 over a 0, and reads the first 0 once more, and the
+       low phase is judged on the read of 0.
+     - ``tests/test_macro_clock.py`` checks that the pattern of
+       ``ugram macro-clock`` does so. ``ugram gate --clock`` in
+       ``make check`` runs the written low pulse at two unseen slews at its
+       value minus its bound, where the pattern must fail, and its report
+       names the operations that read wrong. The gate requires only that
+       the run fail, not which operation reads wrong.
+       ``test_low_pulse_bracket_holds_at_the_finer_step`` in
+       ``tests/test_sim_macro_clock.py`` runs the low pulse at 0.15 ns at an
+       8 ps step, where two resolutions below the written width must fail.
    * - 14
-     - The full-ramp rule puts a bend in the pulse-width table where the
-       ramp overtakes the functional width (near 0.06 ns for dfxtp_1). A
-       probe at the midpoint of the interval passes by 0.9 ps while the
-       unseen point at one third misses by 2.9 ps, and at slow slews the
-       "shorter side must fail" test cannot fail, because the circuit works
-       far below the ramp.
+     - Under the full-ramp rule the pulse-width table bends where the ramp
+       overtakes the functional width (near 0.06 ns for dfxtp_1). A probe
+       at the middle of that interval passes by 0.9 ps while the unseen
+       point one third across misses by 2.9 ps, and at slow slews the test
+       that the shorter side must fail cannot fail, because the circuit
+       works far below the ramp.
      - high
-     - The slew where the two meet is added to the index; probes and unseen
-       points compare with the larger of the functional width and the ramp;
-       where the ramp sets the value, the written width is simulated and the
-       shorter side is not expected to fail.
+     - The slew where the two meet joins the index. Probes and unseen
+       points compare with the larger of the functional width and the
+       ramp, and where the ramp sets the value, the written width is
+       simulated and the shorter side is not expected to fail.
      - For dfxtp_1: the committed library holds the meet slews 0.0603 ns
        (high) and 0.0930 ns (low), and ``ugram gate`` compares its pulse
        widths at four unseen slews with the larger of a fresh search and the
        ramp (``make lib`` run of the period work: 178 points, none missed).
        ``tests/test_pulse.py`` tests the meet slew and the probe verdicts.
-       The macro's pulse widths are not built yet
-       (``ugram:design_review:14``).
+       For the macro: ``ugram macro-clock`` applies the same rule through
+       ``ugram/pulse.py``, with the meet slews in the index and every probe
+       decided by runs at its interpolation plus and minus its bound, and
+       ``ugram gate --clock`` runs each written width at two unseen slews,
+       on the safe side alone where the ramp lies within the bound
+       (``test_ramp_sets_the_high_pulse_in_the_last_interval`` in
+       ``tests/test_macro_clock_gate.py``).
    * - 15
-     - The CI budget left out ``signoff``'s slice trials on the macro.
+     - The CI budget allowed ``signoff`` 12 minutes for three
+       configurations. ``signoff`` runs about 52 slice trials for each macro
+       variant (CLK to DOUT, the three-state enable and the capacitances,
+       each replayed from power-up) and one transient of the whole vector
+       sequence, which is 5 to 14 minutes a variant at 12 to 33 s a slice
+       transient. With the gate's runs of the macro the sum came to
+       65 minutes on 2 cores.
      - medium
-     - The budget counts them, and the wall time of every stage on 2 cores
-       is measured when each macro lands.
+     - The budget counts ``signoff``'s trials and the march transient, the
+       vector sequence makes DOUT rise and fall and OE_B toggle early, and
+       the slice's cost per simulated ns is measured and cut before the
+       hdll macro is added.
      - The stage times of ``.ci/run`` on 2 cores, given in the closing note of
        the hd macro's Liberty cell. On a clean clone at 8f7647f the whole run
        took 42.3 minutes. In the first lane the CI sample took 641 s and
@@ -242,7 +302,9 @@ Review of the changes after the first landing
        the tests and two low vectors in every cycle, took 48.0 minutes. The
        vector sequence moves DOUT four times each way and every input both
        ways in its first 10 cycles, and write cycles are one vector low, so
-       that ``signoff``'s replays stay short.
+       that ``signoff``'s replays stay short. The macro's setup, hold,
+       pulse-width and period runs that ``make gate`` now includes have not
+       been timed in ``.ci/run`` yet.
 
 Cases found while building
 --------------------------

@@ -2,13 +2,19 @@ The macro
 =========
 
 The bit slice ugram_sram16x1_hd is built as a netlist and runs a functional
-march over all 16 addresses, and its Verilog model runs the same march. Its
-Liberty cell ``lib/ugram_sram16x1_hd__tt_025C_1v80.lib`` holds CLK to DOUT,
-the three-state arcs of OE_B and the pin capacitances, and the cell is a
-``[[cell]]`` of ``signoff/ugram_hd.toml``. Setup, hold, the pulse widths and
-min_period are not characterised yet. The later sections of this page hold
-the rules that those parts must follow, and each stands on
-``signoff/pending`` until the part that carries it runs.
+march over all 16 addresses, and its Verilog model runs the same march.
+``make lib`` writes its Liberty cell ``lib/ugram_sram16x1_hd__tt_025C_1v80.lib``
+with CLK to DOUT, the three-state arcs of OE_B, the pin capacitances, setup
+and hold of ADDR[3:0], DIN[0] and WE, and min_pulse_width and
+minimum_period of CLK, and the cell is a ``[[cell]]`` of
+``signoff/ugram_hd.toml``. Setup and hold are measured on the input-register
+deck and the pulse widths and period on the whole slice, and the gate of
+``make check`` runs each written value again at points that no table used.
+The committed library does not hold the setup, hold, pulse-width and period
+groups yet, because the steps of ``make lib`` that measure them have not run
+to the end on the hd slice. They stand on ``signoff/pending`` until they do,
+and until then the gate stops on the first of those groups that it cannot
+read.
 
 Slice netlist
 -------------
@@ -162,9 +168,28 @@ ebufn_2 Z tables (10.67 fF), which is a point of the DOUT grid.
        cell_rise and cell_fall, and t0z and t1z the disable's cell_rise and
        cell_fall
 
+The timing checks follow the delays. Each takes the largest entry of its
+table, so that it holds at every slew, and a check is written only where the
+Liberty file holds its group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Check
+     - Limits
+   * - ``$setuphold(posedge CLK, posedge PIN, ...)`` and ``negedge PIN``
+       for each of ADDR[3:0], DIN[0] and WE
+     - the largest rise_constraint (posedge) or fall_constraint (negedge)
+       of the pin's setup_rising and hold_rising groups
+   * - ``$width(posedge CLK, ...)`` and ``$width(negedge CLK, ...)``
+     - the largest rise_constraint (high pulse) and fall_constraint (low
+       pulse) of min_pulse_width
+   * - ``$period(posedge CLK, ...)``
+     - the largest entry of minimum_period
+
 ``tests/test_macro_liberty.py`` checks that the committed model carries the
-block that the committed Liberty file gives. The setuphold, width and period
-checks follow with the constraint tables.
+block that the committed Liberty file gives.
 
 Model test
 ----------
@@ -287,6 +312,13 @@ sky130_sram_macros, ``dont_use`` and ``dont_touch``, and the supply pins VPWR
 and VGND. DOUT[0] is a three-state output (``three_state : "OE_B"``) with no
 function.
 
+Setup and hold, and the pulse widths and period, are measured by commands
+of their own, each into a results file that holds timing groups of the cell
+and nothing else. ``ugram macro-liberty --parts`` adds those groups to the
+cell. A part that names another cell or a pin that the cell lacks, carries a
+capacitance, or holds a group that the cell already has stops the writer, so
+that no result is replaced unseen.
+
 The area is the sum of the kit cells of the slice at the SIZE of their LEF
 macros and an estimate for the project's own cells, precharge and write
 drivers, which have no layout: each of their devices counts as its gate grown
@@ -333,6 +365,18 @@ longer than a kit cell's, for clkbuf_4 ahead of the register, and 1.5 ns
 longer for DIN[0], whose register drives the gates of the four write
 drivers.
 
+A capture run sets the register with a clock pulse before the measured
+edge. On the input deck that pulse ends its fall at least 2 ns
+(``input_deck.CLOCK_GAP``) before the ramp of the measured edge begins,
+whatever the data ramp, because clkbuf_4 and the cells on CLKI and PRE_B
+must first settle from it. In a trial in which the pulse ended 0.38 ns before
+the edge, at a 1.5 ns data ramp, CLKI's edge came 5 ps early, which is the
+whole bound of a setup entry. The setup and hold tables therefore assume a
+settled clock path. The slice's register in the cross-check below keeps the
+same gap. The rule does not apply to the pulse-width and period runs, whose
+phases are the quantity searched, nor to the kit cells' registers, whose
+clock is ideal.
+
 ``ugram macro-constraints`` measures ``setup_rising`` and ``hold_rising`` of
 ADDR[0] on the 5 by 5 start grid, refined as for dfxtp_1, by bisection on
 capture at 10% push-out. It then checks the deck against the whole slice:
@@ -345,46 +389,165 @@ deck at (0.05, 0.05), (0.15, 0.5) and (1.5, 0.01) ns, and a pin that differs
 from ADDR[0] by more than 1 ps at any of them is characterised in full.
 Every search of those checks starts 1.5 ps either side of the known value.
 The command writes ``constraints.json`` and ``constraint_checks.json`` to
-the results folder, and ``ugram macro-liberty --parts`` adds the groups to
-the cell. The report gives every entry with its bracketing pair, the pin
-check and the slice cross-check.
+the results folder. The tables of ADDR[0] are saved to ``reference.json`` as
+soon as they are measured, so that a later stop does not lose them, and
+``--reference`` takes such a file instead of measuring them again. The report
+gives every entry with its bracketing pair, the pin check and the slice
+cross-check.
 
-Pulse-width and period pattern
-------------------------------
+Pulse widths and period
+-----------------------
 
-The slice stimulus that searches min_pulse_width_high, min_pulse_width_low
-and min_period writes and reads in one column in this order, and checks DOUT
-after each read and each write-through:
+min_pulse_width and minimum_period of CLK are searched on the whole slice by
+``ugram macro-clock`` (``ugram/macro_clock.py``), because the bit lines set
+them. Every run plays one pattern in rows a, b and c of column 0 (addresses
+0, 1 and 2) at the clock under test, with every cell starting at 0 through
+``.ic``:
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 45 45
+   :widths: 8 32 60
 
    * - Step
      - Operation
-     - Why
+     - Purpose
    * - 1
-     - write 0 into row a
-     - leaves BL at 0 V
+     - write 1 to row a (W1@a)
+     - leaves BLB at 0 V
    * - 2
-     - read 1 from row b
-     - the read after a write of 0 sees the worst precharge
+     - read the stored 0 of row b (R0@b)
+     - BL discharges through one access device, the slowest operation of
+       the slice, so the low phase is judged on this read
    * - 3
-     - write 0 into row b
-     - leaves BL at 0 V again
+     - write 0 to row c (W0@c)
+     - leaves BL at 0 V
    * - 4
-     - write 1 over the stored 0 of row b
-     - the cell must flip from a partly precharged bit line
+     - read the 1 of row a (R1@a)
+     - BL must be precharged back from 0 V within one high phase
    * - 5
-     - read row a and row b alternately
-     - each read follows a precharge of the opposite value
+     - write 1 over the stored 0 of row c (W1@c)
+     - the cell must flip
+   * - 6
+     - read row c (R1@c)
+     - shows an untaken write
+   * - 7
+     - read row b again (R0@b)
+     - shows a destroyed cell
 
-min_pulse_width_high is searched with the low phase at its written minimum,
-not held long, because a high phase that follows a short low phase can need
-more time. The cell library does not follow this rule for dfxtp_1 yet: near
-the written low width the search moved by 30 to 40 ps between neighbouring
-clock slews (case B2 of the design review), so the macro's search must be
-judged by its own unseen-point gate before it is used.
+DOUT shows each operation, a write by its write-through, after the rising
+edge that follows the one that captured it. It falls with step 2, rises with
+step 4 and falls with step 7, and CLK to DOUT is measured at those three
+edges. The bench refuses a pattern in which a read does not return what the
+last write to its address left there, or in which DOUT does not both rise
+and fall.
+
+CLK is high at time zero, so that every bit line starts precharged and every
+word line is low. It falls after 2 ns and rises 2 ns later to capture step
+1, and the write-enable register starts at 0 through ``.ic``, so that this
+first low phase cannot write a cell. From that edge on, every phase is the
+clock under test, measured between 50% points, and every edge has the slew
+under test. The inputs of the next operation change half way through each
+high phase. Each level of DOUT is judged against half the supply 0.3 ns
+before the ramp of the rising edge after the one that put it on DOUT.
+
+A run works only when every level judged is right and CLK to DOUT at each of
+the three edges lies within 5% or 2 ps of the rising_edge table of the
+written library, interpolated at the run's clock slew and load. Without the
+second condition a search would end where the DOUT register samples near its
+metastable point, where every value still reads right but CLK to DOUT is
+longer than its table (design-review finding 5). DOUT[0] drives the smallest
+load of the DOUT grid (3.25 fF), where CLK to DOUT is shortest, so that a
+late capture shows most against its table. ``--macro`` names the library
+whose table is read.
+
+Each delay runs from CLK to a probe source that holds the level DOUT had
+before the edge until the edge begins, follows DOUT until its level is
+judged, and then takes the new level. The measure therefore finds a crossing
+in every run, also where DOUT never moves, and such a run fails on its levels
+instead of stopping on a failed measure. The probe blends its three parts
+linearly in v(dout), because a switched expression stopped the transient with
+"timestep too small".
+
+The runs take a maximum step of 20 ps, the step of the slice's pass-or-fail
+runs, and the deck sets ``trtol=1``. With the default truncation tolerance
+ngspice stopped with "timestep too small" at the clock edges of this deck,
+and the tighter setting ran through at the same cost per simulated ns. A
+point that still stops that way runs again at half the step.
+
+Pulse widths
+~~~~~~~~~~~~
+
+Each pulse width is searched with the other phase held long, at the relaxed
+clock of the march: the high pulse with a 12 ns low phase, and the low pulse
+with a 6 ns high phase. The high search starts from 6 ns, which must work,
+and 0.5 ns, which must fail, and the low search from 12 ns and 2 ns. A
+bracket whose ends do not work and fail as expected stops the run with an
+error. Each bracket is halved until it is below a tenth of its bound (5% or
+2 ps), and its working end is the functional width. The searches run at the
+five slews of the constraint start grid (0.01 to 1.5 ns).
+
+A written width is never shorter than the clock's full ramp at its slew, the
+full-ramp rule of the cell library (``ugram/pulse.py``). Where the functional
+width and the ramp cross inside an interval, the slew where they meet joins
+the index before refinement, and the report marks every entry that the ramp
+sets.
+
+The table is then refined by slew. A probe at the middle of each interval is
+decided by two runs, at its interpolated value plus its bound, which must
+work, and minus its bound, which must fail. Where the ramp lies within the
+bound of the interpolation only the first is run, and where it lies above,
+the probe misses without a run. Only a probe that misses is searched in full,
+from a bracket of its bound around the interpolation, and joins the index.
+Refinement stops after three rounds.
+
+Period
+~~~~~~
+
+A phase near its minimum can lengthen what the next phase needs, so a clock
+at both written widths need not work. minimum_period is therefore searched
+at every slew of the written pulse-width index, at three splits of the period
+into phases taken from the written widths at that slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Split
+     - High phase
+     - Low phase
+   * - ``high_at_minimum``
+     - the written high width
+     - the rest of the period
+   * - ``low_at_minimum``
+     - the rest of the period
+     - the written low width
+   * - ``duty_of_minima``
+     - the period times the written high width over the sum of the widths
+     - the period times the written low width over the sum of the widths
+
+The ``low_at_minimum`` split is the case of a high phase that follows a low
+phase at its minimum, and ``high_at_minimum`` that of a low phase after a
+high phase at its minimum.
+
+A clock at the sum of the written widths has the same phases at every split,
+so it is run first, once at each slew. Where it works, the sum is the period
+at every split and no search is made. Elsewhere each split is bisected
+between that sum, which fails, and the larger of the written high width plus
+12 ns and 6 ns plus the written low width, which must work. The largest of
+the three is written, in the rise_constraint and fall_constraint tables of a
+minimum_period group by related_pin_transition, which OpenSTA looks up at the
+clock's slew.
+
+The period table is refined as the widths are, with the sum of the written
+widths in place of the ramp. A probe run works only where all three splits
+work, and a probe whose shorter side lies at or below the sum needs only the
+run on its safe side.
+
+``ugram macro-clock`` writes ``clock.json`` and ``clock_checks.json`` (the
+load, the step, the held phases, the meet slews and the period at each split
+with its bracket) to the results folder, and saves the pulse widths to
+``clock_widths.json`` as soon as they are measured. The report gives both
+tables with the bracketing pair of every entry and the period at each split.
 
 Vector sequence for ``signoff``
 -------------------------------
@@ -423,16 +586,81 @@ values, with a row and a column change between consecutive cycles.
 Committed constraints in CI
 ---------------------------
 
-``make check`` is to simulate every committed setup, hold, pulse width and
-period of the macro at its unseen points, at the table value plus and minus
-its bound, and the run on the safe side must pass and the other must fail,
-so that a change of the circuit after the library was written fails CI.
-``compare.macro_constraint_gate`` does this for setup and hold on the input
-decks (``ugram gate --macro LIB --constraints``), with one set of runs for
-pins whose tables are equal. The committed library holds no setup, hold,
-pulse width or period of the macro yet, so the gate has nothing to run, and
-the rows ``ugram:macro_hd:constraints``, ``ugram:macro_hd:pulse_width`` and
-``ugram:review_2:3`` stand on the pending list.
+``make check`` simulates every committed setup, hold, pulse width and period
+of the macro again at points that no table used, with the table value moved
+by its bound to each side, so that a change of the circuit after the library
+was written fails CI. The run on the safe side must work and the other must
+fail. ``ugram gate --macro LIB --constraints --clock`` runs them, in
+``make gate`` on the committed library and in ``make lib`` on the library
+that it has just written, and its report gives each value with both runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Flag
+     - Values and points
+     - Runs
+   * - ``--constraints``
+     - setup_rising and hold_rising of each constrained pin, both data
+       edges, at the six (clock slew, data slew) points of the cell
+       library's gate
+     - on the pin's input deck, 5 ps on the safe side, where the register
+       must capture, and 5 ps on the other, where it must not. Pins whose
+       tables are equal share one set of runs, on the deck of the first of
+       them.
+   * - ``--clock``
+     - the high and low pulse widths and the period, one third into the
+       first and into the last interval of each written index, at slews
+       that lie on no index of the three tables
+     - on the whole slice over the pattern above, 5% or 2 ps to each side.
+       A period's side works only where all three splits of the written
+       widths at that slew work.
+
+Where the floor of a value (the clock's full ramp for a pulse width, the sum
+of the written widths for the period) lies within the bound below it, only
+the safe side is run, because the shorter side need not fail there
+(design-review finding 14). A value that lies more than its bound below its
+floor misses without a run. A library that lacks a group the gate reads, or
+an unseen point that lies on a written index, stops the gate before any run,
+and a gate that stops leaves no report.
+
+``make check`` also runs these tests of the method on the circuit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Test
+     - Judgement
+   * - ``test_low_pulse_bracket_holds_at_the_finer_step``
+       (``tests/test_sim_macro_clock.py``)
+     - At a 0.15 ns clock slew and an 8 ps step, the slice works with the
+       low pulse one bisection resolution above the written width and fails
+       two resolutions below it, so the 20 ps search's bracket holds at the
+       finer step.
+   * - ``test_clock_at_the_written_period_keeps_clock_to_dout``
+       (``tests/test_sim_macro_clock.py``)
+     - A clock at the written period at 0.15 ns reads every value right at
+       each of the three splits, and CLK to DOUT stays within 5% or 2 ps of
+       its table at each edge of DOUT.
+   * - ``test_macro_clock_just_under_its_written_period_violates`` and
+       ``test_macro_clock_at_its_written_period_and_bound_passes``
+       (``tests/test_mapping.py``)
+     - OpenSTA links the four slices of the 16 by 4 array and times it with
+       a clock 1 ps under the written period at every slew of the period
+       table, with both pulse widths met, and must report a min period
+       violation. At the period plus its bound it must report none.
+   * - ``tests/test_macro_clock.py`` and ``tests/test_macro_clock_gate.py``
+     - The pattern, the timing and probes of a run, the verdict just inside
+       and just past 5% and 2 ps, the searches and splits on a model of the
+       slice, and the verdicts of the gate, without ngspice.
+
+The fault ``macro_pulse_reads_alone`` (``tests/faults/``) lets a run pass on
+correct reads alone, whatever CLK to DOUT. ``signoff`` applies it and runs
+``test_correct_reads_with_a_late_dout_fail`` of ``tests/test_macro_clock.py``,
+a run in which every value reads right and CLK to DOUT is 8% long, which must
+then fail with "CLK to DOUT 8% long passed".
 
 Cost
 ----

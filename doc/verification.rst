@@ -4,9 +4,9 @@ Verification
 The written library is judged in two ways. ``signoff``, the project's
 sign-off, simulates the written models again and judges them against the
 limits in ``signoff/``. The project judges by its tests and gate what
-``signoff`` leaves to it: constraints, pulse widths, three-state disable and
-capacitance away from the grid, the accuracy of the time step, and its
-faults. Only a last line of
+``signoff`` leaves to it: constraints, pulse widths, periods, three-state
+disable and capacitance away from the grid, the accuracy of the time step,
+and its faults. Only a last line of
 ``SIGNOFF PASS`` is signed off.
 
 Sign-off of the hd configuration
@@ -71,7 +71,8 @@ delay is the table entry at the stated point.
      - the rebuilt CI sample against the committed library
      - 1% or 0.5 ps
    * - fault
-     - ``constraint_failing_end`` is caught
+     - ``constraint_failing_end``, ``column_select_unregistered`` and
+       ``macro_pulse_reads_alone`` are caught
      -
 
 ``make signoff`` runs ``signoff/ugram_hd.toml`` and then
@@ -201,6 +202,33 @@ The project's own checks
      - three_state_disable of OE_B to DOUT[0] at four unseen slews and the
        DOUT[0] capacitance with the driver off at four slews, on the output
        deck
+   * - the macro's setup and hold in the gate
+     - ``ugram gate --macro LIB --constraints``, run by ``make gate``
+     - setup_rising and hold_rising of ADDR[3:0], DIN[0] and WE, both data
+       edges, at six unseen points of each table on the pin's input deck.
+       The register must capture 5 ps on the safe side of the written value
+       and must not 5 ps on the other.
+   * - the macro's pulse widths and period in the gate
+     - ``ugram gate --macro LIB --clock``, run by ``make gate``
+     - The high and low pulse widths and the period at two unseen slews
+       each, on the whole slice over the pattern of the macro page. The
+       pattern must work 5% or 2 ps on the safe side of the written value
+       and fail as far on the other. A period side works only where all
+       three splits of the written widths work, and where the floor (the
+       clock's full ramp, or the sum of the written widths) lies within the
+       bound only the safe side is run.
+   * - the macro's clock at a finer step and at its period
+     - ``tests/test_sim_macro_clock.py``
+     - At 0.15 ns and an 8 ps step, the slice works with the low pulse one
+       bisection resolution above the written width and fails two below it.
+       A clock at the written period works at each of the three splits,
+       with CLK to DOUT within 5% or 2 ps of its table at each edge of DOUT.
+   * - OpenSTA's period check
+     - ``tests/test_mapping.py``
+     - A clock 1 ps under the written period at every slew of the period
+       table is a min period violation, and one at the period plus its bound
+       is not, for dfxtp_1 and for the macro on the 16 by 4 array, with both
+       pulse widths met.
    * - the 16 by 4 array
      - ``ugram array``, run by ``make array``
      - Yosys reads the macro's library and ``synth/ugram_sram16x4.v``, and
@@ -371,6 +399,17 @@ test, which must fail with the message given.
      - ``test_read_time_matches_access_current`` of
        ``tests/test_sim_bitcell.py``, "read time outside the access-current
        window"
+   * - ``column_select_unregistered``
+     - The first two column muxes of the slice take the ADDR[2] pin instead
+       of its register.
+     - ``test_reads_alternate_between_columns`` of
+       ``tests/test_sim_march.py``, "the slice read a wrong value in the
+       march"
+   * - ``macro_pulse_reads_alone``
+     - A pulse-width or period run of the slice passes on correct reads
+       alone, whatever CLK to DOUT.
+     - ``test_correct_reads_with_a_late_dout_fail`` of
+       ``tests/test_macro_clock.py``, "CLK to DOUT 8% long passed"
 
 Listed miss of dfxtp_1
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -386,6 +425,58 @@ phase at its written width was tried and left out, because near that width
 the master latch is close to its limit and the search moved by 30 to 40 ps
 between neighbouring clock slews, so the unseen-point gate missed. The cell
 needs a ``min_period`` that rejects such a clock.
+
+The macro in ``make lib``
+-------------------------
+
+``make lib`` builds the macro's library after the cell library, the bit-cell
+study and the slice march. The pulse-width and period runs are held to CLK to
+DOUT, so the output arcs are written alone first and read back by
+``ugram macro-clock``. Every step stops ``make lib`` on an error, and a miss
+of the gate stops it before the report is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Step
+     - Command
+     - Writes
+   * - output arcs
+     - ``ugram macro-output --variant hd --results build/char/macro_hd``
+     - CLK to DOUT, the three-state arcs and the pin capacitances
+   * - output cross-check
+     - ``ugram macro-crosscheck --variant hd``
+     - ``build/macro/hd/crosscheck.md``, and stops where the output deck
+       and the slice differ by more than 1 ps or the sum of the cell tables
+       lies more than 10% from the slice
+   * - setup and hold
+     - ``ugram macro-constraints --variant hd --results build/char/macro_hd``
+     - ``reference.json``, ``constraints.json`` and
+       ``constraint_checks.json``
+   * - output arcs alone
+     - ``ugram macro-liberty`` without parts
+     - ``build/macro/hd/ugram_sram16x1_hd_output.lib``
+   * - pulse widths and period
+     - ``ugram macro-clock --variant hd --results build/char/macro_hd
+       --macro build/macro/hd/ugram_sram16x1_hd_output.lib``
+     - ``clock_widths.json``, ``clock.json`` and ``clock_checks.json``
+   * - macro library
+     - ``ugram macro-liberty`` with ``--parts`` ``constraints.json``
+       ``clock.json``
+     - ``lib/ugram_sram16x1_hd__tt_025C_1v80.lib``
+   * - ``specify`` block
+     - ``ugram specify --variant hd``
+     - the delays and the ``$setuphold``, ``$width`` and ``$period`` checks
+       of ``verilog/ugram_sram16x1_hd.v``
+   * - gate
+     - ``ugram gate --library hd --macro
+       lib/ugram_sram16x1_hd__tt_025C_1v80.lib --constraints --clock``
+     - ``build/gate/macro_hd.md``
+   * - report
+     - ``ugram macro-report`` with ``--constraints``, ``--clock`` and
+       ``--gate``
+     - ``reports/ugram_sram16x1_hd.md``
 
 CI sample and ``make check``
 ----------------------------
@@ -521,8 +612,9 @@ the pending list in any case, and exits non-zero if a step failed.
      - a test fails
    * - ``gate``
      - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib
-       --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib``
-     - a point misses its bound
+       --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib --constraints
+       --clock``, which writes ``build/gate/hd.md``
+     - a point misses its bound, or a group that the gate reads is missing
    * - ``mapping``
      - ``ugram map --lib lib/ugram_cells_hd__tt_025C_1v80.lib``, which
        writes ``build/mapping/hd.md``
