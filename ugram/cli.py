@@ -109,14 +109,36 @@ def command_macro_constraints(options: argparse.Namespace) -> int:
     corner = open_corner(options.variant)
     folder = Path(options.results)
     netlists = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
+    own = {}
+    for entry in options.own:
+        pin, separator, path = entry.partition("=")
+        if not separator or not path:
+            raise SystemExit(f"ugram: --own takes PIN=PATH, not {entry!r}")
+        own[pin] = Path(path)
     cell, checks = macro_constraints.characterise(corner, netlists, options.variant, options.rounds,
                                                   Path(options.reference) if options.reference else None,
-                                                  folder / macro_constraints.REFERENCE)
+                                                  folder / macro_constraints.REFERENCE, own)
     results.save(cell, folder / macro_constraints.RESULTS)
     checks_path = folder / macro_constraints.CHECKS
     checks_path.write_text(json.dumps(checks, indent=1) + "\n")
     print(f"ugram: {cell.name} setup and hold in {folder / macro_constraints.RESULTS}, the slice cross-check and "
           f"the pin check in {checks_path}")
+    return 0
+
+
+def command_macro_pin_tables(options: argparse.Namespace) -> int:
+    """setup_rising and hold_rising of one registered input on its own deck, saved for macro-constraints --own."""
+    from ugram import input_deck, macro_constraints
+
+    corner = open_corner(options.variant)
+    folder = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
+    deck = input_deck.write_deck(corner.kit, input_deck.deck_path(folder, options.pin, options.variant), options.pin,
+                                 options.variant)
+    timings, notes = macro_constraints.reference_tables(corner, deck, options.variant, options.rounds,
+                                                        pin=options.pin)
+    cell = macro_constraints.pin_cell(options.variant, options.pin, timings, notes)
+    results.save(cell, Path(options.out))
+    print(f"ugram: setup and hold of {options.pin} in {options.out}")
     return 0
 
 
@@ -544,8 +566,18 @@ def main(argv: list[str] | None = None) -> int:
                              "by default build/macro/VARIANT")
     constrained.add_argument("--reference", default=None,
                              help="saved tables of ADDR[0] to take instead of measuring them again")
+    constrained.add_argument("--own", action="append", default=[], metavar="PIN=PATH",
+                             help="saved tables of a pin that differs from ADDR[0], from macro-pin-tables")
     constrained.add_argument("--rounds", type=int, default=3)
     constrained.set_defaults(run=command_macro_constraints)
+
+    pinned = commands.add_parser("macro-pin-tables", help="measure one input pin's own setup and hold tables")
+    pinned.add_argument("--variant", default="hd")
+    pinned.add_argument("--pin", required=True)
+    pinned.add_argument("--out", required=True)
+    pinned.add_argument("--netlists", default=None, help="folder of the input deck, by default build/macro/VARIANT")
+    pinned.add_argument("--rounds", type=int, default=3)
+    pinned.set_defaults(run=command_macro_pin_tables)
 
     clocked = commands.add_parser("macro-clock", help="measure the macro's pulse widths and period on the slice")
     clocked.add_argument("--variant", default="hd")

@@ -39,10 +39,34 @@ def reference_tables(corner: arcs.Corner, deck: Path, variant: str = "hd", round
                                           input_deck.LOAD, rounds)
         timings.append(timing)
         spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
-        notes.append(f"{input_deck.REFERENCE_PIN} {test}: {spent['points']} transients in {spent['runs']} ngspice "
+        notes.append(f"{pin} {test}: {spent['points']} transients in {spent['runs']} ngspice "
                      f"runs, {time.monotonic() - started:.0f} s on {ngspice.workers()} workers, "
                      f"{spent['retries']} points again at half the step")
     return timings, notes
+
+
+def pin_cell(variant: str, pin: str, timings: list[Timing], notes: list[str]) -> Cell:
+    """One pin's own setup_rising and hold_rising, saved apart from the other pins."""
+    kinds = sorted(timing.timing_type for timing in timings)
+    if kinds != ["hold_rising", "setup_rising"]:
+        raise ConstraintError(f"{pin} holds {kinds}, not one setup_rising and one hold_rising")
+    return Cell(name=macro.slice_name(variant), area=0.0, pins=[Pin(name=pin, direction="input", timing=timings)],
+                notes=list(notes))
+
+
+def saved_tables(path: Path, pin: str, variant: str = "hd") -> tuple[list[Timing], list[str]]:
+    """A pin's setup_rising and hold_rising from a saved result, with its notes."""
+    from ugram import results
+
+    saved = results.load(path)
+    if saved.name != macro.slice_name(variant):
+        raise ConstraintError(f"{path} holds {saved.name}, not {macro.slice_name(variant)}")
+    try:
+        found = saved.pin(pin)
+    except Exception as error:
+        raise ConstraintError(f"{path} holds no tables of {pin}") from error
+    pin_cell(variant, pin, list(found.timing), [])
+    return list(found.timing), list(saved.notes)
 
 
 def constraint_cell(variant: str, timings: dict[str, list[Timing]], notes: list[str]) -> Cell:
@@ -357,13 +381,20 @@ def _rows(rows: list[Agreement], brackets: dict[Key, bisect.Bracket] | None = No
 
 
 def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds: int = 3,
-                 reference: Path | None = None, keep: Path | None = None) -> tuple[Cell, dict]:
+                 reference: Path | None = None, keep: Path | None = None,
+                 own: dict[str, Path] | None = None) -> tuple[Cell, dict]:
     """Setup and hold of every constrained input, with the slice cross-check and the pin check.
 
     The reference pin's tables come from a saved result where reference is given, and are measured
     otherwise; where keep is given, measured tables are saved there at once, so that a later stop
-    does not lose them. The slice cross-check runs before any other pin, and a miss stops the run.
+    does not lose them. A pin that differs from the reference pin takes its own tables from own where
+    they are saved there, and is measured otherwise. The slice cross-check runs before any other pin,
+    and a miss stops the run.
     """
+    own = dict(own or {})
+    for pin in own:
+        if pin not in input_deck.PINS or pin == input_deck.REFERENCE_PIN:
+            raise ConstraintError(f"saved tables of {pin!r}: only {', '.join(input_deck.PINS[1:])} take their own")
     from ugram import results
 
     folder = Path(folder)
@@ -421,9 +452,12 @@ def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds:
         checks["pins"][pin] = {"rows": _rows(pin_rows, pin_brackets), "agrees": same}
         if same:
             by_pin[pin] = timings
+        elif pin in own:
+            by_pin[pin], more = saved_tables(own[pin], pin, variant)
+            notes += [f"{pin} differs from {input_deck.REFERENCE_PIN} and was characterised in full; its tables "
+                      f"were read from {own[pin]}"] + [note for note in more if note.startswith(pin)]
         else:
-            own, more = reference_tables(corner, decks[pin], variant, rounds, pin=pin)
-            by_pin[pin] = own
+            by_pin[pin], more = reference_tables(corner, decks[pin], variant, rounds, pin=pin)
             notes += [f"{pin} differs from {input_deck.REFERENCE_PIN} and was characterised in full"] + more
     checks["wall"]["pins"] = time.monotonic() - stage
     checks["wall"]["total"] = time.monotonic() - started
