@@ -60,3 +60,77 @@ def test_report_command(crosscheck, tmp_path, capsys):
     assert cli.main(["macro-report", "--results", str(tmp_path), "--crosscheck", str(crosscheck), "--out",
                      str(out)]) == 1
     assert "no characterisation result" in capsys.readouterr().err
+
+
+# the pulse-width and period section, from a search on a model of the slice
+
+class Model:
+    """Stands in for the slice: a clock works where the high phase reaches 2.3 ns (plus 0.3 ns after a low phase
+    under 12 ns) and the low phase 10.3 ns."""
+
+    def __init__(self, corner):
+        from ugram import macro_clock
+
+        self.corner = corner
+        self.variant = "hd"
+        self.step = macro_clock.STEP
+        self.operations = macro_clock.PATTERN
+        self.load = 3.25e-15
+
+    @property
+    def name(self):
+        return "model"
+
+    def run(self, name, runs):
+        from ugram.macro_clock import Verdict
+
+        found = []
+        for slew, clock in runs:
+            high = 2.3e-9 + (0.3e-9 if clock.low < 12e-9 else 0.0)
+            found.append(Verdict(slew, clock, [] if clock.high >= high and clock.low >= 10.3e-9 else [3], {}, {}))
+        return found
+
+
+@pytest.fixture(scope="module")
+def clock_results(corner, tmp_path_factory):
+    import json
+
+    from ugram import macro_clock, results
+
+    folder = tmp_path_factory.mktemp("clock")
+    cell, checks = macro_clock.characterise(Model(corner), rounds=1, keep=folder / macro_clock.WIDTHS)
+    results.save(cell, folder / macro_clock.RESULTS)
+    (folder / macro_clock.CHECKS).write_text(json.dumps(checks))
+    return folder / macro_clock.RESULTS, folder / macro_clock.CHECKS
+
+
+def test_clock_section_gives_widths_periods_and_splits(clock_results):
+    text = "\n".join(report.clock_section(*clock_results))
+    assert "## Pulse widths and period" in text and "### Period at each split" in text
+    assert "low phase held at 12 ns" in text and "high phase held at 6 ns" in text
+    assert "min_pulse_width" in text and "minimum_period" in text
+    # the period is set by the split with the high phase at its width, which needs a 12 ns low phase
+    assert "high at minimum" in text
+
+
+@pytest.mark.parametrize("key", ["load", "step", "long", "periods", "wall"])
+def test_clock_section_refuses_checks_without_a_part(clock_results, tmp_path, key):
+    import json
+
+    results, checks = clock_results
+    data = json.loads(checks.read_text())
+    del data[key]
+    broken = tmp_path / "checks.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match=f"has no {key}"):
+        report.clock_section(results, broken)
+
+
+def test_clock_section_refuses_missing_or_garbled_checks(clock_results, tmp_path):
+    results, _ = clock_results
+    with pytest.raises(ReportError, match="no pulse-width and period checks"):
+        report.clock_section(results, tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(ReportError, match="not valid JSON"):
+        report.clock_section(results, garbled)
