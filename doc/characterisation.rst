@@ -245,13 +245,19 @@ held at least 0.2 ns clear of the edges that it must not disturb.
        Data changes with a 0.01 ns edge half way through the first high
        phase.
      - time between the 50% points of the two rising edges
+   * - high pulse in a period
+     - As the period, with the low phase at a given width.
+     - high time between the 50% points of the clock
+   * - low pulse in a period
+     - As the period, with the high phases at a given width.
+     - low time between the 50% points of the clock
 
 The early data edge of a hold run comes in the low phase before the test
 edge, at least 0.2 ns after the setting edge has fallen. If it came earlier,
 the master latch would hold the new value only briefly and the hold time
-would move. Each pulse width is searched with the other phase held long, and
-with a data slew of 0.1 ns. The two tests with a set phase before the pulse
-serve the tests of ``tests/test_sim_arcs.py``.
+would move. The high and low pulse tests hold the other phase long and move
+data with a 0.1 ns edge. The two tests with a set phase before the pulse
+serve the period runs and the tests of ``tests/test_sim_arcs.py``.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +283,29 @@ is the larger of the searches that capture a 1 and a 0.
 Pulse widths and period
 ~~~~~~~~~~~~~~~~~~~~~~~
 
+Each pulse width is the largest of three searches at each clock slew. The
+high and low pulse tests hold the other phase long. The high and low pulses
+in a period run the pulse inside a clock period twice, with the other phase
+set from the width that the first search found for it (or the clock's full
+ramp where that is longer), once lengthened by 0.3 ns and once by its bound
+(5% or 2 ps). A written width therefore works alone and inside a period
+whose other phase is long or near its own minimum. Both are needed, because
+the width that a period needs moves with the other phase in either
+direction. In trials of dfxtp_1 at 0.05 ns the low width grew from 130.7 ps
+after a 103 ps high phase to 131.6 ps after 150 ps or more, while at 0.01 ns
+the high width fell from 98.1 ps after a 132 ps low phase to 97.2 ps after
+317 ps or more. The short phase carries its bound because a width found by
+bisection lies on its capture threshold. Without it, a period at 0.01 ns
+whose low phase lasted the low width found alone captured no 0 with any
+high phase up to 4 ns.
+
+In the characterisation run that wrote the committed library, the searches
+in a period set both widths at 0.01 and 0.05 ns (98.22 ps high and 126.46 ps
+low at 0.01 ns, 98.22 ps and 131.83 ps at 0.05 ns), where the library before
+it held 97.17, 125.48, 98.14 and 130.85 ps from the searches alone. A clock
+that starts at both written widths after a long high phase then captures
+both values at 0.05 ns (case B2 of the design review).
+
 A written pulse width is never shorter than the clock's full ramp at its
 slew, the index value times the derate over the share of the swing between
 the slew thresholds (0.1667 ns per 0.1 ns of hd slew), so that the pulse
@@ -286,31 +315,40 @@ functional width meets the ramp is found by linear interpolation of their
 difference between the two grid slews around it, and is added to the index,
 because the table bends there. Probes and unseen points compare with the
 larger of the two, as the table does. For dfxtp_1 the widths meet at
-0.0603 ns (high) and 0.0930 ns (low).
+0.0604 ns (high) and 0.0937 ns (low).
 
 The period is searched at each slew of the pulse-width table, at three
 splits of the period between its phases: the high phase at its written
 width, the low phase at its written width, and the duty cycle of the two
-widths. Each written width is held lengthened by its bound (5% or 2 ps),
-because a width found by bisection lies on its capture threshold. At
-0.01 ns the written high width of dfxtp_1 lies about 0.01 ps above that
-threshold, where the output moves by 0.1 mV with the low phase before it,
-and a split held at the written width itself found no passing period. A
-clock at the sum of the two held widths is run first. Where it captures a
-1 and a 0, it is the period at every split, because the pulse-width checks
-refuse any shorter clock. Elsewhere each split that fails there is bisected
-between that sum and three times it. The largest of the three splits is
-written as a timing group on the clock with ``timing_type :
-minimum_period``, whose ``rise_constraint`` and ``fall_constraint`` tables
-by ``related_pin_transition`` hold the same period. OpenSTA 3.1.0 ignores a
-``minimum_period`` group with a scalar ``constraint`` without a warning, so
-the writer refuses a period table of one slew, and
-``tests/test_mapping.py`` reads the written library in OpenSTA with a clock
-1 ps under the written period at each slew, which must be reported as a
-violation. The period table is refined by clock slew like the pulse widths.
-A probe passes where a clock at its interpolation plus the bound works at
-every split and one at its interpolation minus the bound fails at one or
-more.
+widths. The phases are split from the written widths themselves, so that a
+clock at the written period and any split is a clock that was run. A clock
+passes when it captures a 1 and a 0 in three runs: the period test, and the
+high pulse after a short low phase and the low pulse after a short high
+phase with the phases of the split. The last two stand for a clock that was
+stopped high or low and starts again at the period, which the timing checks
+of a clock accept as well.
+
+A clock at the sum of the two widths is run first. Where it passes, it is
+the period at every split, because the pulse-width checks refuse any
+shorter clock. Elsewhere each split that fails there is bisected between
+that sum and three times it. A clock at the largest of the three splits is
+then run at the other two, and a split that fails there stops the run with
+an error, as does a bracket whose passing end fails. In the characterisation
+run that wrote the committed library, the sum passed at every slew but
+0.01 ns, where the split with the high phase at its written width needed
+229.06 ps against a sum of 224.68 ps.
+
+The largest split is written as a timing group on the clock with
+``timing_type : minimum_period``, whose ``rise_constraint`` and
+``fall_constraint`` tables by ``related_pin_transition`` hold the same
+period. OpenSTA 3.1.0 ignores a ``minimum_period`` group with a scalar
+``constraint`` without a warning, so the writer refuses a period table of
+one slew, and ``tests/test_mapping.py`` reads the written library in OpenSTA
+with a clock 1 ps under the written period at each slew, which must be
+reported as a violation. The period table is refined by clock slew like the
+pulse widths. A probe passes where a clock at its interpolation plus the
+bound works at every split and one at its interpolation minus the bound
+fails at one or more.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -518,13 +556,23 @@ half that still brackets the boundary.
      - 4 ns
      - 1 ps
      - max(5% of the passing end, 2 ps) / 10
+   * - high pulse in a period
+     - 4 ns
+     - twice the ramp of the 0.01 ns data edge (33.3 ps for hd)
+     - max(5% of the passing end, 2 ps) / 10
+   * - low pulse in a period
+     - 4 ns
+     - 1 ps
+     - max(5% of the passing end, 2 ps) / 10
    * - period
-     - three times the sum of the held widths
-     - the sum of the held widths
+     - three times the sum of the written widths
+     - the sum of the written widths
      - max(5% of the passing end, 2 ps) / 10
 
-The stop is a tenth of each quantity's bound. The passing end is written to
-the library, and the report gives both ends of each entry.
+The failing end of the high pulse in a period leaves room for the data edge
+inside the first high phase. The stop is a tenth of each quantity's bound.
+The passing end is written to the library, and the report gives both ends of
+each entry.
 
 .. _unseen-point-gate:
 

@@ -445,6 +445,129 @@ def test_pulse_widths_from_expected_values_need_a_spread(searched):
                                 expected=[{"rise_constraint": 97e-12, "fall_constraint": 125e-12}])
 
 
+def phases(spec: dict) -> tuple[float, float]:
+    """High and low phase of the clock cycle that a period run or a pulse after a set phase tests."""
+    clock = crossings(spec["clock_pwl"])
+    if spec["test"] == "pulse_high":
+        return clock[3][0] - clock[2][0], clock[2][0] - clock[1][0]
+    return clock[3][0] - clock[2][0], clock[4][0] - clock[3][0]
+
+
+def pulse_capture(monkeypatch, alone: dict, inside, periods: list | None = None):
+    """A fake capture of pulse runs.
+
+    A pulse with the other phase held long captures at and above alone[(test, edge)]. A period
+    captures where its high phases and its low phase reach their needs, which inside gives by
+    (phase, edge), or as inside(phase, edge, other phase) where it is a function.
+    """
+    def need(phase: str, edge: str, other: float) -> float:
+        return inside(phase, edge, other) if callable(inside) else inside[(phase, edge)]
+
+    def capture(self, name, specs):
+        outcomes = []
+        for spec in specs:
+            if spec["test"] == "period":
+                high, low = phases(spec)
+                if periods is not None:
+                    periods.append((name, high, low))
+                outcomes.append(high >= need("high", spec["edge"], low) - 1e-15
+                                and low >= need("low", spec["edge"], high) - 1e-15)
+            else:
+                outcomes.append(spec["value"] >= alone[(spec["test"], spec["edge"])])
+        return outcomes
+
+    monkeypatch.setattr(Register, "capture", capture)
+    monkeypatch.setattr(Register, "references_for", lambda self, slews, load: None)
+
+
+ALONE = {("pulse_high", "rise"): 97.2e-12, ("pulse_high", "fall"): 60e-12,
+         ("pulse_low", "rise"): 110e-12, ("pulse_low", "fall"): 125.5e-12}
+
+
+@pytest.mark.parametrize("long, short, chosen", [(1e-12, 0.5e-12, "long"), (0.5e-12, 1e-12, "short"),
+                                                 (-1e-12, -0.5e-12, "alone")])
+def test_pulse_width_is_the_largest_of_three_searches(monkeypatch, long, short, chosen):
+    # inside a period each width needs more or less than alone, by how long the other phase lasts
+    def inside(phase, edge, other):
+        base = {("high", "rise"): 97.2e-12, ("high", "fall"): 50e-12,
+                ("low", "rise"): 100e-12, ("low", "fall"): 125.5e-12}[(phase, edge)]
+        return base + (long if other > 250e-12 else short) if base > 90e-12 else base
+
+    periods = []
+    pulse_capture(monkeypatch, ALONE, inside, periods)
+    values, brackets = arcs.pulse_width_values(register(), "dfxtp_stub.pulse", [0.01e-9], LOAD)
+    extra = {"long": long, "short": short, "alone": 0.0}[chosen]
+    for quantity, width in (("rise_constraint", 97.2e-12), ("fall_constraint", 125.5e-12)):
+        bracket = brackets[(quantity, 0.01e-9)]
+        assert bracket.failing < width + extra <= bracket.passing == values[0][quantity]
+        assert bracket.width < max(0.05 * bracket.passing, 2e-12) / 10
+
+    # the other phase of each period is the width found alone plus LONG_PHASE, or plus its bound
+    for label, other in (("long", lambda width: width + arcs.LONG_PHASE), ("short", arcs.held)):
+        high_runs = {low for name, high, low in periods if f".period_high.{label}." in name}
+        low_runs = {high for name, high, low in periods if f".period_low.{label}." in name}
+        assert high_runs and max(high_runs) - min(high_runs) < 1e-15
+        assert low_runs and max(low_runs) - min(low_runs) < 1e-15
+        assert other(125.5e-12) - 1e-15 <= min(high_runs) < other(125.5e-12 + 0.7e-12)
+        assert other(97.2e-12) - 1e-15 <= min(low_runs) < other(97.2e-12 + 0.5e-12)
+
+
+@pytest.mark.parametrize("past, fails", [(0.0, False), (0.01e-12, True)])
+def test_pulse_inside_a_period_holds_the_ramp_plus_its_bound(monkeypatch, past, fails):
+    # at 0.5 ns the full ramp (833.3 ps) is longer than either width found alone, so the short other phase
+    # of each period is the ramp plus its 5%; a low phase that needs just past it captures with no high phase
+    ramp = 0.5e-9 / 0.6
+    alone = {key: 300e-12 for key in ALONE}
+    inside = {("high", "rise"): 200e-12, ("high", "fall"): 200e-12,
+              ("low", "rise"): 400e-12, ("low", "fall"): 1.05 * ramp + past}
+    pulse_capture(monkeypatch, alone, inside)
+    if fails:
+        with pytest.raises(arcs.bisect.BracketError, match="passing end 4e-09 fails"):
+            arcs.pulse_width_values(register(), "dfxtp_stub.pulse", [0.5e-9], LOAD)
+    else:
+        values, _ = arcs.pulse_width_values(register(), "dfxtp_stub.pulse", [0.5e-9], LOAD)
+        assert values[0]["fall_constraint"] == pytest.approx(1.05 * ramp, abs=0.1 * 0.05 * 1.05 * ramp)
+        assert values[0]["rise_constraint"] == pytest.approx(300e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("below, fails", [(0.01e-12, True), (-0.01e-12, False)])
+def test_high_pulse_inside_a_period_fails_at_twice_the_data_edge(monkeypatch, below, fails):
+    # the first high phase holds the sharp data edge, so the search fails at twice its ramp (33.3 ps)
+    edge = 2 * corner().ramp(arcs.SHARP_SLEW)
+    inside = {("high", "rise"): edge - below, ("high", "fall"): 40e-12,
+              ("low", "rise"): 100e-12, ("low", "fall"): 125.5e-12}
+    pulse_capture(monkeypatch, ALONE, inside)
+    if fails:
+        with pytest.raises(arcs.bisect.BracketError, match="failing end 3.33333e-11 passes"):
+            arcs.pulse_width_values(register(), "dfxtp_stub.pulse", [0.01e-9], LOAD)
+    else:
+        values, _ = arcs.pulse_width_values(register(), "dfxtp_stub.pulse", [0.01e-9], LOAD)
+        assert values[0]["rise_constraint"] == pytest.approx(97.2e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("test, high, low", [("period_high", 98e-12, 131.775e-12), ("period_low", 102.06e-12, 126e-12)])
+def test_pulse_inside_a_period_waveform(test, high, low):
+    search = Search(test, "rise", 0.01e-9, arcs.SETTING_SLEW, 131.775e-12 if test == "period_high" else 102.06e-12)
+    run, value, other = search.run(98e-12 if test == "period_high" else 126e-12)
+    assert run == "period" and value == pytest.approx(high + low)
+    spec = register().capture_point(run, "rise", 0.01e-9, arcs.SETTING_SLEW, value, LOAD, other)
+    assert phases(spec) == pytest.approx((high, low), abs=1e-15)
+
+
+def test_pulse_inside_a_period_needs_its_other_phase_and_ends(searched):
+    with pytest.raises(ArcError, match="period_low search at 1e-11 s needs the other phase of its period"):
+        Search("period_low", "rise", 0.01e-9, arcs.SETTING_SLEW).run(126e-12)
+    with pytest.raises(ArcError, match="a period_high search needs its own ends"):
+        searched([Search("period_high", "rise", 0.01e-9, arcs.SETTING_SLEW, 131.8e-12)], [98e-12])
+
+
+@pytest.mark.parametrize("first, second, chosen", [(97.2e-12, 98.2e-12, 1), (98.2e-12, 97.2e-12, 0),
+                                                   (97.2e-12, 97.2e-12, 0)])
+def test_larger_bracket_in_either_order(first, second, chosen):
+    pair = [arcs.bisect.Bracket(first, first - 0.4e-12, 10), arcs.bisect.Bracket(second, second - 0.3e-12, 11)]
+    assert arcs.larger(*pair) is pair[chosen]
+
+
 def test_constraint_values_from_expected_values_with_a_spread(monkeypatch):
     boundaries = {"rise": 31.6e-12, "fall": 80.3e-12}
     values = []
@@ -517,10 +640,6 @@ def period_capture(monkeypatch, works, calls: list | None = None):
             calls.append((name, len(specs)))
         return [works(spec["edge"], spec["clock_slew"], *phases(spec)) for spec in specs]
 
-    def phases(spec):
-        clock = crossings(spec["clock_pwl"])
-        return clock[3][0] - clock[2][0], clock[4][0] - clock[3][0]
-
     monkeypatch.setattr(Register, "capture", capture)
     monkeypatch.setattr(Register, "references_for", lambda self, slews, load: None)
     monkeypatch.setattr(Register, "reference", lambda self, slew, load: REFERENCE)
@@ -531,13 +650,23 @@ WIDTHS = (100e-12, 130e-12)
 
 def test_period_at_the_sum_of_the_widths(monkeypatch):
     calls = []
-    period_capture(monkeypatch, lambda edge, slew, high, low: high >= 99.9e-12 and low >= 129.9e-12, calls)
+    period_capture(monkeypatch, lambda edge, slew, high, low: high >= 100e-12 - 1e-15 and low >= 130e-12 - 1e-15,
+                   calls)
     period, = arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
-    # each phase is held at its written width plus its bound
-    assert period.widths == pytest.approx((105e-12, 136.5e-12))
-    assert period.values == {split: pytest.approx(241.5e-12) for split in arcs.pulse.SPLITS}
+    # each phase is the written width itself
+    assert period.widths == WIDTHS
+    assert period.values == {split: pytest.approx(230e-12) for split in arcs.pulse.SPLITS}
     assert period.set_by_widths and period.split == "high_at_minimum"
-    assert calls == [("dfxtp_stub.period.sum", 2)]
+    # the periodic run and the two restarts at each edge
+    assert calls == [("dfxtp_stub.period.sum", 6)]
+
+
+def test_period_just_past_a_written_width_never_closes(monkeypatch):
+    # a low phase that needs 0.01 ps more than its written width fails at every period of the split
+    # that holds it at that width
+    period_capture(monkeypatch, lambda edge, slew, high, low: high >= 100e-12 - 1e-15 and low >= 130.01e-12)
+    with pytest.raises(arcs.bisect.BracketError, match="passing end 6.9e-10 fails"):
+        arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
 
 
 def linear(a: float, b: float, c: float):
@@ -549,7 +678,7 @@ def linear(a: float, b: float, c: float):
 def test_period_takes_the_split_that_needs_the_longest(monkeypatch, needs, winner):
     # a short phase after a short phase needs more, so the splits differ, in both orders
     a, b, c = needs
-    high, low = arcs.held_widths(*WIDTHS)
+    high, low = WIDTHS
     periods = {"high_at_minimum": high + (c - a * high) / b, "low_at_minimum": low + (c - b * low) / a,
                "duty_of_minima": c * (high + low) / (a * high + b * low)}
     works = linear(*needs)
@@ -570,12 +699,84 @@ def test_period_of_one_edge_alone(monkeypatch):
     works = linear(1, 2, 400e-12)
     period_capture(monkeypatch, lambda edge, slew, high, low: edge == "rise" or works(high, low), calls)
     period, = arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
-    high, low = arcs.held_widths(*WIDTHS)
+    high, low = WIDTHS
     assert period.values["high_at_minimum"] == pytest.approx(high + (400e-12 - high) / 2, abs=1.3e-12)
     assert period.split == "low_at_minimum"
-    assert calls[0] == ("dfxtp_stub.period.sum", 2)
-    # three searches of the falling capture alone: both ends, then one midpoint each a round
-    assert calls[1][1] == 6 and all(count == 3 for _, count in calls[2:])
+    assert calls[0] == ("dfxtp_stub.period.sum", 6)
+    # three searches of the falling capture alone: both ends, then one midpoint each a round, with three
+    # runs to a clock
+    assert calls[1][1] == 18 and all(count == 9 for _, count in calls[2:-1])
+    # the largest split at every split of the rising capture and at the two other splits of the falling one
+    assert calls[-1] == ("dfxtp_stub.period.largest", 15)
+
+
+def test_period_that_fails_at_the_largest_split_is_an_error(monkeypatch):
+    # the low_at_minimum split works from about 245 ps, but fails at the 260 ps that high_at_minimum
+    # needs, where its high phase meets its low phase at 130 ps
+    works = linear(2, 1, 360e-12)
+
+    def hole(edge, slew, high, low):
+        return works(high, low) and not (129.5e-12 <= high <= 132e-12 and abs(low - 130e-12) < 0.01e-12)
+
+    period_capture(monkeypatch, hole)
+    with pytest.raises(ArcError, match="does not capture a 1 at the split low_at_minimum, which passed at 2.45"):
+        arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
+
+
+@pytest.mark.parametrize("edge", arcs.EDGES)
+def test_period_points_run_the_clock_and_its_restarts(edge):
+    runs = arcs.period_points(register(), edge, 0.05e-9, 300e-12, 100e-12, LOAD)
+    assert [run["test"] for run in runs] == ["period", "pulse_high", "pulse_low"]
+    for run in runs:
+        assert phases(run) == pytest.approx((100e-12, 200e-12), abs=1e-15)
+        assert run["edge"] == edge and run["clock_slew"] == 0.05e-9
+    # each restart holds the phase before its measured cycle long
+    high_first, low_first = crossings(runs[1]["clock_pwl"]), crossings(runs[2]["clock_pwl"])
+    assert high_first[1][0] - high_first[0][0] > 300e-12
+    assert low_first[2][0] - low_first[1][0] > 300e-12
+
+
+def restart_capture(monkeypatch, needs: dict):
+    """A fake capture where each kind of period run needs its own cycle, beside the written widths."""
+    def capture(self, name, specs):
+        outcomes = []
+        for spec in specs:
+            high, low = phases(spec)
+            outcomes.append(high >= WIDTHS[0] - 1e-15 and low >= WIDTHS[1] - 1e-15
+                            and high + low >= needs[spec["test"]] - 1e-15)
+        return outcomes
+
+    monkeypatch.setattr(Register, "capture", capture)
+    monkeypatch.setattr(Register, "references_for", lambda self, slews, load: None)
+
+
+@pytest.mark.parametrize("restart", ["pulse_high", "pulse_low"])
+def test_period_above_the_sum_where_a_restart_fails(monkeypatch, restart):
+    # the periodic clock works at the sum, and one restart needs a cycle 2 ps longer
+    needs = {"period": sum(WIDTHS), "pulse_high": sum(WIDTHS), "pulse_low": sum(WIDTHS)}
+    needs[restart] = sum(WIDTHS) + 2e-12
+    restart_capture(monkeypatch, needs)
+    period, = arcs.period_values(register(), "dfxtp_stub.period", [0.05e-9], [WIDTHS], LOAD)
+    assert not period.set_by_widths
+    for split in arcs.pulse.SPLITS:
+        bracket = period.brackets[split]
+        assert bracket.failing < sum(WIDTHS) + 2e-12 - 1e-15 and sum(WIDTHS) + 2e-12 - 1e-15 <= bracket.passing
+    assert period.value == max(period.values.values())
+
+
+def test_capture_periods_needs_every_run(monkeypatch):
+    # the second restart of the second clock fails
+    outcomes = iter([True, True, True, True, True, False])
+
+    def capture(self, name, specs):
+        assert len(specs) == 6
+        return [next(outcomes) for _ in specs]
+
+    monkeypatch.setattr(Register, "capture", capture)
+    clocks = [(0.05e-9, "rise", 300e-12, 100e-12), (0.05e-9, "fall", 300e-12, 100e-12)]
+    assert arcs.capture_periods(register(), "dfxtp_stub.periods", clocks, LOAD) == [True, False]
+    monkeypatch.setattr(Register, "capture", lambda self, name, specs: pytest.fail("an empty list ran"))
+    assert arcs.capture_periods(register(), "dfxtp_stub.periods", [], LOAD) == []
 
 
 def test_period_that_never_works_fails(monkeypatch):
@@ -596,6 +797,14 @@ def test_period_works_only_at_every_split(monkeypatch):
                              LOAD) == [False, True]
 
 
+def test_period_works_splits_the_written_widths(monkeypatch):
+    # the high phase at its written width, 0.01 ps short of a need at that width, fails only at its own split
+    period_capture(monkeypatch, lambda edge, slew, high, low: high >= 100.01e-12 and low >= 130e-12 - 1e-15)
+    assert arcs.period_works(register(), "dfxtp_stub.check", [(0.05e-9, 300e-12, WIDTHS)], LOAD) == [False]
+    period_capture(monkeypatch, lambda edge, slew, high, low: high >= 99.99e-12 and low >= 130e-12 - 1e-15)
+    assert arcs.period_works(register(), "dfxtp_stub.check", [(0.05e-9, 300e-12, WIDTHS)], LOAD) == [True]
+
+
 def test_period_table_by_slew(monkeypatch):
     from ugram.results import Table, Timing
 
@@ -611,7 +820,7 @@ def test_period_table_by_slew(monkeypatch):
     def works(edge, slew, high_phase, low_phase):
         high_width, low_width = 100e-12 + 200e-3 * slew, 130e-12 + 300e-3 * slew
         needed = 1.2 if slew < 0.1e-9 and low_phase < 1.3 * low_width else 1.0
-        return high_phase >= needed * high_width and low_phase >= low_width
+        return high_phase >= needed * high_width - 1e-15 and low_phase >= low_width - 1e-15
 
     period_capture(monkeypatch, works)
     timing, found, periods = arcs.period_table(register(), widths, LOAD, rounds=1)
@@ -619,7 +828,7 @@ def test_period_table_by_slew(monkeypatch):
     rise, fall = timing.tables["rise_constraint"], timing.tables["fall_constraint"]
     assert rise.values == fall.values and rise.index_1[:2] == slews[:2]
     assert rise.splits[0] == "duty_of_minima" and not rise.ramp_set[0]
-    assert rise.ramp_set[-1] and rise.values[-1] == pytest.approx(sum(arcs.held_widths(high[-1], low[-1])))
+    assert rise.ramp_set[-1] and rise.values[-1] == pytest.approx(high[-1] + low[-1])
     assert rise.brackets[0][0] == rise.values[0] and rise.brackets[-1][1] is None
 
 
@@ -629,8 +838,8 @@ def test_period_table_by_slew(monkeypatch):
 def test_period_waveform_at_each_split(split, high, low):
     search = Search("period", "fall", 0.05e-9, arcs.SETTING_SLEW, split=split, widths=WIDTHS,
                     ends=(900e-12, 230e-12))
-    spec = register().capture_point("period", "fall", 0.05e-9, arcs.SETTING_SLEW, 300e-12, LOAD,
-                                    search.other_at(300e-12))
+    test, value, other = search.run(300e-12)
+    spec = register().capture_point(test, "fall", 0.05e-9, arcs.SETTING_SLEW, value, LOAD, other)
     clock = crossings(spec["clock_pwl"])
     assert clock[3][0] - clock[2][0] == pytest.approx(high, abs=1e-15)
     assert clock[4][0] - clock[3][0] == pytest.approx(low, abs=1e-15)
@@ -639,7 +848,7 @@ def test_period_waveform_at_each_split(split, high, low):
 
 def test_period_search_needs_its_split_and_ends(searched):
     with pytest.raises(ArcError, match="needs a split and the written widths"):
-        Search("period", "rise", 0.05e-9, arcs.SETTING_SLEW).other_at(300e-12)
+        Search("period", "rise", 0.05e-9, arcs.SETTING_SLEW).run(300e-12)
     with pytest.raises(ArcError, match="a period search needs its own ends"):
         searched([Search("period", "rise", 0.05e-9, arcs.SETTING_SLEW, split="duty_of_minima", widths=WIDTHS)],
                  [250e-12])

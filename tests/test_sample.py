@@ -169,7 +169,7 @@ def test_committed_figures_read_back_in_seconds_and_farads(committed):
     pulse = group(committed, FLOP, "CLK", "CLK", "min_pulse_width").tables["fall_constraint"]
     assert pulse.index_2 == [] and pulse.values[-1] == pytest.approx(2.5 * NS)
     period = group(committed, FLOP, "CLK", "CLK", "minimum_period").tables["rise_constraint"]
-    assert period.index_1 == pulse.index_1 and period.values[0] == pytest.approx(0.2337803 * NS)
+    assert period.index_1 == pulse.index_1 and period.values[0] == pytest.approx(0.2290629 * NS)
     clock = group(committed, FLOP, "Q", "CLK", "rising_edge").tables["cell_rise"]
     assert clock.index_2[1] == pytest.approx(0.0013104 * PF)
     mux = sample.find_cell(committed.cells, MUX, "test")
@@ -195,8 +195,9 @@ def test_committed_figures_read_back_in_seconds_and_farads(committed):
     ("    voltage_map (\"VSS\", 0.0);", "    voltage_map (\"VSS\");", "garbled voltage_map"),
     ("            related_pin : \"CLK\";\n                timing_type : setup_rising;",
      "            timing_type : setup_rising;", "needs related_pin and timing_type"),
-    ("values (\"0.0971674, 0.0981437,", "values (\"0.0971674, x0.0981437,", "not valid Liberty|not a number"),
-    ("values (\"0.0971674, 0.0981437,", "values (\"0.0981437,", "values do not match index_1"),
+    ("values (\"0.0982178, 0.0982178, 0.1006437,", "values (\"0.0982178, x0.0982178, 0.1006437,",
+     "not valid Liberty|not a number"),
+    ("values (\"0.0982178, 0.0982178, 0.1006437,", "values (\"0.0982178, 0.1006437,", "values do not match index_1"),
     ("rise_constraint (pulse_template_7) {", "rise_constraint (pulse_template_8) {",
      "template 'pulse_template_8' is not in the library"),
 ])
@@ -215,13 +216,13 @@ def test_missing_or_garbled_committed_library(tmp_path):
 
 def test_scalar_table_is_carried_over(tmp_path):
     path = edited(tmp_path, "rise_constraint (pulse_template_7) {\n"
-                            "                    index_1 (\"0.01, 0.05, 0.0603399, 0.0929908, 0.15, 0.5, 1.5\");\n"
-                            "                    values (\"0.0971674, 0.0981437, 0.1005665, 0.1549846, 0.25, "
+                            "                    index_1 (\"0.01, 0.05, 0.0603862, 0.0936812, 0.15, 0.5, 1.5\");\n"
+                            "                    values (\"0.0982178, 0.0982178, 0.1006437, 0.1561353, 0.25, "
                             "0.8333333, 2.5\");",
-                  "rise_constraint (scalar) {\n                    values (\"0.0971674\");")
+                  "rise_constraint (scalar) {\n                    values (\"0.0982178\");")
     library = sample.read_committed(path)
     pulse = group(library, FLOP, "CLK", "CLK", "min_pulse_width").tables["rise_constraint"]
-    assert pulse.values == [pytest.approx(0.0971674 * NS)]
+    assert pulse.values == [pytest.approx(0.0982178 * NS)]
     out = tmp_path / "out.lib"
     liberty.write_library(out, library.name, library.header, library.cells, command="make sample")
     assert out.read_text().splitlines()[1:] == path.read_text().splitlines()[1:]
@@ -648,16 +649,38 @@ def bench() -> sample.Bench:
     return sample.Bench(Corner(kit=FakeKit(), liberty=header), arcs.CELLS["dfxtp_1"])
 
 
+def period_phases(spec: dict) -> tuple[float, float]:
+    """High and low phase of the clock cycle that a period run or a pulse after a set phase tests."""
+    times = [float(word) for word in spec["clock_pwl"].split()[::2]]
+    levels = [float(word) for word in spec["clock_pwl"].split()[1::2]]
+    # 50% points of the clock's edges, from the PWL corners
+    edges = [t0 + (0.9 - v0) / (v1 - v0) * (t1 - t0) for (t0, v0), (t1, v1)
+             in zip(zip(times, levels), zip(times[1:], levels[1:])) if (v0 - 0.9) * (v1 - 0.9) < 0]
+    if spec["test"] == "pulse_high":
+        return edges[3] - edges[2], edges[2] - edges[1]
+    return edges[3] - edges[2], edges[4] - edges[3]
+
+
 @pytest.fixture
 def boundaries(monkeypatch):
-    """A fake capture that passes at and above a boundary per (test, edge, clock slew, data slew)."""
+    """A fake capture that passes at and above a boundary per (test, edge, clock slew, data slew).
+
+    A period run passes where its high phases reach the boundary of period_high and its low phase that
+    of period_low.
+    """
     runs = []
     limits = {}
 
+    def passes(spec: dict) -> bool:
+        key = (spec["edge"], spec["clock_slew"], spec["data_slew"])
+        if spec["test"] == "period":
+            high, low = period_phases(spec)
+            return high >= limits[("period_high", *key)] - 1e-15 and low >= limits[("period_low", *key)] - 1e-15
+        return spec["value"] >= limits[(spec["test"], *key)]
+
     def capture(self, name, specs):
         runs.extend(specs)
-        return [spec["value"] >= limits[(spec["test"], spec["edge"], spec["clock_slew"], spec["data_slew"])]
-                for spec in specs]
+        return [passes(spec) for spec in specs]
 
     def references_for(self, slews, load):
         for slew in slews:
@@ -738,6 +761,10 @@ def test_pulse_rebuild_takes_the_larger_edge_in_either_order(boundaries):
         boundaries[("pulse_high", narrow, slew, setting)] = functional_high[i] - 30 * PS
         boundaries[("pulse_low", wide, slew, setting)] = functional_low[i] - 0.1 * PS
         boundaries[("pulse_low", narrow, slew, setting)] = functional_low[i] - 30 * PS
+        # inside a period either width needs less than alone
+        for edge in arcs.EDGES:
+            boundaries[("period_high", edge, slew, setting)] = functional_high[i] - 5 * PS
+            boundaries[("period_low", edge, slew, setting)] = functional_low[i] - 5 * PS
     rebuilt = sample.rebuild_pulse_width(bench(), Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid"),
                                           [committed])[0]
     for name, values, functional in (("rise_constraint", high, functional_high),
@@ -755,6 +782,34 @@ def test_pulse_rebuild_takes_the_larger_edge_in_either_order(boundaries):
     first = [run for run in boundaries["runs"] if run["clock_slew"] == slews[0] and run["test"] == "pulse_low"][:4]
     assert sorted(round(run["value"] / PS, 6) for run in first) == [round(low[0] / PS - 2 * 0.6275, 6)] * 2 + [
         round(low[0] / PS, 6)] * 2
+
+
+@pytest.mark.parametrize("inside_high, inside_low", [(1 * PS, -5 * PS), (-5 * PS, 1 * PS)])
+def test_pulse_rebuild_takes_the_width_inside_a_period_where_larger(boundaries, inside_high, inside_low):
+    # at 0.01 ns one width needs 1 ps more inside a period than alone, and the other 5 ps less
+    slews = [0.01 * NS, 0.05 * NS]
+    names = ("related_pin_transition", "")
+    alone_high, alone_low = [97.2 * PS, 98.1 * PS], [125.5 * PS, 130.9 * PS]
+    high = [alone_high[0] + max(inside_high, 0.0), alone_high[1]]
+    low = [alone_low[0] + max(inside_low, 0.0), alone_low[1]]
+    committed = Timing("CLK", "min_pulse_width", {"rise_constraint": Table(slews, [], high, *names),
+                                                  "fall_constraint": Table(slews, [], low, *names)})
+    setting = arcs.SETTING_SLEW
+    for i, slew in enumerate(slews):
+        extra_high, extra_low = (inside_high, inside_low) if i == 0 else (-5 * PS, -5 * PS)
+        for edge in arcs.EDGES:
+            boundaries[("pulse_high", edge, slew, setting)] = alone_high[i]
+            boundaries[("pulse_low", edge, slew, setting)] = alone_low[i]
+            boundaries[("period_high", edge, slew, setting)] = alone_high[i] + extra_high
+            boundaries[("period_low", edge, slew, setting)] = alone_low[i] + extra_low
+    rebuilt = sample.rebuild_pulse_width(bench(), Entry("hd", "dfxtp_1", "min_pulse_width", "CLK", "CLK", "grid"),
+                                          [committed])[0]
+    for name, values in (("rise_constraint", high), ("fall_constraint", low)):
+        table = rebuilt.tables[name]
+        assert table.ramp_set == [False, False]
+        for value, written, (passing, failing) in zip(values, table.values, table.brackets):
+            assert failing < value <= passing == written
+            assert passing - value < max(0.05 * value, 2 * PS) / 10
 
 
 def period_group(values: list[float], slews: list[float]) -> Timing:
@@ -783,12 +838,7 @@ def period_runs(monkeypatch):
         runs.extend(specs)
         outcomes = []
         for spec in specs:
-            times = [float(word) for word in spec["clock_pwl"].split()[::2]]
-            levels = [float(word) for word in spec["clock_pwl"].split()[1::2]]
-            # 50% points of the clock's edges, from the PWL corners
-            edges = [t0 + (0.9 - v0) / (v1 - v0) * (t1 - t0) for (t0, v0), (t1, v1)
-                     in zip(zip(times, levels), zip(times[1:], levels[1:])) if (v0 - 0.9) * (v1 - 0.9) < 0]
-            high, low = edges[3] - edges[2], edges[4] - edges[3]
+            high, low = period_phases(spec)
             need_high, need_low, need_period = needs[spec["clock_slew"]]
             outcomes.append(high >= need_high - 1e-15 and low >= need_low - 1e-15 and high + low >= need_period - 1e-15)
         return outcomes
@@ -806,23 +856,24 @@ def period_runs(monkeypatch):
 def test_period_rebuild_on_the_committed_slews(period_runs):
     slews = [0.01 * NS, 0.05 * NS]
     high, low = [97.2 * PS, 98.1 * PS], [125.5 * PS, 130.9 * PS]
-    held = [arcs.held_widths(h, l) for h, l in zip(high, low)]
-    # the first slew works at the sum of the held widths, and the second needs 30 ps more
-    period_runs[slews[0]] = (*held[0], sum(held[0]))
-    period_runs[slews[1]] = (*held[1], sum(held[1]) + 30 * PS)
-    committed = period_group([sum(held[0]), sum(held[1]) + 30 * PS], slews)
+    written = list(zip(high, low))
+    # the first slew works at the sum of the written widths, and the second needs 30 ps more
+    period_runs[slews[0]] = (*written[0], sum(written[0]))
+    period_runs[slews[1]] = (*written[1], sum(written[1]) + 30 * PS)
+    committed = period_group([sum(written[0]), sum(written[1]) + 30 * PS], slews)
     rebuilt, = sample.rebuild_period(clocked_bench(high, low, slews),
                                      Entry("hd", "dfxtp_1", "minimum_period", "CLK", "CLK", "grid"), [committed])
     rise, fall = rebuilt.tables["rise_constraint"], rebuilt.tables["fall_constraint"]
     assert rise.values == fall.values and rise.index_1 == slews
-    assert rise.values[0] == pytest.approx(sum(held[0])) and rise.ramp_set == [True, False]
+    assert rise.values[0] == pytest.approx(sum(written[0])) and rise.ramp_set == [True, False]
     assert rise.brackets[0] == [rise.values[0], None]
     assert rise.splits == ["high_at_minimum"] * 2
     passing, failing = rise.brackets[1]
-    assert failing < sum(held[1]) + 30 * PS <= passing == rise.values[1]
+    assert failing < sum(written[1]) + 30 * PS <= passing == rise.values[1]
 
     # the lever: the searches at the second slew start at the committed period and twice its resolution below
-    searched = [run["value"] for run in period_runs["runs"] if run["clock_slew"] == slews[1]][2:8]
+    searched = [run["value"] for run in period_runs["runs"]
+                if run["clock_slew"] == slews[1] and run["test"] == "period"][2:8]
     resolution = arcs.resolution("period")(committed.tables["rise_constraint"].values[1])
     assert sorted(set(round(value / PS, 6) for value in searched)) == [
         round((committed.tables["rise_constraint"].values[1] - 2 * resolution) / PS, 6),

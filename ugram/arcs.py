@@ -1026,7 +1026,17 @@ SEARCH = {
     "hold": (0.5e-9, -1.0e-9),
     "pulse_high": (4.0e-9, 1e-12),
     "pulse_low": (4.0e-9, 1e-12),
+    "period_low": (4.0e-9, 1e-12),
 }
+
+# pulses searched inside a clock period, whose other phase is given
+IN_PERIOD = ("period_high", "period_low")
+
+# The long other phase of a pulse searched inside a period lasts its own width plus this. In trials of
+# dfxtp_1 at 0.01 and 0.05 ns the low width that a period needs grew with the high phase before it
+# (130.7 ps after 103 ps high and 131.6 ps after 150 ps or more at 0.05 ns) and stopped growing from
+# about 150 ps.
+LONG_PHASE = 0.3e-9
 
 
 # the passing end of a period search, as a multiple of the sum of the written widths; after a low
@@ -1044,9 +1054,11 @@ def resolution(test: str):
 class Search:
     """One bisection of a capture test.
 
-    A period search gives its split and the high and low phases held for the written widths at its
-    clock slew (held_widths), from which each period tried gets its phases, and its own passing and
-    failing ends.
+    other is the phase that a pulse test sets before its pulse. A pulse searched inside a period
+    (period_high, period_low) holds the other phase of that period in other, and each width tried
+    runs as a period of the width plus that phase. A period search gives its split and the written
+    high and low widths at its clock slew, from which each period tried gets its phases, and its
+    own passing and failing ends.
     """
 
     test: str
@@ -1058,12 +1070,17 @@ class Search:
     widths: tuple[float, float] | None = None
     ends: tuple[float, float] | None = None
 
-    def other_at(self, value: float) -> float | None:
-        if self.test != "period":
-            return self.other
-        if self.split is None or self.widths is None:
-            raise ArcError(f"a period search at {self.clock_slew:.4g} s needs a split and the written widths")
-        return pulse.split_phases(self.split, value, *self.widths)[0]
+    def run(self, value: float) -> tuple[str, float, float | None]:
+        """The capture test, its value and its other phase for one value of the search."""
+        if self.test == "period":
+            if self.split is None or self.widths is None:
+                raise ArcError(f"a period search at {self.clock_slew:.4g} s needs a split and the written widths")
+            return "period", value, pulse.split_phases(self.split, value, *self.widths)[0]
+        if self.test in IN_PERIOD:
+            if self.other is None:
+                raise ArcError(f"a {self.test} search at {self.clock_slew:.4g} s needs the other phase of its period")
+            return "period", value + self.other, value if self.test == "period_high" else self.other
+        return self.test, value, self.other
 
 
 def run_searches(register: Register, name: str, searches: list[Search], load: float,
@@ -1072,11 +1089,18 @@ def run_searches(register: Register, name: str, searches: list[Search], load: fl
     register.references_for([search.clock_slew for search in searches], load)
     counter = itertools.count()
 
+    def points(search: Search, value: float) -> list[dict]:
+        test, run_value, other = search.run(value)
+        if search.test == "period":
+            return period_points(register, search.edge, search.clock_slew, run_value, other, load)
+        return [register.capture_point(test, search.edge, search.clock_slew, search.data_slew, run_value, load,
+                                       other)]
+
+    # a period passes where all its runs capture
     def evaluate(items: list[tuple[int, float]]) -> list[bool]:
-        specs = [register.capture_point(searches[i].test, searches[i].edge, searches[i].clock_slew,
-                                        searches[i].data_slew, value, load, searches[i].other_at(value))
-                 for i, value in items]
-        return register.capture(f"{name}.{next(counter)}", specs)
+        groups = [points(searches[i], value) for i, value in items]
+        outcomes = iter(register.capture(f"{name}.{next(counter)}", [spec for group in groups for spec in group]))
+        return [all([next(outcomes) for _ in group]) for group in groups]
 
     ends = []
     for search in searches:
@@ -1213,31 +1237,75 @@ def constraint_table(register: Register, test: str, clock_slews: list[float], da
 def pulse_width_values(register: Register, name: str, clock_slews: list[float], load: float,
                        expected: list[dict[str, float]] | None = None,
                        spread: Callable[[float], float] | None = None) -> tuple[list[dict[str, float]], dict]:
-    """Least low and high pulse widths of the clock at each clock slew, each with the other phase held long.
+    """Least low and high pulse widths of the clock at each clock slew.
 
-    Each width is the larger of the searches that capture a 1 and a 0. Where
-    expected widths are given, both searches of a width start from a bracket
-    of spread(width) on each side of it.
+    Each width is the largest of three searches. The first holds the other phase long. The other two
+    run the pulse inside a clock period, whose other phase lasts that phase's width from the first
+    search (or the clock's full ramp where that is longer) plus LONG_PHASE, or plus its bound as held
+    gives it. Each search is the larger of the captures of a 1 and a 0. Where expected widths are
+    given, every search of a width starts from a bracket of spread(width) on each side of it.
     """
-    brackets: dict[tuple[str, float], bisect.Bracket] = {}
-    values: list[dict[str, float]] = [{} for _ in clock_slews]
+    if expected is not None and spread is None:
+        raise ArcError(f"{name}: pulse widths started from expected values need a spread")
     half = len(clock_slews)
-    for quantity, test in (("fall_constraint", "pulse_low"), ("rise_constraint", "pulse_high")):
-        searches = [Search(test, edge, slew, SETTING_SLEW) for edge in EDGES for slew in clock_slews]
+
+    def worst(test: str, quantity: str, job: str, others: list[float] | None = None,
+              ends: tuple[float, float] | None = None) -> list[bisect.Bracket]:
+        searches = [Search(test, edge, slew, SETTING_SLEW, None if others is None else others[i], ends=ends)
+                    for edge in EDGES for i, slew in enumerate(clock_slews)]
         if expected is None:
-            found = run_searches(register, f"{name}.{test}", searches, load)
-        elif spread is None:
-            raise ArcError(f"{name}: pulse widths started from expected values need a spread")
+            found = run_searches(register, job, searches, load)
         else:
             guesses = [expected[i][quantity] for _ in EDGES for i in range(half)]
-            found = run_searches(register, f"{name}.{test}", searches, load, guesses,
-                                 [spread(guess) for guess in guesses])
+            found = run_searches(register, job, searches, load, guesses, [spread(guess) for guess in guesses])
+        return [larger(found[i], found[half + i]) for i in range(half)]
+
+    # the other phase held long
+    alone = {"fall_constraint": worst("pulse_low", "fall_constraint", f"{name}.pulse_low"),
+             "rise_constraint": worst("pulse_high", "rise_constraint", f"{name}.pulse_high")}
+
+    # inside a period
+    # The high search fails at twice the ramp of the sharp data edge, which must fit inside the first
+    # high phase.
+    ramps = [pulse.full_ramp(register.corner, slew) for slew in clock_slews]
+    own = {quantity: [max(bracket.passing, ramp) for bracket, ramp in zip(brackets, ramps)]
+           for quantity, brackets in alone.items()}
+    high_ends = (SEARCH["pulse_high"][0], 2 * register.corner.ramp(SHARP_SLEW))
+    inside = []
+    for label, other in (("long", lambda width: width + LONG_PHASE), ("short", held)):
+        phases = {quantity: [other(width) for width in widths] for quantity, widths in own.items()}
+        inside.append({
+            "fall_constraint": worst("period_low", "fall_constraint", f"{name}.period_low.{label}",
+                                     phases["rise_constraint"]),
+            "rise_constraint": worst("period_high", "rise_constraint", f"{name}.period_high.{label}",
+                                     phases["fall_constraint"], high_ends)})
+
+    brackets: dict[tuple[str, float], bisect.Bracket] = {}
+    values: list[dict[str, float]] = [{} for _ in clock_slews]
+    for quantity in ("fall_constraint", "rise_constraint"):
         for i, slew in enumerate(clock_slews):
-            pair = (found[i], found[half + i])
-            worst = max(pair, key=lambda bracket: bracket.passing)
-            brackets[(quantity, slew)] = worst
-            values[i][quantity] = worst.passing
+            chosen = alone[quantity][i]
+            for found in inside:
+                chosen = larger(chosen, found[quantity][i])
+            brackets[(quantity, slew)] = chosen
+            values[i][quantity] = chosen.passing
     return values, brackets
+
+
+def held(width: float) -> float:
+    """The short other phase of a pulse searched inside a period, which is that phase's width plus its bound.
+
+    A phase at its width from the first search lies on its own capture threshold. In trials of
+    dfxtp_1 at a 0.01 ns clock slew, a period whose low phase lasted the low width found with the
+    high phase held long captured no 0 with any high phase up to 4 ns, because after a whole high
+    phase the low phase needs about 1 ps more.
+    """
+    return width + pulse.bound(width)
+
+
+def larger(first: bisect.Bracket, second: bisect.Bracket) -> bisect.Bracket:
+    """The bracket with the longer passing end, the first on a tie."""
+    return second if second.passing > first.passing else first
 
 
 def pulse_width_table(register: Register, clock_slews: list[float], load: float, rounds: int = 3
@@ -1269,11 +1337,11 @@ def pulse_width_table(register: Register, clock_slews: list[float], load: float,
 
 @dataclass
 class Period:
-    """The period at one clock slew: the phases held for the written widths, the value of each split,
+    """The period at one clock slew: the written widths that its splits hold, the value of each split,
     and the bracket of each.
 
-    A split whose period equals the sum of the held widths has no bracket, because a clock at that
-    sum works and the pulse-width checks refuse any clock much shorter.
+    A split whose period equals the sum of the written widths has no bracket, because a clock at that
+    sum works and the pulse-width checks refuse any shorter clock.
     """
 
     widths: tuple[float, float]
@@ -1293,43 +1361,32 @@ class Period:
         return self.brackets[self.split] is None
 
 
-def held_widths(high: float, low: float) -> tuple[float, float]:
-    """The phases that a period search holds for the written high and low widths.
-
-    Each is lengthened by its bound (5% or 2 ps), the safe side to which the gate holds every written
-    width. A pulse-width search ends where the capture sits on its threshold, and in trials of
-    dfxtp_1 at a 0.01 ns clock slew the low phase after a high phase with data moving in it needed
-    0.8 ps more than its written width, so a split held at the written width itself found no
-    passing period.
-    """
-    return high + pulse.bound(high), low + pulse.bound(low)
-
-
 def period_values(register: Register, name: str, clock_slews: list[float], widths: list[tuple[float, float]],
                   load: float, expected: list[float] | None = None,
                   spread: Callable[[float], float] | None = None) -> list[Period]:
     """The least period of the clock at each clock slew, searched at the three splits of the written widths.
 
-    widths holds the written high and low pulse widths at each slew, which the splits hold as
-    held_widths gives them. A clock at the sum of the held widths has the same phases at every
-    split, so it is run once, and where it captures a 1 and a 0 it is the period at every split.
+    widths holds the written high and low pulse widths at each slew, and each period tried is split
+    from them as pulse.split_phases gives it and runs as period_points gives it. A clock at the sum
+    of the widths has the same phases at every split, so it is run once, and where it captures a 1
+    and a 0 it is the period at every split.
     Elsewhere each split that fails there is bisected between that sum and PERIOD_REACH times it,
     unless an expected period is given, from which each search then starts with a bracket of
-    spread(period) on each side.
+    spread(period) on each side. A clock at the largest split is then run at every other split, and
+    one that fails there is an error.
     """
     if len(widths) != len(clock_slews):
         raise ArcError(f"{name}: {len(widths)} pairs of widths for {len(clock_slews)} clock slews")
     if expected is not None and (spread is None or len(expected) != len(clock_slews)):
         raise ArcError(f"{name}: periods started from expected values need one per slew and a spread")
     register.references_for(clock_slews, load)
-    widths = [held_widths(*pair) for pair in widths]
 
-    # a clock at the sum of the held widths
+    # a clock at the sum of the widths
     sums = [high + low for high, low in widths]
-    runs = [register.capture_point("period", edge, slew, SETTING_SLEW, total, load, high)
-            for slew, (high, _), total in zip(clock_slews, widths, sums) for edge in EDGES]
-    outcomes = register.capture(f"{name}.sum", runs)
-    at_sum = {(slew, edge): outcomes[2 * i + j] for i, slew in enumerate(clock_slews) for j, edge in enumerate(EDGES)}
+    keys = [(slew, edge) for slew in clock_slews for edge in EDGES]
+    at_sum = dict(zip(keys, capture_periods(register, f"{name}.sum", [
+        (slew, edge, total, high) for slew, (high, _), total in zip(clock_slews, widths, sums) for edge in EDGES],
+        load)))
 
     # every split and edge that fails at the sum
     searches, guesses = [], []
@@ -1358,19 +1415,72 @@ def period_values(register: Register, name: str, clock_slews: list[float], width
             values[split] = total if worst is None else worst.passing
             brackets[split] = worst
         periods.append(Period(pair, values, brackets))
+    confirm_period(register, f"{name}.largest", clock_slews, periods, by_search, load)
     return periods
+
+
+def confirm_period(register: Register, name: str, clock_slews: list[float], periods: list[Period],
+                   by_search: dict[tuple[float, str, str], bisect.Bracket], load: float) -> None:
+    """Runs a clock at the largest split of each slew at every split and edge not yet run at that period.
+
+    A split that passed at a shorter period is not taken to pass at a longer one, because the written
+    period must work at every split.
+    """
+    runs = []
+    for slew, period in zip(clock_slews, periods):
+        for split in pulse.SPLITS:
+            for edge in EDGES:
+                bracket = by_search.get((slew, split, edge))
+                passed = period.value == sum(period.widths) if bracket is None else bracket.passing == period.value
+                if not passed:
+                    runs.append((slew, period, split, edge))
+    outcomes = capture_periods(register, name, [
+        (slew, edge, period.value, pulse.split_phases(split, period.value, *period.widths)[0])
+        for slew, period, split, edge in runs], load)
+    failed = [(slew, period, split, edge) for (slew, period, split, edge), passed in zip(runs, outcomes)
+              if not passed]
+    if failed:
+        slew, period, split, edge = failed[0]
+        new = "a 1" if edge == "rise" else "a 0"
+        raise ArcError(f"{name}: a clock of {period.value:.6g} s at {slew:.4g} s, the period of the split "
+                       f"{period.split}, does not capture {new} at the split {split}, which passed at "
+                       f"{period.values[split]:.6g} s")
 
 
 def period_works(register: Register, name: str, runs: list[tuple[float, float, tuple[float, float]]],
                  load: float) -> list[bool]:
     """Whether a clock of each (slew, period, written widths) captures a 1 and a 0 at all three splits."""
     register.references_for([slew for slew, _, _ in runs], load)
-    specs = [register.capture_point("period", edge, slew, SETTING_SLEW, period, load,
-                                    pulse.split_phases(split, period, *held_widths(*pair))[0])
-             for slew, period, pair in runs for split in pulse.SPLITS for edge in EDGES]
-    outcomes = register.capture(name, specs) if specs else []
+    outcomes = capture_periods(register, name, [
+        (slew, edge, period, pulse.split_phases(split, period, *pair)[0])
+        for slew, period, pair in runs for split in pulse.SPLITS for edge in EDGES], load)
     size = len(pulse.SPLITS) * len(EDGES)
     return [all(outcomes[i * size:(i + 1) * size]) for i in range(len(runs))]
+
+
+def period_points(register: Register, edge: str, clock_slew: float, period: float, high: float,
+                  load: float) -> list[dict]:
+    """The capture runs of a clock of this period and high phase.
+
+    The period test runs the clock with a whole period before the test edge. A clock that was
+    stopped high or low and starts again at this period gives the two others, the high pulse after
+    a low phase of the period and the low pulse after a high phase of it, each with the phase
+    before held long.
+    """
+    low = period - high
+    return [register.capture_point("period", edge, clock_slew, SETTING_SLEW, period, load, high),
+            register.capture_point("pulse_high", edge, clock_slew, SETTING_SLEW, high, load, low),
+            register.capture_point("pulse_low", edge, clock_slew, SETTING_SLEW, low, load, high)]
+
+
+def capture_periods(register: Register, name: str, clocks: list[tuple[float, str, float, float]],
+                    load: float) -> list[bool]:
+    """Whether each (clock slew, edge, period, high phase) captures in all its runs, in one job."""
+    groups = [period_points(register, edge, slew, period, high, load) for slew, edge, period, high in clocks]
+    if not groups:
+        return []
+    outcomes = iter(register.capture(name, [spec for group in groups for spec in group]))
+    return [all([next(outcomes) for _ in group]) for group in groups]
 
 
 def period_table(register: Register, widths: Timing, load: float, rounds: int = 3
@@ -1406,7 +1516,7 @@ def period_table(register: Register, widths: Timing, load: float, rounds: int = 
         verdict = dict(zip(unique, outcomes))
         return [verdict[(slew, value)] for slew, _, value in runs]
 
-    found = pulse.refine_widths(measure, list(high_table.index_1), lambda slew: sum(held_widths(*written(slew))),
+    found = pulse.refine_widths(measure, list(high_table.index_1), lambda slew: sum(written(slew)),
                                 rounds, check)
     refined = found.refined
     tables = {}

@@ -158,7 +158,7 @@ def period_gate(register: arcs.Register, library, cell: str, load: float) -> lis
     comparisons = []
     for slew, found in zip(slews, fresh):
         expected = table.interpolate(index, [], periods, slew)
-        split = "works at the sum of the held widths" if found.set_by_widths else found.split.replace("_", " ")
+        split = "works at the sum of the written widths" if found.set_by_widths else found.split.replace("_", " ")
         where = f"clock {slew * 1e9:.4f} ns, {split}"
         comparisons.append(Comparison("minimum_period", where, expected, found.value, time_bound(found.value), "s"))
     return comparisons

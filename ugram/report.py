@@ -416,11 +416,12 @@ def _period_section(cell: Cell) -> list[str]:
                 rows.append([f"{x1 * 1e9:.4g}", f"{value * 1e12:.1f}", split.replace("_", " "), ends])
             lines += [f"#### {pin.name} from {timing.related_pin}, minimum_period", "",
                       *_table(["index_1 (ns)", "period (ps)", "largest split", "passing / failing (ps)"], rows), "",
-                      "The period is searched at three splits: the high phase held at its written pulse width, "
-                      "the low phase held at its own, and the duty cycle of the two. Each held phase is the written "
-                      "width plus its bound, and the largest split is written. Where a clock at the sum of the "
-                      "held widths works, that sum is the period and no search is made. rise_constraint and "
-                      "fall_constraint hold the same period.", ""]
+                      "The period is searched at three splits: the high phase at its written pulse width, the "
+                      "low phase at its own, and the duty cycle of the two. Each clock is run with a whole period "
+                      "before the measured edge and as a clock that starts again after a long high or low phase. "
+                      "The largest split is written, and a clock at that period works at the other two. Where a "
+                      "clock at the sum of the written widths works, that sum is the period and no search is made. "
+                      "rise_constraint and fall_constraint hold the same period.", ""]
     return lines
 
 

@@ -116,14 +116,14 @@ Not compared:
 
 ## sky130_fd_sc_hd__dfxtp_1
 
-Simulation: 6374 points in 197 jobs and 369 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 8142 points in 383 jobs and 752 ngspice runs; 12 points ran again at half the step after 'timestep too small'.
 
 ### Timing tables
 
 | pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 7 | none | 6 / 0 | 0.72 ps | none |
-| CLK | CLK | min_pulse_width | - | fall_constraint | 7 | none | 6 / 0 | 2.55 ps | none |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 7 | none | 6 / 0 | 0.97 ps | none |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 7 | none | 6 / 0 | 3.12 ps | none |
 | CLK | CLK | minimum_period | - | rise_constraint | 7 | none | 0 / 6 | none measured | none |
 | CLK | CLK | minimum_period | - | fall_constraint | 7 | none | 0 / 6 | none measured | none |
 | D | CLK | setup_rising | - | rise_constraint | 9 x 9 | 1: 0.325, 1 / 0.325, 1; 2: 0.1, 0.75 / 0.75; 3: none / 0.625 | 0 / 567 | none measured | none |
@@ -149,15 +149,15 @@ The widest bracket is 0.49 ps.
 
 | index_1 (ns) | passing / failing (ps) | written (ps) |
 | --- | --- | --- |
-| 0.01 | 97.2 / 96.9 | 97.2 |
-| 0.05 | 98.1 / 97.7 | 98.1 |
-| 0.06034 | 99.1 / 98.6 | 100.6 (ramp) |
-| 0.09299 | 106.4 / 106.0 | 155.0 (ramp) |
+| 0.01 | 98.2 / 97.7 | 98.2 |
+| 0.05 | 98.2 / 97.7 | 98.2 |
+| 0.06039 | 99.2 / 98.7 | 100.6 (ramp) |
+| 0.09368 | 106.9 / 106.4 | 156.1 (ramp) |
 | 0.15 | 121.6 / 121.1 | 250.0 (ramp) |
 | 0.5 | 175.8 / 175.3 | 833.3 (ramp) |
 | 1.5 | 192.4 / 191.9 | 2500.0 (ramp) |
 
-Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (0.06034, 0.09299 ns) were added to the index.
+Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (0.06039, 0.09368 ns) were added to the index.
 
 #### CLK from CLK, min_pulse_width, fall_constraint
 
@@ -165,15 +165,15 @@ The widest bracket is 1.95 ps.
 
 | index_1 (ns) | passing / failing (ps) | written (ps) |
 | --- | --- | --- |
-| 0.01 | 125.5 / 125.0 | 125.5 |
-| 0.05 | 130.9 / 130.4 | 130.9 |
-| 0.06034 | 134.3 / 133.8 | 134.3 |
-| 0.09299 | 152.3 / 151.8 | 155.0 (ramp) |
-| 0.15 | 187.0 / 186.5 | 250.0 (ramp) |
+| 0.01 | 126.5 / 126.0 | 126.5 |
+| 0.05 | 131.8 / 131.3 | 131.8 |
+| 0.06039 | 135.2 / 134.8 | 135.2 |
+| 0.09368 | 153.3 / 152.8 | 156.1 (ramp) |
+| 0.15 | 187.5 / 187.0 | 250.0 (ramp) |
 | 0.5 | 348.6 / 347.6 | 833.3 (ramp) |
 | 1.5 | 657.1 / 655.1 | 2500.0 (ramp) |
 
-Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (0.06034, 0.09299 ns) were added to the index.
+Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (0.06039, 0.09368 ns) were added to the index.
 
 #### D from CLK, setup_rising, rise_constraint
 
@@ -241,15 +241,15 @@ The widest bracket is 0.37 ps.
 
 | index_1 (ns) | period (ps) | largest split | passing / failing (ps) |
 | --- | --- | --- | --- |
-| 0.01 | 233.8 | every split | works at the sum |
-| 0.05 | 240.4 | every split | works at the sum |
-| 0.06034 | 246.6 | every split | works at the sum |
-| 0.09299 | 325.5 | every split | works at the sum |
-| 0.15 | 525.0 | every split | works at the sum |
-| 0.5 | 1750.0 | every split | works at the sum |
-| 1.5 | 5250.0 | every split | works at the sum |
+| 0.01 | 229.1 | high at minimum | 229.1 / 228.2 |
+| 0.05 | 230.0 | every split | works at the sum |
+| 0.06039 | 235.9 | every split | works at the sum |
+| 0.09368 | 312.3 | every split | works at the sum |
+| 0.15 | 500.0 | every split | works at the sum |
+| 0.5 | 1666.7 | every split | works at the sum |
+| 1.5 | 5000.0 | every split | works at the sum |
 
-The period is searched at three splits: the high phase held at its written pulse width, the low phase held at its own, and the duty cycle of the two. Each held phase is the written width plus its bound, and the largest split is written. Where a clock at the sum of the held widths works, that sum is the period and no search is made. rise_constraint and fall_constraint hold the same period.
+The period is searched at three splits: the high phase at its written pulse width, the low phase at its own, and the duty cycle of the two. Each clock is run with a whole period before the measured edge and as a clock that starts again after a long high or low phase. The largest split is written, and a clock at that period works at the other two. Where a clock at the sum of the written widths works, that sum is the period and no search is made. rise_constraint and fall_constraint hold the same period.
 
 ### Pin capacitance
 
@@ -264,8 +264,8 @@ Each capacitance is the largest over the states of the other inputs, and the sta
 
 | pin | related pin | timing type | when | sense | table | class | points | median | largest |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | CLK | min_pulse_width | - | - | rise_constraint | pulse width | 3 | +0.0 ps | -71.5 ps |
-| CLK | CLK | min_pulse_width | - | - | fall_constraint | pulse width | 3 | +0.0 ps | -82.8 ps |
+| CLK | CLK | min_pulse_width | - | - | rise_constraint | pulse width | 3 | +0.0 ps | -70.5 ps |
+| CLK | CLK | min_pulse_width | - | - | fall_constraint | pulse width | 3 | +0.0 ps | -81.8 ps |
 | D | CLK | setup_rising | - | - | rise_constraint | setup | 9 | -9.2 ps | -108.8 ps |
 | D | CLK | setup_rising | - | - | fall_constraint | setup | 9 | +14.7 ps | +99.5 ps |
 | D | CLK | hold_rising | - | - | rise_constraint | hold | 9 | -4.1 ps | -101.0 ps |
@@ -782,40 +782,40 @@ The gate's report (build/gate/hd.md) follows.
 | fall_capacitance D | slew 0.4051 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
 | rise_capacitance D | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
 | fall_capacitance D | slew 0.9338 ns | 1.09 fF | 1.09 fF | 0.00 fF | 0.05 fF | pass |
-| setup rise_constraint | clock 0.0233 ns, data 0.0233 ns | 33.12 ps | 32.47 ps | 0.65 ps | 5.00 ps | pass |
-| setup rise_constraint | clock 0.0833 ns, data 0.2667 ns | 71.19 ps | 72.02 ps | 0.83 ps | 5.00 ps | pass |
-| setup rise_constraint | clock 0.2667 ns, data 0.0833 ns | 30.24 ps | 30.64 ps | 0.40 ps | 5.00 ps | pass |
-| setup rise_constraint | clock 0.0233 ns, data 0.8333 ns | 121.25 ps | 120.73 ps | 0.52 ps | 5.00 ps | pass |
-| setup rise_constraint | clock 0.8333 ns, data 0.0233 ns | 19.94 ps | 20.02 ps | 0.08 ps | 5.00 ps | pass |
-| setup rise_constraint | clock 0.8333 ns, data 0.8333 ns | 90.46 ps | 90.70 ps | 0.24 ps | 5.00 ps | pass |
-| setup fall_constraint | clock 0.0233 ns, data 0.0233 ns | 81.42 ps | 80.44 ps | 0.98 ps | 5.00 ps | pass |
-| setup fall_constraint | clock 0.0833 ns, data 0.2667 ns | 172.96 ps | 174.19 ps | 1.24 ps | 5.00 ps | pass |
-| setup fall_constraint | clock 0.2667 ns, data 0.0833 ns | 64.83 ps | 63.60 ps | 1.23 ps | 5.00 ps | pass |
-| setup fall_constraint | clock 0.0233 ns, data 0.8333 ns | 378.72 ps | 379.64 ps | 0.92 ps | 5.00 ps | pass |
-| setup fall_constraint | clock 0.8333 ns, data 0.0233 ns | 8.83 ps | 7.93 ps | 0.89 ps | 5.00 ps | pass |
-| setup fall_constraint | clock 0.8333 ns, data 0.8333 ns | 302.55 ps | 302.73 ps | 0.19 ps | 5.00 ps | pass |
-| hold rise_constraint | clock 0.0233 ns, data 0.0233 ns | -21.40 ps | -20.75 ps | 0.65 ps | 5.00 ps | pass |
-| hold rise_constraint | clock 0.0833 ns, data 0.2667 ns | -59.06 ps | -58.11 ps | 0.95 ps | 5.00 ps | pass |
-| hold rise_constraint | clock 0.2667 ns, data 0.0833 ns | -22.51 ps | -23.32 ps | 0.81 ps | 5.00 ps | pass |
-| hold rise_constraint | clock 0.0233 ns, data 0.8333 ns | -95.13 ps | -95.09 ps | 0.04 ps | 5.00 ps | pass |
-| hold rise_constraint | clock 0.8333 ns, data 0.0233 ns | -17.11 ps | -17.09 ps | 0.02 ps | 5.00 ps | pass |
-| hold rise_constraint | clock 0.8333 ns, data 0.8333 ns | -80.25 ps | -80.44 ps | 0.20 ps | 5.00 ps | pass |
-| hold fall_constraint | clock 0.0233 ns, data 0.0233 ns | -48.79 ps | -48.22 ps | 0.57 ps | 5.00 ps | pass |
-| hold fall_constraint | clock 0.0833 ns, data 0.2667 ns | -141.57 ps | -140.50 ps | 1.07 ps | 5.00 ps | pass |
-| hold fall_constraint | clock 0.2667 ns, data 0.0833 ns | -33.34 ps | -32.10 ps | 1.24 ps | 5.00 ps | pass |
-| hold fall_constraint | clock 0.0233 ns, data 0.8333 ns | -328.71 ps | -329.10 ps | 0.39 ps | 5.00 ps | pass |
-| hold fall_constraint | clock 0.8333 ns, data 0.0233 ns | 23.50 ps | 24.29 ps | 0.79 ps | 5.00 ps | pass |
-| hold fall_constraint | clock 0.8333 ns, data 0.8333 ns | -258.28 ps | -258.42 ps | 0.14 ps | 5.00 ps | pass |
-| min_pulse_width rise_constraint | clock 0.0233 ns | 97.49 ps | 97.17 ps | 0.33 ps | 4.86 ps | pass |
+| setup rise_constraint | clock 0.0233 ns, data 0.0233 ns | 33.12 ps | 32.50 ps | 0.63 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.0833 ns, data 0.2667 ns | 71.19 ps | 72.13 ps | 0.94 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.2667 ns, data 0.0833 ns | 30.24 ps | 30.87 ps | 0.62 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.0233 ns, data 0.8333 ns | 121.25 ps | 120.62 ps | 0.63 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.8333 ns, data 0.0233 ns | 19.94 ps | 19.94 ps | 0.00 ps | 5.00 ps | pass |
+| setup rise_constraint | clock 0.8333 ns, data 0.8333 ns | 90.46 ps | 90.46 ps | 0.00 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.0233 ns, data 0.0233 ns | 81.42 ps | 80.17 ps | 1.25 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.0833 ns, data 0.2667 ns | 172.96 ps | 173.90 ps | 0.94 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.2667 ns, data 0.0833 ns | 64.83 ps | 63.58 ps | 1.25 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.0233 ns, data 0.8333 ns | 378.72 ps | 379.65 ps | 0.94 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.8333 ns, data 0.0233 ns | 8.83 ps | 8.20 ps | 0.62 ps | 5.00 ps | pass |
+| setup fall_constraint | clock 0.8333 ns, data 0.8333 ns | 302.55 ps | 302.86 ps | 0.31 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.0233 ns, data 0.0233 ns | -21.40 ps | -20.78 ps | 0.62 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.0833 ns, data 0.2667 ns | -59.06 ps | -58.12 ps | 0.94 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.2667 ns, data 0.0833 ns | -22.51 ps | -23.13 ps | 0.62 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.0233 ns, data 0.8333 ns | -95.13 ps | -94.82 ps | 0.31 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.8333 ns, data 0.0233 ns | -17.11 ps | -17.11 ps | 0.00 ps | 5.00 ps | pass |
+| hold rise_constraint | clock 0.8333 ns, data 0.8333 ns | -80.25 ps | -80.56 ps | 0.31 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.0233 ns, data 0.0233 ns | -48.79 ps | -48.16 ps | 0.62 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.0833 ns, data 0.2667 ns | -141.57 ps | -140.32 ps | 1.25 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.2667 ns, data 0.0833 ns | -33.34 ps | -32.09 ps | 1.25 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.0233 ns, data 0.8333 ns | -328.71 ps | -329.33 ps | 0.62 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.8333 ns, data 0.0233 ns | 23.50 ps | 24.12 ps | 0.63 ps | 5.00 ps | pass |
+| hold fall_constraint | clock 0.8333 ns, data 0.8333 ns | -258.28 ps | -258.59 ps | 0.31 ps | 5.00 ps | pass |
+| min_pulse_width rise_constraint | clock 0.0233 ns | 98.22 ps | 97.73 ps | 0.48 ps | 4.89 ps | pass |
 | min_pulse_width rise_constraint | clock 0.0833 ns (ramp) | 138.89 ps | 138.89 ps | 0.00 ps | 6.94 ps | pass |
 | min_pulse_width rise_constraint | clock 0.2667 ns (ramp) | 444.44 ps | 444.44 ps | 0.00 ps | 22.22 ps | pass |
 | min_pulse_width rise_constraint | clock 0.8333 ns (ramp) | 1388.89 ps | 1388.89 ps | 0.00 ps | 69.44 ps | pass |
-| min_pulse_width fall_constraint | clock 0.0233 ns | 127.27 ps | 125.97 ps | 1.30 ps | 6.30 ps | pass |
-| min_pulse_width fall_constraint | clock 0.0833 ns | 148.86 ps | 145.98 ps | 2.87 ps | 7.30 ps | pass |
+| min_pulse_width fall_constraint | clock 0.0233 ns | 128.25 ps | 126.95 ps | 1.30 ps | 6.35 ps | pass |
+| min_pulse_width fall_constraint | clock 0.0833 ns | 149.64 ps | 146.47 ps | 3.17 ps | 7.32 ps | pass |
 | min_pulse_width fall_constraint | clock 0.2667 ns (ramp) | 444.44 ps | 444.44 ps | 0.00 ps | 22.22 ps | pass |
 | min_pulse_width fall_constraint | clock 0.8333 ns (ramp) | 1388.89 ps | 1388.89 ps | 0.00 ps | 69.44 ps | pass |
-| minimum_period | clock 0.0233 ns, works at the sum of the held widths | 236.00 ps | 236.00 ps | 0.00 ps | 11.80 ps | pass |
-| minimum_period | clock 0.8333 ns, works at the sum of the held widths | 2916.67 ps | 2916.67 ps | 0.00 ps | 145.83 ps | pass |
+| minimum_period | clock 0.0233 ns, works at the sum of the written widths | 229.39 ps | 226.46 ps | 2.93 ps | 11.32 ps | pass |
+| minimum_period | clock 0.8333 ns, works at the sum of the written widths | 2777.78 ps | 2777.78 ps | 0.00 ps | 138.89 ps | pass |
 
 ### sky130_fd_sc_hd__ebufn_2
 
