@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from ugram import arcs, compare
+from ugram import arcs, compare, pulse
 from ugram.compare import Comparison, GateError
 from ugram.kit import Kit
 
@@ -228,7 +228,7 @@ def test_period_gate_against_fresh_searches(tmp_path, monkeypatch):
         asked.extend(zip(slews, widths))
         # the first point 5.5% long, just past its bound, the second 4% short
         values = [1.055 * 335 * PS, 0.96 * 2100 * PS]
-        return [arcs.Period(pair, {split: value for split in arcs.pulse.SPLITS}, {split: None for split in
+        return [pulse.Period(pair, {split: value for split in arcs.pulse.SPLITS}, {split: None for split in
                                                                                   arcs.pulse.SPLITS})
                 for pair, value in zip(widths, values)]
 

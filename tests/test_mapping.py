@@ -496,11 +496,16 @@ def committed_clocks(path: Path = COMMITTED, cell: str = mapping.CLOCK_CELL) -> 
 @pytest.mark.tools
 def test_dfxtp_1_clock_just_under_its_written_period_violates(tmp_path):
     for slew, period, high, low in committed_clocks():
-        # 1 ps short of the period, with the spare time split evenly so that both pulse widths are met
+        # 1 ps short of the period, with the spare time split evenly where both pulse widths can be met; a
+        # period set by the sum of the widths leaves the low phase 1 ps short as well
         short = period - 0.001
-        assert short > high + low, (slew, period, high, low)
-        checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", short, high + (short - high - low) / 2, slew)
-        assert checks.period_violated and not checks.width_violated, (slew, checks)
+        if short > high + low:
+            checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", short, high + (short - high - low) / 2,
+                                              slew)
+            assert not checks.width_violated, (slew, checks)
+        else:
+            checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", short, high, slew)
+        assert checks.period_violated, (slew, checks)
         assert checks.worst_period.required == pytest.approx(period, abs=1e-4)
 
 
@@ -514,11 +519,13 @@ def test_dfxtp_1_clock_at_its_written_period_and_bound_passes(tmp_path):
 
 
 @pytest.mark.tools
-def test_dfxtp_1_clock_at_both_written_pulse_widths_is_a_period_violation(tmp_path):
-    # the case of test_clock_at_both_written_minima_works, which fails in simulation
-    for slew, _, high, low in committed_clocks():
+def test_dfxtp_1_clock_at_both_written_pulse_widths_is_timed_at_its_period(tmp_path):
+    # a clock at both written widths works in simulation (case B2), and OpenSTA passes it only where the
+    # written period is the sum of the widths
+    for slew, period, high, low in committed_clocks():
         checks = mapping.run_clock_checks(COMMITTED, tmp_path / "sta", high + low, high, slew)
-        assert checks.period_violated and not checks.width_violated, (slew, checks)
+        assert not checks.width_violated, (slew, checks)
+        assert checks.period_violated == (period > high + low + 0.0005), (slew, period, high, low, checks)
 
 
 # the committed macro library, on the 16 by 4 array of four slices

@@ -175,19 +175,15 @@ def test_pulses_thirty_percent_short_fail(corner, widths):
     assert not all(outcomes[2:]), "the low pulse still captures both values 30% short of its written width"
 
 
-@pytest.mark.tools
-def test_clock_at_both_written_minima_works(corner, widths, tmp_path):
+def test_clock_at_both_written_minima_works(corner, widths):
     """Case B2: a high pulse at its written width after a low phase at its own, which follow a long high phase,
-    captures both values, or OpenSTA refuses that clock by the written minimum_period."""
+    captures both values."""
     low, high = widths
     register = arcs.Register(corner, FLOP)
     outcomes = register.capture("minima", [
         register.capture_point("pulse_high", edge, CLOCK_SLEW, arcs.SETTING_SLEW, high, LOAD, low)
         for edge in arcs.EDGES])
-    checks = mapping.run_clock_checks(ROOT / "lib" / "ugram_cells_hd__tt_025C_1v80.lib", tmp_path / "sta",
-                                      (high + low) * 1e9, high * 1e9, CLOCK_SLEW * 1e9)
-    assert all(outcomes) or checks.period_violated, (
-        f"a clock {high * 1e12:.1f} ps high after {low * 1e12:.1f} ps low fails, and OpenSTA takes it: {checks}")
+    assert all(outcomes), f"a clock {high * 1e12:.1f} ps high after {low * 1e12:.1f} ps low fails"
 
 
 def test_period_bracket_half_step(corner, half, widths):

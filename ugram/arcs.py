@@ -1335,35 +1335,9 @@ def pulse_width_table(register: Register, clock_slews: list[float], load: float,
     return Timing(related_pin=register.clock, timing_type="min_pulse_width", tables=tables), found
 
 
-@dataclass
-class Period:
-    """The period at one clock slew: the written widths that its splits hold, the value of each split,
-    and the bracket of each.
-
-    A split whose period equals the sum of the written widths has no bracket, because a clock at that
-    sum works and the pulse-width checks refuse any shorter clock.
-    """
-
-    widths: tuple[float, float]
-    values: dict[str, float]
-    brackets: dict[str, bisect.Bracket | None]
-
-    @property
-    def split(self) -> str:
-        return pulse.largest_split(self.values)[0]
-
-    @property
-    def value(self) -> float:
-        return pulse.largest_split(self.values)[1]
-
-    @property
-    def set_by_widths(self) -> bool:
-        return self.brackets[self.split] is None
-
-
 def period_values(register: Register, name: str, clock_slews: list[float], widths: list[tuple[float, float]],
                   load: float, expected: list[float] | None = None,
-                  spread: Callable[[float], float] | None = None) -> list[Period]:
+                  spread: Callable[[float], float] | None = None) -> list[pulse.Period]:
     """The least period of the clock at each clock slew, searched at the three splits of the written widths.
 
     widths holds the written high and low pulse widths at each slew, and each period tried is split
@@ -1414,12 +1388,12 @@ def period_values(register: Register, name: str, clock_slews: list[float], width
             worst = max(own, key=lambda bracket: bracket.passing, default=None)
             values[split] = total if worst is None else worst.passing
             brackets[split] = worst
-        periods.append(Period(pair, values, brackets))
+        periods.append(pulse.Period(pair, values, brackets))
     confirm_period(register, f"{name}.largest", clock_slews, periods, by_search, load)
     return periods
 
 
-def confirm_period(register: Register, name: str, clock_slews: list[float], periods: list[Period],
+def confirm_period(register: Register, name: str, clock_slews: list[float], periods: list[pulse.Period],
                    by_search: dict[tuple[float, str, str], bisect.Bracket], load: float) -> None:
     """Runs a clock at the largest split of each slew at every split and edge not yet run at that period.
 
@@ -1484,7 +1458,7 @@ def capture_periods(register: Register, name: str, clocks: list[tuple[float, str
 
 
 def period_table(register: Register, widths: Timing, load: float, rounds: int = 3
-                 ) -> tuple[Timing, pulse.Widths, dict[float, Period]]:
+                 ) -> tuple[Timing, pulse.Widths, dict[float, pulse.Period]]:
     """minimum_period of the clock, searched at each slew of its min_pulse_width group and refined by slew.
 
     The written widths at a slew off the pulse-width index are interpolated, as STA looks them up.
@@ -1494,7 +1468,7 @@ def period_table(register: Register, widths: Timing, load: float, rounds: int = 
     """
     high_table, low_table = widths.tables["rise_constraint"], widths.tables["fall_constraint"]
     counter = itertools.count()
-    periods: dict[float, Period] = {}
+    periods: dict[float, pulse.Period] = {}
 
     def written(slew: float) -> tuple[float, float]:
         return (table.interpolate(high_table.index_1, [], high_table.values, slew),

@@ -411,31 +411,6 @@ def width_table(bench: SliceClock, slews: Sequence[float], rounds: int = 3
 
 # the period
 
-@dataclass
-class Period:
-    """The period at one clock slew: the written widths it splits, the value of each split and its bracket.
-
-    A split whose period equals the sum of the written widths has no bracket, because a clock at that sum
-    works at every split.
-    """
-
-    widths: tuple[float, float]
-    values: dict[str, float]
-    brackets: dict[str, bisect.Bracket | None]
-
-    @property
-    def split(self) -> str:
-        return pulse.largest_split(self.values)[0]
-
-    @property
-    def value(self) -> float:
-        return pulse.largest_split(self.values)[1]
-
-    @property
-    def set_by_widths(self) -> bool:
-        return self.brackets[self.split] is None
-
-
 def period_clock(split: str, period: float, widths: tuple[float, float]) -> Clock:
     return Clock(*pulse.split_phases(split, period, *widths))
 
@@ -448,7 +423,7 @@ def period_ends(widths: tuple[float, float]) -> tuple[float, float]:
 
 
 def period_values(bench: SliceClock, name: str, slews: Sequence[float], widths: Sequence[tuple[float, float]],
-                  expected: list[float] | None = None) -> list[Period]:
+                  expected: list[float] | None = None) -> list[pulse.Period]:
     """The least period at each clock slew, searched at the three splits of the written widths.
 
     A clock at the sum of the written widths has the same phases at every split, so it is run once, and
@@ -491,7 +466,7 @@ def period_values(bench: SliceClock, name: str, slews: Sequence[float], widths: 
             bracket = by_search.get((number, split))
             values[split] = pair[0] + pair[1] if bracket is None else bracket.passing
             brackets[split] = bracket
-        periods.append(Period(tuple(pair), values, brackets))
+        periods.append(pulse.Period(tuple(pair), values, brackets))
     return periods
 
 
@@ -516,7 +491,7 @@ def written_widths(widths: Timing) -> Callable[[float], tuple[float, float]]:
 
 
 def period_table(bench: SliceClock, widths: Timing, rounds: int = 3
-                 ) -> tuple[Timing, pulse.Widths, dict[float, Period]]:
+                 ) -> tuple[Timing, pulse.Widths, dict[float, pulse.Period]]:
     """minimum_period of CLK, searched at each slew of the pulse widths and refined by slew.
 
     A probe passes where its interpolation plus the bound works at every split and its interpolation
@@ -525,7 +500,7 @@ def period_table(bench: SliceClock, widths: Timing, rounds: int = 3
     """
     written = written_widths(widths)
     counter = itertools.count()
-    periods: dict[float, Period] = {}
+    periods: dict[float, pulse.Period] = {}
 
     def measure(slews: list[float], expected: list[dict[str, float]] | None = None) -> list[dict[str, float]]:
         guesses = None if expected is None else [entry["rise_constraint"] for entry in expected]

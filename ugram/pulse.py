@@ -6,7 +6,7 @@ import math
 from collections.abc import Callable, Sequence
 from dataclasses import dataclass, field
 
-from ugram import table
+from ugram import bisect, table
 
 # pulse widths and the period are held to 5% or 2 ps, whichever is larger
 PERCENT = 5.0
@@ -132,6 +132,32 @@ def largest_split(periods: dict[str, float]) -> tuple[str, float]:
     values = {split: _time(periods[split], f"period at {split}") for split in SPLITS}
     split = max(SPLITS, key=lambda name: (values[name], -SPLITS.index(name)))
     return split, values[split]
+
+
+@dataclass
+class Period:
+    """The period at one clock slew: the written widths that its splits hold, the value of each split,
+    and the bracket of each.
+
+    A split whose period equals the sum of the written widths has no bracket, because a clock at that
+    sum works at every split.
+    """
+
+    widths: tuple[float, float]
+    values: dict[str, float]
+    brackets: dict[str, bisect.Bracket | None]
+
+    @property
+    def split(self) -> str:
+        return largest_split(self.values)[0]
+
+    @property
+    def value(self) -> float:
+        return largest_split(self.values)[1]
+
+    @property
+    def set_by_widths(self) -> bool:
+        return self.brackets[self.split] is None
 
 
 @dataclass

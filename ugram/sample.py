@@ -781,7 +781,7 @@ def rebuild_period(bench: Bench, entry: Entry, groups: list[Timing]) -> list[Tim
     tables = [widths.tables[name] for name in ("rise_constraint", "fall_constraint")]
     register = bench.register()
     load = bench.constraint_load()
-    periods: dict[float, arcs.Period] = {}
+    periods: dict[float, pulse.Period] = {}
     counter = itertools.count()
 
     def measure(points: list[Point], expected: list[dict[str, float]]) -> list[dict[str, float]]:
