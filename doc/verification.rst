@@ -580,13 +580,14 @@ A kind is added to ``KINDS`` in ``ugram/sample.py`` with its timing type,
 whether its group is held by the output, and the function that rebuilds the
 committed group on its grid.
 
-``make check`` runs its steps in two lanes that share the cores. The first
+``make check`` runs its steps in three lanes that share the cores. The first
 rebuilds the sample, writes the slice netlist and runs ``signoff`` on
 ``signoff/ugram_hd.toml``, which keeps a core busy for long stretches of its
-slice runs. The second runs the tests, the gate, the mapping, the array and
-``signoff`` on ``signoff/bitcell.toml``. Each lane stops at its first failed
-step. ``make check`` prints the second lane's output after the first's and
-the pending list in any case, and exits non-zero if a step failed.
+slice runs. The second runs the tests. The third runs the gate, the mapping,
+the array and ``signoff`` on ``signoff/bitcell.toml``. Each lane stops at its
+first failed step. ``make check`` prints the output of the second and third
+lanes after the first's and the pending list in any case, and exits non-zero
+if a step failed.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +605,7 @@ the pending list in any case, and exits non-zero if a step failed.
      - ``ugram netlist``, which writes ``build/macro/hd/ugram_sram16x1_hd.sp``
      - the kit or the project's subcircuits cannot be read
    * - ``signoff``
-     - ``signoff run signoff/ugram_hd.toml``, then in the other lane
+     - ``signoff run signoff/ugram_hd.toml``, then in the third lane
        ``signoff run signoff/bitcell.toml``
      - the verdict is not PASS or OPEN
    * - ``test``

@@ -29,7 +29,7 @@ make check
 
 `make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, runs the bit-cell study and runs the slice march at two time steps. For the hd slice it then characterises the output arcs and pin capacitances and checks them against the whole slice, measures setup and hold on the input-register deck with their check against the slice, writes the output arcs alone, measures the pulse widths and the minimum period of CLK on the whole slice against that CLK to DOUT, and writes the macro's Liberty file, the `specify` block of its model, the macro's gate and its report. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`.
 
-`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, reads and times the 16 by 4 array of slices, writes the slice netlist, and runs `signoff`. The steps run in two lanes that share the cores. One rebuilds the sample, writes the netlist and runs `signoff` on `signoff/ugram_hd.toml`, and the other runs the tests, the gate, the mapping, the array and `signoff` on `signoff/bitcell.toml`. Each lane stops at its first failed step, and the second lane's output is printed after the first's. `make check` then prints `signoff/pending`, also when a step has failed, and exits non-zero if any step failed.
+`make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, reads and times the 16 by 4 array of slices, writes the slice netlist, and runs `signoff`. The steps run in three lanes that share the cores. The first rebuilds the sample, writes the netlist and runs `signoff` on `signoff/ugram_hd.toml`, the second runs the tests, and the third runs the gate, the mapping, the array and `signoff` on `signoff/bitcell.toml`. Each lane stops at its first failed step, and the output of the second and third lanes is printed after the first's. `make check` then prints `signoff/pending`, also when a step has failed, and exits non-zero if any step failed.
 
 The tests run with `.venv/bin/python -m pytest`. Tests marked `sim` run ngspice, and tests marked `tools` run OpenSTA, Yosys or Icarus Verilog.
 
@@ -40,7 +40,7 @@ A job that runs longer than 10 s prints its progress on stderr as its workers fi
 | target | action |
 | --- | --- |
 | `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, runs `bitcell`, runs `ugram march`, which writes the slice netlist to `build/macro/hd` and `reports/ugram_slice_hd.md`, then `ugram macro-output`, `macro-crosscheck`, `macro-constraints`, `macro-liberty` (the output arcs alone, to `build/macro/hd/ugram_sram16x1_hd_output.lib`), `macro-clock`, `macro-liberty --parts`, `specify`, `gate --constraints --clock` and `macro-report`, which write `lib/ugram_sram16x1_hd__tt_025C_1v80.lib`, the `specify` block of `verilog/ugram_sram16x1_hd.v`, `build/gate/macro_hd.md` and `reports/ugram_sram16x1_hd.md` |
-| `check` | `sample`, `netlist` and `signoff` on ugram_hd in one lane, `test`, `gate`, `mapping`, `array` and `signoff` on bitcell in the other, then `pending` |
+| `check` | `sample`, `netlist` and `signoff` on ugram_hd in one lane, `test` in a second, `gate`, `mapping`, `array` and `signoff` on bitcell in a third, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
 | `sample` | rebuilds the CI sample into `build/lib`, one library for each committed library that `signoff/ci_sample` names (at present `ugram_cells_hd__tt_025C_1v80.lib`) |
