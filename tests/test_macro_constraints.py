@@ -293,7 +293,7 @@ def test_saved_pin_tables_read_back(tmp_path):
 
     path = tmp_path / "din.json"
     results.save(constraints.pin_cell("hd", "DIN[0]", timings(), ["DIN[0] setup: 10 transients"]), path)
-    found, notes = constraints.saved_tables(path, "DIN[0]")
+    found, notes = constraints.saved_tables([path], "DIN[0]")
     assert [timing.timing_type for timing in found] == [timing.timing_type for timing in timings()]
     assert found[0].tables["rise_constraint"].values == timings()[0].tables["rise_constraint"].values
     assert notes == ["DIN[0] setup: 10 transients"]
@@ -305,32 +305,49 @@ def test_saved_pin_tables_of_another_pin_or_cell_are_refused(tmp_path):
     path = tmp_path / "din.json"
     results.save(constraints.pin_cell("hd", "DIN[0]", timings(), []), path)
     with pytest.raises(ConstraintError, match="no tables of WE"):
-        constraints.saved_tables(path, "WE")
+        constraints.saved_tables([path], "WE")
     cell = constraints.pin_cell("hd", "DIN[0]", timings(), [])
     cell.name = "nokit_sram"
     results.save(cell, path)
     with pytest.raises(ConstraintError, match="holds nokit_sram"):
-        constraints.saved_tables(path, "DIN[0]")
+        constraints.saved_tables([path], "DIN[0]")
 
 
-def test_pin_tables_need_setup_and_hold():
+def test_pin_tables_saved_in_two_files_join(tmp_path):
+    from ugram import results
+
+    setup, hold = tmp_path / "setup.json", tmp_path / "hold.json"
+    results.save(constraints.pin_cell("hd", "DIN[0]", timings()[:1], ["DIN[0] setup"]), setup)
+    results.save(constraints.pin_cell("hd", "DIN[0]", timings()[1:], ["DIN[0] hold"]), hold)
+    found, notes = constraints.saved_tables([setup, hold], "DIN[0]")
+    assert sorted(timing.timing_type for timing in found) == ["hold_rising", "setup_rising"]
+    assert notes == ["DIN[0] setup", "DIN[0] hold"]
     with pytest.raises(ConstraintError, match="not one setup_rising and one hold_rising"):
-        constraints.pin_cell("hd", "DIN[0]", timings()[:1], [])
+        constraints.saved_tables([setup], "DIN[0]")
+    with pytest.raises(ConstraintError, match="not one setup_rising and one hold_rising"):
+        constraints.saved_tables([setup, setup, hold], "DIN[0]")
+
+
+def test_pin_tables_need_setup_or_hold_once():
+    with pytest.raises(ConstraintError, match="not a setup_rising and a hold_rising"):
+        constraints.pin_cell("hd", "DIN[0]", timings()[:1] * 2, [])
+    with pytest.raises(ConstraintError, match="not a setup_rising and a hold_rising"):
+        constraints.pin_cell("hd", "DIN[0]", [], [])
 
 
 def test_saved_tables_missing_or_garbled(tmp_path):
     from ugram.results import ResultError
 
     with pytest.raises(ResultError):
-        constraints.saved_tables(tmp_path / "absent.json", "DIN[0]")
+        constraints.saved_tables([tmp_path / "absent.json"], "DIN[0]")
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{")
     with pytest.raises(ResultError):
-        constraints.saved_tables(garbled, "DIN[0]")
+        constraints.saved_tables([garbled], "DIN[0]")
 
 
 def test_own_tables_only_for_the_other_pins(tmp_path):
     with pytest.raises(ConstraintError, match="only ADDR\\[1\\]"):
-        constraints.characterise(None, tmp_path, own={"ADDR[0]": tmp_path / "a.json"})
+        constraints.characterise(None, tmp_path, own={"ADDR[0]": [tmp_path / "a.json"]})
     with pytest.raises(ConstraintError, match="only ADDR\\[1\\]"):
-        constraints.characterise(None, tmp_path, own={"nokit": tmp_path / "a.json"})
+        constraints.characterise(None, tmp_path, own={"nokit": [tmp_path / "a.json"]})

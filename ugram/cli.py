@@ -114,7 +114,7 @@ def command_macro_constraints(options: argparse.Namespace) -> int:
         pin, separator, path = entry.partition("=")
         if not separator or not path:
             raise SystemExit(f"ugram: --own takes PIN=PATH, not {entry!r}")
-        own[pin] = Path(path)
+        own.setdefault(pin, []).append(Path(path))
     cell, checks = macro_constraints.characterise(corner, netlists, options.variant, options.rounds,
                                                   Path(options.reference) if options.reference else None,
                                                   folder / macro_constraints.REFERENCE, own)
@@ -135,7 +135,7 @@ def command_macro_pin_tables(options: argparse.Namespace) -> int:
     deck = input_deck.write_deck(corner.kit, input_deck.deck_path(folder, options.pin, options.variant), options.pin,
                                  options.variant)
     timings, notes = macro_constraints.reference_tables(corner, deck, options.variant, options.rounds,
-                                                        pin=options.pin)
+                                                        tuple(options.tests), pin=options.pin)
     cell = macro_constraints.pin_cell(options.variant, options.pin, timings, notes)
     results.save(cell, Path(options.out))
     print(f"ugram: setup and hold of {options.pin} in {options.out}")
@@ -567,7 +567,8 @@ def main(argv: list[str] | None = None) -> int:
     constrained.add_argument("--reference", default=None,
                              help="saved tables of ADDR[0] to take instead of measuring them again")
     constrained.add_argument("--own", action="append", default=[], metavar="PIN=PATH",
-                             help="saved tables of a pin that differs from ADDR[0], from macro-pin-tables")
+                             help="saved tables of a pin that differs from ADDR[0], from macro-pin-tables; a pin may take one file of "
+                             "setup and one of hold")
     constrained.add_argument("--rounds", type=int, default=3)
     constrained.set_defaults(run=command_macro_constraints)
 
@@ -576,6 +577,7 @@ def main(argv: list[str] | None = None) -> int:
     pinned.add_argument("--pin", required=True)
     pinned.add_argument("--out", required=True)
     pinned.add_argument("--netlists", default=None, help="folder of the input deck, by default build/macro/VARIANT")
+    pinned.add_argument("--tests", nargs="+", choices=["setup", "hold"], default=["setup", "hold"])
     pinned.add_argument("--rounds", type=int, default=3)
     pinned.set_defaults(run=command_macro_pin_tables)
 

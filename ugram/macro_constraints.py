@@ -46,27 +46,34 @@ def reference_tables(corner: arcs.Corner, deck: Path, variant: str = "hd", round
 
 
 def pin_cell(variant: str, pin: str, timings: list[Timing], notes: list[str]) -> Cell:
-    """One pin's own setup_rising and hold_rising, saved apart from the other pins."""
-    kinds = sorted(timing.timing_type for timing in timings)
-    if kinds != ["hold_rising", "setup_rising"]:
-        raise ConstraintError(f"{pin} holds {kinds}, not one setup_rising and one hold_rising")
+    """One pin's own setup_rising, hold_rising or both, saved apart from the other pins."""
+    kinds = [timing.timing_type for timing in timings]
+    if not kinds or not set(kinds) <= {"hold_rising", "setup_rising"} or len(set(kinds)) != len(kinds):
+        raise ConstraintError(f"{pin} holds {sorted(kinds)}, not a setup_rising and a hold_rising")
     return Cell(name=macro.slice_name(variant), area=0.0, pins=[Pin(name=pin, direction="input", timing=timings)],
                 notes=list(notes))
 
 
-def saved_tables(path: Path, pin: str, variant: str = "hd") -> tuple[list[Timing], list[str]]:
-    """A pin's setup_rising and hold_rising from a saved result, with its notes."""
+def saved_tables(paths: Sequence[Path], pin: str, variant: str = "hd") -> tuple[list[Timing], list[str]]:
+    """A pin's setup_rising and hold_rising from saved results, one or both in each, with their notes."""
     from ugram import results
 
-    saved = results.load(path)
-    if saved.name != macro.slice_name(variant):
-        raise ConstraintError(f"{path} holds {saved.name}, not {macro.slice_name(variant)}")
-    try:
-        found = saved.pin(pin)
-    except Exception as error:
-        raise ConstraintError(f"{path} holds no tables of {pin}") from error
-    pin_cell(variant, pin, list(found.timing), [])
-    return list(found.timing), list(saved.notes)
+    timings, notes = [], []
+    for path in paths:
+        saved = results.load(path)
+        if saved.name != macro.slice_name(variant):
+            raise ConstraintError(f"{path} holds {saved.name}, not {macro.slice_name(variant)}")
+        try:
+            found = saved.pin(pin)
+        except Exception as error:
+            raise ConstraintError(f"{path} holds no tables of {pin}") from error
+        timings += list(found.timing)
+        notes += list(saved.notes)
+    kinds = sorted(timing.timing_type for timing in timings)
+    if kinds != ["hold_rising", "setup_rising"]:
+        where = ", ".join(str(path) for path in paths)
+        raise ConstraintError(f"{where} hold {kinds} of {pin}, not one setup_rising and one hold_rising")
+    return timings, notes
 
 
 def constraint_cell(variant: str, timings: dict[str, list[Timing]], notes: list[str]) -> Cell:
@@ -382,7 +389,7 @@ def _rows(rows: list[Agreement], brackets: dict[Key, bisect.Bracket] | None = No
 
 def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds: int = 3,
                  reference: Path | None = None, keep: Path | None = None,
-                 own: dict[str, Path] | None = None) -> tuple[Cell, dict]:
+                 own: dict[str, list[Path]] | None = None) -> tuple[Cell, dict]:
     """Setup and hold of every constrained input, with the slice cross-check and the pin check.
 
     The reference pin's tables come from a saved result where reference is given, and are measured
@@ -455,7 +462,8 @@ def characterise(corner: arcs.Corner, folder: Path, variant: str = "hd", rounds:
         elif pin in own:
             by_pin[pin], more = saved_tables(own[pin], pin, variant)
             notes += [f"{pin} differs from {input_deck.REFERENCE_PIN} and was characterised in full; its tables "
-                      f"were read from {own[pin]}"] + [note for note in more if note.startswith(pin)]
+                      f"were read from {' and '.join(str(path) for path in own[pin])}"] + [
+                note for note in more if note.startswith(pin)]
         else:
             by_pin[pin], more = reference_tables(corner, decks[pin], variant, rounds, pin=pin)
             notes += [f"{pin} differs from {input_deck.REFERENCE_PIN} and was characterised in full"] + more
