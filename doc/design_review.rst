@@ -228,9 +228,11 @@ Review of the changes after the first landing
        library in OpenSTA with a clock 1 ps under the written period at
        every slew, which must be a min period violation, and at the period
        plus its bound, which must not be, and a library without a period
-       check fails. ``test_clock_at_both_written_minima_works`` in
-       ``tests/test_sim_arcs.py`` asserts that OpenSTA refuses the clock of
-       case B2. For the macro:
+       check fails; where the period is the sum of the written widths, the
+       clock 1 ps under it also misses a pulse width.
+       ``test_clock_at_the_written_period_works_at_each_split`` in
+       ``tests/test_sim_arcs.py`` runs a clock at the written period at each
+       split in simulation. For the macro:
        ``test_macro_clock_just_under_its_written_period_violates`` and
        ``test_macro_clock_at_its_written_period_and_bound_passes`` in
        ``tests/test_mapping.py`` time the 16 by 4 array of four slices with
@@ -267,8 +269,8 @@ Review of the changes after the first landing
        points compare with the larger of the functional width and the
        ramp, and where the ramp sets the value, the written width is
        simulated and the shorter side is not expected to fail.
-     - For dfxtp_1: the committed library holds the meet slews 0.0603 ns
-       (high) and 0.0930 ns (low), and ``ugram gate`` compares its pulse
+     - For dfxtp_1: the committed library holds the meet slews 0.0604 ns
+       (high) and 0.0937 ns (low), and ``ugram gate`` compares its pulse
        widths at four unseen slews with the larger of a fresh search and the
        ramp (``make lib`` run of the period work: 178 points, none missed).
        ``tests/test_pulse.py`` tests the meet slew and the probe verdicts.
@@ -328,16 +330,11 @@ Cases found while building
        low phase at its written width, the high pulse needs about 50% more
        than its written width, which is found with the low phase held long,
        so a clock at both written widths fails in simulation.
-     - Answered by dfxtp_1's ``minimum_period``, and still open as
-       ``ugram:cells_hd:dfxtp_1_min_period``. OpenSTA refuses a clock at both
-       written widths by the written period, while the simulation of that
-       clock stays a strict expected failure
-       (``test_clock_at_both_written_minima_works``). A clock at the written
-       period works at every split at 0.05, 0.08 and 0.15 ns and fails at
-       0.01 ns at two splits
-       (``test_clock_at_the_written_period_works_at_each_split``, a strict
-       expected failure at 0.01 ns). There the written high width lies about
-       0.01 ps above its capture threshold, where the output moves by 0.1 mV
-       with the low phase before it, and the low width found without a clock
-       cycle before the pulse is about 1 ps short of the width that a period
-       run needs (126.46 ps against 125.48 ps written).
+     - Fixed: each pulse width of dfxtp_1 is also searched inside a clock
+       period, and the larger is written (98.22 ps high and 131.83 ps low at
+       0.05 ns in the run that wrote the committed cell library, against
+       98.14 ps and 130.85 ps before). A clock at both
+       written widths after a long high phase captures both values, which
+       ``test_clock_at_both_written_minima_works`` asserts, and a clock at
+       the written period works at each split at 0.01, 0.05, 0.08 and
+       0.15 ns (``test_clock_at_the_written_period_works_at_each_split``).

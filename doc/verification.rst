@@ -411,20 +411,18 @@ test, which must fail with the message given.
      - ``test_correct_reads_with_a_late_dout_fail`` of
        ``tests/test_macro_clock.py``, "CLK to DOUT 8% long passed"
 
-Listed miss of dfxtp_1
-~~~~~~~~~~~~~~~~~~~~~~
+Pulse widths of dfxtp_1 in a clock period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each pulse width of dfxtp_1 is written with the other phase held long, as
-Liberty's ``min_pulse_width`` checks each phase alone. After a low phase at
-its written width, the high pulse needs about 50% more than its written
-width, so a clock at both written widths fails in simulation. The test
-``test_clock_at_both_written_minima_works`` shows it and is marked as a
-strict expected failure, and the case stands on ``signoff/pending`` as
-``ugram:cells_hd:dfxtp_1_min_period``. A high width searched with the low
-phase at its written width was tried and left out, because near that width
-the master latch is close to its limit and the search moved by 30 to 40 ps
-between neighbouring clock slews, so the unseen-point gate missed. The cell
-needs a ``min_period`` that rejects such a clock.
+A pulse width of dfxtp_1 searched with the other phase held long fell short of
+what a clock period needs. At 0.01 ns a clock at the period written then
+failed at two splits, and a clock at both written widths after a long high
+phase failed at 0.05 ns (case B2). Each width is now the largest of the search
+with the other phase held long and two searches inside a period, and the
+period is split from the written widths themselves
+(``doc/characterisation.rst``). ``test_clock_at_the_written_period_works_at_each_split``
+passes at 0.01, 0.05, 0.08 and 0.15 ns, and ``test_clock_at_both_written_minima_works``
+passes, in the runs that wrote the committed library.
 
 The macro in ``make lib``
 -------------------------
