@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -351,3 +352,40 @@ def test_own_tables_only_for_the_other_pins(tmp_path):
         constraints.characterise(None, tmp_path, own={"ADDR[0]": [tmp_path / "a.json"]})
     with pytest.raises(ConstraintError, match="only ADDR\\[1\\]"):
         constraints.characterise(None, tmp_path, own={"nokit": [tmp_path / "a.json"]})
+
+
+# searches started around another pin's values
+
+def test_starting_values_interpolate_both_edges_off_the_grid():
+    start = constraints.starting_values(timings(), "hold")
+    # a third of the way across (0.05, 0.15) and (0.5, 1.5): 10 ps per row less 1 ps per column
+    point = (0.05e-9 + 0.1e-9 / 3, 0.5e-9 + 1e-9 / 3)
+    found = start(point)
+    assert found["rise_constraint"] == pytest.approx(10e-12 * (1 + 1 / 3) - 1e-12 * (3 + 1 / 3))
+    assert found["fall_constraint"] == pytest.approx(found["rise_constraint"] + 1e-12)
+
+
+def test_starting_values_need_the_test_and_both_edges():
+    with pytest.raises(ConstraintError, match="0 hold_rising"):
+        constraints.starting_values(timings()[:1], "hold")
+    broken = timings()
+    del broken[1].tables["fall_constraint"]
+    with pytest.raises(ConstraintError, match="no fall_constraint"):
+        constraints.starting_values(broken, "hold")
+
+
+def test_grid_searches_start_around_the_starting_values(monkeypatch):
+    seen = []
+
+    def values(register, name, test, points, load, expected=None, spread=arcs.GUESS_SPREAD):
+        seen.append(expected)
+        found = [{"rise_constraint": 1e-12 * k, "fall_constraint": 2e-12 * k} for k in range(len(points))]
+        return found, {(edge, *point): bisect.Bracket(0.0, -1e-13, 2) for edge in arcs.EDGES for point in points}
+
+    monkeypatch.setattr(arcs, "constraint_values", values)
+    start = constraints.starting_values(timings(), "setup")
+    register = SimpleNamespace(cell="register", clock="CLK")
+    arcs.constraint_table(register, "setup", arcs.CONSTRAINT_SLEWS[:2], arcs.CONSTRAINT_SLEWS[:2], 0.0, rounds=0,
+                          start=start)
+    grid = [(a, b) for a in arcs.CONSTRAINT_SLEWS[:2] for b in arcs.CONSTRAINT_SLEWS[:2]]
+    assert seen[0] == [start(point) for point in grid]

@@ -1189,13 +1189,20 @@ def constraint_values(register: Register, name: str, test: str, points: list[tup
 
 
 def constraint_table(register: Register, test: str, clock_slews: list[float], data_slews: list[float],
-                     load: float, rounds: int = 3) -> tuple[Timing, object]:
-    """Setup or hold of data against the rising clock, by rise and fall of data."""
+                     load: float, rounds: int = 3,
+                     start: Callable[[tuple[float, float]], dict[str, float]] | None = None) -> tuple[Timing, object]:
+    """Setup or hold of data against the rising clock, by rise and fall of data.
+
+    Where start is given, each search of the grid starts from a bracket around start(point), the
+    rise_constraint and fall_constraint that a like register has there, and steps out where it must.
+    """
     counter = itertools.count()
     brackets: dict[tuple[str, float, float], bisect.Bracket] = {}
 
     def measure(points: list[tuple[float, float]], expected: list[dict[str, float]] | None = None
                 ) -> list[dict[str, float]]:
+        if expected is None and start is not None:
+            expected = [start(point) for point in points]
         values, found = constraint_values(register, f"{register.cell}.{test}.{next(counter)}", test, points, load,
                                           expected)
         brackets.update(found)

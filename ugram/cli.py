@@ -134,8 +134,14 @@ def command_macro_pin_tables(options: argparse.Namespace) -> int:
     folder = Path(options.netlists) if options.netlists else Path("build") / "macro" / options.variant
     deck = input_deck.write_deck(corner.kit, input_deck.deck_path(folder, options.pin, options.variant), options.pin,
                                  options.variant)
+    start = None
+    if options.start:
+        start, _ = macro_constraints.saved_tables([Path(options.start)], input_deck.REFERENCE_PIN, options.variant)
     timings, notes = macro_constraints.reference_tables(corner, deck, options.variant, options.rounds,
-                                                        tuple(options.tests), pin=options.pin)
+                                                        tuple(options.tests), pin=options.pin, start=start)
+    if start is not None:
+        notes.append(f"the grid searches of {options.pin} started around the values of "
+                     f"{input_deck.REFERENCE_PIN} in {options.start}")
     cell = macro_constraints.pin_cell(options.variant, options.pin, timings, notes)
     results.save(cell, Path(options.out))
     print(f"ugram: setup and hold of {options.pin} in {options.out}")
@@ -578,6 +584,8 @@ def main(argv: list[str] | None = None) -> int:
     pinned.add_argument("--out", required=True)
     pinned.add_argument("--netlists", default=None, help="folder of the input deck, by default build/macro/VARIANT")
     pinned.add_argument("--tests", nargs="+", choices=["setup", "hold"], default=["setup", "hold"])
+    pinned.add_argument("--start", default=None,
+                        help="saved tables of ADDR[0] (reference.json), around whose values the grid searches start")
     pinned.add_argument("--rounds", type=int, default=3)
     pinned.set_defaults(run=command_macro_pin_tables)
 

@@ -6,11 +6,11 @@ import dataclasses
 import itertools
 import math
 import time
-from collections.abc import Sequence
+from collections.abc import Callable, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugram import arcs, bisect, input_deck, macro, ngspice
+from ugram import arcs, bisect, input_deck, macro, ngspice, table
 from ugram.results import Cell, Pin, Timing
 
 TESTS = ("setup", "hold")
@@ -25,10 +25,31 @@ class ConstraintError(Exception):
     pass
 
 
+def starting_values(timings: list[Timing], test: str) -> Callable[[tuple[float, float]], dict[str, float]]:
+    """rise_constraint and fall_constraint of one test at any point, interpolated in another pin's tables."""
+    found = [timing for timing in timings if timing.timing_type == f"{test}_rising"]
+    if len(found) != 1:
+        raise ConstraintError(f"the starting tables hold {len(found)} {test}_rising groups, not one")
+    tables = found[0].tables
+    for edge in arcs.EDGES:
+        if f"{edge}_constraint" not in tables:
+            raise ConstraintError(f"the starting {test}_rising has no {edge}_constraint")
+
+    def at(point: tuple[float, float]) -> dict[str, float]:
+        return {name: table.interpolate(tables[name].index_1, tables[name].index_2, tables[name].values, *point)
+                for name in (f"{edge}_constraint" for edge in arcs.EDGES)}
+
+    return at
+
+
 def reference_tables(corner: arcs.Corner, deck: Path, variant: str = "hd", rounds: int = 3,
-                     tests: tuple[str, ...] = TESTS, pin: str = input_deck.REFERENCE_PIN
-                     ) -> tuple[list[Timing], list[str]]:
-    """setup_rising and hold_rising of a pin on its deck, on the start grid with refinement."""
+                     tests: tuple[str, ...] = TESTS, pin: str = input_deck.REFERENCE_PIN,
+                     start: list[Timing] | None = None) -> tuple[list[Timing], list[str]]:
+    """setup_rising and hold_rising of a pin on its deck, on the start grid with refinement.
+
+    Where start holds another pin's tables, each search of the grid starts from a bracket around that pin's
+    value at its point.
+    """
     bench = input_deck.register(corner, deck, variant, pin)
     timings = []
     notes = []
@@ -36,7 +57,8 @@ def reference_tables(corner: arcs.Corner, deck: Path, variant: str = "hd", round
         before = dict(ngspice.TOTALS)
         started = time.monotonic()
         timing, _ = arcs.constraint_table(bench, test, arcs.CONSTRAINT_SLEWS, arcs.CONSTRAINT_SLEWS,
-                                          input_deck.LOAD, rounds)
+                                          input_deck.LOAD, rounds,
+                                          None if start is None else starting_values(start, test))
         timings.append(timing)
         spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
         notes.append(f"{pin} {test}: {spent['points']} transients in {spent['runs']} ngspice "
@@ -120,14 +142,14 @@ def table_values(timings: list[Timing], points: Sequence[tuple[float, float]],
             raise ConstraintError(f"no {test}_rising among {sorted(by_test)}")
         for edge in arcs.EDGES:
             quantity = f"{edge}_constraint"
-            table = timing.tables.get(quantity)
-            if table is None:
+            written = timing.tables.get(quantity)
+            if written is None:
                 raise ConstraintError(f"{test}_rising has no {quantity}")
             for clock_slew, data_slew in points:
                 where = f"{test}_rising {quantity}"
-                row = _position(table.index_1, clock_slew, f"{where} related_pin_transition")
-                column = _position(table.index_2, data_slew, f"{where} constrained_pin_transition")
-                value = table.values[row][column]
+                row = _position(written.index_1, clock_slew, f"{where} related_pin_transition")
+                column = _position(written.index_2, data_slew, f"{where} constrained_pin_transition")
+                value = written.values[row][column]
                 if not _is_number(value):
                     raise ConstraintError(f"{where} at ({clock_slew:.4g}, {data_slew:.4g}) s is {value!r}")
                 found[(test, edge, clock_slew, data_slew)] = float(value)
