@@ -384,7 +384,9 @@ def test_grid_searches_start_around_the_starting_values(monkeypatch):
 
     monkeypatch.setattr(arcs, "constraint_values", values)
     start = constraints.starting_values(timings(), "setup")
-    register = SimpleNamespace(cell="register", clock="CLK")
+    # probes of the finished grid pass: the safe side captures and the other does not
+    register = SimpleNamespace(cell="register", clock="CLK", capture_point=lambda *args: {},
+                               capture=lambda name, specs: [True, False] * (len(specs) // 2))
     arcs.constraint_table(register, "setup", arcs.CONSTRAINT_SLEWS[:2], arcs.CONSTRAINT_SLEWS[:2], 0.0, rounds=0,
                           start=start)
     grid = [(a, b) for a in arcs.CONSTRAINT_SLEWS[:2] for b in arcs.CONSTRAINT_SLEWS[:2]]
