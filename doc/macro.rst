@@ -549,6 +549,51 @@ with its bracket) to the results folder, and saves the pulse widths to
 ``clock_widths.json`` as soon as they are measured. The report gives both
 tables with the bracketing pair of every entry and the period at each split.
 
+In the run that wrote the committed library (``ugram macro-clock`` on 4
+workers, 288 slice transients in 13280 s, none run again at half the step),
+the widths and the period came out as follows, in ns. The high pulse meets
+the ramp at 1.2746 ns, and the ramp sets it there and at 1.5 ns. Every period
+was set by the ``high_at_minimum`` split, except at 1.5 ns, where a clock at
+the sum of the widths works. No probe of the three tables missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Clock slew
+     - High pulse
+     - Low pulse
+     - Period
+   * - 0.01
+     - 2.3369
+     - 10.2422
+     - 12.9225
+   * - 0.05
+     - 2.3369
+     - 10.2422
+     - 12.8653
+   * - 0.15
+     - 2.3262
+     - 10.2812
+     - 12.8944
+   * - 0.5
+     - 2.2617
+     - 10.3203
+     - 12.8741
+   * - 1.2746
+     - 2.1244 (ramp)
+     - 10.4766
+     - 12.9038
+   * - 1.5
+     - 2.5000 (ramp)
+     - 10.5156
+     - 13.0156
+
+A clock at the sum of the written widths fails at every slew but 1.5 ns: the
+first read of the stored 0 (step 2), after a high phase at its written width,
+returns 1 (the sum runs of that ``ugram macro-clock`` run), while the low
+pulse alone was searched with a 6 ns high phase.
+
 Vector sequence for ``signoff``
 -------------------------------
 
