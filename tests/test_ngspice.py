@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -406,3 +407,96 @@ def test_garbled_netlist(tmp_path, deck, words):
     folder = tmp_path / "run" / "garbled" / "w0"
     assert (folder / "deck.sp").is_file()
     assert words in (folder / "ngspice.out").read_text()
+
+
+# finished worker folders
+
+def include_job(name: str, femtofarads: list[int], part: Path) -> Job:
+    job = rc_job(name, femtofarads, deck="rc_include.sp.j2")
+    job.context["part"] = str(part)
+    return job
+
+
+def test_a_finished_worker_is_read_back(tmp_path, fake):
+    state = fake()
+    first = rc_job("again", [100, 200, 300])
+    results = ngspice.run(first, 2, runs=tmp_path / "run")
+    second = rc_job("again", [100, 200, 300])
+    assert ngspice.run(second, 2, runs=tmp_path / "run") == results
+    assert calls(state) == 2 and first.runs == 2
+    assert second.runs == 0 and second.reused == 2
+
+
+def test_a_changed_point_runs_again(tmp_path, fake):
+    state = fake()
+    ngspice.run(rc_job("again", [100, 200, 300]), 2, runs=tmp_path / "run")
+    job = rc_job("again", [100, 200, 301])
+    results = ngspice.run(job, 2, runs=tmp_path / "run")
+    assert [round(result["delay"]) % 1000 for result in results] == [100, 200, 301]
+    # the worker whose deck holds 301 fF runs again, the other is read back
+    assert job.runs == 1 and job.reused == 1 and calls(state) == 3
+
+
+def test_another_worker_count_runs_again(tmp_path, fake):
+    state = fake()
+    ngspice.run(rc_job("again", [100, 200, 300]), 2, runs=tmp_path / "run")
+    job = rc_job("again", [100, 200, 300])
+    ngspice.run(job, 1, runs=tmp_path / "run")
+    assert job.runs == 1 and job.reused == 0 and calls(state) == 3
+
+
+def test_a_changed_include_runs_again(tmp_path, fake):
+    state = fake()
+    part = tmp_path / "part.sp"
+    part.write_text("* part one\n")
+    ngspice.run(include_job("part", [100], part), 1, runs=tmp_path / "run")
+    same = include_job("part", [100], part)
+    ngspice.run(same, 1, runs=tmp_path / "run")
+    assert same.reused == 1 and calls(state) == 1
+
+    part.write_text("* part two\n")
+    changed = include_job("part", [100], part)
+    ngspice.run(changed, 1, runs=tmp_path / "run")
+    assert changed.reused == 0 and changed.runs == 1 and calls(state) == 2
+
+
+def test_a_missing_include_is_never_read_back(tmp_path, fake):
+    state = fake()
+    part = tmp_path / "part.sp"
+    part.write_text("* part\n")
+    ngspice.run(include_job("part", [100], part), 1, runs=tmp_path / "run")
+    part.unlink()
+    job = include_job("part", [100], part)
+    ngspice.run(job, 1, runs=tmp_path / "run")
+    assert job.reused == 0 and calls(state) == 2
+
+
+def test_a_failed_run_leaves_no_record(tmp_path, fake):
+    fake("exit")
+    with pytest.raises(SimulationError, match="ngspice exited with 1"):
+        ngspice.run(rc_job("failed", [100, 200]), 1, runs=tmp_path / "run")
+    assert not (tmp_path / "run" / "failed" / "w0" / ngspice.FINISHED).exists()
+
+
+@pytest.mark.parametrize("damage", ["output", "record", "returncode"])
+def test_a_damaged_finished_folder_runs_again(tmp_path, fake, damage):
+    state = fake()
+    ngspice.run(rc_job("damaged", [100, 200]), 1, runs=tmp_path / "run")
+    folder = tmp_path / "run" / "damaged" / "w0"
+    if damage == "output":
+        (folder / "ngspice.out").write_text("xyzzy\n")
+    elif damage == "record":
+        (folder / ngspice.FINISHED).write_text("{garbled")
+    else:
+        record = json.loads((folder / ngspice.FINISHED).read_text())
+        (folder / ngspice.FINISHED).write_text(json.dumps(dict(record, returncode=1)))
+    job = rc_job("damaged", [100, 200])
+    results = ngspice.run(job, 1, runs=tmp_path / "run")
+    assert job.reused == 0 and calls(state) == 2
+    assert [round(result["delay"]) for result in results] == [100, 1200]
+
+
+def test_reused_clause():
+    assert ngspice.reused({"reused": 0}) == ""
+    assert ngspice.reused({"reused": 1}) == ", 1 worker output read back from finished runs of the same deck"
+    assert ngspice.reused({"reused": 3}).startswith(", 3 worker outputs")

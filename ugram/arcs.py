@@ -1625,7 +1625,8 @@ def characterise(corner: Corner, name: str, rounds: int = 3) -> "Cell":
 
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
     notes.append(f"{spent['points']} points in {spent['jobs']} jobs and {spent['runs']} ngspice runs; "
-                 f"{spent['retries']} points ran again at half the step after 'timestep too small'")
+                 f"{spent['retries']} points ran again at half the step after 'timestep too small'"
+                 f"{ngspice.reused(spent)}")
 
     order = {pin: index for index, pin in enumerate(spec.inputs)}
     pins.sort(key=lambda pin: order.get(pin.name, -1))

@@ -407,7 +407,7 @@ def run_macro_gate(corner: arcs.Corner, library_path: Path, deck_folder: Path, v
     workers = ngspice.workers()
     note = (f"The rows of {cell} ran on the output deck {output_deck.deck_name(variant)}: {spent['points']} "
             f"transients in {spent['runs']} ngspice runs, {seconds:.0f} s on {workers} "
-            f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step.\n")
+            f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step{ngspice.reused(spent)}.\n")
     return found, format_gate(found, cell) + "\n" + note
 
 
@@ -541,7 +541,7 @@ def macro_constraint_gate(corner: arcs.Corner, library_path: Path, deck_folder: 
     note = (f"The {' and '.join(tests)} rows of {cell} ran on the input deck {input_deck.deck_name(variant)} of "
             f"{', '.join(group[0] for group in groups)}: {spent['points']} transients in {spent['runs']} ngspice "
             f"runs, {seconds:.0f} s on {workers} {'worker' if workers == 1 else 'workers'}, {spent['retries']} "
-            f"points again at half the step. Each written value is run {CONSTRAINT_GATE * 1e12:g} ps on its safe "
+            f"points again at half the step{ngspice.reused(spent)}. Each written value is run {CONSTRAINT_GATE * 1e12:g} ps on its safe "
             f"side, where the register must capture, and {CONSTRAINT_GATE * 1e12:g} ps on the other, where it must "
             f"not.\n")
     return checks, format_constraint_gate(checks, f"{cell} setup and hold") + "\n" + note
@@ -671,8 +671,8 @@ def macro_clock_gate(corner: arcs.Corner, library_path: Path, netlist_folder: Pa
     note = (f"The pulse-width and period rows of {cell} ran on the whole slice at a {bench.step * 1e12:g} ps step "
             f"over the pattern {macro.describe(list(bench.operations))}: {spent['points']} transients in "
             f"{spent['runs']} ngspice runs, {seconds_spent:.0f} s on {workers} "
-            f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step. Each "
-            f"value is run 5% or 2 ps on its safe side, where the pattern must work, and as far on the other "
+            f"{'worker' if workers == 1 else 'workers'}, {spent['retries']} points again at half the step{ngspice.reused(spent)}. "
+            f"Each value is run 5% or 2 ps on its safe side, where the pattern must work, and as far on the other "
             f"side, where it must not; where the floor (the clock's full ramp, or for the period the sum of the "
             f"written widths) lies within the bound, only the safe side is run.\n")
     return checks, format_clock_gate(checks, f"{cell} pulse widths and period") + "\n" + note

@@ -141,5 +141,6 @@ def characterise(corner: arcs.Corner, variant: str = "hd", folder: Path | None =
 
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
     notes.append(f"{spent['points']} points in {spent['jobs']} jobs and {spent['runs']} ngspice runs; "
-                 f"{spent['retries']} points ran again at half the step after 'timestep too small'")
+                 f"{spent['retries']} points ran again at half the step after 'timestep too small'"
+                 f"{ngspice.reused(spent)}")
     return Cell(name=macro.slice_name(variant), area=0.0, pins=pins + [output], notes=notes)

@@ -561,7 +561,7 @@ def characterise(bench: SliceClock, rounds: int = 3, keep: Path | None = None
     spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
     notes.append(f"min_pulse_width: {spent['points']} slice transients in {spent['runs']} ngspice runs, "
                  f"{time.monotonic() - started:.0f} s on {ngspice.workers()} workers, {spent['retries']} points "
-                 f"again at half the step")
+                 f"again at half the step{ngspice.reused(spent)}")
     if keep is not None:
         results.save(clock_cell(bench.variant, [widths], notes), keep)
 
@@ -571,7 +571,7 @@ def characterise(bench: SliceClock, rounds: int = 3, keep: Path | None = None
     spent = {key: ngspice.TOTALS[key] - middle[key] for key in middle}
     notes.append(f"minimum_period: {spent['points']} slice transients in {spent['runs']} ngspice runs, "
                  f"{time.monotonic() - stage:.0f} s on {ngspice.workers()} workers, {spent['retries']} points "
-                 f"again at half the step")
+                 f"again at half the step{ngspice.reused(spent)}")
     checks = {
         "load": bench.load,
         "step": bench.step,

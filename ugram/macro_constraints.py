@@ -63,7 +63,7 @@ def reference_tables(corner: arcs.Corner, deck: Path, variant: str = "hd", round
         spent = {key: ngspice.TOTALS[key] - before[key] for key in before}
         notes.append(f"{pin} {test}: {spent['points']} transients in {spent['runs']} ngspice "
                      f"runs, {time.monotonic() - started:.0f} s on {ngspice.workers()} workers, "
-                     f"{spent['retries']} points again at half the step")
+                     f"{spent['retries']} points again at half the step{ngspice.reused(spent)}")
     return timings, notes
 
 

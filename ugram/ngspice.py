@@ -4,12 +4,20 @@ A job is one deck template and the list of its points. The points are dealt
 out to one ngspice process per worker, and each process reads the netlist and
 the models once and runs its points from a `.control` block that changes only
 sources and capacitors with `alter`.
+
+A worker folder that ran to the end keeps a record of its deck and of the files
+that the deck includes; a job that deals the same deck to that folder again,
+on unchanged inputs, reads the finished output instead of simulating, so that
+a run that was stopped goes on from its last finished worker.
 """
 
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -38,11 +46,15 @@ STEPS_FLOOR = 20000
 
 RETRIES = 2
 
+# a worker folder that ran to the end records its deck and inputs here, so that a job run again with the
+# same deck and inputs reads the finished output instead of simulating again
+FINISHED = "finished.json"
+
 # a job prints progress at most this often, and once more at its end if it took longer
 PROGRESS_INTERVAL = 10.0
 
 # counts over every job of this process, for the report
-TOTALS = {"jobs": 0, "points": 0, "runs": 0, "retries": 0}
+TOTALS = {"jobs": 0, "points": 0, "runs": 0, "retries": 0, "reused": 0}
 _totals_lock = threading.Lock()
 
 
@@ -67,6 +79,7 @@ class Job:
     measures: list[str]
     retries: int = 0
     runs: int = 0
+    reused: int = 0
     folders: list[Path] = field(default_factory=list)
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
 
@@ -133,13 +146,76 @@ def render(job: Job, points: list[dict]) -> str:
     return template.render(job.context, points=prepared, iterations=ITERATIONS)
 
 
+_digests: dict[tuple[str, int, int], str] = {}
+_digests_lock = threading.Lock()
+
+
+def _digest(path: Path) -> str:
+    """sha256 of a file, kept per process for as long as its size and time stamp stay the same."""
+    status = path.stat()
+    key = (str(path), status.st_mtime_ns, status.st_size)
+    with _digests_lock:
+        if key not in _digests:
+            _digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+        return _digests[key]
+
+
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.I | re.M)
+
+
+def fingerprint(text: str, folder: Path) -> dict:
+    """The deck's sha256 and that of each file it includes (one level), by path.
+
+    A missing include gives None, so that a deck whose input is gone is never taken as finished.
+    """
+    inputs = {}
+    for name in _INCLUDE.findall(text):
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        inputs[name] = _digest(path) if path.is_file() else None
+    return {"deck": hashlib.sha256(text.encode()).hexdigest(), "inputs": inputs}
+
+
+def finished(job: Job, folder: Path, text: str, count: int) -> list[dict[str, float]] | None:
+    """The results of a worker folder that already ran this deck on the same inputs to the end, or None."""
+    try:
+        record = json.loads((folder / FINISHED).read_text())
+        output = (folder / "ngspice.out").read_text()
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict) or record.get("returncode") != 0:
+        return None
+    current = fingerprint(text, folder)
+    if None in current["inputs"].values() or {key: record.get(key) for key in current} != current:
+        return None
+    try:
+        return measure.parse(output, [job.measures] * count, job=f"{job.name} in {folder}")
+    except measure.MeasureError:
+        return None
+
+
+def reused(spent: dict) -> str:
+    """A clause for a note of spent runs: how many worker outputs were read back from finished folders."""
+    count = spent.get("reused", 0)
+    if not count:
+        return ""
+    return f", {count} worker {'output' if count == 1 else 'outputs'} read back from finished runs of the same deck"
+
+
 def _run_chunk(job: Job, folder: Path, points: list[dict]) -> list[dict[str, float]]:
+    text = render(job, points)
+    reused = finished(job, folder, text, len(points))
+    if reused is not None:
+        with job.lock:
+            job.reused += 1
+        return reused
+    with job.lock:
+        job.runs += 1
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "deck.sp"
-    deck.write_text(render(job, points))
+    deck.write_text(text)
     if shutil.which("ngspice") is None:
         raise SimulationError(job.name, None, "ngspice is not on PATH")
     # line buffering keeps ngspice's messages on stderr in order with the point markers
@@ -159,6 +235,8 @@ def _run_chunk(job: Job, folder: Path, points: list[dict]) -> list[dict[str, flo
     if completed.returncode != 0:
         tail = "\n".join(completed.stdout.splitlines()[-5:])
         raise SimulationError(job.name, None, f"ngspice exited with {completed.returncode} in {folder}:\n{tail}")
+    record = dict(fingerprint(text, folder), returncode=completed.returncode)
+    (folder / FINISHED).write_text(json.dumps(record, indent=1) + "\n")
     return results
 
 
@@ -166,8 +244,6 @@ def _run_worker(job: Job, folder: Path, points: list[dict], indices: list[int]) 
     points = [dict(point) for point in points]
     attempts = [0] * len(points)
     while True:
-        with job.lock:
-            job.runs += 1
         try:
             return _run_chunk(job, folder, points)
         except measure.TimestepTooSmall as error:
@@ -259,4 +335,5 @@ def run(job: Job, worker_count: int | None = None, runs: Path | None = None) -> 
         TOTALS["points"] += len(job.points)
         TOTALS["runs"] += job.runs
         TOTALS["retries"] += job.retries
+        TOTALS["reused"] += job.reused
     return results  # type: ignore[return-value]

@@ -1,0 +1,4 @@
+{% extends "rc.sp.j2" %}
+{% block extra %}
+.include {{ part }}
+{% endblock %}
