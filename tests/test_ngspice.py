@@ -409,7 +409,7 @@ def test_garbled_netlist(tmp_path, deck, words):
     assert words in (folder / "ngspice.out").read_text()
 
 
-# finished worker folders
+# finished points
 
 def include_job(name: str, femtofarads: list[int], part: Path) -> Job:
     job = rc_job(name, femtofarads, deck="rc_include.sp.j2")
@@ -417,32 +417,42 @@ def include_job(name: str, femtofarads: list[int], part: Path) -> Job:
     return job
 
 
-def test_a_finished_worker_is_read_back(tmp_path, fake):
+def test_finished_points_are_read_back(tmp_path, fake):
     state = fake()
     first = rc_job("again", [100, 200, 300])
     results = ngspice.run(first, 2, runs=tmp_path / "run")
     second = rc_job("again", [100, 200, 300])
     assert ngspice.run(second, 2, runs=tmp_path / "run") == results
-    assert calls(state) == 2 and first.runs == 2
-    assert second.runs == 0 and second.reused == 2
+    assert calls(state) == 2 and first.runs == 2 and first.reused == 0
+    assert second.runs == 0 and second.reused == 3
 
 
-def test_a_changed_point_runs_again(tmp_path, fake):
+def test_only_the_new_points_run(tmp_path, fake):
     state = fake()
     ngspice.run(rc_job("again", [100, 200, 300]), 2, runs=tmp_path / "run")
-    job = rc_job("again", [100, 200, 301])
+    job = rc_job("again", [300, 400, 100])
     results = ngspice.run(job, 2, runs=tmp_path / "run")
-    assert [round(result["delay"]) % 1000 for result in results] == [100, 200, 301]
-    # the worker whose deck holds 301 fF runs again, the other is read back
-    assert job.runs == 1 and job.reused == 1 and calls(state) == 3
+    # the fake answers 1000 times the place in its deck plus the load: 400 fF runs alone, at place 0
+    assert [round(result["delay"]) % 1000 for result in results] == [300, 400, 100]
+    assert round(results[1]["delay"]) == 400
+    assert job.runs == 1 and job.reused == 2 and calls(state) == 3
+    assert deck_points((state / "deck3.sp").read_text()) == [(400, 1e-11)]
 
 
-def test_another_worker_count_runs_again(tmp_path, fake):
+def test_points_are_read_back_under_another_worker_count(tmp_path, fake):
     state = fake()
-    ngspice.run(rc_job("again", [100, 200, 300]), 2, runs=tmp_path / "run")
-    job = rc_job("again", [100, 200, 300])
-    ngspice.run(job, 1, runs=tmp_path / "run")
-    assert job.runs == 1 and job.reused == 0 and calls(state) == 3
+    first = ngspice.run(rc_job("again", [100, 200, 300, 400]), 3, runs=tmp_path / "run")
+    job = rc_job("again", [100, 200, 300, 400])
+    assert ngspice.run(job, 1, runs=tmp_path / "run") == first
+    assert job.runs == 0 and job.reused == 4 and calls(state) == 3
+
+
+def test_a_retried_point_is_kept_under_the_point_asked_for(tmp_path, fake):
+    state = fake("timestep", 1)
+    first = ngspice.run(rc_job("retry", [100, 200, 300]), 1, runs=tmp_path / "run")
+    job = rc_job("retry", [100, 200, 300])
+    assert ngspice.run(job, 1, runs=tmp_path / "run") == first
+    assert job.reused == 3 and calls(state) == 2
 
 
 def test_a_changed_include_runs_again(tmp_path, fake):
@@ -471,32 +481,38 @@ def test_a_missing_include_is_never_read_back(tmp_path, fake):
     assert job.reused == 0 and calls(state) == 2
 
 
-def test_a_failed_run_leaves_no_record(tmp_path, fake):
+def test_a_failed_worker_records_nothing(tmp_path, fake):
     fake("exit")
     with pytest.raises(SimulationError, match="ngspice exited with 1"):
         ngspice.run(rc_job("failed", [100, 200]), 1, runs=tmp_path / "run")
-    assert not (tmp_path / "run" / "failed" / "w0" / ngspice.FINISHED).exists()
+    assert ngspice.load_finished(tmp_path / "run" / "failed") == {}
 
 
-@pytest.mark.parametrize("damage", ["output", "record", "returncode"])
-def test_a_damaged_finished_folder_runs_again(tmp_path, fake, damage):
+@pytest.mark.parametrize("damage", ["{garbled", "[1, 2]", '{"x": {"delay": "1e-9"}}'])
+def test_a_garbled_record_holds_no_points(tmp_path, fake, damage):
     state = fake()
     ngspice.run(rc_job("damaged", [100, 200]), 1, runs=tmp_path / "run")
-    folder = tmp_path / "run" / "damaged" / "w0"
-    if damage == "output":
-        (folder / "ngspice.out").write_text("xyzzy\n")
-    elif damage == "record":
-        (folder / ngspice.FINISHED).write_text("{garbled")
-    else:
-        record = json.loads((folder / ngspice.FINISHED).read_text())
-        (folder / ngspice.FINISHED).write_text(json.dumps(dict(record, returncode=1)))
+    (tmp_path / "run" / "damaged" / ngspice.FINISHED).write_text(damage)
     job = rc_job("damaged", [100, 200])
     results = ngspice.run(job, 1, runs=tmp_path / "run")
     assert job.reused == 0 and calls(state) == 2
     assert [round(result["delay"]) for result in results] == [100, 1200]
 
 
+def test_point_keys_leave_out_the_place_in_the_deck():
+    head = "* bench\n.include part.sp\n.control\n"
+    one = head + 'echo "ugram point 0 begin"\nalter a\necho "ugram point 0 end"\n'
+    two = head + 'echo "ugram point 0 begin"\nalter b\necho "ugram point 0 end"\ndestroy all\n' \
+        'echo "ugram point 1 begin"\nalter a\necho "ugram point 1 end"\n'
+    folder = Path(__file__).parent / "cases" / "decks"
+    assert ngspice.point_keys(one, folder) == [None]
+    (key_one,), (key_b, key_a) = (ngspice.point_keys(text.replace("part.sp", "rc.sp.j2"), folder)
+                                  for text in (one, two))
+    assert key_one == key_a != key_b
+    assert ngspice.point_keys(head, folder) == []
+
+
 def test_reused_clause():
     assert ngspice.reused({"reused": 0}) == ""
-    assert ngspice.reused({"reused": 1}) == ", 1 worker output read back from finished runs of the same deck"
-    assert ngspice.reused({"reused": 3}).startswith(", 3 worker outputs")
+    assert ngspice.reused({"reused": 1}) == ", 1 point read back from finished runs of the same deck"
+    assert ngspice.reused({"reused": 3}).startswith(", 3 points read back")

@@ -5,10 +5,12 @@ out to one ngspice process per worker, and each process reads the netlist and
 the models once and runs its points from a `.control` block that changes only
 sources and capacitors with `alter`.
 
-A worker folder that ran to the end keeps a record of its deck and of the files
-that the deck includes; a job that deals the same deck to that folder again,
-on unchanged inputs, reads the finished output instead of simulating, so that
-a run that was stopped goes on from its last finished worker.
+A job keeps the measures of every point that a worker ran to the end in
+finished.json in its run folder, under a key made of the deck's text before the
+points, the point's own lines and the contents of each file the deck includes.
+A job run again reads back every point whose key it finds there and simulates
+only the rest, so that a run that was stopped goes on from its last finished
+worker, whatever the number of workers.
 """
 
 from __future__ import annotations
@@ -46,8 +48,7 @@ STEPS_FLOOR = 20000
 
 RETRIES = 2
 
-# a worker folder that ran to the end records its deck and inputs here, so that a job run again with the
-# same deck and inputs reads the finished output instead of simulating again
+# the measures of a job's finished points, in the job's run folder
 FINISHED = "finished.json"
 
 # a job prints progress at most this often, and once more at its end if it took longer
@@ -160,62 +161,67 @@ def _digest(path: Path) -> str:
         return _digests[key]
 
 
-_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.I | re.M)
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.I | re.M)
+POINT = re.compile(r'^echo "ugram point (\d+) begin"\n(.*?)^echo "ugram point \1 end"$', re.M | re.S)
 
 
-def fingerprint(text: str, folder: Path) -> dict:
-    """The deck's sha256 and that of each file it includes (one level), by path.
+def point_keys(text: str, folder: Path) -> list[str | None]:
+    """The key of each point of a rendered deck, in order.
 
-    A missing include gives None, so that a deck whose input is gone is never taken as finished.
+    A key is the sha256 of the text before the first point, the point's own lines and the sha256 of each
+    file that the deck includes (one level down). The points of a deck whose include is missing get None,
+    so that they are never read back.
     """
-    inputs = {}
-    for name in _INCLUDE.findall(text):
-        path = Path(name) if Path(name).is_absolute() else folder / name
-        inputs[name] = _digest(path) if path.is_file() else None
-    return {"deck": hashlib.sha256(text.encode()).hexdigest(), "inputs": inputs}
+    blocks = list(POINT.finditer(text))
+    if not blocks:
+        return []
+    head = text[:blocks[0].start()]
+    inputs = []
+    for name in INCLUDE.findall(head):
+        path = Path(name) if Path(name).is_absolute() else Path(folder) / name
+        if not path.is_file():
+            return [None] * len(blocks)
+        inputs.append([name, _digest(path)])
+    return [hashlib.sha256(json.dumps([head, block[2], inputs]).encode()).hexdigest() for block in blocks]
 
 
-def finished(job: Job, folder: Path, text: str, count: int) -> list[dict[str, float]] | None:
-    """The results of a worker folder that already ran this deck on the same inputs to the end, or None."""
+def load_finished(base: Path) -> dict[str, dict[str, float]]:
+    """The finished points of a job's run folder; a missing or garbled file holds none."""
     try:
-        record = json.loads((folder / FINISHED).read_text())
-        output = (folder / "ngspice.out").read_text()
+        found = json.loads((Path(base) / FINISHED).read_text())
     except (OSError, ValueError):
-        return None
-    if not isinstance(record, dict) or record.get("returncode") != 0:
-        return None
-    current = fingerprint(text, folder)
-    if None in current["inputs"].values() or {key: record.get(key) for key in current} != current:
-        return None
-    try:
-        return measure.parse(output, [job.measures] * count, job=f"{job.name} in {folder}")
-    except measure.MeasureError:
-        return None
+        return {}
+    if not isinstance(found, dict):
+        return {}
+    return {key: values for key, values in found.items()
+            if isinstance(values, dict) and all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                for value in values.values())}
+
+
+def record_finished(base: Path, found: dict[str, dict[str, float]]) -> None:
+    """Adds points to a job's finished.json, written whole to a temporary file and renamed."""
+    path = Path(base) / FINISHED
+    merged = {**load_finished(base), **found}
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(merged, indent=0, sort_keys=True) + "\n")
+    temporary.replace(path)
 
 
 def reused(spent: dict) -> str:
-    """A clause for a note of spent runs: how many worker outputs were read back from finished folders."""
+    """A clause for a note of spent runs: how many points were read back from finished runs."""
     count = spent.get("reused", 0)
     if not count:
         return ""
-    return f", {count} worker {'output' if count == 1 else 'outputs'} read back from finished runs of the same deck"
+    return f", {count} {'point' if count == 1 else 'points'} read back from finished runs of the same deck"
 
 
 def _run_chunk(job: Job, folder: Path, points: list[dict]) -> list[dict[str, float]]:
-    text = render(job, points)
-    reused = finished(job, folder, text, len(points))
-    if reused is not None:
-        with job.lock:
-            job.reused += 1
-        return reused
-    with job.lock:
-        job.runs += 1
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "deck.sp"
-    deck.write_text(text)
+    deck.write_text(render(job, points))
     if shutil.which("ngspice") is None:
         raise SimulationError(job.name, None, "ngspice is not on PATH")
     # line buffering keeps ngspice's messages on stderr in order with the point markers
@@ -235,17 +241,22 @@ def _run_chunk(job: Job, folder: Path, points: list[dict]) -> list[dict[str, flo
     if completed.returncode != 0:
         tail = "\n".join(completed.stdout.splitlines()[-5:])
         raise SimulationError(job.name, None, f"ngspice exited with {completed.returncode} in {folder}:\n{tail}")
-    record = dict(fingerprint(text, folder), returncode=completed.returncode)
-    (folder / FINISHED).write_text(json.dumps(record, indent=1) + "\n")
     return results
 
 
-def _run_worker(job: Job, folder: Path, points: list[dict], indices: list[int]) -> list[dict[str, float]]:
+def _run_worker(job: Job, folder: Path, points: list[dict], indices: list[int],
+                keys: list[str | None]) -> list[dict[str, float]]:
     points = [dict(point) for point in points]
     attempts = [0] * len(points)
     while True:
+        with job.lock:
+            job.runs += 1
         try:
-            return _run_chunk(job, folder, points)
+            results = _run_chunk(job, folder, points)
+            # under the keys of the points as the job asked for them, before any retry at half the step
+            with job.lock:
+                record_finished(folder.parent, {key: values for key, values in zip(keys, results) if key is not None})
+            return results
         except measure.TimestepTooSmall as error:
             local = error.point
             if local is None or attempts[local] >= RETRIES:
@@ -271,7 +282,8 @@ def _report_progress(job: Job, futures: list, chunks: list[list[int]]) -> None:
     """One line on stderr as workers finish, at most every PROGRESS_INTERVAL, and at the end of a long job."""
     start = time.monotonic()
     shown = start
-    workers_done = points_done = 0
+    workers_done = 0
+    points_done = job.reused
     sizes = {future: len(chunk) for future, chunk in zip(futures, chunks)}
     for future in as_completed(futures):
         if future.exception() is not None:
@@ -313,14 +325,24 @@ def run(job: Job, worker_count: int | None = None, runs: Path | None = None) -> 
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
                     or value <= 0:
                 raise SimulationError(job.name, index, f"every point needs a finite positive {key}, not {value!r}")
-    chunks = deal(job.points, count)
+    results: list[dict[str, float] | None] = [None] * len(job.points)
+    keys = [point_keys(render(job, [point]), base / "w0")[0] for point in job.points]
+    known = load_finished(base)
+    todo = []
+    for index, key in enumerate(keys):
+        if key is not None and key in known:
+            results[index] = dict(known[key])
+        else:
+            todo.append(index)
+    job.reused = len(job.points) - len(todo)
+    count = min(count, len(todo))
+    chunks = [[todo[i] for i in chunk] for chunk in deal([job.points[i] for i in todo], count)] if todo else []
     folders = [base / f"w{worker}" for worker in range(count)]
     job.folders = folders
-    results: list[dict[str, float] | None] = [None] * len(job.points)
     progress = progress_enabled()
-    with ThreadPoolExecutor(max_workers=count) as pool:
+    with ThreadPoolExecutor(max_workers=max(count, 1)) as pool:
         futures = [
-            pool.submit(_run_worker, job, folder, [job.points[i] for i in chunk], chunk)
+            pool.submit(_run_worker, job, folder, [job.points[i] for i in chunk], chunk, [keys[i] for i in chunk])
             for folder, chunk in zip(folders, chunks)
         ]
         if progress:
