@@ -29,7 +29,7 @@ OUTPUT_MACRO_HD := build/macro/hd/ugram_sram16x1_hd_output.lib
 # bit-cell study
 BITCELL := --out reports/ugram_bitcell.md --plots build/bitcell/plots --runs build/bitcell
 
-.PHONY: lib check venv test sample gate mapping array netlist vectors bitcell signoff pending lock clean
+.PHONY: lib constraints check venv test sample gate mapping array netlist vectors bitcell signoff pending lock clean
 
 # full build
 lib: $(INSTALLED)
@@ -42,16 +42,22 @@ lib: $(INSTALLED)
 	$(UGRAM) march --out reports/ugram_slice_hd.md
 	$(UGRAM) macro-output --variant hd --results $(RESULTS_MACRO_HD)
 	$(UGRAM) macro-crosscheck --variant hd --out build/macro/hd/crosscheck.md
-	$(UGRAM) macro-constraints --variant hd --results $(RESULTS_MACRO_HD)
 	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(OUTPUT_MACRO_HD) --command "make lib"
 	$(UGRAM) macro-clock --variant hd --results $(RESULTS_MACRO_HD) --macro $(OUTPUT_MACRO_HD)
 	$(UGRAM) macro-liberty --variant hd --results $(RESULTS_MACRO_HD) --out $(LIBERTY_MACRO_HD) --command "make lib" \
-		--parts $(RESULTS_MACRO_HD)/constraints.json $(RESULTS_MACRO_HD)/clock.json
+		--parts $(RESULTS_MACRO_HD)/clock.json
 	$(UGRAM) specify --variant hd --lib $(LIBERTY_MACRO_HD) --model $(MODEL_HD) --command "make lib"
-	$(UGRAM) gate --library hd --macro $(LIBERTY_MACRO_HD) --constraints --clock --out build/gate/macro_hd.md
+	$(UGRAM) gate --library hd --macro $(LIBERTY_MACRO_HD) --clock --out build/gate/macro_hd.md
 	$(UGRAM) macro-report --variant hd --results $(RESULTS_MACRO_HD) --crosscheck build/macro/hd/crosscheck.md \
-		--constraints $(RESULTS_MACRO_HD) --clock $(RESULTS_MACRO_HD) --gate build/gate/macro_hd.md \
-		--out reports/ugram_sram16x1_hd.md
+		--clock $(RESULTS_MACRO_HD) --gate build/gate/macro_hd.md --out reports/ugram_sram16x1_hd.md
+
+# The macro's setup and hold (ugram macro-constraints, with the slice cross-check and the pin check). Not yet
+# a step of make lib: its run on the hd slice has not reached the end, so the committed library holds no
+# setup or hold (signoff/pending, ugram:macro_hd:constraints). A stopped run goes on from the points that it
+# finished (build/run/JOB/finished.json). Once constraints.json is written, make lib takes it in --parts and
+# the gate in make check adds --constraints.
+constraints: $(INSTALLED)
+	$(UGRAM) macro-constraints --variant hd --results $(RESULTS_MACRO_HD)
 
 # Three lanes share the cores. signoff on ugram_hd keeps one core busy for long stretches of its
 # slice runs and needs only the CI sample and the slice netlist, so it runs first in its lane; the
@@ -90,8 +96,7 @@ sample: $(INSTALLED)
 	$(UGRAM) sample --list signoff/ci_sample --committed lib --results build/char/sample --out build/lib
 
 gate: $(INSTALLED)
-	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --macro $(LIBERTY_MACRO_HD) --constraints --clock \
-		--out build/gate/hd.md
+	$(UGRAM) gate --library hd --lib $(LIBERTY_HD) --macro $(LIBERTY_MACRO_HD) --clock --out build/gate/hd.md
 
 mapping: $(INSTALLED)
 	$(UGRAM) map --lib $(LIBERTY_HD) --out build/mapping/hd.md

@@ -534,12 +534,23 @@ MACRO = Path(__file__).resolve().parent.parent / "lib" / "ugram_sram16x1_hd__tt_
 ARRAY = Path(__file__).resolve().parent.parent / "synth" / "ugram_sram16x4.v"
 
 
+# Listed miss: OpenSTA 3.1.0 takes a clock pin's min_pulse_width and minimum_period only where the pin is the
+# related pin of a setup or hold check, and gives each a required time of 0 otherwise (a copy of dfxtp_1's
+# library without its setup and hold groups gives 0 as well). The macro's setup_rising and hold_rising are not
+# written yet (signoff/pending, ugram:macro_hd:constraints), so OpenSTA does not time the macro's period and
+# widths and these two tests fail until they are; strict, so that they fail CI once they pass.
+OPENSTA_NEEDS_CONSTRAINTS = pytest.mark.xfail(
+    strict=True, reason="listed miss: OpenSTA ignores the macro's minimum_period and min_pulse_width while CLK is "
+                        "the related pin of no setup or hold check (ugram:design_review:12)")
+
+
 def macro_clock_checks(tmp_path: Path, period: float, high: float, slew: float) -> mapping.ClockChecks:
     return mapping.run_clock_checks(MACRO, tmp_path / "sta", period, high, slew, cell="ugram_sram16x1_hd",
                                     netlist=ARRAY, top="ugram_sram16x4")
 
 
 @pytest.mark.tools
+@OPENSTA_NEEDS_CONSTRAINTS
 def test_macro_clock_just_under_its_written_period_violates(tmp_path):
     clocks = committed_clocks(MACRO, "ugram_sram16x1_hd")
     assert len(clocks) >= 5
@@ -558,8 +569,11 @@ def test_macro_clock_just_under_its_written_period_violates(tmp_path):
 
 
 @pytest.mark.tools
+@OPENSTA_NEEDS_CONSTRAINTS
 def test_macro_clock_at_its_written_period_and_bound_passes(tmp_path):
     for slew, period, high, low in committed_clocks(MACRO, "ugram_sram16x1_hd"):
         relaxed = period + max(0.05 * period, 0.002)
         checks = macro_clock_checks(tmp_path, relaxed, high + (relaxed - high - low) / 2, slew)
         assert not checks.violators, (slew, checks)
+        # a pass only counts where OpenSTA timed the written period rather than a required time of 0
+        assert checks.worst_period.required == pytest.approx(period, abs=1e-4), (slew, checks)

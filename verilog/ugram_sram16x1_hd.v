@@ -47,6 +47,11 @@ module ugram_sram16x1_hd (
 
         // t01 and t10 repeat the enable; t0z and t1z are the disable's cell_rise and cell_fall
         (OE_B => \DOUT[0] ) = (0.161, 0.135, 0.058, 0.161, 0.019, 0.135);
+
+        // the largest entry of each constraint table
+        $width(posedge CLK, 2.500);
+        $width(negedge CLK, 10.516);
+        $period(posedge CLK, 13.016);
     endspecify
 
 endmodule
