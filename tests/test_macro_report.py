@@ -107,6 +107,10 @@ def clock_results(corner, tmp_path_factory):
 def test_clock_section_gives_widths_periods_and_splits(clock_results):
     text = "\n".join(report.clock_section(*clock_results))
     assert "## Pulse widths and period" in text and "### Period at each split" in text
+    # the section's own tables sit one level under its heading
+    section = text[text.index("## Pulse widths and period"):]
+    assert "\n### Timing tables\n" in section and "\n### Bracketing pairs\n" in section
+    assert "\n#### CLK from CLK, min_pulse_width, rise_constraint\n" in section
     assert "low phase held at 12 ns" in text and "high phase held at 6 ns" in text
     assert "min_pulse_width" in text and "minimum_period" in text
     # the period is set by the split with the high phase at its width, which needs a 12 ns low phase

@@ -810,9 +810,8 @@ def clock_section(results: Path, checks: Path) -> list[str]:
              f"same clock slew and load. The high pulse was searched with the low phase held at "
              f"{data['long'][1] * 1e9:g} ns and the low pulse with the high phase held at "
              f"{data['long'][0] * 1e9:g} ns ({data['wall']:.0f} s in all).", "",
-             *(line[1:] if line.startswith("### ") else line for line in _timing_section(cell)),
-             *(line[1:] if line.startswith("### ") or line.startswith("#### ") else line
-               for line in _bracket_section(cell)),
+             *_timing_section(cell),
+             *_bracket_section(cell),
              "### Period at each split", "",
              "Each column gives the least period in ns at that split of the written widths, with the passing and "
              "failing end of its bisection where one was made. Where a clock at the sum of the written widths "

@@ -5,7 +5,7 @@ This report covers the bit slice ugram_sram16x1_hd with sky130_fd_sc_hd peripher
 Simulation: CLK to DOUT[0], OE_B to DOUT[0] and the DOUT[0] capacitance were run on the output deck ugram_output_hd, and the input capacitances on the whole slice netlist.
 Simulation: OE_B to DOUT[0] enable: runs settle 68.6 ps per fF.
 Simulation: input capacitance is the largest over: CLK at 0 and 1 for ADDR, DIN and WE; the DOUT register holding 0 and 1 for OE_B; the other inputs at a read of address 0 with OE_B low.
-Simulation: 739 points in 30 jobs and 65 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 739 points in 30 jobs and 49 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ## Timing tables
 
@@ -46,7 +46,7 @@ Each capacitance is the largest over the states that were run, and the state tha
 
 ## Output deck against the slice
 
-CLK to DOUT of the whole slice at a step of 8 ps and of the output deck, at 3 fixed points (319 s). cell_rise and cell_fall must agree within 1 ps; transitions are reported.
+CLK to DOUT of the whole slice at a step of 8 ps and of the output deck, at 3 fixed points (1180 s). cell_rise and cell_fall must agree within 1 ps; transitions are reported.
 
 | clock slew | load | figure | slice | output deck | difference | bound | result |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -78,6 +78,83 @@ CLK to DOUT at clock slew 0.1225 ns and load 10.7 fF, against the sum of the cel
 | fall | ebufn_2 A to Z cell_fall | 15.5 ps | 10.7 fF | 126.11 ps | 127.13 ps |
 | fall | sum against CLK to DOUT | | | 490.16 ps | 487.01 ps (+0.65%, pass) |
 
+## Pulse widths and period
+
+min_pulse_width and minimum_period of CLK were run on the whole slice at a 20 ps step with DOUT[0] on 3.254 fF. Each run starts with CLK high and every cell at 0, and plays the pattern W1@a, R0@b, W0@c, R1@a, W1@c, R1@c, R0@b in rows 0 to 2 of column 0. A run works only where DOUT holds every value read just before the edge after the one that shows it, and CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the same clock slew and load. The high pulse was searched with the low phase held at 12 ns and the low pulse with the high phase held at 6 ns (13280 s in all).
+
+### Timing tables
+
+| pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 6 | none | 0 / 5 | none measured | none |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 6 | none | 0 / 5 | none measured | none |
+| CLK | CLK | minimum_period | - | rise_constraint | 6 | none | 0 / 5 | none measured | none |
+| CLK | CLK | minimum_period | - | fall_constraint | 6 | none | 0 / 5 | none measured | none |
+
+Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
+
+No table of this cell has a listed miss.
+
+### Bracketing pairs
+
+Each entry gives the passing and the failing end of its bisection in ps. Rows are index_1 (related_pin_transition) and columns index_2 (constrained_pin_transition), both in ns. The table holds the passing end.
+
+#### CLK from CLK, min_pulse_width, rise_constraint
+
+The widest bracket is 10.74 ps.
+
+| index_1 (ns) | passing / failing (ps) | written (ps) |
+| --- | --- | --- |
+| 0.01 | 2336.9 / 2326.2 | 2336.9 |
+| 0.05 | 2336.9 / 2326.2 | 2336.9 |
+| 0.15 | 2326.2 / 2315.4 | 2326.2 |
+| 0.5 | 2261.7 / 2251.0 | 2261.7 |
+| 1.275 | 2122.1 / 2116.7 | 2124.4 (ramp) |
+| 1.5 | 2084.5 / 2079.1 | 2500.0 (ramp) |
+
+Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (1.275 ns) were added to the index.
+
+#### CLK from CLK, min_pulse_width, fall_constraint
+
+The widest bracket is 39.06 ps.
+
+| index_1 (ns) | passing / failing (ps) | written (ps) |
+| --- | --- | --- |
+| 0.01 | 10242.2 / 10203.1 | 10242.2 |
+| 0.05 | 10242.2 / 10203.1 | 10242.2 |
+| 0.15 | 10281.2 / 10242.2 | 10281.2 |
+| 0.5 | 10320.3 / 10281.2 | 10320.3 |
+| 1.275 | 10476.6 / 10437.5 | 10476.6 |
+| 1.5 | 10515.6 / 10476.6 | 10515.6 |
+
+Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (1.275 ns) were added to the index.
+
+#### CLK from CLK, minimum_period
+
+| index_1 (ns) | period (ps) | largest split | passing / failing (ps) |
+| --- | --- | --- | --- |
+| 0.01 | 12922.5 | high at minimum | 12922.5 / 12865.3 |
+| 0.05 | 12865.3 | high at minimum | 12865.3 / 12808.0 |
+| 0.15 | 12894.4 | high at minimum | 12894.4 / 12837.0 |
+| 0.5 | 12874.1 | high at minimum | 12874.1 / 12815.7 |
+| 1.275 | 12903.8 | high at minimum | 12903.8 / 12843.2 |
+| 1.5 | 13015.6 | every split | works at the sum |
+
+The period is searched at three splits: the high phase at its written pulse width, the low phase at its own, and the duty cycle of the two. Each clock is run with a whole period before the measured edge and as a clock that starts again after a long high or low phase. The largest split is written, and a clock at that period works at the other two. Where a clock at the sum of the written widths works, that sum is the period and no search is made. rise_constraint and fall_constraint hold the same period.
+
+### Period at each split
+
+Each column gives the least period in ns at that split of the written widths, with the passing and failing end of its bisection where one was made. Where a clock at the sum of the written widths works, the sum stands for every split.
+
+| clock slew (ns) | high (ns) | low (ns) | high at minimum | low at minimum | duty of minima |
+| --- | --- | --- | --- | --- | --- |
+| 0.01 | 2.3369 | 10.2422 | 12.9225 (12.9225 / 12.8653) | 12.6936 (12.6936 / 12.6363) | 12.7508 (12.7508 / 12.6936) |
+| 0.05 | 2.3369 | 10.2422 | 12.8653 (12.8653 / 12.8080) | 12.6936 (12.6936 / 12.6363) | 12.7508 (12.7508 / 12.6936) |
+| 0.15 | 2.3262 | 10.2812 | 12.8944 (12.8944 / 12.8370) | 12.6648 (12.6648 / 12.6074) | 12.7222 (12.7222 / 12.6648) |
+| 0.5 | 2.2617 | 10.3203 | 12.8741 (12.8741 / 12.8157) | 12.6404 (12.6404 / 12.5820) | 12.7573 (12.7573 / 12.6989) |
+| 1.275 | 2.1244 | 10.4766 | 12.9038 (12.9038 / 12.8432) | 12.6615 (12.6615 / 12.6010) | 12.7221 (12.7221 / 12.6615) |
+| 1.5 | 2.5000 | 10.5156 | 13.0156 | 13.0156 | 13.0156 |
+
 ## Area
 
 The area of 948.2 um2 is the sum of the 31 kit cells of the slice at the SIZE of their LEF macros (326.6 um2) and an estimate for the project's own cells, precharge and write drivers, which have no layout (621.6 um2). Each of their devices is counted as its gate grown by 0.5 um on every side, and the bit-line capacitors, which stand in for a long array, are given no area.
@@ -102,7 +179,7 @@ The area of 948.2 um2 is the sum of the 31 kit cells of the slice at the SIZE of
 The gate's report (build/gate/macro_hd.md) follows.
 
 
-16 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width and three_state_disable 5% or 2 ps; capacitance 5%.
+22 points compared, 0 missed. Bounds: setup and hold 5 ps; pulse width, period and three_state_disable 5% or 2 ps; capacitance 5%.
 
 ### ugram_sram16x1_hd
 
@@ -125,4 +202,17 @@ The gate's report (build/gate/macro_hd.md) follows.
 | three_state_disable cell_fall | slew 0.4051 ns, load 4.64 fF | -8.79 ps | -8.96 ps | 0.17 ps | 2.00 ps | pass |
 | three_state_disable cell_fall | slew 0.9338 ns, load 3.51 fF | -56.75 ps | -56.74 ps | 0.01 ps | 2.84 ps | pass |
 
-The rows of ugram_sram16x1_hd ran on the output deck ugram_output_hd: 16 transients in 6 ngspice runs, 310 s on 1 worker, 0 points again at half the step.
+The rows of ugram_sram16x1_hd ran on the output deck ugram_output_hd: 16 transients in 14 ngspice runs, 112 s on 3 workers, 0 points again at half the step.
+
+### ugram_sram16x1_hd pulse widths and period
+
+| figure | clock slew | table | floor | safe side | run | other side | run | result |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| min_pulse_width rise_constraint | 0.0233 ns | 2.3369 ns | 0.0389 ns | 2.4538 ns | works | 2.2201 ns | fails: operations 1, 3, 4, 6 read wrong; clock_to_dout_2 13910.6 ps against 423.6 ps; clock_to_dout_4 13910.6 ps against 436.2 ps; clock_to_dout_7 13910.6 ps against 423.6 ps | pass |
+| min_pulse_width rise_constraint | 1.3498 ns | 2.2496 ns | 2.2496 ns | 2.3621 ns | works | 2.1371 ns | not run | pass |
+| min_pulse_width fall_constraint | 0.0233 ns | 10.2422 ns | 0.0389 ns | 10.7543 ns | works | 9.7301 ns | fails: operations 1, 6 read wrong; clock_to_dout_2 15420.6 ps against 423.6 ps; clock_to_dout_7 15420.6 ps against 423.6 ps | pass |
+| min_pulse_width fall_constraint | 1.3498 ns | 10.4896 ns | 2.2496 ns | 11.0141 ns | works | 9.9651 ns | fails: operations 1, 6 read wrong; clock_to_dout_2 14550.3 ps against 622.1 ps; clock_to_dout_7 14550.3 ps against 622.1 ps | pass |
+| minimum_period | 0.0233 ns | 12.9034 ns | 12.5791 ns | 13.5486 ns | works | 12.2583 ns | not run | pass |
+| minimum_period | 1.3498 ns | 12.9410 ns | 12.7392 ns | 13.5881 ns | works | 12.2940 ns | not run | pass |
+
+The pulse-width and period rows of ugram_sram16x1_hd ran on the whole slice at a 20 ps step over the pattern W1@0, R0@1, W0@2, R1@0, W1@2, R1@2, R0@1: 13 transients in 3 ngspice runs, 582 s on 3 workers, 0 points again at half the step. Each value is run 5% or 2 ps on its safe side, where the pattern must work, and as far on the other side, where it must not; where the floor (the clock's full ramp, or for the period the sum of the written widths) lies within the bound, only the safe side is run.
