@@ -622,6 +622,8 @@ ends.
 ``make gate`` writes the comparisons to ``build/gate/hd.md`` and fails on a
 miss.
 
+.. _job-control:
+
 Job control
 -----------
 
@@ -651,5 +653,28 @@ point or job, and never gives a default.
      - the rendered deck with all points of the worker
    * - ``build/run/JOB/wN/ngspice.out``
      - the output of ngspice, stdout and stderr together
+   * - ``build/run/JOB/finished.json``
+     - the measures of every finished point of the job, kept for all
+       workers
 
-The folder is emptied before each run.
+The worker folder is emptied before each run, and ``finished.json`` is kept.
+When a worker has run all its points to the end, the measures of each are
+added to ``finished.json`` under the point's key. The key
+is the sha256 of the deck's text before the points, the point's own lines
+and the sha256 of every file that this text includes. The deck is rendered
+with the point alone for its key, so the key does not depend on the worker
+or on the point's place in the deck. A point that ran again at half the
+step is kept under the key of the point as the job asked for it.
+
+A job that is run again reads back every point whose key it finds and
+simulates only the rest, under any number of workers. A run that was
+stopped therefore goes on from its last finished workers, and the points of
+a worker that had not ended are run again. A changed included file changes
+the key, and a point whose deck includes a missing file gets no key and is
+always run. Files that the included files include in turn are not part of
+the key. A missing or garbled ``finished.json`` holds no points, and an
+entry whose measures are not all numbers is left out. The notes of the
+characterisation and of the gate name how many points were read back
+(``N points read back from finished runs of the same deck``). The cases of
+``tests/test_ngspice.py`` from ``test_finished_points_are_read_back`` to
+``test_reused_clause`` test these rules with a stand-in for ngspice.

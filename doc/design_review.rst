@@ -3,14 +3,19 @@ Design review findings
 
 The plan of ugram was reviewed before the code was written. The first review
 found eleven distinct faults, and a second review, done by reading the plan
-and the specification, added three cases. A review of the plan's changes
-after the first landing added findings 12 to 15. These tables record each
-finding, how the design answers it and which test or run covers it. A finding
-whose part is not built yet stands on ``signoff/pending`` under
-``ugram:design_review:N`` or ``ugram:review_2:N``. Findings 5 and 12 to 14
-are built for the macro, and their rows stay until the committed library
-holds the macro's pulse-width and period groups and the runs named here pass
-on them.
+and the specification, added three cases. A review of the plan's changes after
+the first landing added findings 12 to 15. These tables record each finding,
+how the design answers it and which test or run covers it. A finding whose
+part is not built or not yet met stands on ``signoff/pending`` under
+``ugram:design_review:N`` or ``ugram:review_2:N``. The committed library now
+holds the macro's pulse widths and period, from the run of
+``ugram macro-clock`` given in
+:ref:`the macro's pulse-width and period results <macro-clock-results>`, so
+findings 5, 13 and 14 and second-review case 1 are off the pending list for
+the macro. Finding 12 is met for dfxtp_1 and a listed miss for the macro, and
+case 3 is met for the pulse widths and period and waits for the macro's setup
+and hold. The two tests of ``tests/test_sim_macro_clock.py`` named below read
+the committed library, and no run of them on it is quoted here.
 
 First review
 ------------
@@ -70,14 +75,21 @@ First review
      - A run of ``ugram macro-clock`` or of ``ugram gate --clock`` works
        only where every value reads right and CLK to DOUT at each of the
        three edges of DOUT lies within 5% or 2 ps of the written
-       rising_edge table. ``tests/test_macro_clock.py`` holds that verdict
-       just inside and just past 5% and 2 ps, and fails a run in which every
-       value reads right and CLK to DOUT is 8% long. The fault
-       ``macro_pulse_reads_alone``, which drops the CLK to DOUT condition,
-       must make that test fail.
+       rising_edge table, and the committed widths and period come from
+       such a run (``ugram macro-clock`` at 3cd3000).
+       ``test_clock_to_dout_just_inside_and_past_five_percent`` and
+       ``test_clock_to_dout_floor_of_two_ps`` in
+       ``tests/test_macro_clock.py`` hold that verdict just inside and just
+       past 5% and 2 ps, and ``test_correct_reads_with_a_late_dout_fail``
+       fails a run in which every value reads right and CLK to DOUT is 8%
+       long. The fault ``macro_pulse_reads_alone``
+       (``tests/faults/macro_pulse_reads_alone.patch``, a ``[[fault]]`` of
+       ``signoff/ugram_hd.toml``) drops the CLK to DOUT condition and must
+       make that test fail with "CLK to DOUT 8% long passed".
        ``test_clock_at_the_written_period_keeps_clock_to_dout`` in
-       ``tests/test_sim_macro_clock.py`` runs the slice at the written
-       period at each split and measures CLK to DOUT at every edge of DOUT.
+       ``tests/test_sim_macro_clock.py`` runs the slice at the committed
+       period at 0.15 ns at each split and holds CLK to DOUT within 5% or
+       2 ps of its table at every edge of DOUT.
    * - 6
      - A pull resistor cannot measure disable across the load range.
      - medium
@@ -86,8 +98,9 @@ First review
      - For ebufn_2: the unseen-point gate (``ugram gate``) holds the disable
        tables to 5% or 2 ps at four slews and loads the tables never used,
        and ``tests/test_sim_three_state.py`` compares the written disable
-       at one slew with a run that holds Z at a third of the supply. The
-       macro's DOUT is not built yet.
+       at one slew with a run that holds Z at a third of the supply. For
+       the macro's DOUT[0] the gate runs the disable tables at four unseen
+       slews on the output deck (``ugram gate --macro``).
    * - 7
      - ``signoff`` on a four-column netlist is too slow (91.7 s to read).
      - high
@@ -146,10 +159,10 @@ Second review
 The three cases of the second review concern the macro. Read against the
 plan, each held, and each is now a rule on the macro page. Case 2 runs on the
 hd slice's march, and cases 1 and 3 on the macro's pulse-width and period
-search and its gate. Cases 1 and 3 stand on the pending list
-(``ugram:review_2:1`` and ``ugram:review_2:3``) until the committed library
-holds the macro's setup, hold, pulse-width and period groups and these runs
-pass on them.
+search and its gate. Case 1 is off the pending list, because the committed
+library holds the pulse widths and period searched on its pattern. Case 3
+stands on it as ``ugram:review_2:3`` until the committed library holds the
+macro's setup and hold and the gate of ``make check`` runs them.
 
 .. list-table::
    :header-rows: 1
@@ -170,13 +183,22 @@ pass on them.
        pulse width is searched with the other phase held long, and a high
        phase after a low phase at its written minimum is run by the
        period's ``low_at_minimum`` split.
-     - The pattern and its edges of DOUT are checked by
-       ``tests/test_macro_clock.py``, and every run of ``ugram macro-clock``
-       in ``make lib`` plays it. ``ugram gate --clock`` in ``make check``
-       runs the period at every split at two unseen slews, and
+     - ``test_pattern_reads_a_stored_zero_after_a_write_and_reads_back_each_write``
+       and ``test_dout_moves_where_consecutive_operations_differ`` in
+       ``tests/test_macro_clock.py`` check the pattern and its edges of
+       DOUT, and every run of ``ugram macro-clock`` plays it, the committed
+       run at 3cd3000 among them. In that run ``low_at_minimum`` was
+       searched at every slew of the index but 1.5 ns, where a clock at the
+       sum of the written widths works, and came out 0.17 to 0.24 ns below
+       the written period, which ``high_at_minimum`` set
+       (``clock_checks.json``). ``test_period_takes_the_largest_split``
+       holds the choice of the largest split on a model of the slice.
+       ``ugram gate --clock`` in ``make check`` runs the period at every
+       split at two unseen slews (``test_period_needs_every_split`` in
+       ``tests/test_macro_clock_gate.py``), and
        ``test_clock_at_the_written_period_keeps_clock_to_dout`` in
-       ``tests/test_sim_macro_clock.py`` runs a clock at the written period
-       at each split at 0.15 ns.
+       ``tests/test_sim_macro_clock.py`` runs a clock at the committed
+       period at each split at 0.15 ns.
    * - 2
      - No run exercises all 16 addresses or a change of column, and column
        muxes built from the pins switch before the edge.
@@ -195,12 +217,18 @@ pass on them.
        period at its unseen points at the table value plus and minus its
        bound. The safe side must pass and the other must fail.
      - ``make gate`` in ``make check`` runs ``ugram gate --macro LIB
-       --constraints --clock``: setup and hold on the input decks at six
-       unseen points per table, and the pulse widths and period on the
-       whole slice at two unseen slews each. ``tests/test_macro_constraints.py``
-       holds the setup and hold verdicts just inside and just past 5 ps, and
-       ``tests/test_macro_clock_gate.py`` the pulse-width and period verdicts
-       on a model of the slice.
+       --clock``: the pulse widths and period on the whole slice at two unseen
+       slews each, whose verdicts ``tests/test_macro_clock_gate.py`` holds on
+       a model of the slice. The setup and hold half is built
+       (``--constraints``, on the input decks at six unseen points per table,
+       whose verdicts ``test_gate_passes_inside_its_bound`` and
+       ``test_gate_fails_just_past_its_bound_in_both_orders`` in
+       ``tests/test_macro_constraints.py`` hold just inside and just past
+       5 ps), but ``make`` does not give the flag while the committed library
+       holds no setup or hold (``ugram:review_2:3``). The gate run of the
+       committed library at 27bcff1 (:ref:`macro-constraints-in-ci`) passed
+       every pulse-width and period row. Its periods ran on the safe side
+       alone, because the sum of the written widths lies within the bound.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -232,11 +260,17 @@ Review of the changes after the first landing
        clock 1 ps under it also misses a pulse width.
        ``test_clock_at_the_written_period_works_at_each_split`` in
        ``tests/test_sim_arcs.py`` runs a clock at the written period at each
-       split in simulation. For the macro:
+       split in simulation. For the macro, a listed miss:
        ``test_macro_clock_just_under_its_written_period_violates`` and
        ``test_macro_clock_at_its_written_period_and_bound_passes`` in
        ``tests/test_mapping.py`` time the 16 by 4 array of four slices with
-       the same two clocks at every slew of the macro's period table.
+       the same two clocks at every slew of the macro's period table, and
+       the second also requires OpenSTA's required period to equal the
+       written one. Both are strict xfail, because OpenSTA 3.1.0 gives a
+       clock pin's min_pulse_width and minimum_period a required time of 0
+       unless the pin is the related pin of a setup or hold check, and the
+       macro's CLK is the related pin of none until its setup and hold
+       tables are written (``ugram:design_review:12``).
    * - 13
      - The pulse-width pattern never read a stored 0. DOUT showed 0 only by
        a write-through, in which the W 8 write drivers take BL below 0.9 V
@@ -248,15 +282,22 @@ Review of the changes after the first landing
      - The pattern reads a stored 0 after a write of 1, reads back the cell
        written with 1 over a 0, and reads the first 0 once more, and the
        low phase is judged on the read of 0.
-     - ``tests/test_macro_clock.py`` checks that the pattern of
-       ``ugram macro-clock`` does so. ``ugram gate --clock`` in
-       ``make check`` runs the written low pulse at two unseen slews at its
-       value minus its bound, where the pattern must fail, and its report
-       names the operations that read wrong. The gate requires only that
-       the run fail, not which operation reads wrong.
+     - ``test_pattern_reads_a_stored_zero_after_a_write_and_reads_back_each_write``
+       in ``tests/test_macro_clock.py`` checks that the pattern of
+       ``ugram macro-clock`` does so, and the committed low pulse (10.24 to
+       10.52 ns) was searched on it. ``ugram gate --clock`` in ``make check``
+       runs the written low pulse at two unseen slews at its value minus its
+       bound, where the pattern must fail, and its report names the operations
+       that read wrong. The gate requires only that the run fail, not which
+       operation reads wrong
+       (``test_gate_misses_a_low_pulse_written_past_its_bound`` in
+       ``tests/test_macro_clock_gate.py``). In the gate run of the committed
+       library at 27bcff1 (:ref:`macro-constraints-in-ci`) the shorter side
+       failed at both unseen slews on the two reads of the stored 0.
        ``test_low_pulse_bracket_holds_at_the_finer_step`` in
-       ``tests/test_sim_macro_clock.py`` runs the low pulse at 0.15 ns at an
-       8 ps step, where two resolutions below the written width must fail.
+       ``tests/test_sim_macro_clock.py`` runs the committed low pulse at
+       0.15 ns at an 8 ps step, where two resolutions below the written width
+       must fail.
    * - 14
      - Under the full-ramp rule the pulse-width table bends where the ramp
        overtakes the functional width (near 0.06 ns for dfxtp_1). A probe
@@ -275,12 +316,16 @@ Review of the changes after the first landing
        ramp (``make lib`` run of the period work: 178 points, none missed).
        ``tests/test_pulse.py`` tests the meet slew and the probe verdicts.
        For the macro: ``ugram macro-clock`` applies the same rule through
-       ``ugram/pulse.py``, with the meet slews in the index and every probe
-       decided by runs at its interpolation plus and minus its bound, and
-       ``ugram gate --clock`` runs each written width at two unseen slews,
-       on the safe side alone where the ramp lies within the bound
-       (``test_ramp_sets_the_high_pulse_in_the_last_interval`` in
-       ``tests/test_macro_clock_gate.py``).
+       ``ugram/pulse.py``, with every probe decided by runs at its
+       interpolation plus and minus its bound. The committed library holds
+       the high pulse's meet slew 1.2746 ns in its index, and the ramp sets
+       the high entry there and at 1.5 ns (run at 3cd3000, no probe
+       missed). ``ugram gate --clock`` runs each written width at two
+       unseen slews, on the safe side alone where the ramp lies within the
+       bound, as it does for the high pulse at the slower of its two unseen
+       slews (``test_ramp_sets_the_high_pulse_in_the_last_interval`` in
+       ``tests/test_macro_clock_gate.py``). In the gate run of the committed
+       library at 27bcff1 that side worked at 1.3498 ns.
    * - 15
      - The CI budget allowed ``signoff`` 12 minutes for three
        configurations. ``signoff`` runs about 52 slice trials for each macro
@@ -304,9 +349,9 @@ Review of the changes after the first landing
        the tests and two low vectors in every cycle, took 48.0 minutes. The
        vector sequence moves DOUT four times each way and every input both
        ways in its first 10 cycles, and write cycles are one vector low, so
-       that ``signoff``'s replays stay short. The macro's setup, hold,
-       pulse-width and period runs that ``make gate`` now includes have not
-       been timed in ``.ci/run`` yet.
+       that ``signoff``'s replays stay short. The macro's pulse-width and
+       period runs that ``make gate`` now includes have not been timed in
+       ``.ci/run`` yet, and its setup and hold runs are not part of it yet.
 
 Cases found while building
 --------------------------

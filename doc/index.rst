@@ -9,7 +9,9 @@ models of the PDK.
 
 At present the sky130_fd_sc_hd cell library is built with its nine cells,
 and the bit-cell bench runs the 6T cell, precharge and write drivers that
-the macro will use. The macro and the hdll variant stand on the pending list.
+the macro uses. The hd slice's library holds CLK to DOUT, the three-state
+arcs of OE_B, the pin capacitances and the pulse widths and period of CLK.
+The slice's setup and hold and the hdll variant stand on the pending list.
 
 .. toctree::
    :maxdepth: 2

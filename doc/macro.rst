@@ -4,17 +4,19 @@ The macro
 The bit slice ugram_sram16x1_hd is built as a netlist and runs a functional
 march over all 16 addresses, and its Verilog model runs the same march.
 ``make lib`` writes its Liberty cell ``lib/ugram_sram16x1_hd__tt_025C_1v80.lib``
-with CLK to DOUT, the three-state arcs of OE_B, the pin capacitances, setup
-and hold of ADDR[3:0], DIN[0] and WE, and min_pulse_width and
-minimum_period of CLK, and the cell is a ``[[cell]]`` of
-``signoff/ugram_hd.toml``. Setup and hold are measured on the input-register
-deck and the pulse widths and period on the whole slice, and the gate of
-``make check`` runs each written value again at points that no table used.
-The committed library does not hold the setup, hold, pulse-width and period
-groups yet, because the steps of ``make lib`` that measure them have not run
-to the end on the hd slice. They stand on ``signoff/pending`` until they do,
-and until then the gate stops on the first of those groups that it cannot
-read.
+with CLK to DOUT, the three-state arcs of OE_B, the pin capacitances, and
+min_pulse_width and minimum_period of CLK, and the cell is a ``[[cell]]`` of
+``signoff/ugram_hd.toml``. The pulse widths and the period are searched on
+the whole slice, and the gate of ``make check`` runs each written value again
+at points that no table used.
+
+Setup and hold of ADDR[3:0], DIN[0] and WE are measured on the input-register
+deck by ``make constraints``, which is not a step of ``make lib``. Its run on
+the hd slice has not reached the end, so the committed library holds no
+setup_rising or hold_rising group, the model holds no ``$setuphold`` check and
+the gate does not run them. They stand on ``signoff/pending`` until they are
+written. Until then OpenSTA 3.1.0 does not time the macro's pulse widths and
+period either (:ref:`macro-constraints-in-ci`).
 
 Slice netlist
 -------------
@@ -170,23 +172,29 @@ ebufn_2 Z tables (10.67 fF), which is a point of the DOUT grid.
 
 The timing checks follow the delays. Each takes the largest entry of its
 table, so that it holds at every slew, and a check is written only where the
-Liberty file holds its group.
+Liberty file holds its group. The limits of the committed model come from
+the committed library, whose pulse widths and period are those of the run
+given in :ref:`the results of the search <macro-clock-results>`.
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 65
+   :widths: 30 40 30
 
    * - Check
-     - Limits
+     - Limit
+     - Committed model
    * - ``$setuphold(posedge CLK, posedge PIN, ...)`` and ``negedge PIN``
        for each of ADDR[3:0], DIN[0] and WE
      - the largest rise_constraint (posedge) or fall_constraint (negedge)
        of the pin's setup_rising and hold_rising groups
+     - not written, because the library holds no setup or hold
    * - ``$width(posedge CLK, ...)`` and ``$width(negedge CLK, ...)``
      - the largest rise_constraint (high pulse) and fall_constraint (low
        pulse) of min_pulse_width
+     - 2.500 and 10.516 ns
    * - ``$period(posedge CLK, ...)``
      - the largest entry of minimum_period
+     - 13.016 ns
 
 ``tests/test_macro_liberty.py`` checks that the committed model carries the
 block that the committed Liberty file gives.
@@ -317,7 +325,9 @@ of their own, each into a results file that holds timing groups of the cell
 and nothing else. ``ugram macro-liberty --parts`` adds those groups to the
 cell. A part that names another cell or a pin that the cell lacks, carries a
 capacitance, or holds a group that the cell already has stops the writer, so
-that no result is replaced unseen.
+that no result is replaced unseen. ``make lib`` gives it
+``build/char/macro_hd/clock.json`` alone, because the setup and hold results
+are not written yet.
 
 The area is the sum of the kit cells of the slice at the SIZE of their LEF
 macros and an estimate for the project's own cells, precharge and write
@@ -394,6 +404,18 @@ soon as they are measured, so that a later stop does not lose them, and
 ``--reference`` takes such a file instead of measuring them again. The report
 gives every entry with its bracketing pair, the pin check and the slice
 cross-check.
+
+``make constraints`` runs the command on the hd slice. That run has not
+reached the end, so the committed library holds no setup or hold, and CLK is
+the related pin of no setup or hold check. In that run the search costs about
+25 s per transient at a 1 ps step on the input deck, and ADDR[0]'s setup took
+125 minutes on 4 workers and its hold more than 180 minutes. DIN[0] and WE
+differ from ADDR[0] by more than 1 ps at the probe points (WE's hold fall by
+1.46 ps), so each of them must be searched in full. A run that was stopped
+goes on from the points that it finished, which every job keeps in
+``build/run/JOB/finished.json`` (:ref:`job-control`). The setup and hold stand
+on ``signoff/pending`` as ``ugram:macro_hd:constraints``, and the cross-check
+with the slice as ``ugram:macro_hd:partial_decks``.
 
 Pulse widths and period
 -----------------------
@@ -548,13 +570,27 @@ load, the step, the held phases, the meet slews and the period at each split
 with its bracket) to the results folder, and saves the pulse widths to
 ``clock_widths.json`` as soon as they are measured. The report gives both
 tables with the bracketing pair of every entry and the period at each split.
+The committed ``reports/ugram_sram16x1_hd.md`` was written before the
+library took these groups and does not give them yet.
 
-In the run that wrote the committed library (``ugram macro-clock`` on 4
-workers, 288 slice transients in 13280 s, none run again at half the step),
-the widths and the period came out as follows, in ns. The high pulse meets
-the ramp at 1.2746 ns, and the ramp sets it there and at 1.5 ns. Every period
-was set by the ``high_at_minimum`` split, except at 1.5 ns, where a clock at
-the sum of the widths works. No probe of the three tables missed.
+.. _macro-clock-results:
+
+Results
+~~~~~~~
+
+The committed library holds the pulse widths and the period of one run of
+the command below at commit 3cd3000 on 4 workers.
+
+.. code-block:: text
+
+   ugram macro-clock --variant hd --results build/char/macro_hd \
+       --macro build/macro/hd/ugram_sram16x1_hd_output.lib
+
+The run took 221 minutes: the widths 147 slice transients in 6208 s, and the
+period 141 transients in 7072 s. No point ran again at half the step, and no
+probe of the three tables missed. Its results are ``clock.json``,
+``clock_checks.json`` and ``clock_widths.json`` in ``build/char/macro_hd``.
+The written values are, in ns:
 
 .. list-table::
    :header-rows: 1
@@ -587,12 +623,17 @@ the sum of the widths works. No probe of the three tables missed.
    * - 1.5
      - 2.5000 (ramp)
      - 10.5156
-     - 13.0156
+     - 13.0156 (sum)
 
-A clock at the sum of the written widths fails at every slew but 1.5 ns: the
-first read of the stored 0 (step 2), after a high phase at its written width,
-returns 1 (the sum runs of that ``ugram macro-clock`` run), while the low
-pulse alone was searched with a 6 ns high phase.
+The functional high width meets the clock's full ramp at a slew of 1.2746 ns,
+which therefore joins the index. At 1.2746 and 1.5 ns the ramp, not the
+circuit, sets the high entry. The functional searches there ended at 2.1221
+and 2.0845 ns, the working ends of their brackets. Every period entry is that
+of the ``high_at_minimum`` split, the largest of the three. A clock at the sum
+of the written widths fails at every slew but 1.5 ns, where it works, so that
+the three splits agree and the period is that sum. At the other slews
+``clock_checks.json`` gives the period of each split with its bracket, and
+``low_at_minimum`` lies 0.17 to 0.24 ns below the written period.
 
 Vector sequence for ``signoff``
 -------------------------------
@@ -628,16 +669,25 @@ start of nine, no trial of that round replayed past 210 ns. The march's decode a
 column checks are unchanged: it still reaches all 16 addresses with both
 values, with a row and a column change between consecutive cycles.
 
+.. _macro-constraints-in-ci:
+
 Committed constraints in CI
 ---------------------------
 
-``make check`` simulates every committed setup, hold, pulse width and period
-of the macro again at points that no table used, with the table value moved
-by its bound to each side, so that a change of the circuit after the library
-was written fails CI. The run on the safe side must work and the other must
-fail. ``ugram gate --macro LIB --constraints --clock`` runs them, in
-``make gate`` on the committed library and in ``make lib`` on the library
+The gate simulates the committed pulse widths and period of the macro again
+at points that no table used, with the table value moved by its bound to
+each side, so that a change of the circuit after the library was written
+fails CI. The run on the safe side must work and the other must fail.
+``ugram gate --macro LIB --clock`` runs them, in ``make gate`` of
+``make check`` on the committed library and in ``make lib`` on the library
 that it has just written, and its report gives each value with both runs.
+
+The gate runs setup and hold with ``--constraints``, but neither
+``make gate`` nor ``make lib`` gives that flag yet, because the committed
+library holds no setup_rising or hold_rising group and the gate stops on a
+group that it cannot read. The comment on ``make constraints`` in the
+``Makefile`` says that both are to take the flag once that target has
+written ``constraints.json``.
 
 .. list-table::
    :header-rows: 1
@@ -646,14 +696,6 @@ that it has just written, and its report gives each value with both runs.
    * - Flag
      - Values and points
      - Runs
-   * - ``--constraints``
-     - setup_rising and hold_rising of each constrained pin, both data
-       edges, at the six (clock slew, data slew) points of the cell
-       library's gate
-     - on the pin's input deck, 5 ps on the safe side, where the register
-       must capture, and 5 ps on the other, where it must not. Pins whose
-       tables are equal share one set of runs, on the deck of the first of
-       them.
    * - ``--clock``
      - the high and low pulse widths and the period, one third into the
        first and into the last interval of each written index, at slews
@@ -661,6 +703,14 @@ that it has just written, and its report gives each value with both runs.
      - on the whole slice over the pattern above, 5% or 2 ps to each side.
        A period's side works only where all three splits of the written
        widths at that slew work.
+   * - ``--constraints`` (not given by ``make`` yet)
+     - setup_rising and hold_rising of each constrained pin, both data
+       edges, at the six (clock slew, data slew) points of the cell
+       library's gate
+     - on the pin's input deck, 5 ps on the safe side, where the register
+       must capture, and 5 ps on the other, where it must not. Pins whose
+       tables are equal share one set of runs, on the deck of the first of
+       them.
 
 Where the floor of a value (the clock's full ramp for a pulse width, the sum
 of the written widths for the period) lies within the bound below it, only
@@ -670,7 +720,71 @@ floor misses without a run. A library that lacks a group the gate reads, or
 an unseen point that lies on a written index, stops the gate before any run,
 and a gate that stops leaves no report.
 
-``make check`` also runs these tests of the method on the circuit:
+In the committed library the sum of the written widths lies at most
+0.344 ns below the period at every slew, well within the period's 5% bound,
+so the gate runs only the safe side of each period. That a shorter clock
+fails is shown by the failing end of each bracket of the search
+(``clock_checks.json``), not by the gate. The high pulse at the slower of
+its two unseen slews is set by the ramp, and there too only the safe side is
+run.
+
+The gate of the committed library was run at 27bcff1 on 3 workers with the
+command below, and took 11.6 minutes.
+
+.. code-block:: text
+
+   ugram gate --library hd --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib \
+       --clock --out build/gate/macro_hd.md
+
+It compared 22 points and missed none. Its pulse-width and period rows took 13
+slice transients in 582 s at a 20 ps step, none again at half the step, and
+the three-state disable and DOUT[0] capacitance on the output deck 16
+transients in 112 s. The rows of the whole slice came out as follows, in ns.
+Operations are counted from 0 in the pattern, so 1 and 6 are the two reads of
+the stored 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 20 36
+
+   * - Figure
+     - Clock slew
+     - Table
+     - Safe side
+     - Other side
+   * - high pulse
+     - 0.0233
+     - 2.3369
+     - 2.4538, works
+     - 2.2201, fails (operations 1, 3, 4 and 6 read wrong)
+   * - high pulse
+     - 1.3498
+     - 2.2496 (ramp)
+     - 2.3621, works
+     - 2.1371, not run
+   * - low pulse
+     - 0.0233
+     - 10.2422
+     - 10.7543, works
+     - 9.7301, fails (operations 1 and 6 read wrong)
+   * - low pulse
+     - 1.3498
+     - 10.4896
+     - 11.0141, works
+     - 9.9651, fails (operations 1 and 6 read wrong)
+   * - period
+     - 0.0233
+     - 12.9034
+     - 13.5486, works
+     - 12.2583, not run (sum of the widths 12.5791)
+   * - period
+     - 1.3498
+     - 12.9410
+     - 13.5881, works
+     - 12.2940, not run (sum of the widths 12.7392)
+
+``make check`` also runs these tests of the method on the circuit. The two
+tests of ``tests/test_sim_macro_clock.py`` read the committed library.
 
 .. list-table::
    :header-rows: 1
@@ -691,11 +805,12 @@ and a gate that stops leaves no report.
        its table at each edge of DOUT.
    * - ``test_macro_clock_just_under_its_written_period_violates`` and
        ``test_macro_clock_at_its_written_period_and_bound_passes``
-       (``tests/test_mapping.py``)
+       (``tests/test_mapping.py``), listed misses
      - OpenSTA links the four slices of the 16 by 4 array and times it with
        a clock 1 ps under the written period at every slew of the period
        table, with both pulse widths met, and must report a min period
-       violation. At the period plus its bound it must report none.
+       violation. At the period plus its bound it must report none, and
+       OpenSTA's required period must equal the written one.
    * - ``tests/test_macro_clock.py`` and ``tests/test_macro_clock_gate.py``
      - The pattern, the timing and probes of a run, the verdict just inside
        and just past 5% and 2 ps, the searches and splits on a model of the
@@ -706,6 +821,18 @@ correct reads alone, whatever CLK to DOUT. ``signoff`` applies it and runs
 ``test_correct_reads_with_a_late_dout_fail`` of ``tests/test_macro_clock.py``,
 a run in which every value reads right and CLK to DOUT is 8% long, which must
 then fail with "CLK to DOUT 8% long passed".
+
+The two OpenSTA tests are listed misses (strict xfail). OpenSTA 3.1.0 gives a
+clock pin's min_pulse_width and minimum_period a required time of 0 unless the
+pin is the related pin of a setup or hold check, and a copy of dfxtp_1's
+library without its setup and hold groups gives 0 as well. The macro's CLK is
+the related pin of no such check until its setup and hold tables are written,
+so OpenSTA times neither its pulse widths nor its period, and both tests fail.
+The second would pass on a required time of 0 without its last assertion,
+which requires OpenSTA's required period to equal the written one. Both stay
+listed until the setup and hold tables are written, and because they are
+strict, they fail CI once they pass. The miss stands on ``signoff/pending`` as
+``ugram:design_review:12``.
 
 Cost
 ----

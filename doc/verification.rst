@@ -203,11 +203,12 @@ The project's own checks
        DOUT[0] capacitance with the driver off at four slews, on the output
        deck
    * - the macro's setup and hold in the gate
-     - ``ugram gate --macro LIB --constraints``, run by ``make gate``
+     - ``ugram gate --macro LIB --constraints``, not run by ``make`` yet
      - setup_rising and hold_rising of ADDR[3:0], DIN[0] and WE, both data
        edges, at six unseen points of each table on the pin's input deck.
        The register must capture 5 ps on the safe side of the written value
-       and must not 5 ps on the other.
+       and must not 5 ps on the other. The committed library holds no setup
+       or hold, so neither ``make gate`` nor ``make lib`` gives the flag.
    * - the macro's pulse widths and period in the gate
      - ``ugram gate --macro LIB --clock``, run by ``make gate``
      - The high and low pulse widths and the period at two unseen slews
@@ -216,7 +217,10 @@ The project's own checks
        and fail as far on the other. A period side works only where all
        three splits of the written widths work, and where the floor (the
        clock's full ramp, or the sum of the written widths) lies within the
-       bound only the safe side is run.
+       bound only the safe side is run. On the committed library that is the
+       case for both periods and for the high pulse at the slower of its two
+       slews. The macro page gives the rows of a run of the gate on the
+       committed library (:ref:`macro-constraints-in-ci`).
    * - the macro's clock at a finer step and at its period
      - ``tests/test_sim_macro_clock.py``
      - At 0.15 ns and an 8 ps step, the slice works with the low pulse one
@@ -227,8 +231,12 @@ The project's own checks
      - ``tests/test_mapping.py``
      - A clock 1 ps under the written period at every slew of the period
        table is a min period violation, and one at the period plus its bound
-       is not, for dfxtp_1 and for the macro on the 16 by 4 array, with both
-       pulse widths met.
+       is not, with both pulse widths met. For dfxtp_1 the tests must pass.
+       For the macro on the 16 by 4 array they are listed misses (strict
+       xfail), because OpenSTA 3.1.0 gives the macro's pulse-width and
+       period checks a required time of 0 while CLK is the related pin of no
+       setup or hold check. The macro's test at the period plus its bound
+       also requires OpenSTA's required period to equal the written one.
    * - the 16 by 4 array
      - ``ugram array``, run by ``make array``
      - Yosys reads the macro's library and ``synth/ugram_sram16x4.v``, and
@@ -448,10 +456,6 @@ of the gate stops it before the report is written.
      - ``build/macro/hd/crosscheck.md``, and stops where the output deck
        and the slice differ by more than 1 ps or the sum of the cell tables
        lies more than 10% from the slice
-   * - setup and hold
-     - ``ugram macro-constraints --variant hd --results build/char/macro_hd``
-     - ``reference.json``, ``constraints.json`` and
-       ``constraint_checks.json``
    * - output arcs alone
      - ``ugram macro-liberty`` without parts
      - ``build/macro/hd/ugram_sram16x1_hd_output.lib``
@@ -460,21 +464,31 @@ of the gate stops it before the report is written.
        --macro build/macro/hd/ugram_sram16x1_hd_output.lib``
      - ``clock_widths.json``, ``clock.json`` and ``clock_checks.json``
    * - macro library
-     - ``ugram macro-liberty`` with ``--parts`` ``constraints.json``
-       ``clock.json``
+     - ``ugram macro-liberty --parts build/char/macro_hd/clock.json``
      - ``lib/ugram_sram16x1_hd__tt_025C_1v80.lib``
    * - ``specify`` block
      - ``ugram specify --variant hd``
-     - the delays and the ``$setuphold``, ``$width`` and ``$period`` checks
-       of ``verilog/ugram_sram16x1_hd.v``
+     - the delays and the ``$width`` and ``$period`` checks of
+       ``verilog/ugram_sram16x1_hd.v``
    * - gate
      - ``ugram gate --library hd --macro
-       lib/ugram_sram16x1_hd__tt_025C_1v80.lib --constraints --clock``
+       lib/ugram_sram16x1_hd__tt_025C_1v80.lib --clock``
      - ``build/gate/macro_hd.md``
    * - report
-     - ``ugram macro-report`` with ``--constraints``, ``--clock`` and
-       ``--gate``
+     - ``ugram macro-report`` with ``--crosscheck``, ``--clock`` and
+       ``--gate build/gate/macro_hd.md``
      - ``reports/ugram_sram16x1_hd.md``
+
+Setup and hold are not a step of ``make lib``. ``make constraints`` runs
+``ugram macro-constraints --variant hd --results build/char/macro_hd``, which
+writes ``reference.json``, ``constraints.json`` and
+``constraint_checks.json``, but its run on the hd slice has not reached the
+end. A run that was stopped goes on from the points that it finished
+(:ref:`job-control`). The comment on the target in the ``Makefile`` says
+that ``make lib`` is to give ``constraints.json`` to ``--parts``, and the
+gate to take ``--constraints``, once the file is written. Until then the
+library holds no setup or hold, the ``specify`` block no ``$setuphold``, and
+the report no setup and hold section.
 
 CI sample and ``make check``
 ----------------------------
@@ -611,8 +625,8 @@ if a step failed.
      - a test fails
    * - ``gate``
      - ``ugram gate --library hd --lib lib/ugram_cells_hd__tt_025C_1v80.lib
-       --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib --constraints
-       --clock``, which writes ``build/gate/hd.md``
+       --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib --clock``, which
+       writes ``build/gate/hd.md``
      - a point misses its bound, or a group that the gate reads is missing
    * - ``mapping``
      - ``ugram map --lib lib/ugram_cells_hd__tt_025C_1v80.lib``, which
@@ -637,10 +651,11 @@ Pending list
 ``signoff/pending`` is the one list of unmet figures and of parts that are not
 built yet. Each row holds a key and a reason. Keys of the form
 ``ugram:PART:ITEM`` are the project's own. A row whose reason starts with
-``tool:`` would say what ``signoff`` did wrong and which of the project's
-checks stands in. CI prints the list, and no release is cut while it holds a
-row. ``make lock`` copies the locked files from ``../shared/lock`` but leaves
-the pending list alone.
+``tool:`` says what ``signoff`` did wrong and which of the project's checks
+stands in. At present the one such row is
+``ugram_hd:liberty:ugram_sram16x1_hd/specify``. CI prints the list, and no
+release is cut while it holds a row. ``make lock`` copies the locked files
+from ``../shared/lock`` but leaves the pending list alone.
 
 .. list-table::
    :header-rows: 1
@@ -648,14 +663,16 @@ the pending list alone.
 
    * - Part
      - Rows
-   * - ``ugram:cells_hd``
-     - the min_period of dfxtp_1
    * - ``ugram:cells_hdll``
      - the hdll cell library, the conversion of its netlists and its
        ``signoff`` configuration
    * - ``ugram:macro_hd``
-     - the hd slice and its decks, each arc kind of the macro, its Verilog
-       model and its ``signoff`` cell
+     - the setup and hold of ADDR[3:0], DIN[0] and WE
+       (``ugram:macro_hd:constraints``), the input-register deck's
+       cross-check with the slice (``ugram:macro_hd:partial_decks``) and the
+       ``$setuphold`` checks of the Verilog model (``ugram:macro_hd:verilog``)
+   * - ``ugram:ci_sample``
+     - the macro's CLK to DOUT, which the CI sample does not rebuild
    * - ``ugram:macro_hdll``
      - the hdll macro
    * - ``ugram:path``
@@ -667,4 +684,6 @@ the pending list alone.
    * - ``ugram:mapping``
      - the Yosys mapping with each cell library
    * - ``ugram:design_review``, ``ugram:review_2``
-     - findings of the design review that wait for a part not built yet
+     - findings of the design review that wait for a part not built yet:
+       findings 2, 4 and 12 (the macro's half) and second-review case 3 (the
+       setup and hold half)
