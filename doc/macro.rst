@@ -570,8 +570,8 @@ load, the step, the held phases, the meet slews and the period at each split
 with its bracket) to the results folder, and saves the pulse widths to
 ``clock_widths.json`` as soon as they are measured. The report gives both
 tables with the bracketing pair of every entry and the period at each split.
-The committed ``reports/ugram_sram16x1_hd.md`` was written before the
-library took these groups and does not give them yet.
+The committed ``reports/ugram_sram16x1_hd.md`` gives them for the committed
+library, with the gate's rows below.
 
 .. _macro-clock-results:
 

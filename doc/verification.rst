@@ -559,9 +559,9 @@ capacitances are rebuilt refined only.
 
 Every arc kind keeps one rebuilt table. The committed list rebuilds the
 combinational arcs and the pin capacitances of mux2_1 refined, and CLK to Q,
-setup, hold and the pulse widths of dfxtp_1 and the enable and disable of
-ebufn_2 on their committed grids. It holds no period, because no cell of the
-library has one yet. The reader accepts the macro's CLK to DOUT (a ``grid``
+setup, hold, the pulse widths and the minimum period of dfxtp_1 and the
+enable and disable of ebufn_2 on their committed grids. The period line
+holds to the pulse widths as the line above it has rebuilt them. The reader accepts the macro's CLK to DOUT (a ``grid``
 line of ugram_sram16x1_hd), but the list does not hold it: the rebuild of its
 49 points on the output deck took 928 s on 2 cores, and it would add that
 to the lane of ``signoff``'s runs of the slice, which took 40.6 of the 42.3
