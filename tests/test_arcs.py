@@ -1,6 +1,6 @@
 import pytest
 
-from ugram import arcs, ngspice
+from ugram import arcs
 from ugram.arcs import ArcError, Corner, Reference, Register, Search
 
 MUX = "(A0&!S) | (A1&S)"
@@ -36,11 +36,7 @@ def crossings(text: str, level: float = VDD / 2) -> list[tuple[float, str]]:
     return found
 
 
-@pytest.fixture(autouse=True)
-def no_simulation(monkeypatch):
-    def refuse(job, *args, **kwargs):
-        raise AssertionError(f"unit test started ngspice for {job.name}")
-    monkeypatch.setattr(ngspice, "run", refuse)
+pytestmark = pytest.mark.usefixtures("no_simulation")
 
 
 # logic

@@ -27,11 +27,7 @@ KIT_PORTS = {FLOP: ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
              DRIVER: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]}
 
 
-@pytest.fixture(autouse=True)
-def no_simulation(monkeypatch):
-    def refuse(job, *args, **kwargs):
-        raise AssertionError(f"unit test started ngspice for {job.name}")
-    monkeypatch.setattr(ngspice, "run", refuse)
+pytestmark = pytest.mark.usefixtures("no_simulation")
 
 
 @pytest.fixture

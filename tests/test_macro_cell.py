@@ -14,11 +14,7 @@ VDD = 1.8
 READ = {"ADDR[0]": 0, "ADDR[1]": 0, "ADDR[2]": 0, "ADDR[3]": 0, "DIN[0]": 0, "WE": 0}
 
 
-@pytest.fixture(autouse=True)
-def no_simulation(monkeypatch):
-    def refuse(job, *args, **kwargs):
-        raise AssertionError(f"unit test started ngspice for {job.name}")
-    monkeypatch.setattr(ngspice, "run", refuse)
+pytestmark = pytest.mark.usefixtures("no_simulation")
 
 
 @pytest.fixture(scope="module")

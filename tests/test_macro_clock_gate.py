@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ugram import arcs, compare, liberty, macro_clock, ngspice, pulse
+from ugram import arcs, compare, liberty, macro_clock, pulse
 from ugram.compare import ClockCheck, GateError
 from ugram.kit import Kit
 from ugram.macro import Clock
@@ -18,11 +18,7 @@ HIGH = [2.30 * NS, 2.31 * NS, 2.28 * NS, 2.25 * NS, 2.20 * NS]
 LOW = [10.30 * NS, 10.32 * NS, 10.35 * NS, 10.40 * NS, 10.50 * NS]
 
 
-@pytest.fixture(autouse=True)
-def no_simulation(monkeypatch):
-    def refuse(job, *args, **kwargs):
-        raise AssertionError(f"unit test started ngspice for {job.name}")
-    monkeypatch.setattr(ngspice, "run", refuse)
+pytestmark = pytest.mark.usefixtures("no_simulation")
 
 
 @pytest.fixture(scope="module")

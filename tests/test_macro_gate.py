@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ugram import arcs, cli, compare, liberty, macro_cell, ngspice, output_deck
+from ugram import arcs, cli, compare, liberty, macro_cell, output_deck
 from ugram.arcs import Corner
 from ugram.compare import GateError
 from ugram.kit import Kit
@@ -17,11 +17,7 @@ RISE_CAPACITANCE = 2.98
 FALL_CAPACITANCE = 3.01
 
 
-@pytest.fixture(autouse=True)
-def no_simulation(monkeypatch):
-    def refuse(job, *args, **kwargs):
-        raise AssertionError(f"unit test started ngspice for {job.name}")
-    monkeypatch.setattr(ngspice, "run", refuse)
+pytestmark = pytest.mark.usefixtures("no_simulation")
 
 
 @pytest.fixture(scope="module")

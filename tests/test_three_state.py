@@ -20,11 +20,7 @@ def driver(**changes) -> ThreeState:
     return ThreeState(corner(**changes), CELL, enable="TE_B", data="A", output="Z")
 
 
-@pytest.fixture(autouse=True)
-def no_simulation(monkeypatch):
-    def refuse(job, *args, **kwargs):
-        raise AssertionError(f"unit test started ngspice for {job.name}")
-    monkeypatch.setattr(ngspice, "run", refuse)
+pytestmark = pytest.mark.usefixtures("no_simulation")
 
 
 @pytest.fixture

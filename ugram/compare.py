@@ -132,23 +132,27 @@ def period_slews(index: list[float]) -> list[float]:
     return [third(index, PERIOD_INTERVAL), third(index, len(index) - 2)]
 
 
+def clock_tables(library, cell: str, clock: str) -> tuple[list[float], list[float], dict[str, tuple]]:
+    """The period index and values and the min_pulse_width index and values by quantity, in seconds."""
+    seconds, _ = liberty.library_scales(library)
+    try:
+        index, values = liberty.read_period(library, cell, clock)
+        widths = {}
+        for quantity in ("rise_constraint", "fall_constraint"):
+            width_index, _, width_values = liberty.read_table(library, cell, clock, clock, "min_pulse_width",
+                                                              quantity)
+            widths[quantity] = ([x * seconds for x in width_index], [v * seconds for v in width_values])
+    except liberty.LibertyError as error:
+        raise GateError(f"{cell}: {error}") from error
+    return [x * seconds for x in index], [v * seconds for v in values], widths
+
+
 def period_gate(register: arcs.Register, library, cell: str, load: float) -> list[Comparison]:
     """minimum_period at unseen slews against fresh searches, held to 5% or 2 ps.
 
     Each fresh search holds the written pulse widths as the library gives them at its slew.
     """
-    seconds, _ = liberty.library_scales(library)
-    try:
-        index, values = liberty.read_period(library, cell, register.clock)
-    except liberty.LibertyError as error:
-        raise GateError(f"{cell}: {error}") from error
-    index = [x * seconds for x in index]
-    periods = [v * seconds for v in values]
-    widths = {}
-    for quantity in ("rise_constraint", "fall_constraint"):
-        width_index, _, width_values = liberty.read_table(library, cell, register.clock, register.clock,
-                                                          "min_pulse_width", quantity)
-        widths[quantity] = ([x * seconds for x in width_index], [v * seconds for v in width_values])
+    index, periods, widths = clock_tables(library, cell, register.clock)
     slews = period_slews(index)
     for slew in slews:
         unseen(slew, index, widths["rise_constraint"][0], widths["fall_constraint"][0])
@@ -610,22 +614,8 @@ def macro_clock_gate(corner: arcs.Corner, library_path: Path, netlist_folder: Pa
     from ugram import macro_clock
 
     library = liberty.read_library(library_path)
-    seconds, _ = liberty.library_scales(library)
     cell = macro.slice_name(variant)
-    widths = {}
-    for quantity in macro_clock.QUANTITIES:
-        try:
-            index_1, _, values = liberty.read_table(library, cell, macro_cell.CLOCK, macro_cell.CLOCK,
-                                                    "min_pulse_width", quantity)
-        except liberty.LibertyError as error:
-            raise GateError(f"{cell}: {error}") from error
-        widths[quantity] = ([x * seconds for x in index_1], [v * seconds for v in values])
-    try:
-        period_index, period_values = liberty.read_period(library, cell, macro_cell.CLOCK)
-    except liberty.LibertyError as error:
-        raise GateError(f"{cell}: {error}") from error
-    period_index = [x * seconds for x in period_index]
-    period_values = [v * seconds for v in period_values]
+    period_index, period_values, widths = clock_tables(library, cell, macro_cell.CLOCK)
     indices = [period_index] + [index for index, _ in widths.values()]
 
     def written(slew: float) -> tuple[float, float]:
