@@ -225,3 +225,71 @@ def test_guesses_and_ends_mixed():
                    guesses=[None, 0.29e-9], spread=10e-12)
     assert found[0].failing < 0.1e-9 <= found[0].passing
     assert found[1].failing < 0.3e-9 <= found[1].passing
+
+
+# rivals: only the largest of some searches is wanted
+
+@pytest.mark.parametrize("order", [(97e-12, 60e-12), (60e-12, 97e-12)])
+def test_the_shorter_rival_stops_and_the_longer_is_unchanged(order):
+    evaluate, calls = boundary_evaluate(list(order))
+    found = bisect(evaluate, [(1e-9, 0.0)] * 2, pulse_resolution, rivals=[[1], [0]])
+    evaluate, alone_calls = boundary_evaluate(list(order))
+    alone = bisect(evaluate, [(1e-9, 0.0)] * 2, pulse_resolution)
+    longer, shorter = (0, 1) if order[0] > order[1] else (1, 0)
+    assert found[longer] == alone[longer] and found[longer].beaten_by is None
+    assert found[shorter].beaten_by == longer
+    assert found[shorter].passing >= order[shorter]
+    assert found[shorter].passing < found[longer].failing
+    assert found[shorter].steps < alone[shorter].steps
+    assert sum(map(len, calls)) < sum(map(len, alone_calls))
+
+
+@pytest.mark.parametrize("order", [(97e-12, 60e-12), (60e-12, 97e-12)])
+def test_a_shorter_rival_started_from_the_longer_guess_stops_early(order):
+    # the sample starts both edges from the written width, which the longer edge set
+    evaluate, calls = boundary_evaluate(list(order))
+    found = bisect(evaluate, [(1e-9, 0.0)] * 2, pulse_resolution, guesses=[97e-12, 97e-12], spread=0.5e-12,
+                   rivals=[[1], [0]])
+    evaluate, alone_calls = boundary_evaluate(list(order))
+    alone = bisect(evaluate, [(1e-9, 0.0)] * 2, pulse_resolution, guesses=[97e-12, 97e-12], spread=0.5e-12)
+    longer, shorter = (0, 1) if order[0] > order[1] else (1, 0)
+    assert found[longer] == alone[longer]
+    assert found[shorter].beaten_by == longer and found[shorter].failing == 0.0
+    assert len(calls) < len(alone_calls)
+
+
+def test_rivals_that_meet_both_run_to_the_resolution():
+    evaluate, _ = boundary_evaluate([80e-12, 80.01e-12])
+    found = bisect(evaluate, [(1e-9, 0.0)] * 2, pulse_resolution, rivals=[[1], [0]])
+    evaluate, _ = boundary_evaluate([80e-12, 80.01e-12])
+    assert found == bisect(evaluate, [(1e-9, 0.0)] * 2, pulse_resolution)
+    assert all(bracket.beaten_by is None for bracket in found)
+
+
+def test_beaten_needs_a_failing_end_strictly_beyond_the_passing_end():
+    from ugram.bisect import _beaten
+
+    assert _beaten((1.0, 0.0), 0.5, {1: 0.5}) is None
+    assert _beaten((1.0, 0.0), 0.5, {1: 0.5 + 1e-15}) == 1
+    # passing end below the failing end: the mirror
+    assert _beaten((0.0, 1.0), 0.5, {1: 0.5}) is None
+    assert _beaten((0.0, 1.0), 0.5, {1: 0.5 - 1e-15}) == 1
+    assert _beaten((1.0, 0.0), 0.5, {}) is None
+
+
+@pytest.mark.parametrize("rivals, words", [([[0], []], "rival 0 is not another search"),
+                                           ([[2], []], "rival 2 is not another search"),
+                                           ([[True], []], "rival True is not another search"),
+                                           ([[1]], "rivals for 1 searches, not 2")])
+def test_garbled_rivals(rivals, words):
+    evaluate, calls = boundary_evaluate([0.3, 0.6])
+    with pytest.raises(BisectError, match=words):
+        bisect(evaluate, [(1.0, 0.0)] * 2, fixed_resolution(0.1), rivals=rivals)
+    assert calls == []
+
+
+def test_rivals_must_pass_on_the_same_side():
+    evaluate, calls = boundary_evaluate([0.3, 0.6])
+    with pytest.raises(BisectError, match="rival 1 passes on the other side"):
+        bisect(evaluate, [(1.0, 0.0), (0.0, 1.0)], fixed_resolution(0.1), rivals=[[1], [0]])
+    assert calls == []

@@ -1085,7 +1085,8 @@ class Search:
 
 def run_searches(register: Register, name: str, searches: list[Search], load: float,
                  guesses: list[float | None] | None = None,
-                 spread: float | list[float] = GUESS_SPREAD) -> list[bisect.Bracket]:
+                 spread: float | list[float] = GUESS_SPREAD,
+                 rivals: list[list[int]] | None = None) -> list[bisect.Bracket]:
     register.references_for([search.clock_slew for search in searches], load)
     counter = itertools.count()
 
@@ -1113,7 +1114,7 @@ def run_searches(register: Register, name: str, searches: list[Search], load: fl
     tests = {search.test for search in searches}
     if len(tests) != 1:
         raise ArcError(f"{name}: one search run holds one kind of test, not {sorted(tests)}")
-    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=spread)
+    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=spread, rivals=rivals)
 
 
 def probe_summary(refined, quantity: str) -> dict:
@@ -1260,12 +1261,18 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
               ends: tuple[float, float] | None = None) -> list[bisect.Bracket]:
         searches = [Search(test, edge, slew, SETTING_SLEW, None if others is None else others[i], ends=ends)
                     for edge in EDGES for i, slew in enumerate(clock_slews)]
+        # only the larger edge at each slew is written, so the other stops once it is surely shorter
+        rivals = [[half + i] for i in range(half)] + [[i] for i in range(half)]
         if expected is None:
-            found = run_searches(register, job, searches, load)
+            found = run_searches(register, job, searches, load, rivals=rivals)
         else:
             guesses = [expected[i][quantity] for _ in EDGES for i in range(half)]
-            found = run_searches(register, job, searches, load, guesses, [spread(guess) for guess in guesses])
-        return [larger(found[i], found[half + i]) for i in range(half)]
+            found = run_searches(register, job, searches, load, guesses, [spread(guess) for guess in guesses],
+                                 rivals=rivals)
+        chosen = [larger(found[i], found[half + i]) for i in range(half)]
+        if any(bracket.beaten_by is not None for bracket in chosen):
+            raise ArcError(f"{job}: a search beaten by its other edge was taken as the larger")
+        return chosen
 
     # the other phase held long
     alone = {"fall_constraint": worst("pulse_low", "fall_constraint", f"{name}.pulse_low"),

@@ -30,6 +30,9 @@ class Bracket:
     passing: float
     failing: float
     steps: int
+    # the rival search whose tested failing end lies beyond this passing end; the failing end is then the
+    # search's own untested end, and the bracket was left wider than the resolution
+    beaten_by: int | None = None
 
     @property
     def width(self) -> float:
@@ -74,7 +77,8 @@ def bisect(evaluate: Evaluate,
            resolution: Callable[[float], float],
            max_rounds: int = 64,
            guesses: list[float | None] | None = None,
-           spread: float | list[float] = 0.0) -> list[Bracket]:
+           spread: float | list[float] = 0.0,
+           rivals: list[list[int]] | None = None) -> list[Bracket]:
     """Halves every (passing end, failing end) bracket until it is narrower than resolution(passing end).
 
     evaluate takes (search index, value) pairs, so that it can set up each
@@ -87,10 +91,20 @@ def bisect(evaluate: Evaluate,
     way which still does not pass or fail as it must is a BracketError, as is
     a pass found beyond a fail. spread is one width for every search or a
     list with one per search.
+
+    Where only the largest of some searches is wanted, rivals gives each
+    search the searches it is compared with. A search stops, beaten, once its
+    tested passing end lies beyond a rival's tested failing end (on the
+    rival's failing side), because its value is then short of the rival's
+    whatever the rest of either search finds. The rival that is not beaten
+    runs to the resolution as it would alone.
     """
     guesses = list(guesses) if guesses is not None else [None] * len(searches)
     if len(guesses) != len(searches):
         raise BisectError(f"{len(guesses)} guesses for {len(searches)} searches")
+    rivals = [list(each) for each in rivals] if rivals is not None else [[] for _ in searches]
+    if len(rivals) != len(searches):
+        raise BisectError(f"rivals for {len(rivals)} searches, not {len(searches)}")
     brackets: list[Bracket | None] = []
     limits = []
     for index, (passing, failing) in enumerate(searches):
@@ -102,6 +116,13 @@ def bisect(evaluate: Evaluate,
         brackets.append(Bracket(float(passing), float(failing), 0) if guesses[index] is None else None)
     if not limits:
         return []
+    for index, others in enumerate(rivals):
+        for other in others:
+            if not isinstance(other, int) or isinstance(other, bool) or not 0 <= other < len(limits) \
+                    or other == index:
+                raise BisectError(f"search {index}: rival {other!r} is not another search")
+            if (limits[other][0] > limits[other][1]) != (limits[index][0] > limits[index][1]):
+                raise BisectError(f"search {index}: rival {other} passes on the other side")
     spreads = list(spread) if isinstance(spread, (list, tuple)) else [spread] * len(searches)
     if len(spreads) != len(searches):
         raise BisectError(f"{len(spreads)} spreads for {len(searches)} searches")
@@ -123,12 +144,17 @@ def bisect(evaluate: Evaluate,
                 raise BracketError(index, bracket.passing, bracket.failing, passed, failed)
 
     # brackets grown around the guesses
-    found = _bracket_guesses(evaluate, limits, guesses, brackets, spreads, max_rounds)
+    found = _bracket_guesses(evaluate, limits, guesses, brackets, spreads, max_rounds, rivals)
 
     # midpoint rounds
     rounds = 0
     while True:
-        unfinished = [index for index, bracket in enumerate(found) if not _done(bracket, resolution, index)]
+        for index, bracket in enumerate(found):
+            if bracket.beaten_by is None:
+                fails = {other: found[other].failing for other in rivals[index] if found[other].beaten_by is None}
+                bracket.beaten_by = _beaten(limits[index], bracket.passing, fails)
+        unfinished = [index for index, bracket in enumerate(found)
+                      if bracket.beaten_by is None and not _done(bracket, resolution, index)]
         if not unfinished:
             return found
         rounds += 1
@@ -144,14 +170,41 @@ def bisect(evaluate: Evaluate,
             bracket.steps += 1
 
 
+def _beaten(limit: tuple[float, float], passing: float, rival_fails: dict[int, float]) -> int | None:
+    """The first rival whose tested failing end lies beyond a tested passing end, on its failing side."""
+    toward = 1.0 if limit[0] > limit[1] else -1.0
+    for other, failing in sorted(rival_fails.items()):
+        if toward * (failing - passing) > 0:
+            return other
+    return None
+
+
 def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], guesses: list[float | None],
-                     brackets: list[Bracket | None], spreads: list[float], max_rounds: int) -> list[Bracket]:
+                     brackets: list[Bracket | None], spreads: list[float], max_rounds: int,
+                     rivals: list[list[int]]) -> list[Bracket]:
     passes: dict[int, float] = {}
     fails: dict[int, float] = {}
     steps = {index: 0 for index, bracket in enumerate(brackets) if bracket is None}
     reach = {index: float(spreads[index]) for index in steps}
+    beaten: dict[int, int] = {}
+
+    def tested_fail(other: int) -> float | None:
+        if other in beaten:
+            return None
+        if brackets[other] is not None:
+            return brackets[other].failing
+        return fails.get(other)
+
     for _ in range(max_rounds):
-        open_searches = [index for index in steps if index not in passes or index not in fails]
+        for index in steps:
+            if index in passes and index not in fails and index not in beaten:
+                found = {other: tested_fail(other) for other in rivals[index]}
+                winner = _beaten(limits[index], passes[index],
+                                 {other: value for other, value in found.items() if value is not None})
+                if winner is not None:
+                    beaten[index] = winner
+        open_searches = [index for index in steps
+                         if (index not in passes or index not in fails) and index not in beaten]
         if not open_searches:
             break
         points = []
@@ -185,9 +238,16 @@ def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], gues
             if value == failing and passed:
                 raise BracketError(index, passes.get(index, passing), failing, True, True)
     else:
-        raise BisectError(f"searches {sorted(index for index in steps if index not in passes or index not in fails)}"
+        missing = sorted(index for index in steps
+                         if (index not in passes or index not in fails) and index not in beaten)
+        raise BisectError(f"searches {missing}"
                           f" found no bracket in {max_rounds} rounds")
     out = []
     for index, bracket in enumerate(brackets):
-        out.append(bracket if bracket is not None else Bracket(passes[index], fails[index], steps[index]))
+        if bracket is not None:
+            out.append(bracket)
+        elif index in beaten:
+            out.append(Bracket(passes[index], limits[index][1], steps[index], beaten_by=beaten[index]))
+        else:
+            out.append(Bracket(passes[index], fails[index], steps[index]))
     return out
