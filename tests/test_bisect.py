@@ -293,3 +293,27 @@ def test_rivals_must_pass_on_the_same_side():
     with pytest.raises(BisectError, match="rival 1 passes on the other side"):
         bisect(evaluate, [(1.0, 0.0), (0.0, 1.0)], fixed_resolution(0.1), rivals=[[1], [0]])
     assert calls == []
+
+
+@pytest.mark.parametrize("floor, beaten", [(70e-12, True), (59e-12, False), (None, False)])
+def test_a_search_below_its_floor_stops(floor, beaten):
+    from ugram.bisect import FLOOR
+
+    evaluate, calls = boundary_evaluate([60e-12])
+    [found] = bisect(evaluate, [(1e-9, 0.0)], pulse_resolution, guesses=[97e-12], spread=0.5e-12, floors=[floor])
+    evaluate, alone_calls = boundary_evaluate([60e-12])
+    [alone] = bisect(evaluate, [(1e-9, 0.0)], pulse_resolution, guesses=[97e-12], spread=0.5e-12)
+    if beaten:
+        assert found.beaten_by == FLOOR and found.passing < floor and len(calls) < len(alone_calls)
+    else:
+        assert found == alone
+
+
+@pytest.mark.parametrize("floors, words", [([float("nan")], "floor nan is not a finite value"),
+                                           (["0.1"], "floor '0.1' is not a finite value"),
+                                           ([0.1, 0.2], "floors for 2 searches, not 1")])
+def test_garbled_floors(floors, words):
+    evaluate, calls = boundary_evaluate([0.3])
+    with pytest.raises(BisectError, match=words):
+        bisect(evaluate, [(1.0, 0.0)], fixed_resolution(0.1), floors=floors)
+    assert calls == []

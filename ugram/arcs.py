@@ -1086,7 +1086,8 @@ class Search:
 def run_searches(register: Register, name: str, searches: list[Search], load: float,
                  guesses: list[float | None] | None = None,
                  spread: float | list[float] = GUESS_SPREAD,
-                 rivals: list[list[int]] | None = None) -> list[bisect.Bracket]:
+                 rivals: list[list[int]] | None = None,
+                 floors: list[float | None] | None = None) -> list[bisect.Bracket]:
     register.references_for([search.clock_slew for search in searches], load)
     counter = itertools.count()
 
@@ -1114,7 +1115,8 @@ def run_searches(register: Register, name: str, searches: list[Search], load: fl
     tests = {search.test for search in searches}
     if len(tests) != 1:
         raise ArcError(f"{name}: one search run holds one kind of test, not {sorted(tests)}")
-    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=spread, rivals=rivals)
+    return bisect.bisect(evaluate, ends, resolution(tests.pop()), guesses=guesses, spread=spread, rivals=rivals,
+                         floors=floors)
 
 
 def probe_summary(refined, quantity: str) -> dict:
@@ -1258,21 +1260,19 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
     half = len(clock_slews)
 
     def worst(test: str, quantity: str, job: str, others: list[float] | None = None,
-              ends: tuple[float, float] | None = None) -> list[bisect.Bracket]:
+              ends: tuple[float, float] | None = None, floors: list[float] | None = None) -> list[bisect.Bracket]:
         searches = [Search(test, edge, slew, SETTING_SLEW, None if others is None else others[i], ends=ends)
                     for edge in EDGES for i, slew in enumerate(clock_slews)]
         # only the larger edge at each slew is written, so the other stops once it is surely shorter
         rivals = [[half + i] for i in range(half)] + [[i] for i in range(half)]
+        below = None if floors is None else [floors[i] for _ in EDGES for i in range(half)]
         if expected is None:
-            found = run_searches(register, job, searches, load, rivals=rivals)
+            found = run_searches(register, job, searches, load, rivals=rivals, floors=below)
         else:
             guesses = [expected[i][quantity] for _ in EDGES for i in range(half)]
             found = run_searches(register, job, searches, load, guesses, [spread(guess) for guess in guesses],
-                                 rivals=rivals)
-        chosen = [larger(found[i], found[half + i]) for i in range(half)]
-        if any(bracket.beaten_by is not None for bracket in chosen):
-            raise ArcError(f"{job}: a search beaten by its other edge was taken as the larger")
-        return chosen
+                                 rivals=rivals, floors=below)
+        return [larger(found[i], found[half + i]) for i in range(half)]
 
     # the other phase held long
     alone = {"fall_constraint": worst("pulse_low", "fall_constraint", f"{name}.pulse_low"),
@@ -1285,14 +1285,16 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
     own = {quantity: [max(bracket.passing, ramp) for bracket, ramp in zip(brackets, ramps)]
            for quantity, brackets in alone.items()}
     high_ends = (SEARCH["pulse_high"][0], 2 * register.corner.ramp(SHARP_SLEW))
+    # a search inside a period that falls below the tested failing end of the search alone is not the largest
+    floors = {quantity: [bracket.failing for bracket in brackets] for quantity, brackets in alone.items()}
     inside = []
     for label, other in (("long", lambda width: width + LONG_PHASE), ("short", held)):
         phases = {quantity: [other(width) for width in widths] for quantity, widths in own.items()}
         inside.append({
             "fall_constraint": worst("period_low", "fall_constraint", f"{name}.period_low.{label}",
-                                     phases["rise_constraint"]),
+                                     phases["rise_constraint"], floors=floors["fall_constraint"]),
             "rise_constraint": worst("period_high", "rise_constraint", f"{name}.period_high.{label}",
-                                     phases["fall_constraint"], high_ends)})
+                                     phases["fall_constraint"], high_ends, floors=floors["rise_constraint"])})
 
     brackets: dict[tuple[str, float], bisect.Bracket] = {}
     values: list[dict[str, float]] = [{} for _ in clock_slews]
@@ -1301,6 +1303,8 @@ def pulse_width_values(register: Register, name: str, clock_slews: list[float], 
             chosen = alone[quantity][i]
             for found in inside:
                 chosen = larger(chosen, found[quantity][i])
+            if chosen.beaten_by is not None:
+                raise ArcError(f"{name}: a search that was stopped as the shorter was taken as the largest")
             brackets[(quantity, slew)] = chosen
             values[i][quantity] = chosen.passing
     return values, brackets

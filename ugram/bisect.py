@@ -30,13 +30,17 @@ class Bracket:
     passing: float
     failing: float
     steps: int
-    # the rival search whose tested failing end lies beyond this passing end; the failing end is then the
-    # search's own untested end, and the bracket was left wider than the resolution
+    # the rival search whose tested failing end lies beyond this passing end (FLOOR for the search's floor);
+    # the failing end is then the search's own untested end, and the bracket was left wider than the resolution
     beaten_by: int | None = None
 
     @property
     def width(self) -> float:
         return abs(self.failing - self.passing)
+
+
+# beaten_by of a search that fell below its floor
+FLOOR = -1
 
 
 def fixed_resolution(bound: float) -> Callable[[float], float]:
@@ -78,7 +82,8 @@ def bisect(evaluate: Evaluate,
            max_rounds: int = 64,
            guesses: list[float | None] | None = None,
            spread: float | list[float] = 0.0,
-           rivals: list[list[int]] | None = None) -> list[Bracket]:
+           rivals: list[list[int]] | None = None,
+           floors: list[float | None] | None = None) -> list[Bracket]:
     """Halves every (passing end, failing end) bracket until it is narrower than resolution(passing end).
 
     evaluate takes (search index, value) pairs, so that it can set up each
@@ -97,7 +102,9 @@ def bisect(evaluate: Evaluate,
     tested passing end lies beyond a rival's tested failing end (on the
     rival's failing side), because its value is then short of the rival's
     whatever the rest of either search finds. The rival that is not beaten
-    runs to the resolution as it would alone.
+    runs to the resolution as it would alone. A floor is a failing end tested
+    elsewhere (another run's search of a value that competes with this one),
+    and beats a search in the same way.
     """
     guesses = list(guesses) if guesses is not None else [None] * len(searches)
     if len(guesses) != len(searches):
@@ -105,6 +112,12 @@ def bisect(evaluate: Evaluate,
     rivals = [list(each) for each in rivals] if rivals is not None else [[] for _ in searches]
     if len(rivals) != len(searches):
         raise BisectError(f"rivals for {len(rivals)} searches, not {len(searches)}")
+    floors = list(floors) if floors is not None else [None] * len(searches)
+    if len(floors) != len(searches):
+        raise BisectError(f"floors for {len(floors)} searches, not {len(searches)}")
+    for index, floor in enumerate(floors):
+        if floor is not None and not (isinstance(floor, (int, float)) and math.isfinite(floor)):
+            raise BisectError(f"search {index}: floor {floor!r} is not a finite value")
     brackets: list[Bracket | None] = []
     limits = []
     for index, (passing, failing) in enumerate(searches):
@@ -144,7 +157,7 @@ def bisect(evaluate: Evaluate,
                 raise BracketError(index, bracket.passing, bracket.failing, passed, failed)
 
     # brackets grown around the guesses
-    found = _bracket_guesses(evaluate, limits, guesses, brackets, spreads, max_rounds, rivals)
+    found = _bracket_guesses(evaluate, limits, guesses, brackets, spreads, max_rounds, rivals, floors)
 
     # midpoint rounds
     rounds = 0
@@ -152,6 +165,8 @@ def bisect(evaluate: Evaluate,
         for index, bracket in enumerate(found):
             if bracket.beaten_by is None:
                 fails = {other: found[other].failing for other in rivals[index] if found[other].beaten_by is None}
+                if floors[index] is not None:
+                    fails[FLOOR] = floors[index]
                 bracket.beaten_by = _beaten(limits[index], bracket.passing, fails)
         unfinished = [index for index, bracket in enumerate(found)
                       if bracket.beaten_by is None and not _done(bracket, resolution, index)]
@@ -181,7 +196,7 @@ def _beaten(limit: tuple[float, float], passing: float, rival_fails: dict[int, f
 
 def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], guesses: list[float | None],
                      brackets: list[Bracket | None], spreads: list[float], max_rounds: int,
-                     rivals: list[list[int]]) -> list[Bracket]:
+                     rivals: list[list[int]], floors: list[float | None]) -> list[Bracket]:
     passes: dict[int, float] = {}
     fails: dict[int, float] = {}
     steps = {index: 0 for index, bracket in enumerate(brackets) if bracket is None}
@@ -199,6 +214,7 @@ def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], gues
         for index in steps:
             if index in passes and index not in fails and index not in beaten:
                 found = {other: tested_fail(other) for other in rivals[index]}
+                found[FLOOR] = floors[index]
                 winner = _beaten(limits[index], passes[index],
                                  {other: value for other, value in found.items() if value is not None})
                 if winner is not None:
