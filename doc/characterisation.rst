@@ -299,6 +299,19 @@ bisection lies on its capture threshold. Without it, a period at 0.01 ns
 whose low phase lasted the low width found alone captured no 0 with any
 high phase up to 4 ns.
 
+Only the largest of these searches is written, so a search stops before its
+resolution once it is surely the shorter one. The search of one data edge
+stops when its passing end lies below the tested failing end of the other
+edge's search at the same slew, and a search inside a period stops when its
+passing end lies below the tested failing end of the search with the other
+phase held long. The search that sets the written width runs to its
+resolution as before, so the written values do not change
+(``rivals`` and ``floors`` of ``ugram.bisect.bisect``, tested in
+``tests/test_bisect.py``). A rebuild of dfxtp_1's pulse widths by the CI
+sample line alone (``ugram sample`` on that one line, 3 workers on a shared
+machine) found the same largest change against the committed library,
+0.338 ps, as the whole CI sample run before the change.
+
 In the characterisation run that wrote the committed library, the searches
 in a period set both widths at 0.01 and 0.05 ns (98.22 ps high and 126.46 ps
 low at 0.01 ns, 98.22 ps and 131.83 ps at 0.05 ns), where the library before
