@@ -52,7 +52,7 @@ lib: $(INSTALLED)
 		--clock $(RESULTS_MACRO_HD) --gate build/gate/macro_hd.md --out reports/ugram_sram16x1_hd.md
 
 # The macro's setup and hold (ugram macro-constraints, with the slice cross-check and the pin check). Not yet
-# a step of make lib: its run on the hd slice has not reached the end, so the committed library holds no
+# a step of make lib: its run on the hd slice missed the cross-check with the slice, so the committed library holds no
 # setup or hold (signoff/pending, ugram:macro_hd:constraints). A stopped run goes on from the points that it
 # finished (build/run/JOB/finished.json). Once constraints.json is written, make lib takes it in --parts and
 # the gate in make check adds --constraints.

@@ -12,7 +12,8 @@ at points that no table used.
 
 Setup and hold of ADDR[3:0], DIN[0] and WE are measured on the input-register
 deck by ``make constraints``, which is not a step of ``make lib``. Its run on
-the hd slice has not reached the end, so the committed library holds no
+the hd slice measured ADDR[0]'s tables and then missed the cross-check with
+the whole slice (below), so the committed library holds no
 setup_rising or hold_rising group, the model holds no ``$setuphold`` check and
 the gate does not run them. They stand on ``signoff/pending`` until they are
 written. Until then OpenSTA 3.1.0 does not time the macro's pulse widths and
@@ -405,13 +406,23 @@ soon as they are measured, so that a later stop does not lose them, and
 gives every entry with its bracketing pair, the pin check and the slice
 cross-check.
 
-``make constraints`` runs the command on the hd slice. That run has not
-reached the end, so the committed library holds no setup or hold, and CLK is
-the related pin of no setup or hold check. In that run the search costs about
-25 s per transient at a 1 ps step on the input deck, and ADDR[0]'s setup took
-125 minutes on 4 workers and its hold more than 180 minutes. DIN[0] and WE
-differ from ADDR[0] by more than 1 ps at the probe points (WE's hold fall by
-1.46 ps), so each of them must be searched in full. A run that was stopped
+``make constraints`` runs the command on the hd slice. The search costs
+about 25 s per transient at a 1 ps step on the input deck. In that run
+ADDR[0]'s refined setup took 125 minutes on 4 workers and its hold about 255
+minutes, in two runs joined by the finished-point store. The cross-check with
+the whole slice then passed three of its four rows and missed the fourth:
+setup of the data fall at a clock slew and a data slew of 0.15 ns is
+-70.43 ps on the deck and -69.31 ps on the slice, 1.12 ps apart against the
+1 ps bound. No table was written, so the committed library holds no setup or
+hold, and CLK is the related pin of no setup or hold check. The deck leaves
+out the loads on the outputs of the clock path's cells, because they cost more
+than half of each run's time. A search of the same point on the deck with
+those loads (``loads`` set in ``input_deck.deck_text``) gave -70.03 ps for the
+fall, 0.72 ps from the slice, and moved the rise from -133.06 to -132.70 ps, so
+the tables are to be measured again on a deck that meets the cross-check.
+DIN[0] and WE differ from ADDR[0] by more than 1 ps at the probe points (WE's
+hold fall by 1.46 ps), so each of them must be searched in full; their runs on
+the deck without the loads were stopped. A run that was stopped
 goes on from the points that it finished, which every job keeps in
 ``build/run/JOB/finished.json`` (:ref:`job-control`). The setup and hold stand
 on ``signoff/pending`` as ``ugram:macro_hd:constraints``, and the cross-check

@@ -482,8 +482,9 @@ of the gate stops it before the report is written.
 Setup and hold are not a step of ``make lib``. ``make constraints`` runs
 ``ugram macro-constraints --variant hd --results build/char/macro_hd``, which
 writes ``reference.json``, ``constraints.json`` and
-``constraint_checks.json``, but its run on the hd slice has not reached the
-end. A run that was stopped goes on from the points that it finished
+``constraint_checks.json``, but its run on the hd slice missed the 1 ps
+cross-check of the input deck with the whole slice by 0.12 ps at one point,
+so no table is written (:doc:`macro`). A run that was stopped goes on from the points that it finished
 (:ref:`job-control`). The comment on the target in the ``Makefile`` says
 that ``make lib`` is to give ``constraints.json`` to ``--parts``, and the
 gate to take ``--constraints``, once the file is written. Until then the

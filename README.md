@@ -2,7 +2,7 @@
 
 ugram characterises a small synchronous SRAM macro on sky130A and the kit cells that it uses, and writes Liberty files that OpenSTA and Yosys read. The macro is one bit slice (ugram_sram16x1) of a 16-word by 4-bit array. Four slices placed side by side form the array, and each slice contains its own address and data registers, row decode, word-line drivers, precharge, write drivers, column select and three-state output driver. The periphery exists in a sky130_fd_sc_hd and a sky130_fd_sc_hdll variant. The numbers in a written library come from ngspice runs of the project on the device models of the PDK, and none is copied from a shipped library.
 
-At present ugram writes the library of the sky130_fd_sc_hd kit cells, with dfxtp_1's pulse widths under the full-ramp rule and its minimum period, runs the bit-cell bench, builds the hd slice's netlist, which passes a functional march over all 16 addresses, and writes the hd slice's Liberty cell and its Verilog model. The committed cell holds CLK to DOUT, the three-state arcs of OE_B, its pin capacitances, and the min_pulse_width and minimum_period of CLK, which were searched on the whole slice. The `specify` block of the model holds the two delays and the `$width` and `$period` checks, and the gate of `make check` runs the pulse widths and the period again at unseen points. Setup and hold of ADDR[3:0], DIN[0] and WE are not in the committed library and have no `$setuphold` check. `make constraints` measures them, but its run on the hd slice has not reached the end, and they stand on `signoff/pending`. Until they are written, OpenSTA 3.1.0 gives the macro's pulse-width and period checks a required time of 0, so the two OpenSTA tests of the macro's period are listed misses. The hdll variant is not built.
+At present ugram writes the library of the sky130_fd_sc_hd kit cells, with dfxtp_1's pulse widths under the full-ramp rule and its minimum period, runs the bit-cell bench, builds the hd slice's netlist, which passes a functional march over all 16 addresses, and writes the hd slice's Liberty cell and its Verilog model. The committed cell holds CLK to DOUT, the three-state arcs of OE_B, its pin capacitances, and the min_pulse_width and minimum_period of CLK, which were searched on the whole slice. The `specify` block of the model holds the two delays and the `$width` and `$period` checks, and the gate of `make check` runs the pulse widths and the period again at unseen points. Setup and hold of ADDR[3:0], DIN[0] and WE are not in the committed library and have no `$setuphold` check. `make constraints` measures them, but its run on the hd slice measured ADDR[0]'s tables on an input-register deck that then missed the 1 ps cross-check with the whole slice (1.12 ps at one point), so no table was written, and they stand on `signoff/pending`. Until they are written, OpenSTA 3.1.0 gives the macro's pulse-width and period checks a required time of 0, so the two OpenSTA tests of the macro's period are listed misses. The hdll variant is not built.
 
 ## Tools
 
@@ -27,7 +27,7 @@ make lib
 make check
 ```
 
-`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, runs the bit-cell study and runs the slice march at two time steps. For the hd slice it then characterises the output arcs and pin capacitances and checks them against the whole slice, writes the output arcs alone, measures the pulse widths and the minimum period of CLK on the whole slice against that CLK to DOUT, and writes the macro's Liberty file from those results, the `specify` block of its model, the macro's gate and its report. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`. The slice's setup and hold are not a step of `make lib`. `make constraints` measures them on the input-register deck, and the comment on that target in the `Makefile` says how `make lib` and the gate are to take them once that run has reached the end.
+`make lib` creates `.venv`, characterises the kit cells, writes the cell library and its report, runs the bit-cell study and runs the slice march at two time steps. For the hd slice it then characterises the output arcs and pin capacitances and checks them against the whole slice, writes the output arcs alone, measures the pulse widths and the minimum period of CLK on the whole slice against that CLK to DOUT, and writes the macro's Liberty file from those results, the `specify` block of its model, the macro's gate and its report. At present it characterises the nine sky130_fd_sc_hd cells that the macro and the path check use: mux2_1, dfxtp_1, ebufn_2, nor3_1, nand2_1, inv_1, clkbuf_4, clkbuf_8 and clkinv_8. It measures each table in full, which takes long, so it is not part of `make check`. The slice's setup and hold are not a step of `make lib`. `make constraints` measures them on the input-register deck, and the comment on that target in the `Makefile` says how `make lib` and the gate are to take them once a run writes them.
 
 `make check` runs the tests, rebuilds the CI sample listed in `signoff/ci_sample`, runs the gate at points that the tables never saw, maps a small design with the committed library, reads and times the 16 by 4 array of slices, writes the slice netlist, and runs `signoff`. The steps run in three lanes that share the cores. The first rebuilds the sample, writes the netlist and runs `signoff` on `signoff/ugram_hd.toml`, the second runs the tests, and the third runs the gate, the mapping, the array and `signoff` on `signoff/bitcell.toml`. Each lane stops at its first failed step, and the output of the second and third lanes is printed after the first's. `make check` then prints `signoff/pending`, also when a step has failed, and exits non-zero if any step failed.
 
@@ -40,7 +40,7 @@ A job that runs longer than 10 s prints its progress on stderr as its workers fi
 | target | action |
 | --- | --- |
 | `lib` | characterises the cells, writes `lib/ugram_cells_hd__tt_025C_1v80.lib` and `reports/ugram_cells_hd.md`, runs `bitcell`, runs `ugram march`, which writes the slice netlist to `build/macro/hd` and `reports/ugram_slice_hd.md`, then `ugram macro-output`, `macro-crosscheck`, `macro-liberty` (the output arcs alone, to `build/macro/hd/ugram_sram16x1_hd_output.lib`), `macro-clock`, `macro-liberty --parts build/char/macro_hd/clock.json`, `specify`, `gate --clock` and `macro-report --clock`, which write `lib/ugram_sram16x1_hd__tt_025C_1v80.lib`, the `specify` block of `verilog/ugram_sram16x1_hd.v`, `build/gate/macro_hd.md` and `reports/ugram_sram16x1_hd.md` |
-| `constraints` | runs `ugram macro-constraints` on the hd slice, which measures setup and hold of ADDR[3:0], DIN[0] and WE on the input-register deck, checks the deck against the whole slice and writes its results to `build/char/macro_hd`. It is not part of `make lib`, and its run has not reached the end. A run that was stopped goes on from the points that it finished. |
+| `constraints` | runs `ugram macro-constraints` on the hd slice, which measures setup and hold of ADDR[3:0], DIN[0] and WE on the input-register deck, checks the deck against the whole slice and writes its results to `build/char/macro_hd`. It is not part of `make lib`, and its run on the hd slice missed the input deck's 1 ps cross-check with the whole slice (by 0.12 ps at one point), so it wrote no table. A run that was stopped goes on from the points that it finished. |
 | `check` | `sample`, `netlist` and `signoff` on ugram_hd in one lane, `test` in a second, `gate`, `mapping`, `array` and `signoff` on bitcell in a third, then `pending` |
 | `venv` | installs the package and its test dependencies into `.venv`, again only when `pyproject.toml` changes |
 | `test` | runs the tests |
