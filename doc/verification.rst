@@ -484,8 +484,8 @@ Setup and hold are not a step of ``make lib``. ``make constraints`` runs
 writes ``reference.json``, ``constraints.json`` and
 ``constraint_checks.json``, but its run on the hd slice missed the 1 ps
 cross-check of the input deck with the whole slice by 0.12 ps at one point,
-so no table is written (:doc:`macro`). A run that was stopped goes on from the points that it finished
-(:ref:`job-control`). The comment on the target in the ``Makefile`` says
+so no table is written (:doc:`macro`). A run that was stopped goes on from
+the points that it finished (:ref:`job-control`). The comment on the target in the ``Makefile`` says
 that ``make lib`` is to give ``constraints.json`` to ``--parts``, and the
 gate to take ``--constraints``, once the file is written. Until then the
 library holds no setup or hold, the ``specify`` block no ``$setuphold``, and

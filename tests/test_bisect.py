@@ -317,3 +317,13 @@ def test_garbled_floors(floors, words):
     with pytest.raises(BisectError, match=words):
         bisect(evaluate, [(1.0, 0.0)], fixed_resolution(0.1), floors=floors)
     assert calls == []
+
+
+def test_beaten_takes_the_floor_and_skips_an_untested_rival():
+    from ugram.bisect import FLOOR, _beaten
+
+    assert _beaten((1.0, 0.0), 0.5, {1: None}) is None
+    assert _beaten((1.0, 0.0), 0.5, {1: None}, floor=0.6) == FLOOR
+    assert _beaten((1.0, 0.0), 0.5, {1: None}, floor=0.5) is None
+    # the floor and a rival both beat: the floor is named
+    assert _beaten((1.0, 0.0), 0.5, {1: 0.7}, floor=0.6) == FLOOR

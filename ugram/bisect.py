@@ -164,10 +164,9 @@ def bisect(evaluate: Evaluate,
     while True:
         for index, bracket in enumerate(found):
             if bracket.beaten_by is None:
-                fails = {other: found[other].failing for other in rivals[index] if found[other].beaten_by is None}
-                if floors[index] is not None:
-                    fails[FLOOR] = floors[index]
-                bracket.beaten_by = _beaten(limits[index], bracket.passing, fails)
+                fails = {other: None if found[other].beaten_by is not None else found[other].failing
+                         for other in rivals[index]}
+                bracket.beaten_by = _beaten(limits[index], bracket.passing, fails, floors[index])
         unfinished = [index for index, bracket in enumerate(found)
                       if bracket.beaten_by is None and not _done(bracket, resolution, index)]
         if not unfinished:
@@ -185,10 +184,17 @@ def bisect(evaluate: Evaluate,
             bracket.steps += 1
 
 
-def _beaten(limit: tuple[float, float], passing: float, rival_fails: dict[int, float]) -> int | None:
-    """The first rival whose tested failing end lies beyond a tested passing end, on its failing side."""
+def _beaten(limit: tuple[float, float], passing: float, rival_fails: dict[int, float | None],
+            floor: float | None = None) -> int | None:
+    """FLOOR or the first rival whose tested failing end lies beyond a tested passing end, on its failing side.
+
+    A rival without a tested failing end (None) beats nothing.
+    """
     toward = 1.0 if limit[0] > limit[1] else -1.0
-    for other, failing in sorted(rival_fails.items()):
+    fails = {other: failing for other, failing in rival_fails.items() if failing is not None}
+    if floor is not None:
+        fails[FLOOR] = floor
+    for other, failing in sorted(fails.items()):
         if toward * (failing - passing) > 0:
             return other
     return None
@@ -213,10 +219,8 @@ def _bracket_guesses(evaluate: Evaluate, limits: list[tuple[float, float]], gues
     for _ in range(max_rounds):
         for index in steps:
             if index in passes and index not in fails and index not in beaten:
-                found = {other: tested_fail(other) for other in rivals[index]}
-                found[FLOOR] = floors[index]
-                winner = _beaten(limits[index], passes[index],
-                                 {other: value for other, value in found.items() if value is not None})
+                winner = _beaten(limits[index], passes[index], {other: tested_fail(other) for other in rivals[index]},
+                                 floors[index])
                 if winner is not None:
                     beaten[index] = winner
         open_searches = [index for index in steps
