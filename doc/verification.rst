@@ -227,6 +227,10 @@ The project's own checks
        bisection resolution above the written width and fails two below it.
        A clock at the written period works at each of the three splits,
        with CLK to DOUT within 5% or 2 ps of its table at each edge of DOUT.
+       At 0.01 ns, with the written high pulse plus its bound and a 12 ns low
+       phase, a write of 1 after two reads of 0 in the column and one after
+       a write of 0 in the column must show 1 on DOUT. Both are listed misses
+       (strict xfail) on the committed library.
    * - OpenSTA's period check
      - ``tests/test_mapping.py``
      - A clock 1 ps under the written period at every slew of the period

@@ -1,9 +1,11 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from ugram import arcs, bisect, liberty, macro, macro_clock, ngspice, pulse, table
 from ugram.kit import Kit
+from ugram.macro import Operation
 
 pytestmark = pytest.mark.sim
 
@@ -31,11 +33,11 @@ def runs(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "RUNS", tmp_path / "run")
 
 
-def written(quantity: str, timing_type: str = "min_pulse_width") -> float:
+def written(quantity: str, timing_type: str = "min_pulse_width", slew: float = SLEW) -> float:
     library = liberty.read_library(LIBRARY)
     seconds, _ = liberty.library_scales(library)
     index, _, values = liberty.read_table(library, macro.slice_name("hd"), "CLK", "CLK", timing_type, quantity)
-    return table.interpolate([x * seconds for x in index], [], [v * seconds for v in values], SLEW)
+    return table.interpolate([x * seconds for x in index], [], [v * seconds for v in values], slew)
 
 
 def test_low_pulse_bracket_holds_at_the_finer_step(corner, netlist):
@@ -62,3 +64,35 @@ def test_clock_at_the_written_period_keeps_clock_to_dout(corner, netlist):
         assert verdict.passed, f"{split} at {period * 1e9:.4f} ns: {verdict.text()}"
         assert verdict.delays and all(abs(verdict.delays[name] - verdict.tables[name]) <= verdict.bound(name)
                                       for name in verdict.delays)
+
+
+# Writes of 1 over a stored 0 right after cycles that left column 0's BL low, every cell starting at 0. The
+# first history holds BL down for two cycles, through the half-selected cell of address 3 in a write to
+# address 15 and then through a read of 0 at the address written; the second drives BL to 0 V with a write
+# of 0 in the column. The read at the end only makes DOUT fall, which the bench needs.
+DISCHARGED = {
+    "two_reads_of_0": (Operation(15, True, 0), Operation(0, False, 0), Operation(0, True, 1), Operation(1, False, 0)),
+    "write_of_0": (Operation(1, True, 0), Operation(0, True, 1), Operation(1, False, 0)),
+}
+
+# listed miss: the committed high pulse was searched on a pattern that never writes 1 right after a cycle that
+# discharged BL, and both histories read 0 at the write's DOUT
+WRITTEN_HIGH_TOO_SHORT = pytest.mark.xfail(
+    strict=True, reason="listed miss: the committed min_pulse_width high is too short for a write of 1 after a "
+                        "discharged bit line (ugram:macro_hd:pulse_width_history)")
+
+
+@WRITTEN_HIGH_TOO_SHORT
+@pytest.mark.parametrize("history", list(DISCHARGED))
+def test_write_of_one_after_a_discharged_bit_line_at_the_written_high_pulse(corner, netlist, history):
+    # at a 0.01 ns clock slew, the written high pulse plus its bound with the low phase held long
+    slew = 0.01e-9
+    high = written("rise_constraint", slew=slew)
+    width = high + pulse.bound(high)
+    operations = DISCHARGED[history]
+    bench = dataclasses.replace(macro_clock.slice_clock(corner, netlist, LIBRARY), operations=operations)
+    verdict, = bench.run(history, [(slew, macro_clock.width_clock("rise_constraint", width))])
+    writes_of_1 = [number for number, operation in enumerate(operations) if operation.write and operation.data]
+    wrong = sorted(set(verdict.wrong) & set(writes_of_1))
+    assert not wrong, (f"{macro.describe(list(operations))} at a {width * 1e9:.4f} ns high pulse: operations "
+                       f"{wrong} show DOUT 0 after a write of 1")
