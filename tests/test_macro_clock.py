@@ -36,7 +36,7 @@ def bench(corner, reference, tmp_path) -> macro_clock.SliceClock:
 def test_pattern_reads_a_stored_zero_after_a_write_and_reads_back_each_write():
     macro_clock.check_pattern(macro_clock.PATTERN)
     text = macro.describe(list(macro_clock.PATTERN))
-    assert text == "W1@0, R0@1, W0@2, R1@0, W1@2, R1@2, R0@1"
+    assert text == "W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1"
     rows = {operation.address & 3 for operation in macro_clock.PATTERN}
     columns = {operation.address >> 2 for operation in macro_clock.PATTERN}
     assert rows == {0, 1, 2} and columns == {0}
@@ -54,8 +54,21 @@ def test_garbled_pattern_is_refused(operations, message):
         macro_clock.check_pattern(operations)
 
 
+def test_pattern_writes_one_right_after_each_cycle_that_discharges_bl():
+    # a write of 1 over a stored 0 follows a write of 0 in the column, which drives BL to 0 V, and another
+    # follows a read of the 0 at its own address
+    stored = {address: 0 for address in range(macro.ADDRESSES)}
+    found = set()
+    for before, after in zip(macro_clock.PATTERN, macro_clock.PATTERN[1:]):
+        stored[before.address] = before.data if before.write else stored[before.address]
+        if after.write and after.data and stored[after.address] == 0 and not before.data:
+            found.add("write of 0" if before.write else "read of 0 at its address"
+                      if before.address == after.address else "read of 0")
+    assert {"write of 0", "read of 0 at its address"} <= found
+
+
 def test_dout_moves_where_consecutive_operations_differ():
-    assert macro_clock.dout_edges(macro_clock.PATTERN) == [(2, "fall"), (4, "rise"), (7, "fall")]
+    assert macro_clock.dout_edges(macro_clock.PATTERN) == [(2, "fall"), (4, "rise"), (6, "fall"), (7, "rise")]
 
 
 def test_a_pattern_whose_dout_never_rises_is_refused():

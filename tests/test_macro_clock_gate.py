@@ -51,7 +51,7 @@ class Model:
             high, low = interpolated(HIGH, slew), interpolated(LOW, slew)
             if clock.low < 1.2 * low:
                 high += self.extra
-            wrong = [] if clock.high >= high and clock.low >= low else [1, 6]
+            wrong = [] if clock.high >= high and clock.low >= low else [1, 5]
             found.append(Verdict(slew, clock, wrong, {}, {}))
         return found
 
@@ -114,7 +114,7 @@ def test_period_needs_every_split(monkeypatch, corner, tmp_path):
     checks, text = gate(monkeypatch, corner, tmp_path, model)
     periods = [check for check in checks if check.figure == "minimum_period"]
     assert not any(check.passed for check in periods)
-    assert "operations 1, 6 read wrong" in text
+    assert "operations 1, 5 read wrong" in text
     # each side of a period runs all three splits
     assert len(periods[0].safe) == len(pulse.SPLITS)
 

@@ -117,7 +117,7 @@ def test_clock_section_gives_widths_periods_and_splits(clock_results):
     assert "high at minimum" in text
 
 
-@pytest.mark.parametrize("key", ["load", "step", "long", "periods", "wall"])
+@pytest.mark.parametrize("key", ["pattern", "load", "step", "long", "periods", "wall"])
 def test_clock_section_refuses_checks_without_a_part(clock_results, tmp_path, key):
     import json
 
@@ -127,6 +127,25 @@ def test_clock_section_refuses_checks_without_a_part(clock_results, tmp_path, ke
     broken = tmp_path / "checks.json"
     broken.write_text(json.dumps(data))
     with pytest.raises(ReportError, match=f"has no {key}"):
+        report.clock_section(results, broken)
+
+
+def test_clock_section_names_the_pattern_that_was_run(clock_results):
+    results, checks = clock_results
+    text = "\n".join(report.clock_section(results, checks))
+    assert "plays the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1 at addresses 0 to 2" in text
+
+
+@pytest.mark.parametrize("pattern", ["", 7, None])
+def test_clock_section_refuses_a_garbled_pattern(clock_results, tmp_path, pattern):
+    import json
+
+    results, checks = clock_results
+    data = json.loads(checks.read_text())
+    data["pattern"] = pattern
+    broken = tmp_path / "checks.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="not a list of operations"):
         report.clock_section(results, broken)
 
 

@@ -24,11 +24,11 @@ WIDTHS = "clock_widths.json"
 # rows a, b and c of column 0
 A, B, C = 0, 1, 2
 
-# Every cell starts at 0. The pattern writes 1 to a, reads the stored 0 from b, writes 0 to c, reads the 1 from
-# a, writes 1 over the stored 0 in c, reads c and reads b again. The first three reads follow a write that left
-# one bit line of the column at 0 V, and a read of a stored 0 discharges BL through one access device.
-PATTERN = (Operation(A, True, 1), Operation(B, False, 0), Operation(C, True, 0), Operation(A, False, 1),
-           Operation(C, True, 1), Operation(C, False, 1), Operation(B, False, 0))
+# Every cell starts at 0. The pattern writes 1 to a, reads the stored 0 from b, writes 0 to c and then 1 over
+# it, reads c, reads b again and writes 1 over its 0. A write of 1 right after a write of 0 in the column starts
+# from BL at 0 V and sets the high phase; a read of a stored 0 discharges BL through one access device.
+PATTERN = (Operation(A, True, 1), Operation(B, False, 0), Operation(C, True, 0), Operation(C, True, 1),
+           Operation(C, False, 1), Operation(B, False, 0), Operation(B, True, 1))
 
 # CLK is high at the operating point, so every bit line starts precharged, and the first low phase only lets
 # the registers take the first operation
@@ -573,6 +573,7 @@ def characterise(bench: SliceClock, rounds: int = 3, keep: Path | None = None
                  f"{time.monotonic() - stage:.0f} s on {ngspice.workers()} workers, {spent['retries']} points "
                  f"again at half the step{ngspice.reused(spent)}")
     checks = {
+        "pattern": macro.describe(list(bench.operations)),
         "load": bench.load,
         "step": bench.step,
         "long": [LONG.high, LONG.low],

@@ -783,9 +783,11 @@ def clock_section(results: Path, checks: Path) -> list[str]:
         data = json.loads(checks.read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{checks} is not valid JSON: {error}") from error
-    for key in ("load", "step", "long", "periods", "wall"):
+    for key in ("pattern", "load", "step", "long", "periods", "wall"):
         if key not in data:
             raise ReportError(f"{checks} has no {key}")
+    if not isinstance(data["pattern"], str) or not data["pattern"]:
+        raise ReportError(f"{checks}: the pattern is {data['pattern']!r}, not a list of operations")
     if [pin.name for pin in cell.pins] != ["CLK"]:
         raise ReportError(f"{results} must hold the clock pin alone")
 
@@ -804,7 +806,7 @@ def clock_section(results: Path, checks: Path) -> list[str]:
     lines = ["## Pulse widths and period", "",
              f"min_pulse_width and minimum_period of CLK were run on the whole slice at a {data['step'] * 1e12:g} ps "
              f"step with DOUT[0] on {data['load'] * 1e15:.4g} fF. Each run starts with CLK high and every cell at 0, "
-             f"and plays the pattern W1@a, R0@b, W0@c, R1@a, W1@c, R1@c, R0@b in rows 0 to 2 of column 0. A run "
+             f"and plays the pattern {data['pattern']} at addresses 0 to 2, rows 0 to 2 of column 0. A run "
              f"works only where DOUT holds every value read just before the edge after the one that shows it, and "
              f"CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the "
              f"same clock slew and load. The high pulse was searched with the low phase held at "
