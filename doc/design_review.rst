@@ -74,9 +74,9 @@ First review
        2 ps of its table.
      - A run of ``ugram macro-clock`` or of ``ugram gate --clock`` works
        only where every value reads right and CLK to DOUT at each of the
-       three edges of DOUT lies within 5% or 2 ps of the written
-       rising_edge table, and the committed widths and period come from
-       such a run (``ugram macro-clock`` at 3cd3000).
+       edges of DOUT lies within 5% or 2 ps of the written rising_edge
+       table, and the committed widths and period come from such a run
+       (``ugram macro-clock`` at eb68204).
        ``test_clock_to_dout_just_inside_and_past_five_percent`` and
        ``test_clock_to_dout_floor_of_two_ps`` in
        ``tests/test_macro_clock.py`` hold that verdict just inside and just
@@ -177,20 +177,22 @@ macro's setup and hold and the gate of ``make check`` runs them.
        reads 1, right after a write of 0 in the same column, so a clock at
        the published minimum widths can capture a partly precharged bit
        line.
-     - The pattern W1@a, R0@b, W0@c, R1@a, W1@c, R1@c, R0@b in rows 0 to 2
-       of column 0 reads 1 right after a write of 0, writes 1 over a stored
-       0 and reads it back, and DOUT is judged after every operation. Each
+     - The pattern W1@a, R0@b, W0@c, W1@c, R1@c, R0@b, W1@b in rows 0 to 2
+       of column 0 writes 1 over a stored 0 right after a write of 0 in the
+       column and right after a read of 0 at the same address, reads a
+       written 1 back, and DOUT is judged after every operation. Each
        pulse width is searched with the other phase held long, and a high
        phase after a low phase at its written minimum is run by the
        period's ``low_at_minimum`` split.
-     - ``test_pattern_reads_a_stored_zero_after_a_write_and_reads_back_each_write``
+     - ``test_pattern_reads_a_stored_zero_after_a_write_and_reads_back_each_write``,
+       ``test_pattern_writes_one_right_after_each_cycle_that_discharges_bl``
        and ``test_dout_moves_where_consecutive_operations_differ`` in
        ``tests/test_macro_clock.py`` check the pattern and its edges of
        DOUT, and every run of ``ugram macro-clock`` plays it, the committed
-       run at 3cd3000 among them. In that run ``low_at_minimum`` was
-       searched at every slew of the index but 1.5 ns, where a clock at the
-       sum of the written widths works, and came out 0.17 to 0.24 ns below
-       the written period, which ``high_at_minimum`` set
+       run at eb68204 among them. In that run a clock at the sum of the
+       written widths failed at every slew, so every split was searched,
+       and ``low_at_minimum`` came out 1.27 to 1.63 ns below the written
+       period, which ``high_at_minimum`` set
        (``clock_checks.json``). ``test_period_takes_the_largest_split``
        holds the choice of the largest split on a model of the slice.
        ``ugram gate --clock`` in ``make check`` runs the period at every
@@ -226,9 +228,8 @@ macro's setup and hold and the gate of ``make check`` runs them.
        ``tests/test_macro_constraints.py`` hold just inside and just past
        5 ps), but ``make`` does not give the flag while the committed library
        holds no setup or hold (``ugram:review_2:3``). The gate run of the
-       committed library at 27bcff1 (:ref:`macro-constraints-in-ci`) passed
-       every pulse-width and period row. Its periods ran on the safe side
-       alone, because the sum of the written widths lies within the bound.
+       committed library at eb68204 (:ref:`macro-constraints-in-ci`) passed
+       every pulse-width and period row on both sides.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -292,7 +293,7 @@ Review of the changes after the first landing
        operation reads wrong
        (``test_gate_misses_a_low_pulse_written_past_its_bound`` in
        ``tests/test_macro_clock_gate.py``). In the gate run of the committed
-       library at 27bcff1 (:ref:`macro-constraints-in-ci`) the shorter side
+       library at eb68204 (:ref:`macro-constraints-in-ci`) the shorter side
        failed at both unseen slews on the two reads of the stored 0.
        ``test_low_pulse_bracket_holds_at_the_finer_step`` in
        ``tests/test_sim_macro_clock.py`` runs the committed low pulse at
@@ -317,15 +318,14 @@ Review of the changes after the first landing
        ``tests/test_pulse.py`` tests the meet slew and the probe verdicts.
        For the macro: ``ugram macro-clock`` applies the same rule through
        ``ugram/pulse.py``, with every probe decided by runs at its
-       interpolation plus and minus its bound. The committed library holds
-       the high pulse's meet slew 1.2746 ns in its index, and the ramp sets
-       the high entry there and at 1.5 ns (run at 3cd3000, no probe
-       missed). ``ugram gate --clock`` runs each written width at two
+       interpolation plus and minus its bound. In the committed library (run
+       at eb68204, no probe missed) the functional widths lie above the ramp
+       at every slew, so the index holds no meet slew and no entry is set by
+       the ramp. ``ugram gate --clock`` runs each written width at two
        unseen slews, on the safe side alone where the ramp lies within the
-       bound, as it does for the high pulse at the slower of its two unseen
-       slews (``test_ramp_sets_the_high_pulse_in_the_last_interval`` in
-       ``tests/test_macro_clock_gate.py``). In the gate run of the committed
-       library at 27bcff1 that side worked at 1.3498 ns.
+       bound (``test_ramp_sets_the_high_pulse_in_the_last_interval`` in
+       ``tests/test_macro_clock_gate.py``, on a model of the slice). No
+       unseen slew of the committed library is such a case.
    * - 15
      - The CI budget allowed ``signoff`` 12 minutes for three
        configurations. ``signoff`` runs about 52 slice trials for each macro
@@ -383,3 +383,8 @@ Cases found while building
        ``test_clock_at_both_written_minima_works`` asserts, and a clock at
        the written period works at each split at 0.01, 0.05, 0.08 and
        0.15 ns (``test_clock_at_the_written_period_works_at_each_split``).
+   * - B3
+     - The pulse-width pattern never wrote 1 right after a cycle that left
+       BL low, and such a write read 0 at the written high pulse.
+     - Fixed in the pattern. ``tests/test_sim_macro_clock.py`` runs two
+       such writes at the written high pulse.

@@ -453,26 +453,38 @@ them. Every run plays one pattern in rows a, b and c of column 0 (addresses
        the slice, so the low phase is judged on this read
    * - 3
      - write 0 to row c (W0@c)
-     - leaves BL at 0 V
+     - drives BL to 0 V
    * - 4
-     - read the 1 of row a (R1@a)
-     - BL must be precharged back from 0 V within one high phase
-   * - 5
      - write 1 over the stored 0 of row c (W1@c)
-     - the cell must flip
-   * - 6
+     - BL must be precharged back from 0 V within one high phase and then
+       raised by the cell as it flips, which sets the high phase
+   * - 5
      - read row c (R1@c)
      - shows an untaken write
-   * - 7
+   * - 6
      - read row b again (R0@b)
      - shows a destroyed cell
+   * - 7
+     - write 1 over the stored 0 of row b (W1@b)
+     - follows a read of 0 at the same address, whose BL is still low
+
+A write of 1 shows on DOUT only if BL has risen past the column select's
+switching point by the next rising edge, and BL rises from where the high
+phase left it. A write of 0 in the column drives BL to 0 V, lower than any
+read can discharge it, and at the start of the write of 1 the cell, still
+holding 0, first pulls BL further down until BLB falls and the cell flips.
+Step 4 is therefore the slowest write of 1, and the high phase is judged on
+it. A read of 1 after the same write of 0 starts from the same BL, but its
+cell raises BL from the start of the low phase, so it needs less. An access
+to another column of the row discharges this column's BL through the
+half-selected cell as a read of 0 does.
 
 DOUT shows each operation, a write by its write-through, after the rising
 edge that follows the one that captured it. It falls with step 2, rises with
-step 4 and falls with step 7, and CLK to DOUT is measured at those three
-edges. The bench refuses a pattern in which a read does not return what the
-last write to its address left there, or in which DOUT does not both rise
-and fall.
+step 4, falls with step 6 and rises with step 7, and CLK to DOUT is measured
+at those four edges. The bench refuses a pattern in which a read does not
+return what the last write to its address left there, or in which DOUT does
+not both rise and fall.
 
 CLK is high at time zero, so that every bit line starts precharged and every
 word line is low. It falls after 2 ns and rises 2 ns later to capture step
@@ -484,7 +496,7 @@ high phase. Each level of DOUT is judged against half the supply 0.3 ns
 before the ramp of the rising edge after the one that put it on DOUT.
 
 A run works only when every level judged is right and CLK to DOUT at each of
-the three edges lies within 5% or 2 ps of the rising_edge table of the
+the four edges lies within 5% or 2 ps of the rising_edge table of the
 written library, interpolated at the run's clock slew and load. Without the
 second condition a search would end where the DOUT register samples near its
 metastable point, where every value still reads right but CLK to DOUT is
@@ -590,16 +602,17 @@ Results
 ~~~~~~~
 
 The committed library holds the pulse widths and the period of one run of
-the command below at commit 3cd3000 on 4 workers.
+the command below at commit eb68204 on 8 workers.
 
 .. code-block:: text
 
    ugram macro-clock --variant hd --results build/char/macro_hd \
        --macro build/macro/hd/ugram_sram16x1_hd_output.lib
 
-The run took 221 minutes: the widths 147 slice transients in 6208 s, and the
-period 141 transients in 7072 s. No point ran again at half the step, and no
-probe of the three tables missed. Its results are ``clock.json``,
+The run took 54 minutes: the widths 121 slice transients in 1644 s, and the
+period 149 transients in 1587 s. No point ran again at half the step, and no
+probe of the three tables missed. The output library that it read holds the
+committed CLK to DOUT tables. Its results are ``clock.json``,
 ``clock_checks.json`` and ``clock_widths.json`` in ``build/char/macro_hd``.
 The written values are, in ns:
 
@@ -612,39 +625,37 @@ The written values are, in ns:
      - Low pulse
      - Period
    * - 0.01
-     - 2.3369
+     - 3.1104
      - 10.2422
-     - 12.9225
+     - 15.1134
    * - 0.05
-     - 2.3369
+     - 3.1104
      - 10.2422
-     - 12.8653
+     - 15.0683
    * - 0.15
-     - 2.3262
+     - 3.0996
      - 10.2812
-     - 12.8944
+     - 15.0576
    * - 0.5
-     - 2.2617
+     - 3.0459
      - 10.3203
-     - 12.8741
-   * - 1.2746
-     - 2.1244 (ramp)
-     - 10.4766
-     - 12.9038
+     - 14.8894
    * - 1.5
-     - 2.5000 (ramp)
+     - 2.8848
      - 10.5156
-     - 13.0156 (sum)
+     - 14.7633
 
-The functional high width meets the clock's full ramp at a slew of 1.2746 ns,
-which therefore joins the index. At 1.2746 and 1.5 ns the ramp, not the
-circuit, sets the high entry. The functional searches there ended at 2.1221
-and 2.0845 ns, the working ends of their brackets. Every period entry is that
-of the ``high_at_minimum`` split, the largest of the three. A clock at the sum
-of the written widths fails at every slew but 1.5 ns, where it works, so that
-the three splits agree and the period is that sum. At the other slews
-``clock_checks.json`` gives the period of each split with its bracket, and
-``low_at_minimum`` lies 0.17 to 0.24 ns below the written period.
+The circuit sets every entry. The functional high width stays above the
+clock's full ramp at every slew (2.5 ns at 1.5 ns), so no meet slew joins the
+index. The high pulse is set by the write of 1 right after the write of 0
+(step 4), and the low pulse by the reads of the stored 0. Every period entry
+is that of the ``high_at_minimum`` split: after a high phase at its written
+minimum, which was searched with a 12 ns low phase, the pattern needs a low
+phase of 11.84 to 12.00 ns, 1.36 to 1.76 ns longer than the written low
+pulse. ``clock_checks.json`` gives
+the period of each split with its bracket. ``low_at_minimum`` lies 1.27 to
+1.63 ns and ``duty_of_minima`` 1.02 to 1.35 ns below the written period, and a
+clock at the sum of the written widths fails at every slew.
 
 Vector sequence for ``signoff``
 -------------------------------
@@ -731,28 +742,24 @@ floor misses without a run. A library that lacks a group the gate reads, or
 an unseen point that lies on a written index, stops the gate before any run,
 and a gate that stops leaves no report.
 
-In the committed library the sum of the written widths lies at most
-0.344 ns below the period at every slew, well within the period's 5% bound,
-so the gate runs only the safe side of each period. That a shorter clock
-fails is shown by the failing end of each bracket of the search
-(``clock_checks.json``), not by the gate. The high pulse at the slower of
-its two unseen slews is set by the ramp, and there too only the safe side is
-run.
+In the committed library the sum of the written widths lies 1.36 to
+1.76 ns below the period, more than the period's bound, and the circuit sets
+every width, so the gate runs both sides of every row.
 
-The gate of the committed library was run at 27bcff1 on 3 workers with the
-command below, and took 11.6 minutes.
+The gate of the committed library was run at eb68204 on 6 workers, beside
+two other ngspice processes, with the command below, and took 7 minutes.
 
 .. code-block:: text
 
    ugram gate --library hd --macro lib/ugram_sram16x1_hd__tt_025C_1v80.lib \
        --clock --out build/gate/macro_hd.md
 
-It compared 22 points and missed none. Its pulse-width and period rows took 13
-slice transients in 582 s at a 20 ps step, none again at half the step, and
+It compared 22 points and missed none. Its pulse-width and period rows took 20
+slice transients in 353 s at a 20 ps step, none again at half the step, and
 the three-state disable and DOUT[0] capacitance on the output deck 16
-transients in 112 s. The rows of the whole slice came out as follows, in ns.
-Operations are counted from 0 in the pattern, so 1 and 6 are the two reads of
-the stored 0.
+transients in 72 s. The rows of the whole slice came out as follows, in ns.
+Operations are counted from 0 in the pattern, so 1 and 5 are the two reads of
+the stored 0 and 3 is the write of 1 right after the write of 0.
 
 .. list-table::
    :header-rows: 1
@@ -765,34 +772,34 @@ the stored 0.
      - Other side
    * - high pulse
      - 0.0233
-     - 2.3369
-     - 2.4538, works
-     - 2.2201, fails (operations 1, 3, 4 and 6 read wrong)
+     - 3.1104
+     - 3.2659, works
+     - 2.9548, fails (operation 3 reads wrong)
    * - high pulse
-     - 1.3498
-     - 2.2496 (ramp)
-     - 2.3621, works
-     - 2.1371, not run
+     - 0.8333
+     - 2.9922
+     - 3.1418, works
+     - 2.8426, fails (operation 3 reads wrong)
    * - low pulse
      - 0.0233
      - 10.2422
      - 10.7543, works
-     - 9.7301, fails (operations 1 and 6 read wrong)
+     - 9.7301, fails (operations 1 and 5 read wrong)
    * - low pulse
-     - 1.3498
-     - 10.4896
-     - 11.0141, works
-     - 9.9651, fails (operations 1 and 6 read wrong)
+     - 0.8333
+     - 10.3854
+     - 10.9047, works
+     - 9.8661, fails (operations 1 and 5 read wrong)
    * - period
      - 0.0233
-     - 12.9034
-     - 13.5486, works
-     - 12.2583, not run (sum of the widths 12.5791)
+     - 15.0984
+     - 15.8533, works
+     - 14.3434, fails (operation 3 reads wrong)
    * - period
-     - 1.3498
-     - 12.9410
-     - 13.5881, works
-     - 12.2940, not run (sum of the widths 12.7392)
+     - 0.8333
+     - 14.8474
+     - 15.5898, works
+     - 14.1050, fails (operation 3 reads wrong)
 
 ``make check`` also runs these tests of the method on the circuit. The two
 tests of ``tests/test_sim_macro_clock.py`` read the committed library.

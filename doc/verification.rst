@@ -217,10 +217,9 @@ The project's own checks
        and fail as far on the other. A period side works only where all
        three splits of the written widths work, and where the floor (the
        clock's full ramp, or the sum of the written widths) lies within the
-       bound only the safe side is run. On the committed library that is the
-       case for both periods and for the high pulse at the slower of its two
-       slews. The macro page gives the rows of a run of the gate on the
-       committed library (:ref:`macro-constraints-in-ci`).
+       bound only the safe side is run. On the committed library every row
+       runs both sides. The macro page gives the rows of a run of the gate
+       on the committed library (:ref:`macro-constraints-in-ci`).
    * - the macro's clock at a finer step and at its period
      - ``tests/test_sim_macro_clock.py``
      - At 0.15 ns and an 8 ps step, the slice works with the low pulse one
@@ -229,8 +228,7 @@ The project's own checks
        with CLK to DOUT within 5% or 2 ps of its table at each edge of DOUT.
        At 0.01 ns, with the written high pulse plus its bound and a 12 ns low
        phase, a write of 1 after two reads of 0 in the column and one after
-       a write of 0 in the column must show 1 on DOUT. Both are listed misses
-       (strict xfail) on the committed library.
+       a write of 0 in the column must show 1 on DOUT.
    * - OpenSTA's period check
      - ``tests/test_mapping.py``
      - A clock 1 ps under the written period at every slew of the period

@@ -75,14 +75,7 @@ DISCHARGED = {
     "write_of_0": (Operation(1, True, 0), Operation(0, True, 1), Operation(1, False, 0)),
 }
 
-# listed miss: the committed high pulse was searched on a pattern that never writes 1 right after a cycle that
-# discharged BL, and both histories read 0 at the write's DOUT
-WRITTEN_HIGH_TOO_SHORT = pytest.mark.xfail(
-    strict=True, reason="listed miss: the committed min_pulse_width high is too short for a write of 1 after a "
-                        "discharged bit line (ugram:macro_hd:pulse_width_history)")
 
-
-@WRITTEN_HIGH_TOO_SHORT
 @pytest.mark.parametrize("history", list(DISCHARGED))
 def test_write_of_one_after_a_discharged_bit_line_at_the_written_high_pulse(corner, netlist, history):
     # at a 0.01 ns clock slew, the written high pulse plus its bound with the low phase held long

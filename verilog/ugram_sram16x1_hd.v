@@ -49,9 +49,9 @@ module ugram_sram16x1_hd (
         (OE_B => \DOUT[0] ) = (0.161, 0.135, 0.058, 0.161, 0.019, 0.135);
 
         // the largest entry of each constraint table
-        $width(posedge CLK, 2.500);
+        $width(posedge CLK, 3.110);
         $width(negedge CLK, 10.516);
-        $period(posedge CLK, 13.016);
+        $period(posedge CLK, 15.113);
     endspecify
 
 endmodule

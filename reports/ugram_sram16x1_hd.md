@@ -5,7 +5,7 @@ This report covers the bit slice ugram_sram16x1_hd with sky130_fd_sc_hd peripher
 Simulation: CLK to DOUT[0], OE_B to DOUT[0] and the DOUT[0] capacitance were run on the output deck ugram_output_hd, and the input capacitances on the whole slice netlist.
 Simulation: OE_B to DOUT[0] enable: runs settle 68.6 ps per fF.
 Simulation: input capacitance is the largest over: CLK at 0 and 1 for ADDR, DIN and WE; the DOUT register holding 0 and 1 for OE_B; the other inputs at a read of address 0 with OE_B low.
-Simulation: 739 points in 30 jobs and 49 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
+Simulation: 739 points in 30 jobs and 65 ngspice runs; 0 points ran again at half the step after 'timestep too small'.
 
 ## Timing tables
 
@@ -80,16 +80,16 @@ CLK to DOUT at clock slew 0.1225 ns and load 10.7 fF, against the sum of the cel
 
 ## Pulse widths and period
 
-min_pulse_width and minimum_period of CLK were run on the whole slice at a 20 ps step with DOUT[0] on 3.254 fF. Each run starts with CLK high and every cell at 0, and plays the pattern W1@a, R0@b, W0@c, R1@a, W1@c, R1@c, R0@b in rows 0 to 2 of column 0. A run works only where DOUT holds every value read just before the edge after the one that shows it, and CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the same clock slew and load. The high pulse was searched with the low phase held at 12 ns and the low pulse with the high phase held at 6 ns (13280 s in all).
+min_pulse_width and minimum_period of CLK were run on the whole slice at a 20 ps step with DOUT[0] on 3.254 fF. Each run starts with CLK high and every cell at 0, and plays the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1 at addresses 0 to 2, rows 0 to 2 of column 0. A run works only where DOUT holds every value read just before the edge after the one that shows it, and CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the same clock slew and load. The high pulse was searched with the low phase held at 12 ns and the low pulse with the high phase held at 6 ns (3230 s in all).
 
 ### Timing tables
 
 | pin | related pin | timing type | when | table | grid | added by round (ns) | probes (full / bracket) | largest probe error | misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 6 | none | 0 / 5 | none measured | none |
-| CLK | CLK | min_pulse_width | - | fall_constraint | 6 | none | 0 / 5 | none measured | none |
-| CLK | CLK | minimum_period | - | rise_constraint | 6 | none | 0 / 5 | none measured | none |
-| CLK | CLK | minimum_period | - | fall_constraint | 6 | none | 0 / 5 | none measured | none |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 5 | none | 0 / 4 | none measured | none |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 5 | none | 0 / 4 | none measured | none |
+| CLK | CLK | minimum_period | - | rise_constraint | 5 | none | 0 / 4 | none measured | none |
+| CLK | CLK | minimum_period | - | fall_constraint | 5 | none | 0 / 4 | none measured | none |
 
 Added points are listed by refinement round as index_1 / index_2 values. A group without `when` beside groups with one holds the slowest of their states. Probes are counted over every round, as measured in full or decided by a bracket test, and the largest probe error is that of the last round. "not recorded" marks a figure that the result file does not hold.
 
@@ -105,14 +105,11 @@ The widest bracket is 10.74 ps.
 
 | index_1 (ns) | passing / failing (ps) | written (ps) |
 | --- | --- | --- |
-| 0.01 | 2336.9 / 2326.2 | 2336.9 |
-| 0.05 | 2336.9 / 2326.2 | 2336.9 |
-| 0.15 | 2326.2 / 2315.4 | 2326.2 |
-| 0.5 | 2261.7 / 2251.0 | 2261.7 |
-| 1.275 | 2122.1 / 2116.7 | 2124.4 (ramp) |
-| 1.5 | 2084.5 / 2079.1 | 2500.0 (ramp) |
-
-Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (1.275 ns) were added to the index.
+| 0.01 | 3110.4 / 3099.6 | 3110.4 |
+| 0.05 | 3110.4 / 3099.6 | 3110.4 |
+| 0.15 | 3099.6 / 3088.9 | 3099.6 |
+| 0.5 | 3045.9 / 3035.2 | 3045.9 |
+| 1.5 | 2884.8 / 2874.0 | 2884.8 |
 
 #### CLK from CLK, min_pulse_width, fall_constraint
 
@@ -124,21 +121,17 @@ The widest bracket is 39.06 ps.
 | 0.05 | 10242.2 / 10203.1 | 10242.2 |
 | 0.15 | 10281.2 / 10242.2 | 10281.2 |
 | 0.5 | 10320.3 / 10281.2 | 10320.3 |
-| 1.275 | 10476.6 / 10437.5 | 10476.6 |
 | 1.5 | 10515.6 / 10476.6 | 10515.6 |
-
-Entries marked (ramp) hold the clock's full ramp at that slew, which is longer than the functional minimum. The slews where the two meet (1.275 ns) were added to the index.
 
 #### CLK from CLK, minimum_period
 
 | index_1 (ns) | period (ps) | largest split | passing / failing (ps) |
 | --- | --- | --- | --- |
-| 0.01 | 12922.5 | high at minimum | 12922.5 / 12865.3 |
-| 0.05 | 12865.3 | high at minimum | 12865.3 / 12808.0 |
-| 0.15 | 12894.4 | high at minimum | 12894.4 / 12837.0 |
-| 0.5 | 12874.1 | high at minimum | 12874.1 / 12815.7 |
-| 1.275 | 12903.8 | high at minimum | 12903.8 / 12843.2 |
-| 1.5 | 13015.6 | every split | works at the sum |
+| 0.01 | 15113.4 | high at minimum | 15113.4 / 15068.3 |
+| 0.05 | 15068.3 | high at minimum | 15068.3 / 15023.1 |
+| 0.15 | 15057.6 | high at minimum | 15057.6 / 15012.3 |
+| 0.5 | 14889.4 | high at minimum | 14889.4 / 14843.3 |
+| 1.5 | 14763.3 | high at minimum | 14763.3 / 14714.6 |
 
 The period is searched at three splits: the high phase at its written pulse width, the low phase at its own, and the duty cycle of the two. Each clock is run with a whole period before the measured edge and as a clock that starts again after a long high or low phase. The largest split is written, and a clock at that period works at the other two. Where a clock at the sum of the written widths works, that sum is the period and no search is made. rise_constraint and fall_constraint hold the same period.
 
@@ -148,12 +141,11 @@ Each column gives the least period in ns at that split of the written widths, wi
 
 | clock slew (ns) | high (ns) | low (ns) | high at minimum | low at minimum | duty of minima |
 | --- | --- | --- | --- | --- | --- |
-| 0.01 | 2.3369 | 10.2422 | 12.9225 (12.9225 / 12.8653) | 12.6936 (12.6936 / 12.6363) | 12.7508 (12.7508 / 12.6936) |
-| 0.05 | 2.3369 | 10.2422 | 12.8653 (12.8653 / 12.8080) | 12.6936 (12.6936 / 12.6363) | 12.7508 (12.7508 / 12.6936) |
-| 0.15 | 2.3262 | 10.2812 | 12.8944 (12.8944 / 12.8370) | 12.6648 (12.6648 / 12.6074) | 12.7222 (12.7222 / 12.6648) |
-| 0.5 | 2.2617 | 10.3203 | 12.8741 (12.8741 / 12.8157) | 12.6404 (12.6404 / 12.5820) | 12.7573 (12.7573 / 12.6989) |
-| 1.275 | 2.1244 | 10.4766 | 12.9038 (12.9038 / 12.8432) | 12.6615 (12.6615 / 12.6010) | 12.7221 (12.7221 / 12.6615) |
-| 1.5 | 2.5000 | 10.5156 | 13.0156 | 13.0156 | 13.0156 |
+| 0.01 | 3.1104 | 10.2422 | 15.1134 (15.1134 / 15.0683) | 13.4880 (13.4880 / 13.4428) | 13.7589 (13.7589 / 13.7137) |
+| 0.05 | 3.1104 | 10.2422 | 15.0683 (15.0683 / 15.0231) | 13.4880 (13.4880 / 13.4428) | 13.7137 (13.7137 / 13.6686) |
+| 0.15 | 3.0996 | 10.2812 | 15.0576 (15.0576 / 15.0123) | 13.5168 (13.5168 / 13.4715) | 13.7434 (13.7434 / 13.6981) |
+| 0.5 | 3.0459 | 10.3203 | 14.8894 (14.8894 / 14.8433) | 13.4585 (13.4585 / 13.4124) | 13.7355 (13.7355 / 13.6893) |
+| 1.5 | 2.8848 | 10.5156 | 14.7633 (14.7633 / 14.7146) | 13.4977 (13.4977 / 13.4491) | 13.7411 (13.7411 / 13.6924) |
 
 ## Area
 
@@ -202,17 +194,17 @@ The gate's report (build/gate/macro_hd.md) follows.
 | three_state_disable cell_fall | slew 0.4051 ns, load 4.64 fF | -8.79 ps | -8.96 ps | 0.17 ps | 2.00 ps | pass |
 | three_state_disable cell_fall | slew 0.9338 ns, load 3.51 fF | -56.75 ps | -56.74 ps | 0.01 ps | 2.84 ps | pass |
 
-The rows of ugram_sram16x1_hd ran on the output deck ugram_output_hd: 16 transients in 14 ngspice runs, 112 s on 3 workers, 0 points again at half the step.
+The rows of ugram_sram16x1_hd ran on the output deck ugram_output_hd: 16 transients in 16 ngspice runs, 72 s on 6 workers, 0 points again at half the step.
 
 ### ugram_sram16x1_hd pulse widths and period
 
 | figure | clock slew | table | floor | safe side | run | other side | run | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| min_pulse_width rise_constraint | 0.0233 ns | 2.3369 ns | 0.0389 ns | 2.4538 ns | works | 2.2201 ns | fails: operations 1, 3, 4, 6 read wrong; clock_to_dout_2 13910.6 ps against 423.6 ps; clock_to_dout_4 13910.6 ps against 436.2 ps; clock_to_dout_7 13910.6 ps against 423.6 ps | pass |
-| min_pulse_width rise_constraint | 1.3498 ns | 2.2496 ns | 2.2496 ns | 2.3621 ns | works | 2.1371 ns | not run | pass |
-| min_pulse_width fall_constraint | 0.0233 ns | 10.2422 ns | 0.0389 ns | 10.7543 ns | works | 9.7301 ns | fails: operations 1, 6 read wrong; clock_to_dout_2 15420.6 ps against 423.6 ps; clock_to_dout_7 15420.6 ps against 423.6 ps | pass |
-| min_pulse_width fall_constraint | 1.3498 ns | 10.4896 ns | 2.2496 ns | 11.0141 ns | works | 9.9651 ns | fails: operations 1, 6 read wrong; clock_to_dout_2 14550.3 ps against 622.1 ps; clock_to_dout_7 14550.3 ps against 622.1 ps | pass |
-| minimum_period | 0.0233 ns | 12.9034 ns | 12.5791 ns | 13.5486 ns | works | 12.2583 ns | not run | pass |
-| minimum_period | 1.3498 ns | 12.9410 ns | 12.7392 ns | 13.5881 ns | works | 12.2940 ns | not run | pass |
+| min_pulse_width rise_constraint | 0.0233 ns | 3.1104 ns | 0.0389 ns | 3.2659 ns | works | 2.9548 ns | fails: operations 3 read wrong; clock_to_dout_4 14645.4 ps against 436.2 ps | pass |
+| min_pulse_width rise_constraint | 0.8333 ns | 2.9922 ns | 1.3889 ns | 3.1418 ns | works | 2.8426 ns | fails: operations 3 read wrong; clock_to_dout_4 13858.1 ps against 593.3 ps | pass |
+| min_pulse_width fall_constraint | 0.0233 ns | 10.2422 ns | 0.0389 ns | 10.7543 ns | works | 9.7301 ns | fails: operations 1, 5 read wrong; clock_to_dout_2 15420.6 ps against 423.6 ps; clock_to_dout_6 15420.6 ps against 423.6 ps; clock_to_dout_7 -9.4 ps against 436.2 ps | pass |
+| min_pulse_width fall_constraint | 0.8333 ns | 10.3854 ns | 1.3889 ns | 10.9047 ns | works | 9.8661 ns | fails: operations 1, 5 read wrong; clock_to_dout_2 14881.7 ps against 580.7 ps; clock_to_dout_6 14881.7 ps against 580.7 ps; clock_to_dout_7 -684.4 ps against 593.3 ps | pass |
+| minimum_period | 0.0233 ns | 15.0984 ns | 13.3525 ns | 15.8533 ns | works | 14.3434 ns | fails: operations 3 read wrong; clock_to_dout_4 14034.0 ps against 436.2 ps | pass |
+| minimum_period | 0.8333 ns | 14.8474 ns | 13.3776 ns | 15.5898 ns | works | 14.1050 ns | fails: operations 3 read wrong; clock_to_dout_4 13120.6 ps against 593.3 ps | pass |
 
-The pulse-width and period rows of ugram_sram16x1_hd ran on the whole slice at a 20 ps step over the pattern W1@0, R0@1, W0@2, R1@0, W1@2, R1@2, R0@1: 13 transients in 3 ngspice runs, 582 s on 3 workers, 0 points again at half the step. Each value is run 5% or 2 ps on its safe side, where the pattern must work, and as far on the other side, where it must not; where the floor (the clock's full ramp, or for the period the sum of the written widths) lies within the bound, only the safe side is run.
+The pulse-width and period rows of ugram_sram16x1_hd ran on the whole slice at a 20 ps step over the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1: 20 transients in 6 ngspice runs, 353 s on 6 workers, 0 points again at half the step. Each value is run 5% or 2 ps on its safe side, where the pattern must work, and as far on the other side, where it must not; where the floor (the clock's full ramp, or for the period the sum of the written widths) lies within the bound, only the safe side is run.
