@@ -292,7 +292,10 @@ slice changes.
        14 and 8 ps).
    * - DOUT capacitance
      - charge over swing with OE_B high, the register holding 0 and 1, the
-       larger written
+       larger written. The figures hold once DOUT has moved with the driver
+       off. The first rise after DOUT has rested low with the driver off and
+       A high draws more, because the node between ebufn_2's pull-up pair
+       leaks down while DOUT rests.
    * - input capacitance
      - charge over swing on the whole slice netlist, with CLK at 0 and 1 for
        ADDR, DIN and WE, the DOUT register holding 0 and 1 for OE_B, and the
