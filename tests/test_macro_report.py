@@ -133,7 +133,7 @@ def test_clock_section_refuses_checks_without_a_part(clock_results, tmp_path, ke
 def test_clock_section_names_the_pattern_that_was_run(clock_results):
     results, checks = clock_results
     text = "\n".join(report.clock_section(results, checks))
-    assert "plays the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1 at addresses 0 to 2" in text
+    assert "plays the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1, each operation by its address" in text
 
 
 @pytest.mark.parametrize("pattern", ["", 7, None])

@@ -25,8 +25,8 @@ WIDTHS = "clock_widths.json"
 A, B, C = 0, 1, 2
 
 # Every cell starts at 0. The pattern writes 1 to a, reads the stored 0 from b, writes 0 to c and then 1 over
-# it, reads c, reads b again and writes 1 over its 0. A write of 1 right after a write of 0 in the column starts
-# from BL at 0 V and sets the high phase; a read of a stored 0 discharges BL through one access device.
+# it, reads c, reads b again and writes 1 over its 0. The write of 1 right after the write of 0 starts from BL at
+# 0 V and sets the high phase. A read of a stored 0 discharges BL through one access device.
 PATTERN = (Operation(A, True, 1), Operation(B, False, 0), Operation(C, True, 0), Operation(C, True, 1),
            Operation(C, False, 1), Operation(B, False, 0), Operation(B, True, 1))
 

@@ -806,7 +806,8 @@ def clock_section(results: Path, checks: Path) -> list[str]:
     lines = ["## Pulse widths and period", "",
              f"min_pulse_width and minimum_period of CLK were run on the whole slice at a {data['step'] * 1e12:g} ps "
              f"step with DOUT[0] on {data['load'] * 1e15:.4g} fF. Each run starts with CLK high and every cell at 0, "
-             f"and plays the pattern {data['pattern']} at addresses 0 to 2, rows 0 to 2 of column 0. A run "
+             f"and plays the pattern {data['pattern']}, each operation by its address, whose ADDR[1:0] selects the row "
+             f"and ADDR[3:2] the column. A run "
              f"works only where DOUT holds every value read just before the edge after the one that shows it, and "
              f"CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the "
              f"same clock slew and load. The high pulse was searched with the low phase held at "

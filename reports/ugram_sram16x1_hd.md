@@ -80,7 +80,7 @@ CLK to DOUT at clock slew 0.1225 ns and load 10.7 fF, against the sum of the cel
 
 ## Pulse widths and period
 
-min_pulse_width and minimum_period of CLK were run on the whole slice at a 20 ps step with DOUT[0] on 3.254 fF. Each run starts with CLK high and every cell at 0, and plays the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1 at addresses 0 to 2, rows 0 to 2 of column 0. A run works only where DOUT holds every value read just before the edge after the one that shows it, and CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the same clock slew and load. The high pulse was searched with the low phase held at 12 ns and the low pulse with the high phase held at 6 ns (3230 s in all).
+min_pulse_width and minimum_period of CLK were run on the whole slice at a 20 ps step with DOUT[0] on 3.254 fF. Each run starts with CLK high and every cell at 0, and plays the pattern W1@0, R0@1, W0@2, W1@2, R1@2, R0@1, W1@1, each operation by its address, whose ADDR[1:0] selects the row and ADDR[3:2] the column. A run works only where DOUT holds every value read just before the edge after the one that shows it, and CLK to DOUT at each edge of DOUT stays within 5% or 2 ps of the written rising_edge table at the same clock slew and load. The high pulse was searched with the low phase held at 12 ns and the low pulse with the high phase held at 6 ns (3230 s in all).
 
 ### Timing tables
 
