@@ -655,10 +655,10 @@ index. The high pulse is set by the write of 1 right after the write of 0
 is that of the ``high_at_minimum`` split: after a high phase at its written
 minimum, which was searched with a 12 ns low phase, the pattern needs a low
 phase of 11.84 to 12.00 ns, 1.36 to 1.76 ns longer than the written low
-pulse. ``clock_checks.json`` gives
-the period of each split with its bracket. ``low_at_minimum`` lies 1.27 to
-1.63 ns and ``duty_of_minima`` 1.02 to 1.35 ns below the written period, and a
-clock at the sum of the written widths fails at every slew.
+pulse. ``clock_checks.json`` gives the period of each split with its bracket.
+``low_at_minimum`` lies 1.27 to 1.63 ns and ``duty_of_minima`` 1.02 to
+1.35 ns below the written period, and a clock at the sum of the written widths
+fails at every slew.
 
 Vector sequence for ``signoff``
 -------------------------------
@@ -804,8 +804,8 @@ the stored 0 and 3 is the write of 1 right after the write of 0.
      - 15.5898, works
      - 14.1050, fails (operation 3 reads wrong)
 
-``make check`` also runs these tests of the method on the circuit. The two
-tests of ``tests/test_sim_macro_clock.py`` read the committed library.
+``make check`` also runs these tests of the method on the circuit. The tests
+of ``tests/test_sim_macro_clock.py`` read the committed library.
 
 .. list-table::
    :header-rows: 1
@@ -824,6 +824,14 @@ tests of ``tests/test_sim_macro_clock.py`` read the committed library.
      - A clock at the written period at 0.15 ns reads every value right at
        each of the three splits, and CLK to DOUT stays within 5% or 2 ps of
        its table at each edge of DOUT.
+   * - ``test_write_of_one_after_a_discharged_bit_line_at_the_written_high_pulse``
+       (``tests/test_sim_macro_clock.py``)
+     - At a 0.01 ns clock slew, with the written high pulse plus its bound
+       and a 12 ns low phase, DOUT shows 1 after a write of 1 over a stored 0
+       in two histories, every cell starting at 0: W0@15, R0@0, W1@0, in
+       which BL is held low through the half-selected cell of address 3 and
+       then through the read of 0, and W0@1, W1@0, in which a write of 0
+       drives BL to 0 V. A read at the end makes DOUT fall.
    * - ``test_macro_clock_just_under_its_written_period_violates`` and
        ``test_macro_clock_at_its_written_period_and_bound_passes``
        (``tests/test_mapping.py``), listed misses
