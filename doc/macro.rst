@@ -192,10 +192,10 @@ given in :ref:`the results of the search <macro-clock-results>`.
    * - ``$width(posedge CLK, ...)`` and ``$width(negedge CLK, ...)``
      - the largest rise_constraint (high pulse) and fall_constraint (low
        pulse) of min_pulse_width
-     - 2.500 and 10.516 ns
+     - 3.110 and 10.516 ns
    * - ``$period(posedge CLK, ...)``
      - the largest entry of minimum_period
-     - 13.016 ns
+     - 15.113 ns
 
 ``tests/test_macro_liberty.py`` checks that the committed model carries the
 block that the committed Liberty file gives.
