@@ -349,10 +349,10 @@ Review of the changes after the first landing
        the tests and two low vectors in every cycle, took 48.0 minutes. The
        vector sequence moves DOUT four times each way and every input both
        ways in its first 10 cycles, and write cycles are one vector low, so
-       that ``signoff``'s replays stay short. In ``.ci/run`` at 800acd3
-       under taskset on 2 cores, the macro's pulse-width and period rows
-       took 1994 s of the gate's 3068 s, and the whole run took 82.5
-       minutes, over the specification's 60 (``ugram:ci:two_cores``). The
+       that ``signoff``'s replays stay short. Since the gate runs the
+       macro's pulse widths and period, ``.ci/run`` on 2 cores is over the
+       specification's 60 minutes; the row ``ugram:ci:two_cores`` of
+       ``signoff/pending`` gives the latest such run and its stage times. The
        gate's setup and hold runs are not part of it yet.
 
 Cases found while building

@@ -198,7 +198,8 @@ given in :ref:`the results of the search <macro-clock-results>`.
      - 15.113 ns
 
 ``tests/test_macro_liberty.py`` checks that the committed model carries the
-block that the committed Liberty file gives.
+block that the committed Liberty file gives, and that this table gives the
+model's ``$width`` and ``$period`` limits.
 
 Model test
 ----------

@@ -715,6 +715,35 @@ def test_committed_model_carries_the_committed_specify_block(kit: Kit, monkeypat
     assert macro_liberty.with_specify(model.MODEL.read_text(), block) == model.MODEL.read_text()
 
 
+MANUAL = ROOT / "doc" / "macro.rst"
+
+
+def manual_limit(text: str, check: str) -> str:
+    """The "Committed model" entry of the row of the manual's model table whose check starts with check."""
+    for row in text.split("\n   * - ")[1:]:
+        if row.startswith(f"``{check}"):
+            cells = row.split("\n     - ")
+            assert len(cells) == 3, f"row {check}: {len(cells)} entries"
+            return " ".join(cells[2].split("\n\n")[0].split())
+    raise AssertionError(f"doc/macro.rst has no row {check}")
+
+
+def test_macro_manual_gives_the_committed_model_limits():
+    # the manual's table of the model's timing checks gives the limits that the committed model holds
+    limits = dict(re.findall(r"\$(width\((?:pos|neg)edge CLK|period\(posedge CLK), (\d+\.\d+)\);",
+                             model.MODEL.read_text()))
+    assert set(limits) == {"width(posedge CLK", "width(negedge CLK", "period(posedge CLK"}, limits
+    text = MANUAL.read_text()
+    widths = f"{limits['width(posedge CLK']} and {limits['width(negedge CLK']} ns"
+    assert manual_limit(text, "$width(posedge CLK") == widths
+    assert manual_limit(text, "$period(posedge CLK") == f"{limits['period(posedge CLK']} ns"
+
+
+def test_macro_manual_limit_of_a_missing_row():
+    with pytest.raises(AssertionError, match=r"no row \$period"):
+        manual_limit(MANUAL.read_text().replace("``$period(posedge CLK", "``$period(negedge CLK"), "$period(posedge CLK")
+
+
 # results measured apart, merged into the cell
 
 def parts_of(grid) -> list[Cell]:
